@@ -1,0 +1,66 @@
+# Nyacap: build everything from source, run the main job and the tests.
+#   make            leaf schematics -> SPICE, the sensor's OSDI, the synthesised sequencer
+#   make static     the main job: static +-2 g run of the whole modulator at tt
+#   make test       unit tests, then the sign-off run (signoff run signoff/nyacap.toml)
+SHELL      := bash
+PDK_ROOT   ?= /opt/pdk
+PDK        ?= sky130A
+PYTHON     ?= python3
+XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+HD_LIB     := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+BUILD      := build
+
+CIRS       := $(wildcard cells/*.cir)
+SCHS       := $(CIRS:.cir=.sch)
+NETLISTS   := $(patsubst cells/%.cir,$(BUILD)/cells/%.spice,$(CIRS))
+OSDI       := $(BUILD)/osdi/nyacap_sensor.osdi
+SEQ        := $(BUILD)/rtl/nyacap_seq.spice
+
+.PHONY: all sch netlists osdi rtl static test unit pending signoff clean
+all: netlists osdi rtl
+
+# Leaf cells: the device list cells/NAME.cir is drawn as cells/NAME.sch, which xschem netlists.
+sch: $(SCHS)
+cells/%.sch: cells/%.cir tools/cir2sch.py
+	$(PYTHON) tools/cir2sch.py $< -o $@
+
+netlists: $(NETLISTS)
+$(BUILD)/cells/%.spice: cells/%.sch
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $< >/dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
+
+# The bench sensor (Verilog-A) compiled by OpenVAF.
+osdi: $(OSDI)
+$(OSDI): benches/nyacap_sensor.va
+	@mkdir -p $(@D)
+	openvaf -o $@ $<
+
+# The sequencer, synthesised to sky130_fd_sc_hd cells and written as their SPICE instances.
+rtl: $(SEQ)
+$(SEQ): rtl/nyacap_seq.sv rtl/synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp HD_LIB=$(HD_LIB) OUT=$@ yosys -q -c rtl/synth.tcl > $(BUILD)/rtl/yosys.log
+
+static: all
+	signoff sim signoff/nyacap.toml static --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "== signoff/pending: every row, cell and fault not yet met or built"
+	@cat signoff/pending
+
+signoff: all
+	signoff run signoff/nyacap.toml
+
+# The test command: unit tests of the project's own measurements, the open items, then the sign-off run.
+test: all
+	$(PYTHON) -m pytest -q tests
+	@$(MAKE) -s pending
+	signoff run signoff/nyacap.toml
+
+clean:
+	rm -rf $(BUILD)

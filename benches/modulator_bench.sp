@@ -1,0 +1,51 @@
+* The whole-modulator bench fixture, included by benches/static.sp and benches/power.sp: supply and
+* references through real source impedances, the 8 MHz clock and reset with real edges, the gain code,
+* the bench sensor with its pads, and the IP. accel_g and the code bits are .params of the deck.
+.include ../spice/nyacap.sp
+
+* Supply: bench source with 0.5 ohm and decoupling. IBIAS is fed from the same supply node.
+vdd vdd_s 0 {vdd}
+rdd vdd_s vdd 0.5
+cdd vdd 0 2n
+* References, each <= 50 ohm with 1 nF decoupling (R12).
+vrp vrp_s 0 1.6
+rrp vrp_s vrp 50
+crp vrp 0 1n
+vrn vrn_s 0 0.2
+rrn vrn_s vrn 50
+crn vrn 0 1n
+vfp vfp_s 0 1.508
+rfp vfp_s vfp 50
+cfp vfp 0 1n
+vfn vfn_s 0 0.292
+rfn vfn_s vfn 50
+cfn vfn 0 1n
+vcm vcm_s 0 0.9
+rcm vcm_s vcm 50
+ccm vcm 0 1n
+* Bias current into IBIAS (10 uA).
+ibias vdd ibias 10u
+* 8 MHz clock with 1 ns edges through 50 ohm; reset low for the first 0.5 us (R11).
+vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 0.5u 0 0.501u {vdd})
+rrst rst_s rst_n 50
+* Static gain code through 1 kohm.
+vg0 g0_s 0 {code0*vdd}
+rg0 g0_s gain0 1k
+vg1 g1_s 0 {code1*vdd}
+rg1 g1_s gain1 1k
+vg2 g2_s 0 {code2*vdd}
+rg2 g2_s gain2 1k
+
+* The sensor: C0 = 320 fF a side, 4.5 fF/g, started at its mechanical equilibrium (operating point).
+nsen sp sn sm xout nyacap_sensor_model accel_g={accel_g}
+.model nyacap_sensor_model nyacap_sensor
+* Pads of 0.5 pF on SM, SP, SN.
+cpsm sm 0 0.5p
+cpsp sp 0 0.5p
+cpsn sn 0 0.5p
+* Load on BS: the input of a decimation filter's first flop (~5 fF).
+cbs bs 0 5f
+
+xdut vdd 0 sm sp sn vrp vrn vfp vfn vcm ibias clk rst_n gain0 gain1 gain2 bs nyacap
