@@ -29,7 +29,8 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
-	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
+	@# xschem comments out its top cell's .subckt (and its *+ continuation lines) and .ends
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' $@
 
 # The bench sensor (Verilog-A) compiled by OpenVAF.
 osdi: $(OSDI)

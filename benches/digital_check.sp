@@ -9,6 +9,8 @@
 *   s1e_lead_ns    P1 end: S1E down to 10 % before S1 leaves 90 %
 *   elec_gap_ns    AZ end: AZD down to 10 % before SPRPB leaves 90 %; AZDB up to 90 % before SNRN leaves 10 %
 *   decide_ns      max time from CKC up (50 %) to DONE up (50 %)
+*   bbm_ns         P2 feedback edge, break before make (50 % points): SPRPB up before SPFPB down, F1 up
+*                  before F1B down (y > 0); SNRN down before SNFN up, F0B down before F0 up (y < 0)
 *   f_wrong        samples whose feedback latch (F1 for y > 0, F0 for y < 0) or BS is wrong at the end of P2
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -57,17 +59,18 @@ CL25 BS VSS 50f
 set num_threads=1
 save v(CLK) v(RST_N) v(AZ) v(P1) v(STB) v(P2) v(RST) v(AZA) v(INE) v(AZD) v(AZDB) v(IN) v(SPRPB) v(SPFPB)
 + v(SNRN) v(SNFN) v(F1) v(F1B) v(F0) v(F0B) v(S1) v(S1E) v(S2) v(CKC) v(BS) v(Q) v(QB) v(DONE) v(INP) v(INN) v(VDD)
-tran 0.05n 6.75u
+tran 0.1n 6.75u 0 0.25n
 meas tran vdd_v find v(VDD) at=10n
 let lo = 0.1*vdd_v
 let hi = 0.9*vdd_v
 let mid = 0.5*vdd_v
-let nov = 1
-let aza = 1
-let ine = 1
-let s1e = 1
-let egap = 1
-let dec = 0
+let m_nov = 1
+let m_aza = 1
+let m_ine = 1
+let m_s1e = 1
+let m_egap = 1
+let m_dec = 0
+let m_bbm = 1
 let k = 1
 while k <= 5
   let kk = k + 1
@@ -75,20 +78,20 @@ while k <= 5
   meas tran t_inr when v(IN)=$&lo rise=$&k
   meas tran t_inf when v(IN)=$&lo fall=$&k
   meas tran t_azdr when v(AZD)=$&lo rise=$&k
-  let nov = min(nov, min(t_inr - t_azdf, t_azdr - t_inf))
+  let m_nov = min(m_nov, min(t_inr - t_azdf, t_azdr - t_inf))
   meas tran t_azaf when v(AZA)=$&lo fall=$&k
   meas tran t_azdf9 when v(AZD)=$&hi fall=$&k
-  let aza = min(aza, t_azdf9 - t_azaf)
+  let m_aza = min(m_aza, t_azdf9 - t_azaf)
   meas tran t_inef when v(INE)=$&lo fall=$&kk
   meas tran t_inf9 when v(IN)=$&hi fall=$&k
-  let ine = min(ine, t_inf9 - t_inef)
+  let m_ine = min(m_ine, t_inf9 - t_inef)
   meas tran t_s1ef when v(S1E)=$&lo fall=$&k
   meas tran t_s1f9 when v(S1)=$&hi fall=$&k
-  let s1e = min(s1e, t_s1f9 - t_s1ef)
+  let m_s1e = min(m_s1e, t_s1f9 - t_s1ef)
   meas tran t_sprf when v(SPRPB)=$&hi fall=$&k
   meas tran t_azdbr when v(AZDB)=$&hi rise=$&k
   meas tran t_snrr when v(SNRN)=$&lo rise=$&k
-  let egap = min(egap, min(t_sprf - t_azdf, t_snrr - t_azdbr))
+  let m_egap = min(m_egap, min(t_sprf - t_azdf, t_snrr - t_azdbr))
   let k = k + 1
 end
 * decisions: six strobes, at 1.1875 us + (k-1) us; latches read at 1.65 us + (k-1) us (late P2)
@@ -99,33 +102,49 @@ let sgn[2] = 1
 let sgn[3] = -1
 let sgn[4] = 1
 let sgn[5] = -1
-let wrong = 0
+let m_wrong = 0
 let k = 1
 while k <= 6
   meas tran t_ck when v(CKC)=$&mid rise=$&k
   meas tran t_dn when v(DONE)=$&mid rise=$&k
-  let dec = max(dec, t_dn - t_ck)
+  let m_dec = max(m_dec, t_dn - t_ck)
+  let tp2 = 1.3e-6 + (k - 1)*1e-6
+  if sgn[k-1] gt 0
+    meas tran t_brk when v(SPRPB)=$&mid rise=1 td=$&tp2
+    meas tran t_mak when v(SPFPB)=$&mid fall=1 td=$&tp2
+    meas tran t_brka when v(F1)=$&mid rise=1 td=$&tp2
+    meas tran t_maka when v(F1B)=$&mid fall=1 td=$&tp2
+  else
+    meas tran t_brk when v(SNRN)=$&mid fall=1 td=$&tp2
+    meas tran t_mak when v(SNFN)=$&mid rise=1 td=$&tp2
+    meas tran t_brka when v(F0B)=$&mid fall=1 td=$&tp2
+    meas tran t_maka when v(F0)=$&mid rise=1 td=$&tp2
+  end
+  let m_bbm = min(m_bbm, min(t_mak - t_brk, t_maka - t_brka))
   let tr = 1.65e-6 + (k - 1)*1e-6
   meas tran f1v find v(F1) at=$&tr
   meas tran f0v find v(F0) at=$&tr
   meas tran bsv find v(BS) at=$&tr
-  let pos = sgn[k-1] > 0
-  let ok = (pos and f1v > mid and f0v < mid and bsv > mid) or (not pos and f0v > mid and f1v < mid and bsv < mid)
-  let wrong = wrong + (1 - ok)
+  let pos = sgn[k-1] gt 0
+  let ok = (pos and f1v gt mid and f0v lt mid and bsv gt mid) or (not pos and f0v gt mid and f1v lt mid and bsv lt mid)
+  let m_wrong = m_wrong + (1 - ok)
   let k = k + 1
 end
-let nonoverlap_ns = nov*1e9
-let aza_lead_ns = aza*1e9
-let ine_lead_ns = ine*1e9
-let s1e_lead_ns = s1e*1e9
-let elec_gap_ns = egap*1e9
-let decide_ns = dec*1e9
+let nonoverlap_ns = m_nov*1e9
+let aza_lead_ns = m_aza*1e9
+let ine_lead_ns = m_ine*1e9
+let s1e_lead_ns = m_s1e*1e9
+let elec_gap_ns = m_egap*1e9
+let decide_ns = m_dec*1e9
+let bbm_ns = m_bbm*1e9
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "aza_lead_ns = $&aza_lead_ns"
 echo "ine_lead_ns = $&ine_lead_ns"
 echo "s1e_lead_ns = $&s1e_lead_ns"
 echo "elec_gap_ns = $&elec_gap_ns"
 echo "decide_ns = $&decide_ns"
-echo "f_wrong = $&wrong"
+echo "bbm_ns = $&bbm_ns"
+echo "f_wrong = $&m_wrong"
+wrdata dc_wave.txt v(AZA) v(INE) v(AZD) v(IN) v(S1E) v(S1) v(CKC) v(DONE) v(F1) v(F0) v(BS) v(SPRPB) v(SPFPB) v(SNRN) v(SNFN) v(AZ) v(RST)
 .endc
 .end

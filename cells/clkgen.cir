@@ -11,7 +11,8 @@
 * is chosen so that on every edge the switch that must open is driven from the node that moves first
 * (break before make): F1 rises before F1B falls (CgP plate PMOS: VRP gate F1, VFP gate F1B), F0B falls
 * before F0 rises (CgN plate NMOS: VRN gate F0B, VFN gate F0), SPRPB rises before SPFPB falls, SNRN
-* falls before SNFN rises. Output drivers: 0.65/1.3 um, ~0.7 ns edges on 50 fF at tt.
+* falls before SNFN rises; the latch's second node moves through long-channel devices, so the make
+* edge lags the break edge by ~1 ns although both drivers switch 50 fF. Output drivers: 0.65/1.3 um, 10-90 % rise 0.9 ns on 50 fF at tt, 1.15 ns at ss_cold.
 .subckt clkgen VDD VSS AZ P1 STB P2 RST Q QB DONE AZA AZAB INE INEB AZD AZDB IN INB SPRPB SPFPB SNRN SNFN F1 F1B F0 F0B S1 S1B S1E S1EB S2 S2B RS RSB CKC BS
 * --- input inverters
 M1 AZN AZ VSS VSS nfet_01v8 W=0.42 L=0.15 ; AZ' for the AZA NOR
@@ -28,10 +29,10 @@ M10 AZAI INI VSS VSS nfet_01v8 W=0.42 L=0.15 ; core NOR, pull-down
 M11 AZAI AZN NA1 VDD pfet_01v8 W=0.84 L=0.15 ; core NOR, series pull-up
 M12 NA1 INI VDD VDD pfet_01v8 W=0.84 L=0.15 ; core NOR, series pull-up
 * --- chain D1: AZAi -> AZDi, long-channel pair sets the AZ-start non-overlap and the AZA lead
-M13 DA1 AZAI VSS VSS nfet_01v8 W=0.42 L=3 ; D1 stage 1: long L for ~2 ns, loaded by stage 2
-M14 DA1 AZAI VDD VDD pfet_01v8 W=0.42 L=3 ; D1 stage 1
-M15 DA2 DA1 VSS VSS nfet_01v8 W=0.42 L=3 ; D1 stage 2
-M16 DA2 DA1 VDD VDD pfet_01v8 W=0.42 L=3 ; D1 stage 2
+M13 DA1 AZAI VSS VSS nfet_01v8 W=0.42 L=4 ; D1 stage 1: long L, loaded by stage 2: ~4 ns at ff_hot
+M14 DA1 AZAI VDD VDD pfet_01v8 W=0.42 L=4 ; D1 stage 1
+M15 DA2 DA1 VSS VSS nfet_01v8 W=0.42 L=4 ; D1 stage 2
+M16 DA2 DA1 VDD VDD pfet_01v8 W=0.42 L=4 ; D1 stage 2
 M17 AZDBI DA2 VSS VSS nfet_01v8 W=0.42 L=0.15 ; restores the edge: AZDB internal
 M18 AZDBI DA2 VDD VDD pfet_01v8 W=0.84 L=0.15 ; restores the edge
 M19 AZDI AZDBI VSS VSS nfet_01v8 W=0.42 L=0.15 ; AZD internal: INE NOR, F1 latch reset, AZDB driver
@@ -42,10 +43,10 @@ M22 INEI AZDI VSS VSS nfet_01v8 W=0.42 L=0.15 ; core NOR, pull-down
 M23 INEI AZ NE1 VDD pfet_01v8 W=0.84 L=0.15 ; core NOR, series pull-up
 M24 NE1 AZDI VDD VDD pfet_01v8 W=0.84 L=0.15 ; core NOR, series pull-up
 * --- chain D2: INEi -> INi, sets the AZ-end non-overlap and the INE lead
-M25 DE1 INEI VSS VSS nfet_01v8 W=0.42 L=3 ; D2 stage 1
-M26 DE1 INEI VDD VDD pfet_01v8 W=0.42 L=3 ; D2 stage 1
-M27 DE2 DE1 VSS VSS nfet_01v8 W=0.42 L=3 ; D2 stage 2
-M28 DE2 DE1 VDD VDD pfet_01v8 W=0.42 L=3 ; D2 stage 2
+M25 DE1 INEI VSS VSS nfet_01v8 W=0.42 L=4 ; D2 stage 1
+M26 DE1 INEI VDD VDD pfet_01v8 W=0.42 L=4 ; D2 stage 1
+M27 DE2 DE1 VSS VSS nfet_01v8 W=0.42 L=4 ; D2 stage 2
+M28 DE2 DE1 VDD VDD pfet_01v8 W=0.42 L=4 ; D2 stage 2
 M29 INBI DE2 VSS VSS nfet_01v8 W=0.42 L=0.15 ; restores the edge: IN' internal (SN drive NORs)
 M30 INBI DE2 VDD VDD pfet_01v8 W=0.84 L=0.15 ; restores the edge
 M31 INI INBI VSS VSS nfet_01v8 W=0.42 L=0.15 ; IN internal: AZA NOR, SP drive NANDs
@@ -74,10 +75,10 @@ M51 S1EB P1 VSS VSS nfet_01v8 W=0.65 L=0.15 ; S1EB driver
 M52 S1EB P1 VDD VDD pfet_01v8 W=1.3 L=0.15 ; S1EB driver
 M53 S1E S1EB VSS VSS nfet_01v8 W=0.65 L=0.15 ; S1E driver
 M54 S1E S1EB VDD VDD pfet_01v8 W=1.3 L=0.15 ; S1E driver
-M55 DS1 P1 VSS VSS nfet_01v8 W=0.42 L=1 ; S1 delay stage 1: sets the S1E lead
-M56 DS1 P1 VDD VDD pfet_01v8 W=0.42 L=1 ; S1 delay stage 1
-M57 DS2 DS1 VSS VSS nfet_01v8 W=0.42 L=1 ; S1 delay stage 2
-M58 DS2 DS1 VDD VDD pfet_01v8 W=0.42 L=1 ; S1 delay stage 2
+M55 DS1 P1 VSS VSS nfet_01v8 W=0.42 L=2 ; S1 delay stage 1: sets the S1E lead
+M56 DS1 P1 VDD VDD pfet_01v8 W=0.42 L=2 ; S1 delay stage 1
+M57 DS2 DS1 VSS VSS nfet_01v8 W=0.42 L=2 ; S1 delay stage 2
+M58 DS2 DS1 VDD VDD pfet_01v8 W=0.42 L=2 ; S1 delay stage 2
 M59 S1B DS2 VSS VSS nfet_01v8 W=0.65 L=0.15 ; S1B driver
 M60 S1B DS2 VDD VDD pfet_01v8 W=1.3 L=0.15 ; S1B driver
 M61 S1 S1B VSS VSS nfet_01v8 W=0.65 L=0.15 ; S1 driver
@@ -112,8 +113,8 @@ M87 L1B F1S NL1 VDD pfet_01v8 W=0.84 L=0.15 ; latch NOR series pull-up
 M88 NL1 L1 VDD VDD pfet_01v8 W=0.84 L=0.15 ; latch NOR series pull-up
 M89 L1 AZDI VSS VSS nfet_01v8 W=0.42 L=0.15 ; L1 = NOR(AZDi, L1B): F1 state, falls first on reset
 M90 L1 L1B VSS VSS nfet_01v8 W=0.42 L=0.15 ; latch NOR
-M91 L1 AZDI NL2 VDD pfet_01v8 W=0.84 L=0.15 ; latch NOR series pull-up
-M92 NL2 L1B VDD VDD pfet_01v8 W=0.84 L=0.15 ; latch NOR series pull-up
+M91 L1 AZDI NL2 VDD pfet_01v8 W=0.42 L=2 ; slow L1 rise: F1B falls, SPFPB closes ~1 ns after F1 rises, SPRPB opens
+M92 NL2 L1B VDD VDD pfet_01v8 W=0.42 L=2 ; slow series pull-up (break before make on set)
 M93 F1 L1B VSS VSS nfet_01v8 W=0.65 L=0.15 ; F1 driver (from the node that moves first on set)
 M94 F1 L1B VDD VDD pfet_01v8 W=1.3 L=0.15 ; F1 driver
 M95 F1B L1 VSS VSS nfet_01v8 W=0.65 L=0.15 ; F1B driver (from the node that moves first on reset)
@@ -137,8 +138,8 @@ M111 L0 F0SB NM1 VSS nfet_01v8 W=0.64 L=0.15 ; L0 = NAND(F0SB, L0B): F0 state, r
 M112 NM1 L0B VSS VSS nfet_01v8 W=0.64 L=0.15 ; latch NAND series pull-down
 M113 L0 F0SB VDD VDD pfet_01v8 W=0.42 L=0.15 ; latch NAND pull-up
 M114 L0 L0B VDD VDD pfet_01v8 W=0.42 L=0.15 ; latch NAND pull-up
-M115 L0B AZDBI NM2 VSS nfet_01v8 W=0.64 L=0.15 ; L0B = NAND(AZDB, L0): F0' state, rises first on reset
-M116 NM2 L0 VSS VSS nfet_01v8 W=0.64 L=0.15 ; latch NAND series pull-down
+M115 L0B AZDBI NM2 VSS nfet_01v8 W=0.42 L=2 ; L0B = NAND(AZDB, L0): F0' state, rises first on reset; slow fall
+M116 NM2 L0 VSS VSS nfet_01v8 W=0.42 L=2 ; slow series pull-down: F0, SNFN rise ~1 ns after F0B, SNRN fall
 M117 L0B AZDBI VDD VDD pfet_01v8 W=0.42 L=0.15 ; latch NAND pull-up
 M118 L0B L0 VDD VDD pfet_01v8 W=0.42 L=0.15 ; latch NAND pull-up
 M119 F0B L0 VSS VSS nfet_01v8 W=0.65 L=0.15 ; F0B driver (from the node that moves first on set)

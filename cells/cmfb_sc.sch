@@ -65,24 +65,24 @@ C {lab_pin.sym} 740 230 0 0 {name=l36 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 700 260 0 1 {name=l37 sig_type=std_logic lab=PI}
 C {lab_pin.sym} 740 290 0 0 {name=l38 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 740 260 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {PI: Cs+ bottom to CMC (~0.7 V, NMOS alone is on)} 760 300 0 0 0.15 0.15 {}
+T {PI: Cs+ bottom to CMC (0.72-0.77 V: LVT NMOS alone is on, Vov ~0.1 V at ss_cold)} 760 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 260 0 0 {name=M6 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 230 0 0 {name=l40 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 1060 260 0 1 {name=l41 sig_type=std_logic lab=PI}
 C {lab_pin.sym} 1100 290 0 0 {name=l42 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 1100 260 0 0 {name=l43 sig_type=std_logic lab=VSS}
 T {PI: Cs- bottom to CMC} 1120 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 260 0 0 {name=M7 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1460 230 0 0 {name=l44 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 1420 260 0 1 {name=l45 sig_type=std_logic lab=PA}
-C {lab_pin.sym} 1460 290 0 0 {name=l46 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1460 260 0 0 {name=l47 sig_type=std_logic lab=VSS}
-T {PA: Cs+ top to VCM (0.9 V: LVT NMOS, 125 ns to settle 50 fF)} 1480 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 260 0 0 {name=M8 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 230 0 0 {name=l48 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 1780 260 0 1 {name=l49 sig_type=std_logic lab=PA}
-C {lab_pin.sym} 1820 290 0 0 {name=l50 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1820 260 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 260 0 0 {name=M7 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1460 290 0 0 {name=l44 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 1420 260 0 1 {name=l45 sig_type=std_logic lab=PAB}
+C {lab_pin.sym} 1460 230 0 0 {name=l46 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1460 260 0 0 {name=l47 sig_type=std_logic lab=VDD}
+T {PA: Cs+ top to VCM (0.9 V: LVT PMOS, an LVT NMOS is below threshold at ss_cold)} 1480 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 260 0 0 {name=M8 W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 290 0 0 {name=l48 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 1780 260 0 1 {name=l49 sig_type=std_logic lab=PAB}
+C {lab_pin.sym} 1820 230 0 0 {name=l50 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1820 260 0 0 {name=l51 sig_type=std_logic lab=VDD}
 T {PA: Cs- top to VCM} 1840 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 420 0 0 {name=M9 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 390 0 0 {name=l52 sig_type=std_logic lab=BP}

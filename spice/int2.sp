@@ -15,7 +15,7 @@ XC VDD VSS O1P O1N SP2 SN2 SP2 SN2 O2P O2N VCM VBN CMC2 CMC2 VBC2 S1 S1B S1E S1E
 * the CMFB, CMCI to the OTA's sinks) brought out for the benches' loop breaks; int2 ties them. VBC out for the benches.
 .subckt int2_core VDD VSS O1P O1N SP2 SN2 GP2 GN2 O2P O2N VCM VBN CMCO CMCI VBC S1 S1B S1E S1EB S2 S2B RS RSB AZD AZDB IN INB
 XOTA VDD VSS GP2 GN2 O2P O2N CMCI VBN VBC ota_fc
-XCM VDD VSS O2P O2N CMCO VCM VBC AZD AZDB IN INB cmfb_sc
+XCM VDD VSS O2P O2N CMCO VCM VBC AZD AZDB IN INB RS cmfb_sc
 * Cf2: 2 x 50 fF a side
 XCF1 SP2 O2N sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 XCF2 SP2 O2N sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
@@ -34,14 +34,15 @@ XMS1NP AP S1 O1P VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29
 XMS1PP AP S1B O1P VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XMS1NN AN S1 O1N VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMS1PN AN S1B O1N VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-* S1E: B plates to VCM (0.9 V, LVT NMOS W=1, opens first)
-XMS1EP BP S1E VCM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-XMS1EN BN S1E VCM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-* S2: A plates to VCM, B plates to the summing nodes (both near 0.9 V: LVT NMOS W=1)
-XMS2AP AP S2 VCM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-XMS2AN AN S2 VCM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-XMS2BP BP S2 SN2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-XMS2BN BN S2 SP2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+* S1E: B plates to VCM, opens first (bottom-plate sampling). LVT PMOS W=2 L=0.35 (gate S1EB): at 0.9 V an LVT
+* NMOS is below threshold at ss_cold.
+XMS1EP BP S1EB VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMS1EN BN S1EB VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+* S2: A plates to VCM, B plates to the summing nodes (both near 0.9 V): LVT PMOS W=2 L=0.35 (gate S2B)
+XMS2AP AP S2B VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMS2AN AN S2B VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMS2BP BP S2B SN2 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMS2BN BN S2B SP2 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 * RS: Cf2 shorted in reset, transmission gates (O2 may sit anywhere in its swing when reset starts)
 XMRNP SP2 RS O2N VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMRPP SP2 RSB O2N VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1

@@ -18,7 +18,7 @@ xclk VDD VSS AZ P1 STB P2 RST Q QB DONE AZA AZAB INE INEB AZD AZDB IN INB SPRPB 
 * Quantizer on the second integrator's outputs: y = V(O2P) - V(O2N).
 xq VDD VSS O2P O2N CKC Q QB DONE quantizer
 * First integrator: XP is the sensor's mass SM, XN carries the replica.
-xi1 VDD VSS SM XN O1P O1N VCM VBN AZA AZAB INE INEB AZD AZDB IN INB int1
+xi1 VDD VSS SM XN O1P O1N VCM VBN AZA AZAB INE INEB AZD AZDB IN INB RS int1
 * Second (bilinear) integrator.
 xi2 VDD VSS O1P O1N O2P O2N VCM VBN S1 S1B S1E S1EB S2 S2B RS RSB AZD AZDB IN INB int2
 * Electrode and gain-array reference switches, gain arrays, replica.
