@@ -3,6 +3,13 @@
 * the bench sensor with its pads, and the IP. accel_g and the code bits are .params of the deck.
 .include ../spice/nyacap.sp
 
+* Simulator settings for the 400-sample whole-circuit runs (run time, R6): KLU for the ~600-device
+* matrix, device bypass for the idle logic, vntol 100 uV (0.13 fC on the 1.3 pF summing node, two
+* orders below the 12.6 fC signal charge at 2 g). Step control (chgtol, trtol) stays at ngspice's
+* defaults: looser values let the steps straddle the sequencer's clock edges, and its flops then took
+* wrong states (docs/design-notes.md).
+.options klu bypass=1 vntol=1e-4
+
 * Supply: bench source with 0.5 ohm and decoupling. IBIAS is fed from the same supply node.
 vdd vdd_s 0 {vdd}
 rdd vdd_s vdd 0.5
@@ -25,8 +32,8 @@ rcm vcm_s vcm 50
 ccm vcm 0 1n
 * Bias current into IBIAS (10 uA).
 ibias vdd ibias 10u
-* 8 MHz clock with 1 ns edges through 50 ohm; reset low for the first 0.5 us (R11).
-vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
+* 8 MHz clock with 0.2 ns edges (a clock buffer's) through 50 ohm; reset low for the first 0.5 us (R11).
+vclk clk_s 0 pulse(0 {vdd} 10n 0.2n 0.2n 62.3n 125n)
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 0.5u 0 0.501u {vdd})
 rrst rst_s rst_n 50

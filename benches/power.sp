@@ -8,7 +8,7 @@
 .control
 set num_threads=1
 save vdd#branch vrp#branch vrn#branch vfp#branch vfn#branch vcm#branch v(vdd_s)
-tran 25n 50u 0 5n
+tran 25n 50u 0 20n
 let pv = -v(vdd_s)*i(vdd)
 meas tran p_vdd avg pv from=5u to=50u
 meas tran i_vrp avg i(vrp) from=5u to=50u

@@ -11,7 +11,7 @@
 .control
 set num_threads=1
 save v(bs) v(xout) v(xdut.p2)
-tran 25n 401.6u 0 5n
+tran 25n 400.6u 0 20n
 linearize v(bs) v(xout) v(xdut.p2)
 set wr_singlescale
 set wr_vecnames

@@ -28,6 +28,8 @@ FIRST_SCORED = 41        # first sample of the scored window (1-based)
 SAMPLE_DELAY = 150e-9    # bit and ratio read this long after the rising edge of p2
 HIGH_MIN_V = 0.8         # a logic-high bs reaches at least this (half the lowest supply, 1.62 V)
 LOW_FRAC = 0.2           # a logic-low bs falls below this fraction of the column's maximum
+SAMPLE_PERIOD = 1e-6     # one sample = 8 slots of the 8 MHz clock: p2 rises once a microsecond
+PERIOD_TOL = 0.02        # an edge spacing further than this share from SAMPLE_PERIOD is a slot error
 
 
 class BitstreamError(ValueError):
@@ -133,6 +135,12 @@ def sample_bitstream(t, bs, xout, p2, n=N_SAMPLES, delay=SAMPLE_DELAY):
     if len(ts) < n:
         raise BitstreamError(f"only {len(ts)} samples in the data, {n} needed")
     ts = ts[:n]
+    spacing = np.diff(ts)
+    off = np.nonzero(np.abs(spacing - SAMPLE_PERIOD) > PERIOD_TOL * SAMPLE_PERIOD)[0]
+    if len(off):
+        k = int(off[0])
+        raise BitstreamError(f"p2 rises {spacing[k] * 1e6:.4g} us after sample {k + 1}, not one sample "
+                             f"({SAMPLE_PERIOD * 1e6:g} us) later: the sequencer skipped or repeated a slot")
     bits = (np.interp(ts, t, bs) > 0.5 * bmax).astype(int)
     ratio = np.interp(ts, t, xout)
     return bits, ratio

@@ -256,3 +256,21 @@ def test_missing_column_fails(tmp_path):
 def test_empty_file_fails(tmp_path):
     (tmp_path / "static.txt").write_text("")
     assert run_post(tmp_path).returncode != 0
+
+
+def test_slot_error_in_p2_fails():
+    """A sample whose p2 edge comes 0.875 us after the previous one (a skipped slot) must fail."""
+    bits = [1, 0] * 210
+    t, bs, x, p2 = table(bits, lambda t: 0.0 * t)
+    k = np.floor(t / T_S).astype(int)
+    shifted = (k == 100) & (t % T_S >= 505e-9) & (t % T_S < 630e-9)
+    p2 = np.where(shifted, VDD, p2)            # sample 101's p2 rises one slot early
+    with pytest.raises(bsm.BitstreamError, match="skipped or repeated"):
+        bsm.sample_bitstream(t, bs, x, p2)
+
+
+def test_regular_p2_passes_the_period_check():
+    bits = [1, 0] * 210
+    t, bs, x, p2 = table(bits, lambda t: 0.0 * t)
+    b, _ = bsm.sample_bitstream(t, bs, x, p2)
+    assert len(b) == 400
