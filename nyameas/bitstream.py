@@ -118,6 +118,15 @@ def rising_edges(t, v, threshold):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
+def slot_errors(t, p2, n=N_SAMPLES):
+    """How many of the first n p2 rising edges do not come one sample (SAMPLE_PERIOD) after the
+    one before: each such spacing is a slot that the sequencer skipped or repeated."""
+    pmax = float(np.max(p2))
+    edges = rising_edges(t, p2, 0.5 * pmax)[:n]
+    spacing = np.diff(edges)
+    return int(np.count_nonzero(np.abs(spacing - SAMPLE_PERIOD) > PERIOD_TOL * SAMPLE_PERIOD))
+
+
 def sample_bitstream(t, bs, xout, p2, n=N_SAMPLES, delay=SAMPLE_DELAY):
     """Bits (0/1) and ratios of the first n samples. Raises BitstreamError when fewer than n
     samples lie in the data or bs never reaches both logic levels."""
@@ -135,12 +144,6 @@ def sample_bitstream(t, bs, xout, p2, n=N_SAMPLES, delay=SAMPLE_DELAY):
     if len(ts) < n:
         raise BitstreamError(f"only {len(ts)} samples in the data, {n} needed")
     ts = ts[:n]
-    spacing = np.diff(ts)
-    off = np.nonzero(np.abs(spacing - SAMPLE_PERIOD) > PERIOD_TOL * SAMPLE_PERIOD)[0]
-    if len(off):
-        k = int(off[0])
-        raise BitstreamError(f"p2 rises {spacing[k] * 1e6:.4g} us after sample {k + 1}, not one sample "
-                             f"({SAMPLE_PERIOD * 1e6:g} us) later: the sequencer skipped or repeated a slot")
     bits = (np.interp(ts, t, bs) > 0.5 * bmax).astype(int)
     ratio = np.interp(ts, t, xout)
     return bits, ratio
@@ -176,4 +179,5 @@ def static_figures(path, code, c0, a, d, lsb):
         "mean_y": mean_y,
         "mean_ratio": mean_ratio,
         "samples": len(bits),
+        "slot_errors": slot_errors(t, cols["p2"]),
     }

@@ -4,7 +4,8 @@
 
 Reads $SIGNOFF_DIR/static.txt (else ./static.txt) and prints, as "name = number":
 err_fs_pct (100 |mean_y - G mean_ratio|, loop full scale 1), gain_meas (mean_y / mean_ratio),
-gain_nom (G of the code), mean_y, mean_ratio, samples. Exits non-zero with a message on a missing
+gain_nom (G of the code), mean_y, mean_ratio, samples, slot_errors (P2 edges not one sample
+apart: a slot skipped or repeated by the sequencer in that run). Exits non-zero with a message on a missing
 file, fewer than 400 samples, non-numbers, or a bs column that never reaches both logic levels.
 See nyameas/bitstream.py for the sampling and the estimator.
 """
@@ -34,6 +35,7 @@ def main(argv=None):
     for name in ("err_fs_pct", "gain_meas", "gain_nom", "mean_y", "mean_ratio"):
         print(f"{name} = {fig[name]:.6g}")
     print(f"samples = {fig['samples']}")
+    print(f"slot_errors = {fig['slot_errors']}")
     return 0
 
 

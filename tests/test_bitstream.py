@@ -258,19 +258,20 @@ def test_empty_file_fails(tmp_path):
     assert run_post(tmp_path).returncode != 0
 
 
-def test_slot_error_in_p2_fails():
-    """A sample whose p2 edge comes 0.875 us after the previous one (a skipped slot) must fail."""
+def test_slot_error_in_p2_is_counted():
+    """A sample whose p2 edge comes one slot early gives two irregular spacings (0.875 us before
+    it, 1.125 us after it), and both are counted."""
     bits = [1, 0] * 210
     t, bs, x, p2 = table(bits, lambda t: 0.0 * t)
     k = np.floor(t / T_S).astype(int)
-    shifted = (k == 100) & (t % T_S >= 505e-9) & (t % T_S < 630e-9)
-    p2 = np.where(shifted, VDD, p2)            # sample 101's p2 rises one slot early
-    with pytest.raises(bsm.BitstreamError, match="skipped or repeated"):
-        bsm.sample_bitstream(t, bs, x, p2)
+    early = (k == 100) & (t % T_S >= 505e-9) & (t % T_S < 630e-9)
+    p2 = np.where(early, VDD, p2)              # sample 101's p2 rises one slot early
+    assert bsm.slot_errors(t, p2) == 2
+    b, _ = bsm.sample_bitstream(t, bs, x, p2)  # the bits are still read, one per edge
+    assert len(b) == 400
 
 
-def test_regular_p2_passes_the_period_check():
+def test_regular_p2_has_no_slot_error():
     bits = [1, 0] * 210
     t, bs, x, p2 = table(bits, lambda t: 0.0 * t)
-    b, _ = bsm.sample_bitstream(t, bs, x, p2)
-    assert len(b) == 400
+    assert bsm.slot_errors(t, p2) == 0

@@ -12,17 +12,24 @@ the other input; the second integrator is bilinear, so the loop needs no second 
 ## Block diagram
 
 ```
-           VRP VRN VFP VFN                        VCM  IBIAS
-            |   |   |   |                          |     |
-   SP ----[frontend: electrode switches,    ]      |  [bias]--VBN--+-----------+
-   SN ----[ gain arrays CgP/CgN on XP,      ]      |               |           |
-   SM ==XP=[ replica on XN                  ]==XP,XN==[int1: OTA1 + CMFB + Cf1, AZ]==x1==[int2: bilinear, Cs2, Cd2=2Cs2 crossed]==y==[quantizer: StrongARM + SR]--Q--+
-  GAIN[2:0]->[                               ]                                                                                                                    |
-            ^ SPRPB SPFPB SNRN SNFN AZD F1 F0                 ^ AZA INE AZD IN                ^ S1 S1E S2 RS                         ^ CKC                      |
-            +-------------------------------------------[clkgen: non-overlap, early phases, DONE-gated P2 drives]<--DONE, Q----------------------------------+--> BS
-                                                                     ^ AZ P1 STB P2 RST
-   CLK, RST_N -----------------------------------------------[nyacap_seq: 3-bit slot counter, kit standard cells]
+ bench sensor (OpenVAF)             Nyacap
+ +----------------+        +--------------------------------------------------------------------+
+ | C+  SP o-------|--------|-> frontend: SP to VRN | VRP | VFP, SN to VRP | VRN | VFN             |
+ |     SM o-------|---XP---|-> gain arrays CgP, CgN (3 bits on XP) ---- replica 1.33 pF on XN   |
+ | C-  SN o-------|        |        |XP                                    |XN                    |
+ +----------------+        |   int1: OTA1 (folded cascode) + SC CMFB, Cf1 400 fF, AZ switches,  |
+                           |         bleed caps            | x1 = V(O1P) - V(O1N)                 |
+                           |   int2: OTA2 + SC CMFB, Cs2 = 50 fF (P1 -> P2), Cd2 = 100 fF        |
+                           |         cross-coupled, Cf2 = 100 fF | y = x2 + 2 s                   |
+                           |   quantizer: StrongARM + SR latch -> Q, DONE                        |
+                           |   clkgen: non-overlapping AZ/IN, early phases, DONE-gated P2 drives |
+                           |   nyacap_seq: 3-bit slot counter (kit standard cells)  <- CLK RST_N |
+                           |   bias: IBIAS diode -> VBN                                          |
+                           +--> BS (1 MHz bitstream)    VRP VRN VFP VFN VCM IBIAS GAIN[2:0] ------+
 ```
+
+One sample is 8 slots of the 8 MHz CLK: slot 0 autozero (AZ), slots 1-3 feedforward (P1), slot 4
+decision, slots 5-7 feedback (P2).
 
 ## Results (latest CI run)
 
