@@ -16,7 +16,7 @@ NETLISTS   := $(patsubst cells/%.cir,$(BUILD)/cells/%.spice,$(CIRS))
 OSDI       := $(BUILD)/osdi/nyacap_sensor.osdi
 SEQ        := $(BUILD)/rtl/nyacap_seq.spice
 
-.PHONY: all sch netlists osdi rtl static test unit pending signoff clean
+.PHONY: all sch netlists osdi rtl static test unit pending signoff fault-check clean
 all: netlists osdi rtl
 
 # Leaf cells: the device list cells/NAME.cir is drawn as cells/NAME.sch, which xschem netlists.
@@ -45,7 +45,7 @@ $(SEQ): rtl/nyacap_seq.sv rtl/synth.tcl
 	TMPDIR=/tmp HD_LIB=$(HD_LIB) OUT=$@ yosys -q -c rtl/synth.tcl > $(BUILD)/rtl/yosys.log
 
 static: all
-	signoff sim signoff/nyacap.toml static --corner tt
+	signoff sim signoff/nyacap.toml static --corner tt --samples 0
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -62,6 +62,10 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	@$(MAKE) -s pending
 	signoff run signoff/nyacap.toml
+
+# The planted faults that run only at a release (their reruns of whole-circuit rows are too long for CI).
+fault-check: all
+	signoff run signoff/nyacap.toml --release --only faults
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,4 @@
-* clkgen: switch phases of the modulator from the sequencer's slot enables (common.md, architecture section 4).
+* clkgen: switch phases of the modulator from the sequencer's slot enables ("Nyacap architecture", section 4).
 * Core: two cross-coupled NOR gates with delay chains make the non-overlapping AZ / IN pair with early phases.
 *   AZAi = NOR(AZ', INi)    AZA rises after IN has fallen, falls first when AZ falls.
 *   AZDi = AZAi delayed (chain D1)   AZD rises after AZA, falls after AZA (AZA lead = D1).

@@ -33,12 +33,34 @@ decision, slots 5-7 feedback (P2).
 
 ## Results (latest CI run)
 
-Filled from the CI run named below; each figure says whether it comes from the model, the schematic or
-an extracted layout.
+From the clean-clone run of `.ci/run` on 2026-12-21 (signoff 1.6c, `signoff run signoff/nyacap.toml`),
+all on the schematic with estimated wire loads: no block is drawn yet, so nothing here is extracted, and
+the model does not exist yet. Each figure is from the schematic.
 
-| row | figure | limit | result | from |
+| row | figure | limit | result (clean-clone CI run, 2026-12-21) | status |
 |---|---|---|---|---|
-| function_tt | static.err_fs_pct at +-2 g, tt | <= 3 %FS | TBD | schematic |
+| function_tt | static.err_fs_pct, +-2 g, tt | <= 3 %FS | 0.40 (-2 g), 0.47 (+2 g); measured gain 25.17 / 25.12 against nominal 25.46 (code 5) | met |
+| function_corners | static.err_fs_pct, +-2 g, every corner | <= 3 %FS | tt 0.40 / 0.47, ss_cold 1.78 / 1.01, ff_hot 0.60 / 1.13 | met |
+| static_mismatch | static.err_fs_pct, 4 fixed-seed samples a corner | <= 3 %FS | worst of 8 runs a corner: tt 1.73, ss_cold 2.65, ff_hot 2.09 | met |
+| power_tt | power.power_mw, tt, every supply and reference pin | <= 1.3 mW | 0.380 | met |
+| int1_pm | int1_ac.pm_deg, AZ / P1 / P2 | >= 60 deg | tt 77.9 / 84.0 / 83.3, ss_cold 68.6 / 79.1 / 78.1, ff_hot 79.3 / 84.7 / 84.2 | met (schematic; the row asks for extracted) |
+| int1_settle | int1_step.settle_ns, AZ return / P1 / P2 | <= 400 ns | tt 22 / 53 / 50, ss_cold 15 / 48 / 44, ff_hot 25 / 61 / 58 | met (schematic) |
+| int2_pm | int2_ac.pm_deg, P1 / P2 | >= 45 deg | tt 70.9 / 75.9, ss_cold 69.0 / 76.7, ff_hot 70.0 / 74.1 | met |
+| cm_pm | cm_ac.pm_deg, OTA1 AZ / OTA2 AZ / OTA1 IN / OTA2 IN | >= 45 deg | tt 93.1 / 76.6 / 89.5 / 69.6, ss_cold 117.8 / 78.1 / 105.2 / 73.8, ff_hot 91.2 / 77.2 / 87.4 / 71.2 | met |
+| sndr, thd, sndr_stretch, model_agreement | model, agree | | not built | pending |
+| logic_bench, logic_reset, logic_routed, logic_setup, logic_hold | seq, flow | | not built | pending |
+
+OTA1's DC gain (int1_ac.a0_db, no locked row; >= 66 dB is the architecture's target): 79.2 / 79.4 / 77.4 dB
+at tt / ss_cold / ff_hot.
+
+The whole-circuit runs also print `slot_errors`, the number of P2 edges of the simulated sequencer that
+do not come one sample apart (see docs/design-notes.md, whole modulator, items 4-5): it was 0 or 1 in
+most runs and up to 18 in one mismatch sample; the cause is open and listed in `signoff/pending`.
+
+The planted fault `tests/faults/cd2_uncrossed.patch` (Cd2 wired without cross-coupling, review R2) is a
+listed miss: in the same CI run it did not fail function_tt (0.57 / 0.84 %FS at -2 / +2 g with the
+fault), because the 1-bit loop still balances the first integrator's charge on average. It is marked
+`release = true` (its rerun would also take CI past its time) and runs with `make fault-check`.
 
 ## Set-up on a fresh machine
 

@@ -25,7 +25,11 @@ hand runs were plain ngspice decks. Figures here are schematic-level unless said
    time points 3.5x but tripled the iterations per point. What helped: KLU (matrix factor time halved),
    device bypass with vntol = 100 uV (load time -25 %), chgtol = 0.1 fC and trtol = 10 (-20 %
    iterations). These are set in benches/modulator_bench.sp for the whole-circuit runs only. The 4-minute
-   target per 400-sample run (R6) is not met: see the run time recorded below.
+   target per 400-sample run (R6) is not met. Measured run time of one 400-sample static run (one
+   ngspice process, one thread): 17 min CPU at tt alone (second run, 1 ns clock edges); with the final
+   bench settings 20 min at tt, ~24 min at ss_cold and ~20 min at ff_hot, each beside seven other runs,
+   in the clean-clone run of .ci/run of 2026-12-21, whose spec check took 1 h 38 min for its 30 whole-
+   circuit runs on 8 cores, and the fault check 19 min more: 117 min in all (aim: 30 min, limit 120).
 
 4. The second 400-sample static run at tt finished (17 min CPU) but its post step failed: "only 384
    samples in the data, 400 needed". Cause: the sequencer's P2 did not come once a microsecond; the
@@ -51,6 +55,16 @@ hand runs were plain ngspice decks. Figures here are schematic-level unless said
    first version of the measurement refused such runs outright; that made the row unmeasured for an
    artifact of the simulator, not of the circuit. Open: find the cause, or show the sequencer clean with
    a finer step around the clock edges within the run-time budget.
+
+6. The planted fault (Cd2 without cross-coupling, R2) did not fail function_tt: with it the static runs
+   gave 0.57 / 0.84 %FS at -2 / +2 g (clean-clone run of .ci/run, 2026-12-21); a 30 us hand run of the
+   faulted circuit had shown the bitstream stuck at 1 for 20 samples, which was taken for a catch too
+   early. Cause: the mean of a 1-bit loop is set by the first integrator's charge balance; with the
+   wrong-sign direct path the second stage is unstable in the linear sense but the clipped loop settles
+   into a bounded pattern whose mean still balances that charge. The static mean is blind to R2. Fix
+   not done: the fault stays as a listed miss (release = true, 'fault_circuit' in signoff/pending) until a
+   row that it moves exists; the open-loop sign check (benches/sign_check.sp, dy_p1_units would read
+   -2) and the model's SNDR are the figures that see it.
 
 ## Integrators (int1, int2, ota_fc, cmfb_sc, cf_array, bias)
 
