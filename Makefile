@@ -58,9 +58,7 @@ signoff: all
 	signoff run signoff/nyacap.toml
 
 # The test command: unit tests of the project's own measurements, the open items, then the sign-off run.
-test: all
-	$(PYTHON) -m pytest -q tests
-	@$(MAKE) -s pending
+test: all unit pending
 	signoff run signoff/nyacap.toml
 
 # The planted faults that run only at a release (their reruns of whole-circuit rows are too long for CI).
