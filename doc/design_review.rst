@@ -77,7 +77,7 @@ block is drawn yet) unless it says otherwise, and names its run: "CI run" is the
      - medium
      - 8 MHz clock and 8 slots; saved nodes only; the sequencer event-driven (R14)
      - ``make speed`` (26 us side by side); the CI run's wall time (README)
-     - open: the clean-clone CI run of 2026-12-22 took 72 min 53 s on 8 cores, 400-sample runs 18-21
+     - open: the clean-clone CI runs of 2026-12-22 took 72 min 53 s and 71 min 12 s on 8 cores, 400-sample runs 18-21
        min each eight at a time; see R14 (pending ``run_time``)
    * - R7
      - Heaviest-loaded phase is AZ, not P1
@@ -142,7 +142,9 @@ block is drawn yet) unless it says otherwise, and names its run: "CI run" is the
        kit cells on transistors (``spice/seq.sp``)
      - ``make speed`` (ratio against the kit-cell deck, side by side); the CI run's wall time
      - partly: the whole-circuit runs use it (0 slot errors); 26 us take 44,743 iterations against
-       49,272, CPU ratio 1.73 and 2.10 in two pairs, under the 2.5x asked (pending ``run_time``)
+       49,272, CPU ratio 1.73-2.10 in three side-by-side pairs, under the 2.5x asked; unmet after three
+       recorded attempts (design notes, event-driven sequencer, items 7, 10, 11: 2.5x needs the
+       ideal-phase floor itself) (pending ``run_time``)
    * - R15
      - d_cosim starts the run outside reset
      - outputs 0 through the operating point: XP at 1.71 V, the mass pulled by 0.73 g

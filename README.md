@@ -34,26 +34,22 @@ decision, slots 5-7 feedback (P2).
 
 ## Results (latest CI run)
 
-From the clean-clone run of `.ci/run` on 2026-12-22 (signoff 1.6c, `make test`: `signoff run
-signoff/nyacap.toml`, commit "Pending: the crossings' open findings"), 72 min 53 s on 8 cores (514 min of
-CPU), against the 60 minutes aimed at. Every figure is from the schematic with estimated wire loads: no
-block is drawn yet, nothing is extracted, and the model does not exist yet. The whole-circuit runs use the
-event-driven sequencer (spice/seq.sp).
+From the clean-clone run of `.ci/run` on 2026-12-22 on commit "speed_kit: say what the reference deck is" (signoff
+1.6c, `make test`: `signoff run signoff/nyacap.toml`): **SIGNOFF OPEN**, exit 0, 71 min 12 s on 8 cores (523 min
+of CPU), against the 60 minutes aimed at ('run_time' in signoff/pending). Every figure is from the schematic with
+estimated wire loads: no block is drawn yet, nothing is extracted, and the model does not exist yet. The
+whole-circuit runs use the event-driven sequencer (spice/seq.sp). Every one of the 30 static runs measured 400
+samples with no slot error; with the bench sensor's over-range stops no run started at contact (the previous
+run's failure, doc/design_notes.md, whole modulator, item 7). The six function runs read as in the previous
+clean-clone run of the same day; the block rows' worst figures in this run's table are the same (power 0.37773 mW,
+int1_pm 68.602 deg, int1_settle 60.6 ns, int2_pm 69.031 deg, cm_pm 69.582 deg); the per-phase figures below are
+the previous run's.
 
-That run ended **SIGNOFF FAIL**, on static_mismatch alone: four mismatch samples started with the bench
-sensor's proof mass at or past contact (x/d0 = 0.977 at ss_cold sample 4, -2 g; -0.969 at ff_hot sample 1,
-+2 g; -1.03 and -1.007 at ff_hot samples 1 (-2 g) and 3 (+2 g)), an equilibrium of the sensor model's
-electrostatic force near contact that the operating point reached; two gave 51.5 and 45.9 %FS, two stopped
-with "timestep too small". The bench sensor now has over-range stops at +-0.9 d0 (doc/design_notes.md, whole
-modulator, item 7). The four decks of that run, run again by hand with the rebuilt sensor model (same seeds,
-nothing else changed), give: ss_cold sample 4, -2 g: 1.74 %FS (x/d0 -0.0156 at time 0); ff_hot sample 1, -2 g: 0.27; ff_hot sample 1, +2 g: 0.47; ff_hot sample 3, +2 g: 1.58; each 400 samples with no slot error (hand runs of the CI run's decks, schematic). With them the worst of static_mismatch would read 2.70 %FS (ss_cold), within 3 %FS. The whole of `.ci/run` was not run again on the
-final tree.
-
-| row | figure | limit | result (clean-clone CI run, 2026-12-22) | status |
+| row | figure | limit | result (clean-clone CI run, 2026-12-22, schematic) | status |
 |---|---|---|---|---|
 | function_tt | static.err_fs_pct, +-2 g, tt | <= 3 %FS | 0.24 (-2 g), 0.72 (+2 g); measured gain 25.29 / 24.94 against nominal 25.46 (code 5) | met |
 | function_corners | static.err_fs_pct, +-2 g, every corner | <= 3 %FS | tt 0.24 / 0.72, ss_cold 1.69 / 1.03, ff_hot 0.65 / 0.82 | met |
-| static_mismatch | static.err_fs_pct, 4 fixed-seed samples a corner | <= 3 %FS | worst of the runs that started at rest: tt 1.97, ss_cold 2.70, ff_hot 2.14; four runs started at contact (above) | failed in that run; see above |
+| static_mismatch | static.err_fs_pct, 4 fixed-seed samples a corner, +-2 g | <= 3 %FS | worst: tt 1.97, ss_cold 2.70, ff_hot 2.14 (all 24 runs measured) | met |
 | power_tt | power.power_mw, tt, every supply and reference pin | <= 1.3 mW | 0.378 | met |
 | int1_pm | int1_ac.pm_deg, AZ / P1 / P2 | >= 60 deg | tt 77.9 / 84.0 / 83.3, ss_cold 68.6 / 79.1 / 78.1, ff_hot 79.3 / 84.7 / 84.2 | met (schematic; the row asks for extracted) |
 | int1_settle | int1_step.settle_ns, AZ return / P1 / P2 | <= 400 ns | tt 22 / 53 / 50, ss_cold 15 / 48 / 44, ff_hot 25 / 61 / 58 | met (schematic) |
@@ -72,8 +68,9 @@ DC loop gain and margin). `cd2_uncrossed` (Cd2 without cross-coupling, R2) stays
 function_tt, release only (`make fault-check`).
 
 Run time (`make speed`, 26 us of the static deck side by side): the event-driven deck takes 44,743
-iterations against 49,272 for the same deck with the kit-cell sequencer (the first build's bench settings), 1.73x and 2.10x less CPU in two pairs;
-the 2.5x asked is not met ('run_time' in signoff/pending). Crossing corners (`make crossings`): every
+iterations against 49,272 for the same deck with the kit-cell sequencer (the first build's bench settings), 1.73-2.10x less CPU in three pairs;
+the 2.5x asked is not met after three recorded attempts: it would need the ideal-phase floor itself
+('run_time' in signoff/pending; doc/design_notes.md, event-driven sequencer, item 11). Crossing corners (`make crossings`): every
 block bench meets its row at ff_hot_lv, ss_cold_clow and ff_hot_chigh; two open findings are listed in
 signoff/pending (doc/design_notes.md, Crossings).
 

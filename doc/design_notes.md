@@ -439,6 +439,37 @@ kit-cell decks (static_kit, make seq-kit, make speed). Runs: signoff sim at tt u
    share the bench clock, 10 % does not reach the 2.5x asked, and the accuracy was shown on one point only.
    'run_time' stays open with the measured figures.
 
+11. Run time, third set of trials, and why 2.5x is out of reach with this deck. Runs: the tt deck of
+   `signoff sim signoff/nyacap.toml speed --corner tt` (26 us, +2 g, event-driven, as built), copied and
+   changed one setting at a time, each run with `ngspice -b` in its own folder, all started together
+   with `signoff sim ... speed_kit --corner tt` beside them (7 processes on 8 cores; CPU in seconds,
+   from rusage all, moves by +-20 % with the load, the counts are exact):
+   | deck | iterations | accepted | rejected | CPU s | load s | factor s |
+   |---|---|---|---|---|---|---|
+   | kit-cell sequencer (speed_kit, first build's bench settings) | 49,272 | 10,083 | - | 118.7 | 82.3 | - |
+   | event-driven, as built | 44,743 | 9,798 | 798 | 59.3 | 39.0 | 8.5 |
+   | method=gear | 58,603 | 11,848 | 1,866 | 72.4 | 46.5 | 12.6 |
+   | bypass=0 (the deck has bypass=1) | 43,703 | 9,811 | 807 | 74.8 | 54.8 | 8.7 |
+   | sparse in place of KLU | 44,559 | 9,789 | 792 | 73.4 | 45.8 | 16.3 |
+   | clock edges 1 ns (from 0.2 ns) | 42,542 | 8,810 | 784 | 60.8 | 40.4 | 9.0 |
+   | xtrtol 10 | 41,047 | 8,979 | 595 | 61.2 | 40.8 | 9.0 |
+   | abstol 1e-10 | 43,738 | 9,824 | 808 | 55.6 | 36.4 | 8.2 |
+   | 1 ns edges + xtrtol 10 | 40,906 | 8,463 | 584 | 58.1 | 38.8 | 8.5 |
+   | 1 ns edges + xtrtol 10 + abstol 1e-10 | 39,615 | 8,464 | 582 | 47.2 / 60.4 (two runs) | 39.7 | 9.6 |
+   (gear, bypass=0 and sparse ran in a first batch of five with the as-built deck at 60.4 s.) Gear, sparse
+   and bypass off are all slower; the deck's own KLU, bypass and vntol 1e-4 are already the fast choices.
+   Analysis: side by side, an iteration costs 2.41 ms in the kit-cell deck and 1.32 ms in the event-driven
+   one (the sequencer's transistors are gone from every load); 2.5x then needs at most 49,272 x 2.41 /
+   (2.5 x 1.32) = ~36,000 iterations for the 26 us, which is the ideal-phase floor itself (36,245, item 7:
+   phases from ideal sources, no input cells). What lies between the deck and that floor is the clock
+   input cell that section 4 asks for (~24 % of the iterations, item 7) and nothing else measurable; the
+   best of the settings above, which loosens ngspice's truncation and current tolerances, reaches 39,615
+   iterations, ~2.27x at these costs, and is not adopted (accuracy shown on one 400-sample point only, item
+   10). So the 2.5x of the budget is out of reach with the input cell on transistors and ngspice's own
+   tolerances. Three recorded attempts (item 7, the event-driven sequencer with xtrtol 7; item 10, bench
+   and solver settings and a smooth clock; this item): 'run_time' stays in signoff/pending, unmet, with its
+   best figure (2.00x side by side in this batch, 1.73-2.10x in item 7).
+
 ## Sensor, front end, bitstream measurement
 
 1. sensor_check: `.param` values (accel_g, c0, ...) used inside .control vectors -> "vector not available".
