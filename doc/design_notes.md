@@ -457,12 +457,14 @@ kit-cell decks (static_kit, make seq-kit, make speed). Runs: signoff sim at tt u
    | 1 ns edges + xtrtol 10 | 40,906 | 8,463 | 584 | 58.1 | 38.8 | 8.5 |
    | 1 ns edges + xtrtol 10 + abstol 1e-10 | 39,615 | 8,464 | 582 | 47.2 / 60.4 (two runs) | 39.7 | 9.6 |
    (gear, bypass=0 and sparse ran in a first batch of five with the as-built deck at 60.4 s.) Gear, sparse
-   and bypass off are all slower; the deck's own KLU, bypass and vntol 1e-4 are already the fast choices.
+   and bypass off are all slower: the deck's own KLU and bypass are already the faster choices (its vntol 1e-4
+   was not varied).
    Analysis: side by side, an iteration costs 2.41 ms in the kit-cell deck and 1.32 ms in the event-driven
    one (the sequencer's transistors are gone from every load); 2.5x then needs at most 49,272 x 2.41 /
    (2.5 x 1.32) = ~36,000 iterations for the 26 us, which is the ideal-phase floor itself (36,245, item 7:
    phases from ideal sources, no input cells). What lies between the deck and that floor is the clock
-   input cell that section 4 asks for (~24 % of the iterations, item 7) and nothing else measurable; the
+   input cell that section 4 asks for (~24 % of the iterations, item 7), with the bridges and d_cosim (~3 %,
+   item 7); the
    best of the settings above, which loosens ngspice's truncation and current tolerances, reaches 39,615
    iterations, ~2.27x at these costs, and is not adopted (accuracy shown on one 400-sample point only, item
    10). So the 2.5x of the budget is out of reach with the input cell on transistors and ngspice's own
