@@ -1,6 +1,7 @@
 # Nyacap: build everything from source, run the main job and the tests.
 #   make            leaf schematics -> SPICE, the sensor's OSDI, the synthesised sequencer (kit-cell
 #                   SPICE, gate netlist and its Icarus build for the event-driven runs)
+#   make layout     the drawn first integrator: layout/int1.tcl -> build/layout/int1.gds (Magic)
 #   make static     the main job: static +-2 g run of the whole modulator at tt
 #   make speed      26 us of the static deck, event-driven and kit-cell sequencer side by side (R16)
 #   make seq-kit    one whole static run with the kit-cell sequencer: CORNER=tt SEED=1 (R18)
@@ -24,17 +25,37 @@ SEQ_KIT    := $(BUILD)/rtl/nyacap_seq_kit.spice
 SEQ_V      := $(BUILD)/rtl/nyacap_seq.v
 SEQ_VVP    := $(BUILD)/rtl/nyacap_seq.vvp
 
-.PHONY: all netlists osdi rtl static speed seq-kit test unit pending signoff fault-check crossings clean
+.DELETE_ON_ERROR:
+.PHONY: all netlists layout osdi rtl static speed seq-kit test unit pending signoff fault-check crossings clean
 all: netlists osdi rtl
 
-# Leaf cells: the xschem schematics cells/NAME.sch are the source; xschem netlists them.
+# Leaf cells: the xschem schematics cells/NAME.sch are the source; xschem netlists them, one
+# .subckt NAME a file. int1.sch instantiates ota_fc, cmfb_sc and cf_array through their symbols
+# cells/NAME.sym (pins in the order of the schematic's ports), which are found on the library path
+# (cells/ appended) and carry spice_primitive=true: xschem writes the instance line and not the
+# child's .subckt, so build/cells/int1.spice sits beside build/cells/ota_fc.spice etc. with no
+# definition twice. A symbol that xschem can't find leaves a '* ... IS MISSING' line and exit 0:
+# the rule refuses such a netlist.
 netlists: $(NETLISTS)
+$(NETLISTS): $(wildcard cells/*.sym)
 $(BUILD)/cells/%.spice: cells/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $< >/dev/null
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath cells)' \
+	  -o $(abspath $(@D)) $< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "xschem did not find a symbol of $<"; exit 1; }
 	@# xschem comments out its top cell's .subckt (and its *+ continuation lines) and .ends
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' $@
+
+# The drawn first integrator (architecture section 8): layout/int1.tcl (Magic Tcl, placing kit devices and
+# drawing its wires) writes build/layout/int1.gds. signoff extracts it (signoff/int1.toml).
+LAYOUT     := $(BUILD)/layout/int1.gds
+layout: $(LAYOUT)
+$(LAYOUT): $(wildcard layout/*.tcl)
+	@test -f layout/int1.tcl || { echo "layout: no layout/int1.tcl"; exit 1; }
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/int1.tcl < /dev/null
+	@test -s $@ || { echo "layout/int1.tcl wrote no $@"; exit 1; }
 
 # The bench sensor (Verilog-A) compiled by OpenVAF.
 osdi: $(OSDI)

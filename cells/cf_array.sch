@@ -7,7 +7,7 @@ E {}
 T {cf_array: Cf1 of the first integrator, 400 fF a side as four 100 fF kit MIM units per side (separate instances,
 one mismatch draw each). Placement (common centroid, 2 x 4): row 1 A1 B1 B2 A2, row 2 B3 A3 A4 B4, with A = XP-FP, B = XN-FN.
 Top plates (c0) on the summing nodes XP, XN; bottom plates (met3, the one with substrate parasitics) on FP, FN,
-which the OTA outputs drive in P1 and P2.} -400 -400 0 0 0.3 0.3 {}
+which the OTA outputs drive in P1 and P2. No wire-load estimates: the extracted layout of int1 stands for them.} -400 -400 0 0 0.3 0.3 {}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=XP}
 C {iopin.sym} -600 40 0 0 {name=p2 lab=FP}
 C {iopin.sym} -600 80 0 0 {name=p3 lab=XN}
@@ -45,19 +45,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 360 260 0 0 {name=C8 model=cap_mim_m3_1 W=7.07
 C {lab_pin.sym} 360 230 0 0 {name=l20 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 360 290 0 0 {name=l21 sig_type=std_logic lab=FN}
 T {B4 100 fF} 400 300 0 0 0.15 0.15 {}
-C {capa.sym} 720 260 0 0 {name=Cw1 m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 720 230 0 0 {name=l22 sig_type=std_logic lab=FP}
-C {lab_pin.sym} 720 290 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {bottom-plate parasitic of four units (~2 %) and routing} 760 300 0 0 0.15 0.15 {}
-C {capa.sym} 1080 260 0 0 {name=Cw2 m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1080 230 0 0 {name=l24 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 1080 290 0 0 {name=l25 sig_type=std_logic lab=VSS}
-T {bottom-plate parasitic of four units (~2 %) and routing} 1120 300 0 0 0.15 0.15 {}
-C {capa.sym} 1440 260 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1440 230 0 0 {name=l26 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 1440 290 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {summing-node routing inside the array} 1480 300 0 0 0.15 0.15 {}
-C {capa.sym} 1800 260 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 230 0 0 {name=l28 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 1800 290 0 0 {name=l29 sig_type=std_logic lab=VSS}
-T {summing-node routing inside the array} 1840 300 0 0 0.15 0.15 {}

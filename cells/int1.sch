@@ -1,0 +1,238 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {int1: first integrator of Nyacap, one leaf cell (drawn and extracted as one layout). OTA1 (ota_fc) with its SC CMFB (cmfb_sc),
+Cf1 = 400 fF a side (cf_array), autozero switches with their dummies, Cf1 connect switches, bleed capacitors of the summing nodes.
+  AZ (AZA): O1N -> XP, O1P -> XN; Cf1 floats at its output plates FP/FN and holds x1; XP/XN take OTA1's offset.
+  P1..P2 (INE): FP -> O1N, FN -> O1P: a charge Q into XP raises x1 = V(O1P)-V(O1N) by Q/Cf1.
+  Reset (AZA and INE high): Cf1 shorted; RS holds the CMFB's CMC node at VBC.
+OTA1's input gates (GP, GN) and its CMC node (CMCO from the CMFB, CMCI to the OTA's sinks) are ports, not joined here: the level
+above joins GP to XP, GN to XN and CMCO to CMCI, so that the benches can break OTA1's differential and common-mode loops.
+VBC: the CMFB's reference (OTA1's VBC diode), out for the benches. No wire-load estimates: the extracted layout stands for them.
+Transistors are kit devices with junction areas (ad = as = 0.29 W, pd = ps = 2 (W + 0.29) for one finger).} -1600 -1000 0 0 0.3 0.3 {}
+C {iopin.sym} -1600 -700 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -1600 -660 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -1600 -620 0 0 {name=p3 lab=XP}
+C {iopin.sym} -1600 -580 0 0 {name=p4 lab=XN}
+C {iopin.sym} -1600 -540 0 0 {name=p5 lab=GP}
+C {iopin.sym} -1600 -500 0 0 {name=p6 lab=GN}
+C {iopin.sym} -1600 -460 0 0 {name=p7 lab=O1P}
+C {iopin.sym} -1600 -420 0 0 {name=p8 lab=O1N}
+C {iopin.sym} -1600 -380 0 0 {name=p9 lab=VCM}
+C {iopin.sym} -1600 -340 0 0 {name=p10 lab=VBN}
+C {iopin.sym} -1600 -300 0 0 {name=p11 lab=CMCO}
+C {iopin.sym} -1600 -260 0 0 {name=p12 lab=CMCI}
+C {iopin.sym} -1600 -220 0 0 {name=p13 lab=VBC}
+C {iopin.sym} -1600 -180 0 0 {name=p14 lab=AZA}
+C {iopin.sym} -1600 -140 0 0 {name=p15 lab=AZAB}
+C {iopin.sym} -1600 -100 0 0 {name=p16 lab=INE}
+C {iopin.sym} -1600 -60 0 0 {name=p17 lab=INEB}
+C {iopin.sym} -1600 -20 0 0 {name=p18 lab=AZD}
+C {iopin.sym} -1600 20 0 0 {name=p19 lab=AZDB}
+C {iopin.sym} -1600 60 0 0 {name=p20 lab=IN}
+C {iopin.sym} -1600 100 0 0 {name=p21 lab=INB}
+C {iopin.sym} -1600 140 0 0 {name=p22 lab=RS}
+T {Bleed capacitors: 40 fF kit MIM (W=L=4.47, ~3 % of C_X), bottom plate to VSS.
+They pull the summing nodes' common mode towards VCM
+(Cf1's common-mode charge has no other way back);
+differential error Cr x Vos. Top plate BLP/BLN switched
+to VCM in AZD (gate AZDB), to the summing node in IN (gate INB)
+by small LVT PMOS W=1 L=0.35: an LVT NMOS at 0.9 V is below
+threshold at ss_cold and made a 60 ns tail.} -1260 -640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1200 -430 0 0 {name=MBRP W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1060 -430 0 0 {name=MBIP W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1120 -370 0 0 {name=CBP model=cap_mim_m3_1 W=4.47 L=4.47 MF=1 spiceprefix=X}
+N -1180 -460 -1180 -480 {lab=VCM}
+N -1040 -460 -1040 -480 {lab=XP}
+N -1180 -400 -1120 -400 {lab=BLP}
+N -1120 -400 -1040 -400 {lab=BLP}
+C {lab_pin.sym} -1180 -480 0 0 {name=l1 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} -1040 -480 0 1 {name=l2 sig_type=std_logic lab=XP}
+C {lab_pin.sym} -1180 -400 0 0 {name=l3 sig_type=std_logic lab=BLP}
+C {lab_pin.sym} -1220 -430 0 0 {name=l4 sig_type=std_logic lab=AZDB}
+C {lab_pin.sym} -1080 -430 0 0 {name=l5 sig_type=std_logic lab=INB}
+C {lab_pin.sym} -1180 -430 0 1 {name=l6 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1040 -430 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1120 -340 0 0 {name=l8 sig_type=std_logic lab=VSS}
+T {CBP 40 fF; MBRP to VCM in AZD, MBIP to XP in IN} -1240 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1200 -180 0 0 {name=MBRN W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1060 -180 0 0 {name=MBIN W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1120 -120 0 0 {name=CBN model=cap_mim_m3_1 W=4.47 L=4.47 MF=1 spiceprefix=X}
+N -1180 -210 -1180 -230 {lab=VCM}
+N -1040 -210 -1040 -230 {lab=XN}
+N -1180 -150 -1120 -150 {lab=BLN}
+N -1120 -150 -1040 -150 {lab=BLN}
+C {lab_pin.sym} -1180 -230 0 0 {name=l9 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} -1040 -230 0 1 {name=l10 sig_type=std_logic lab=XN}
+C {lab_pin.sym} -1180 -150 0 0 {name=l11 sig_type=std_logic lab=BLN}
+C {lab_pin.sym} -1220 -180 0 0 {name=l12 sig_type=std_logic lab=AZDB}
+C {lab_pin.sym} -1080 -180 0 0 {name=l13 sig_type=std_logic lab=INB}
+C {lab_pin.sym} -1180 -180 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1040 -180 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1120 -90 0 0 {name=l16 sig_type=std_logic lab=VSS}
+T {CBN 40 fF; MBRN to VCM in AZD, MBIN to XN in IN} -1240 -70 0 0 0.15 0.15 {}
+T {Autozero switches, inside OTA1's loop in AZ (R7): transmission gates, since at ss_cold (1.62 V, -40 C)
+an LVT NMOS alone at 0.9 V is below threshold (~20 kohm at W=4).
+LVT NMOS W=4 L=0.15 + LVT PMOS W=6 L=0.35: ~4 kohm at ss_cold, ~0.5 kohm at tt.} -880 -640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -440 0 0 {name=MAZP W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -660 -440 2 0 {name=MAPP W=6 L=0.35 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N -780 -470 -780 -500 {lab=O1N}
+N -780 -500 -680 -500 {lab=O1N}
+N -680 -500 -680 -470 {lab=O1N}
+N -780 -410 -780 -380 {lab=XP}
+N -780 -380 -680 -380 {lab=XP}
+N -680 -380 -680 -410 {lab=XP}
+C {lab_pin.sym} -780 -500 0 0 {name=l17 sig_type=std_logic lab=O1N}
+C {lab_pin.sym} -780 -380 0 0 {name=l18 sig_type=std_logic lab=XP}
+C {lab_pin.sym} -820 -440 0 0 {name=l19 sig_type=std_logic lab=AZA}
+C {lab_pin.sym} -640 -440 0 1 {name=l20 sig_type=std_logic lab=AZAB}
+C {lab_pin.sym} -780 -440 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -680 -440 0 0 {name=l22 sig_type=std_logic lab=VDD}
+T {AZ, P side: O1N -> XP} -800 -360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -440 0 0 {name=MAZN W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -360 -440 2 0 {name=MAPN W=6 L=0.35 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N -480 -470 -480 -500 {lab=O1P}
+N -480 -500 -380 -500 {lab=O1P}
+N -380 -500 -380 -470 {lab=O1P}
+N -480 -410 -480 -380 {lab=XN}
+N -480 -380 -380 -380 {lab=XN}
+N -380 -380 -380 -410 {lab=XN}
+C {lab_pin.sym} -480 -500 0 0 {name=l23 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} -480 -380 0 0 {name=l24 sig_type=std_logic lab=XN}
+C {lab_pin.sym} -520 -440 0 0 {name=l25 sig_type=std_logic lab=AZA}
+C {lab_pin.sym} -340 -440 0 1 {name=l26 sig_type=std_logic lab=AZAB}
+C {lab_pin.sym} -480 -440 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -380 -440 0 0 {name=l28 sig_type=std_logic lab=VDD}
+T {AZ, N side: O1P -> XN} -500 -360 0 0 0.15 0.15 {}
+T {Half-size dummies on the summing nodes (drain = source, complementary gates): take back the channel charge
+that the switch gates leave on XP/XN when AZA falls (the summing-node side gets about half of it).
+LVT NMOS W=2 L=0.15 (gate AZAB) + LVT PMOS W=3 L=0.35 (gate AZA).} -880 -310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -180 0 0 {name=MDP W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -660 -180 2 0 {name=MDPP W=3 L=0.35 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N -780 -210 -780 -240 {lab=XP}
+N -780 -240 -680 -240 {lab=XP}
+N -680 -240 -680 -210 {lab=XP}
+N -780 -150 -780 -120 {lab=XP}
+N -780 -120 -680 -120 {lab=XP}
+N -680 -120 -680 -150 {lab=XP}
+N -680 -240 -600 -240 {lab=XP}
+N -600 -240 -600 -120 {lab=XP}
+N -600 -120 -680 -120 {lab=XP}
+C {lab_pin.sym} -780 -240 0 0 {name=l29 sig_type=std_logic lab=XP}
+C {lab_pin.sym} -820 -180 0 0 {name=l30 sig_type=std_logic lab=AZAB}
+C {lab_pin.sym} -640 -180 0 1 {name=l31 sig_type=std_logic lab=AZA}
+C {lab_pin.sym} -780 -180 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -680 -180 0 0 {name=l33 sig_type=std_logic lab=VDD}
+T {dummies on XP} -800 -100 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -180 0 0 {name=MDN W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -360 -180 2 0 {name=MDPN W=3 L=0.35 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N -480 -210 -480 -240 {lab=XN}
+N -480 -240 -380 -240 {lab=XN}
+N -380 -240 -380 -210 {lab=XN}
+N -480 -150 -480 -120 {lab=XN}
+N -480 -120 -380 -120 {lab=XN}
+N -380 -120 -380 -150 {lab=XN}
+N -380 -240 -300 -240 {lab=XN}
+N -300 -240 -300 -120 {lab=XN}
+N -300 -120 -380 -120 {lab=XN}
+C {lab_pin.sym} -480 -240 0 0 {name=l34 sig_type=std_logic lab=XN}
+C {lab_pin.sym} -520 -180 0 0 {name=l35 sig_type=std_logic lab=AZAB}
+C {lab_pin.sym} -340 -180 0 1 {name=l36 sig_type=std_logic lab=AZA}
+C {lab_pin.sym} -480 -180 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -380 -180 0 0 {name=l38 sig_type=std_logic lab=VDD}
+T {dummies on XN} -500 -100 0 0 0.15 0.15 {}
+T {Cf1: 4 x 100 fF kit MIM units a side,
+2 x 4 common centroid (cf_array).
+Top plates on the summing nodes XP, XN;
+bottom plates FP, FN to the Cf1 switches.} -120 -560 0 0 0.15 0.15 {}
+C {cf_array.sym} 0 -400 0 0 {name=XCF}
+N -80 -420 -160 -420 {lab=XP}
+N -80 -380 -160 -380 {lab=XN}
+N 80 -420 160 -420 {lab=FP}
+N 80 -380 160 -380 {lab=FN}
+N 0 -320 0 -280 {lab=VSS}
+C {lab_pin.sym} -160 -420 0 0 {name=l39 sig_type=std_logic lab=XP}
+C {lab_pin.sym} -160 -380 0 0 {name=l40 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 160 -420 0 1 {name=l41 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 160 -380 0 1 {name=l42 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 0 -280 0 1 {name=l43 sig_type=std_logic lab=VSS}
+T {Cf1 connect switches: transmission gates (O1 swings 0.75-1.05 V in use, up to +-0.25 V at overload).
+LVT NMOS W=2 L=0.15 with LVT PMOS W=4 L=0.35 (its minimum L): in series with Cf1 (pole well above 100 MHz).} 280 -640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -440 0 0 {name=MINP W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -440 2 0 {name=MIPP W=4 L=0.35 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 320 -470 320 -500 {lab=FP}
+N 320 -500 420 -500 {lab=FP}
+N 420 -500 420 -470 {lab=FP}
+N 320 -410 320 -380 {lab=O1N}
+N 320 -380 420 -380 {lab=O1N}
+N 420 -380 420 -410 {lab=O1N}
+C {lab_pin.sym} 320 -500 0 0 {name=l44 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 320 -380 0 0 {name=l45 sig_type=std_logic lab=O1N}
+C {lab_pin.sym} 280 -440 0 0 {name=l46 sig_type=std_logic lab=INE}
+C {lab_pin.sym} 460 -440 0 1 {name=l47 sig_type=std_logic lab=INEB}
+C {lab_pin.sym} 320 -440 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -440 0 0 {name=l49 sig_type=std_logic lab=VDD}
+T {P1..P2, P side: FP -> O1N} 300 -360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 650 -440 0 0 {name=MINN W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 790 -440 2 0 {name=MIPN W=4 L=0.35 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 670 -470 670 -500 {lab=FN}
+N 670 -500 770 -500 {lab=FN}
+N 770 -500 770 -470 {lab=FN}
+N 670 -410 670 -380 {lab=O1P}
+N 670 -380 770 -380 {lab=O1P}
+N 770 -380 770 -410 {lab=O1P}
+C {lab_pin.sym} 670 -500 0 0 {name=l50 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 670 -380 0 0 {name=l51 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} 630 -440 0 0 {name=l52 sig_type=std_logic lab=INE}
+C {lab_pin.sym} 810 -440 0 1 {name=l53 sig_type=std_logic lab=INEB}
+C {lab_pin.sym} 670 -440 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 770 -440 0 0 {name=l55 sig_type=std_logic lab=VDD}
+T {P1..P2, N side: FN -> O1P} 650 -360 0 0 0.15 0.15 {}
+T {OTA1: folded cascode (ota_fc). Its gates GP, GN are ports (joined to XP, XN one level up).} 200 -150 0 0 0.15 0.15 {}
+C {ota_fc.sym} 400 0 0 0 {name=XOTA}
+N 300 -20 200 -20 {lab=GP}
+N 300 20 200 20 {lab=GN}
+N 360 -80 360 -120 {lab=VDD}
+N 440 -80 440 -120 {lab=VBC}
+N 360 80 360 120 {lab=VSS}
+N 400 80 400 160 {lab=CMCI}
+N 440 80 440 120 {lab=VBN}
+N 500 -20 620 -20 {lab=O1P}
+N 620 -20 760 -20 {lab=O1P}
+N 500 20 620 20 {lab=O1N}
+N 620 20 760 20 {lab=O1N}
+C {lab_pin.sym} 200 -20 0 0 {name=l56 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 200 20 0 0 {name=l57 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 360 -120 0 0 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 440 -120 0 1 {name=l59 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 360 120 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 160 0 0 {name=l61 sig_type=std_logic lab=CMCI}
+C {lab_pin.sym} 440 120 0 1 {name=l62 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 620 -20 0 1 {name=l63 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} 620 20 0 1 {name=l64 sig_type=std_logic lab=O1N}
+T {CMFB of OTA1 (cmfb_sc): senses O1P/O1N, drives CMCO;
+Cs precharged in AZD, shared in IN; RS holds CMC at VBC in reset.} 760 -150 0 0 0.15 0.15 {}
+C {cmfb_sc.sym} 900 40 0 0 {name=XCM}
+N 820 -80 820 -120 {lab=VDD}
+N 820 160 820 200 {lab=VSS}
+N 760 60 700 60 {lab=VCM}
+N 760 100 700 100 {lab=VBC}
+N 1040 -20 1120 -20 {lab=CMCO}
+N 1040 100 1120 100 {lab=RS}
+N 860 160 860 200 {lab=AZD}
+N 900 160 900 240 {lab=AZDB}
+N 940 160 940 200 {lab=IN}
+N 980 160 980 240 {lab=INB}
+C {lab_pin.sym} 820 -120 0 0 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 200 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 700 60 0 0 {name=l67 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 700 100 0 0 {name=l68 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 1120 -20 0 1 {name=l69 sig_type=std_logic lab=CMCO}
+C {lab_pin.sym} 1120 100 0 1 {name=l70 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 860 200 0 0 {name=l71 sig_type=std_logic lab=AZD}
+C {lab_pin.sym} 900 240 0 0 {name=l72 sig_type=std_logic lab=AZDB}
+C {lab_pin.sym} 940 200 0 1 {name=l73 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 980 240 0 1 {name=l74 sig_type=std_logic lab=INB}
