@@ -1,6 +1,6 @@
 * cm_ac: common-mode loop gain of OTA1 and OTA2 with their SC CMFB, in AZ (CMFB precharging, Cc alone senses)
 * and in IN (P1: Cs in parallel with Cc), switches frozen at the phase's DC gate levels.
-* Each loop is broken at its CMC node, between the CMFB's output (CMCO of int1_core / int2_core) and the OTA's sink
+* Each loop is broken at its CMC node, between the CMFB's output (CMCO of int1 / int2_core) and the OTA's sink
 * gates (CMCI), by a Tian/Middlebrook double injection (series voltage Vc1/Vc2, shunt current Ic1/Ic2),
 * T = (Tv Ti - 1)/(Tv + Ti + 2); a single node, so the break is exact. The probe carries no DC.
 * Circuit and loads as in int1_ac: C_X = 1.33 pF on XP and XN, int2 after int1, 20 fF quantizer load.
@@ -21,7 +21,6 @@
 * whose switches are frozen: below it the CMFB's refresh, not Cc, closes the loop).
 * Prints dc_loop_gain, pm_deg and ugf_mhz for OTA1 AZ, OTA2 AZ, OTA1 IN, OTA2 IN.
 .include ../spice/bias.sp
-.include ../spice/int1.sp
 .include ../spice/int2.sp
 VDD VDD 0 {vdd}
 VCM VCM 0 0.9
@@ -43,7 +42,7 @@ VS2 S2 0 0
 VS2B S2B 0 {vdd}
 VRS RS 0 0
 VRSB RSB 0 {vdd}
-XI1 VDD 0 XP XN XP XN O1P O1N VCM VBN CMC1O CMC1I VBC1 AZA AZAB INE INEB AZD AZDB IN INB RS int1_core
+XI1 VDD 0 XP XN XP XN O1P O1N VCM VBN CMC1O CMC1I VBC1 AZA AZAB INE INEB AZD AZDB IN INB RS int1
 Vc1 CMC1O CMC1I dc 0 ac 0
 Ic1 0 CMC1I dc 0 ac 0
 CXP XP 0 1.33p

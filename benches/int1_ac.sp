@@ -1,5 +1,5 @@
 * int1_ac: loop gain of OTA1 in AZ, P1 and P2, switches frozen at the phase's DC gate levels.
-* Loop broken at OTA1's input gates (GP/GN of int1_core, between the summing nodes XP/XN and the gates) by a
+* Loop broken at OTA1's input gates (ports GP/GN of the leaf cell int1, between the summing nodes XP/XN and the gates) by a
 * Tian/Middlebrook double injection: a differential series voltage (Vpp, Vpn) and a differential shunt current
 * (Ipp, Ipn), T = (Tv Ti - 1)/(Tv + Ti + 2). The probe carries no DC, so the operating point is the circuit's own.
 * DC-setting elements (bench only, open at the frequencies measured): 1 GH from O1N to XP and O1P to XN (floating summing
@@ -10,7 +10,6 @@
 * int2 as the next stage (Cd2 permanent, Cs2 on O1 in P1), quantizer 20 fF on O2P/O2N.
 * Prints per phase (AZ, P1, P2): pm_deg, ugf_mhz; and a0_db = OTA1's DC gain (AZ loop gain at 10 Hz, feedback factor 1).
 .include ../spice/bias.sp
-.include ../spice/int1.sp
 .include ../spice/int2.sp
 VDD VDD 0 {vdd}
 VCM VCM 0 0.9
@@ -34,7 +33,7 @@ VS2B S2B 0 {vdd}
 VRS RS 0 0
 VRSB RSB 0 {vdd}
 * first integrator, loop broken at its gates
-XI1 VDD 0 XP XN GP GN O1P O1N VCM VBN CMC1 CMC1 VBC1 AZA AZAB INE INEB AZD AZDB IN INB RS int1_core
+XI1 VDD 0 XP XN GP GN O1P O1N VCM VBN CMC1 CMC1 VBC1 AZA AZAB INE INEB AZD AZDB IN INB RS int1
 Vpp XP GP dc 0 ac 1
 Vpn XN GN dc 0 ac 1 180
 Ipp 0 GP dc 0 ac 0

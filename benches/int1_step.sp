@@ -10,10 +10,9 @@
 * (x1 = XN - XP in AZ, from AZD/AZA rising at +3 ns to AZA falling at +121 ns), P1 and P2 phases, from their start edge (INE/IN rising at +125 ns; the feedback edge at +625.5 ns) to the instant before
 * the phase's own closing edges (S1E falls at +497 ns: Cs2 takes x1 there; S2 falls at +998 ns), 371.5 and
 * 372 ns); `python3 -m nyameas.settle_post` prints settle_ns for each.
-* int1_core / int2_core with their ports tied as in int1 / int2; a bench DC-setting element into each CMC node sets the operating
+* int1 (the leaf cell) with GP=XP, GN=XN, CMCO=CMCI and int2_core with its ports tied as in int2; a bench DC-setting element into each CMC node sets the operating
 * point (the SC CMFB is capacitive) and is off in the transient; rshunt 1e12.
 .include ../spice/bias.sp
-.include ../spice/int1.sp
 .include ../spice/int2.sp
 VDD VDD 0 {vdd}
 VCM VCM 0 0.9
@@ -52,7 +51,7 @@ VRS RS_S 0 PWL(0n {vdd} 995n {vdd} 995.5n 0)
 RRS RS_S RS 100
 VRSB RSB_S 0 PWL(0n 0 995n 0 995.5n {vdd})
 RRSB RSB_S RSB 100
-XI1 VDD 0 XP XN XP XN O1P O1N VCM VBN CMC1 CMC1 VBC1 AZA AZAB INE INEB AZD AZDB IN INB RS int1_core
+XI1 VDD 0 XP XN XP XN O1P O1N VCM VBN CMC1 CMC1 VBC1 AZA AZAB INE INEB AZD AZDB IN INB RS int1
 XI2 VDD 0 O1P O1N SP2 SN2 SP2 SN2 O2P O2N VCM VBN CMC2 CMC2 VBC2 S1 S1B S1E S1EB S2 S2B RS RSB AZD AZDB IN INB int2_core
 CQP O2P 0 20f
 CQN O2N 0 20f

@@ -4,10 +4,9 @@
 * Expected with Cs2/Cf2 = k = 0.5 and Cd2 = 2 Cs2 cross-coupled: x1 = V(O1P)-V(O1N) rises by Q/Cf1 in P1,
 * y = V(O2P)-V(O2N) rises by 2 k dx1 in P1 (direct path) and by k x1 in P2 (Cs2).
 * Prints dy_p1_units = dy(P1) / (dx1(P1) k)  (~ +2) and dx2_p2_units = dy(P2) / (x1(end of P1) k)  (~ +1).
-* int1_core / int2_core with their ports tied as in int1 / int2; a bench DC-setting element into each CMC node sets the operating
+* int1 (the leaf cell) with GP=XP, GN=XN, CMCO=CMCI and int2_core with its ports tied as in int2; a bench DC-setting element into each CMC node sets the operating
 * point (the SC CMFB is capacitive) and is off in the transient; rshunt 1e12.
 .include ../spice/bias.sp
-.include ../spice/int1.sp
 .include ../spice/int2.sp
 VDD VDD 0 {vdd}
 VCM VCM 0 0.9
@@ -46,7 +45,7 @@ VRS RS_S 0 PWL(0n {vdd} 995n {vdd} 995.5n 0)
 RRS RS_S RS 100
 VRSB RSB_S 0 PWL(0n 0 995n 0 995.5n {vdd})
 RRSB RSB_S RSB 100
-XI1 VDD 0 XP XN XP XN O1P O1N VCM VBN CMC1 CMC1 VBC1 AZA AZAB INE INEB AZD AZDB IN INB RS int1_core
+XI1 VDD 0 XP XN XP XN O1P O1N VCM VBN CMC1 CMC1 VBC1 AZA AZAB INE INEB AZD AZDB IN INB RS int1
 XI2 VDD 0 O1P O1N SP2 SN2 SP2 SN2 O2P O2N VCM VBN CMC2 CMC2 VBC2 S1 S1B S1E S1EB S2 S2B RS RSB AZD AZDB IN INB int2_core
 CQP O2P 0 20f
 CQN O2N 0 20f

@@ -22,14 +22,14 @@
 set num_threads=1
 * One XSPICE device sets trtol to 1 for the whole circuit; restore ngspice's 7 (R16).
 set xtrtol=7
-save v(bs) v(xout) v(xdut.p2) v(sm) v(xdut.xn) v(xdut.az_n) v(xdut.run) v(xdut.xi1.cmc1) v(xdut.xi2.cmc2)
+save v(bs) v(xout) v(xdut.p2) v(sm) v(xdut.xn) v(xdut.az_n) v(xdut.run) v(xdut.cmc1) v(xdut.xi2.cmc2)
 tran 25n 403.6u 0 20n
 * CPU time, time points and iterations in the run log (the CI time budget, R6, R16).
 rusage all
 let az_n_t0_v = v(xdut.az_n)[0]
 let run_t0_v = v(xdut.run)[0]
 let xp_t0_v = v(sm)[0]
-let cmc1_t0_v = v(xdut.xi1.cmc1)[0]
+let cmc1_t0_v = v(xdut.cmc1)[0]
 let cmc2_t0_v = v(xdut.xi2.cmc2)[0]
 let xd0_t0 = v(xout)[0]
 let xcm = (v(sm) + v(xdut.xn))/2

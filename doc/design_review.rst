@@ -58,7 +58,7 @@ block is drawn yet) unless it says otherwise, and names its run: "CI run" is the
      - Replica cannot track the off-chip sensor and pad
      - ss_cold: 5 fC common-mode injection converts to 0.5 fC differential, 1.45 %FS
      - medium
-     - small transmission-gate AZ switches with half-size complementary dummies (``spice/int1.sp``);
+     - small transmission-gate AZ switches with half-size complementary dummies (``cells/int1.sch``);
        replica at the nominal sensor (``cells/replica.sch``)
      - the C0 320 / 375 fF and pad 0.3 / 0.7 pF sweep is not built
      - open (pending ``sweeps``)
@@ -129,7 +129,7 @@ block is drawn yet) unless it says otherwise, and names its run: "CI run" is the
      - Cf1's common mode has no return path in the autozero scheme
      - ~0.25 V input common-mode walk over 400 samples
      - high
-     - 40 fF bleed capacitors on XP and XN, to VCM in AZD, on the node in IN (``spice/int1.sp``)
+     - 40 fF bleed capacitors on XP and XN, to VCM in AZD, on the node in IN (``cells/int1.sch``)
      - the static bench prints the summing nodes' common-mode range over the 400 samples (xcm_min_v,
        xcm_max_v): 0.851-0.923 V at tt, 0.668-0.913 V at ss_cold, where it starts from XP's reset level
        (event-driven sequencer, item 4)

@@ -1,11 +1,10 @@
 * Nyacap top level: a variable-gain, time-multiplexed, second-order delta-sigma readout for a
 * differential capacitive accelerometer. The sensor's mass SM is the first integrator's summing node XP.
-* Ports as in the architecture's section 5. Leaf cells come from cells/ (xschem); the levels below are
-* plain SPICE and are included here. The sequencer nyacap_seq is included by the deck: spice/seq.sp
+* Ports as in the architecture's section 5. Leaf cells come from cells/ (xschem), int1 among them; the
+* levels below that are plain SPICE are included here. The sequencer nyacap_seq is included by the deck: spice/seq.sp
 * (the gate netlist event-driven, with kit cells at its boundary: every whole-circuit run) or
 * spice/seq_kit.sp (all of it kit cells on transistors: the kit-cell checks, R18).
 .include bias.sp
-.include int1.sp
 .include int2.sp
 .include frontend.sp
 
@@ -19,8 +18,10 @@ xclk VDD VSS AZ_N P1 STB P2 RUN Q QB DONE AZA AZAB INE INEB AZD AZDB IN INB SPRP
 + F1 F1B F0 F0B S1 S1B S1E S1EB S2 S2B RS RSB CKC BS clkgen
 * Quantizer on the second integrator's outputs: y = V(O2P) - V(O2N).
 xq VDD VSS O2P O2N CKC Q QB DONE quantizer
-* First integrator: XP is the sensor's mass SM, XN carries the replica.
-xi1 VDD VSS SM XN O1P O1N VCM VBN AZA AZAB INE INEB AZD AZDB IN INB RS int1
+* First integrator (leaf cell int1): XP is the sensor's mass SM, XN carries the replica. OTA1's gates are
+* joined to the summing nodes (GP = XP = SM, GN = XN) and its CMC node here (CMCO = CMCI = CMC1); VBC1 is
+* OTA1's CMC reference, used inside int1 only.
+xi1 VDD VSS SM XN SM XN O1P O1N VCM VBN CMC1 CMC1 VBC1 AZA AZAB INE INEB AZD AZDB IN INB RS int1
 * Second (bilinear) integrator.
 xi2 VDD VSS O1P O1N O2P O2N VCM VBN S1 S1B S1E S1EB S2 S2B RS RSB AZD AZDB IN INB int2
 * Electrode and gain-array reference switches, gain arrays, replica.

@@ -96,8 +96,10 @@ that every failure stands on the list of open items, `signoff/pending`, which th
 ## Layout of the repository
 
 - `cells/` leaf cells: xschem schematics `NAME.sch`, the source, with the reason for each size beside
-  the device; the Makefile netlists them with xschem (`make netlists`).
-- `spice/` the levels above: `bias`, `int1`, `int2`, `frontend`, `nyacap` (top), and the sequencer's two
+  the device; the Makefile netlists them with xschem (`make netlists`). `int1.sch`, the first
+  integrator drawn as one layout, instantiates `ota_fc`, `cmfb_sc` and `cf_array` through their symbols
+  `NAME.sym`, so its netlist holds only the subcircuit int1.
+- `spice/` the levels above: `bias`, `int2`, `frontend`, `nyacap` (top), and the sequencer's two
   views: `seq.sp` (event-driven: the synthesised gate netlist in d_cosim with Icarus, entered and left
   through kit cells on transistors; every whole-circuit run uses it) and `seq_kit.sp` (the same netlist
   as kit cells on transistors, for the clock-generator bench and the kit-cell checks).
