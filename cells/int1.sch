@@ -222,17 +222,17 @@ N 760 60 700 60 {lab=VCM}
 N 760 100 700 100 {lab=VBC}
 N 1040 -20 1120 -20 {lab=CMCO}
 N 1040 100 1120 100 {lab=RS}
-N 860 160 860 200 {lab=AZD}
-N 900 160 900 240 {lab=AZDB}
-N 940 160 940 200 {lab=IN}
-N 980 160 980 240 {lab=INB}
+N 860 160 860 240 {lab=AZD}
+N 900 160 900 280 {lab=AZDB}
+N 940 160 940 240 {lab=IN}
+N 980 160 980 280 {lab=INB}
 C {lab_pin.sym} 820 -120 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 200 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 700 60 0 0 {name=l67 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 700 100 0 0 {name=l68 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1120 -20 0 1 {name=l69 sig_type=std_logic lab=CMCO}
 C {lab_pin.sym} 1120 100 0 1 {name=l70 sig_type=std_logic lab=RS}
-C {lab_pin.sym} 860 200 0 0 {name=l71 sig_type=std_logic lab=AZD}
-C {lab_pin.sym} 900 240 0 0 {name=l72 sig_type=std_logic lab=AZDB}
-C {lab_pin.sym} 940 200 0 1 {name=l73 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 980 240 0 1 {name=l74 sig_type=std_logic lab=INB}
+C {lab_pin.sym} 860 240 0 0 {name=l71 sig_type=std_logic lab=AZD}
+C {lab_pin.sym} 900 280 0 0 {name=l72 sig_type=std_logic lab=AZDB}
+C {lab_pin.sym} 940 240 0 1 {name=l73 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 980 280 0 1 {name=l74 sig_type=std_logic lab=INB}

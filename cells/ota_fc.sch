@@ -7,127 +7,177 @@ E {}
 T {ota_fc: fully differential folded-cascode OTA, NMOS LVT input pair, for both integrators of Nyacap.
 Currents from VBN (gate of the 10 uA bias diode, nfet_01v8 W=12 L=1, Vov ~0.07 V so that the mirrors need little
 headroom at 1.62 V): tail 40 uA, PMOS sources 40 uA each, NMOS sinks 20 uA each (their gate CMC is driven by the SC CMFB around VBC), four ~5 uA bias branches.
-Long L on the current sources: the gain target (>= 66 dB at 125 C) sets them, speed has a wide margin.} -400 -400 0 0 0.3 0.3 {}
-C {iopin.sym} -600 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -600 40 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -600 80 0 0 {name=p3 lab=INP}
-C {iopin.sym} -600 120 0 0 {name=p4 lab=INN}
-C {iopin.sym} -600 160 0 0 {name=p5 lab=OUTP}
-C {iopin.sym} -600 200 0 0 {name=p6 lab=OUTN}
-C {iopin.sym} -600 240 0 0 {name=p7 lab=CMC}
-C {iopin.sym} -600 280 0 0 {name=p8 lab=VBN}
-C {iopin.sym} -600 320 0 0 {name=p9 lab=VBC}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M1 W=32 L=1 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 70 0 0 {name=l10 sig_type=std_logic lab=FN}
-C {lab_pin.sym} -20 100 0 1 {name=l11 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 20 130 0 0 {name=l12 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 20 100 0 0 {name=l13 sig_type=std_logic lab=VSS}
-T {input pair, 20 uA each: gm/Id ~19 (near weak inversion), L 1 for ro and matching} 40 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 100 0 0 {name=M2 W=32 L=1 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 70 0 0 {name=l14 sig_type=std_logic lab=FP}
-C {lab_pin.sym} 340 100 0 1 {name=l15 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 380 130 0 0 {name=l16 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 380 100 0 0 {name=l17 sig_type=std_logic lab=VSS}
-T {input pair (M1's twin)} 400 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 0 {name=M3 W=48 L=1 nf=8 mult=1 ad=6.96 as=8.7 pd=50.32 ps=62.9 nrd=0.006042 nrs=0.006042 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 70 0 0 {name=l18 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 700 100 0 1 {name=l19 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 740 130 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 100 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {tail 40 uA = 4x the bias diode (W=12 L=1)} 760 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 100 0 0 {name=M4 W=128 L=2 nf=16 mult=1 ad=18.56 as=20.88 pd=132.6 ps=149.2 nrd=0.002266 nrs=0.002266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 130 0 0 {name=l22 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 1060 100 0 1 {name=l23 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1100 70 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1100 100 0 0 {name=l25 sig_type=std_logic lab=VDD}
-T {PMOS source 40 uA, L 2 for ro, Vov ~0.12 V} 1120 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 100 0 0 {name=M5 W=128 L=2 nf=16 mult=1 ad=18.56 as=20.88 pd=132.6 ps=149.2 nrd=0.002266 nrs=0.002266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 130 0 0 {name=l26 sig_type=std_logic lab=FP}
-C {lab_pin.sym} 1420 100 0 1 {name=l27 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1460 70 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1460 100 0 0 {name=l29 sig_type=std_logic lab=VDD}
-T {PMOS source (M4's twin)} 1480 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=M6 W=30 L=1 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.009667 nrs=0.009667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 130 0 0 {name=l30 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1780 100 0 1 {name=l31 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 1820 70 0 0 {name=l32 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 1820 100 0 0 {name=l33 sig_type=std_logic lab=VDD}
-T {PMOS cascode 20 uA, low Vov (headroom at 1.62 V), L 1 for gm*ro} 1840 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M7 W=30 L=1 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.009667 nrs=0.009667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 290 0 0 {name=l34 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} -20 260 0 1 {name=l35 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 20 230 0 0 {name=l36 sig_type=std_logic lab=FP}
-C {lab_pin.sym} 20 260 0 0 {name=l37 sig_type=std_logic lab=VDD}
-T {PMOS cascode (M6's twin)} 40 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 260 0 0 {name=M8 W=12 L=1 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 230 0 0 {name=l38 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 340 260 0 1 {name=l39 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 380 290 0 0 {name=l40 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 380 260 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {NMOS cascode 20 uA, L 1 for gm*ro, wide for low Vdsat (output down to 0.65 V at ff_hot)} 400 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 260 0 0 {name=M9 W=12 L=1 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 230 0 0 {name=l42 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 700 260 0 1 {name=l43 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 740 290 0 0 {name=l44 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 740 260 0 0 {name=l45 sig_type=std_logic lab=VSS}
-T {NMOS cascode (M8's twin)} 760 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 260 0 0 {name=M10 W=8 L=1 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 230 0 0 {name=l46 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1060 260 0 1 {name=l47 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 1100 290 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1100 260 0 0 {name=l49 sig_type=std_logic lab=VSS}
-T {NMOS sink 20 uA, gate from the CMFB; CMC's gate load ~100 fF} 1120 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 260 0 0 {name=M11 W=8 L=1 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 230 0 0 {name=l50 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 1420 260 0 1 {name=l51 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 1460 290 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1460 260 0 0 {name=l53 sig_type=std_logic lab=VSS}
-T {NMOS sink (M10's twin)} 1480 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 260 0 0 {name=M12 W=6 L=1 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 230 0 0 {name=l54 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1780 260 0 1 {name=l55 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1820 290 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 260 0 0 {name=l57 sig_type=std_logic lab=VSS}
-T {5 uA from VBN into the PMOS source diode} 1840 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=M13 W=16 L=2 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 450 0 0 {name=l58 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} -20 420 0 1 {name=l59 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 20 390 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 420 0 0 {name=l61 sig_type=std_logic lab=VDD}
-T {PMOS diode, 1/8 of M4: VBP for 40 uA sources} 40 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 420 0 0 {name=M14 W=6 L=1 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 390 0 0 {name=l62 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 340 420 0 1 {name=l63 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 380 450 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 420 0 0 {name=l65 sig_type=std_logic lab=VSS}
-T {5 uA from VBN into the PMOS cascode-bias diode} 400 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 420 0 0 {name=M15 W=0.5 L=1.2 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 450 0 0 {name=l66 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 700 420 0 1 {name=l67 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 740 390 0 0 {name=l68 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 740 420 0 0 {name=l69 sig_type=std_logic lab=VDD}
-T {weak PMOS diode: VCP = VDD - Vth - ~0.35 V, leaves M4 0.24-0.31 V Vds; at ss_cold M14 is at the edge of saturation (Vds 0.09 V, 4.1 uA)} 760 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 420 0 0 {name=M16 W=16 L=2 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 450 0 0 {name=l70 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 1060 420 0 1 {name=l71 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1100 390 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1100 420 0 0 {name=l73 sig_type=std_logic lab=VDD}
-T {5 uA (mirror of M13) into the NMOS cascode-bias diode} 1120 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 420 0 0 {name=M17 W=0.42 L=3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 390 0 0 {name=l74 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 1420 420 0 1 {name=l75 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 1460 450 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1460 420 0 0 {name=l77 sig_type=std_logic lab=VSS}
-T {weak NMOS diode: VCN = Vth + ~0.5 V, leaves M10 ~0.3 V Vds} 1480 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 420 0 0 {name=M18 W=16 L=2 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 450 0 0 {name=l78 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 1780 420 0 1 {name=l79 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1820 390 0 0 {name=l80 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1820 420 0 0 {name=l81 sig_type=std_logic lab=VDD}
-T {5 uA (mirror of M13) into the VBC diode} 1840 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 580 0 0 {name=M19 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 550 0 0 {name=l82 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} -20 580 0 1 {name=l83 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 20 610 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 580 0 0 {name=l85 sig_type=std_logic lab=VSS}
-T {VBC diode, 1/4 of M10 at 5 uA: nominal CMC for 20 uA sinks} 40 620 0 0 0.15 0.15 {}
+Long L on the current sources: the gain target (>= 66 dB at 125 C) sets them, speed has a wide margin.} -700 -760 0 0 0.3 0.3 {}
+C {iopin.sym} -700 -420 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -700 -380 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -700 -340 0 0 {name=p3 lab=INP}
+C {iopin.sym} -700 -300 0 0 {name=p4 lab=INN}
+C {iopin.sym} -700 -260 0 0 {name=p5 lab=OUTP}
+C {iopin.sym} -700 -220 0 0 {name=p6 lab=OUTN}
+C {iopin.sym} -700 -180 0 0 {name=p7 lab=CMC}
+C {iopin.sym} -700 -140 0 0 {name=p8 lab=VBN}
+C {iopin.sym} -700 -100 0 0 {name=p9 lab=VBC}
+N 20 -420 300 -420 {lab=VDD}
+N 300 -420 580 -420 {lab=VDD}
+N 580 -420 1020 -420 {lab=VDD}
+N 1020 -420 1270 -420 {lab=VDD}
+N 1270 -420 1520 -420 {lab=VDD}
+N 1520 -420 1770 -420 {lab=VDD}
+N 300 -420 300 -450 {lab=VDD}
+C {lab_pin.sym} 300 -450 0 1 {name=l1 sig_type=std_logic lab=VDD}
+N 20 30 300 30 {lab=VSS}
+N 300 30 580 30 {lab=VSS}
+N 580 30 1020 30 {lab=VSS}
+N 1020 30 1270 30 {lab=VSS}
+N 1270 30 1520 30 {lab=VSS}
+N 1520 30 1770 30 {lab=VSS}
+N 300 30 300 60 {lab=VSS}
+C {lab_pin.sym} 300 60 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -360 0 0 {name=M4 W=128 L=2 nf=16 mult=1 ad=18.56 as=20.88 pd=132.6 ps=149.2 nrd=0.002266 nrs=0.002266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 20 -420 20 -390 {lab=VDD}
+N 20 -330 20 -300 {lab=FN}
+C {lab_pin.sym} -20 -360 0 0 {name=l3 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 -360 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {M4, M5: PMOS sources 40 uA,
+L 2 for ro, Vov ~0.12 V} -330 -380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=M6 W=30 L=1 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.009667 nrs=0.009667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 20 -300 20 -270 {lab=FN}
+N 20 -210 20 -180 {lab=OUTN}
+C {lab_pin.sym} -20 -240 0 0 {name=l5 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 20 -240 0 1 {name=l6 sig_type=std_logic lab=VDD}
+T {M6, M7: PMOS cascodes 20 uA, low Vov
+(headroom at 1.62 V), L 1 for gm*ro} -330 -260 0 0 0.15 0.15 {}
+N 20 -180 -80 -180 {lab=OUTN}
+C {lab_pin.sym} -80 -180 0 0 {name=l7 sig_type=std_logic lab=OUTN}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -120 0 0 {name=M8 W=12 L=1 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 20 -180 20 -150 {lab=OUTN}
+N 20 -90 20 -60 {lab=SN}
+C {lab_pin.sym} -20 -120 0 0 {name=l8 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 20 -120 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -75 0 1 {name=l10 sig_type=std_logic lab=SN}
+T {M8, M9: NMOS cascodes 20 uA, L 1 for gm*ro,
+wide for low Vdsat (output down to 0.65 V at ff_hot)} -330 -140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -30 0 0 {name=M10 W=8 L=1 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 20 0 20 30 {lab=VSS}
+C {lab_pin.sym} -20 -30 0 0 {name=l11 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} 20 -30 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {M10, M11: NMOS sinks 20 uA, gate from
+the CMFB; CMC's gate load ~100 fF} -330 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 -200 0 0 {name=M1 W=32 L=1 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 20 -300 200 -300 {lab=FN}
+N 200 -300 200 -230 {lab=FN}
+C {lab_pin.sym} 200 -300 0 1 {name=l13 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 160 -200 0 0 {name=l14 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 200 -200 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -200 0 1 {name=M2 W=32 L=1 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 580 -300 400 -300 {lab=FP}
+N 400 -300 400 -230 {lab=FP}
+C {lab_pin.sym} 400 -300 0 0 {name=l16 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 440 -200 0 1 {name=l17 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 400 -200 0 0 {name=l18 sig_type=std_logic lab=VSS}
+N 200 -170 200 -140 {lab=TAIL}
+N 200 -140 300 -140 {lab=TAIL}
+N 300 -140 400 -140 {lab=TAIL}
+N 400 -140 400 -170 {lab=TAIL}
+C {sky130_fd_pr/nfet_01v8.sym} 280 -80 0 0 {name=M3 W=48 L=1 nf=8 mult=1 ad=6.96 as=8.7 pd=50.32 ps=62.9 nrd=0.006042 nrs=0.006042 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 300 -140 300 -110 {lab=TAIL}
+N 300 -50 300 30 {lab=VSS}
+C {lab_pin.sym} 300 -140 0 1 {name=l19 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 260 -80 0 0 {name=l20 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 300 -80 0 1 {name=l21 sig_type=std_logic lab=VSS}
+T {M1, M2: input pair, 20 uA each: gm/Id ~19
+(near weak inversion), L 1 for ro and matching} 100 80 0 0 0.15 0.15 {}
+T {M3: tail 40 uA = 4x the bias diode (W=12 L=1)} 100 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -360 0 1 {name=M5 W=128 L=2 nf=16 mult=1 ad=18.56 as=20.88 pd=132.6 ps=149.2 nrd=0.002266 nrs=0.002266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 580 -420 580 -390 {lab=VDD}
+N 580 -330 580 -300 {lab=FP}
+C {lab_pin.sym} 620 -360 0 1 {name=l22 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 580 -360 0 0 {name=l23 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -240 0 1 {name=M7 W=30 L=1 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.009667 nrs=0.009667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 580 -300 580 -270 {lab=FP}
+N 580 -210 580 -180 {lab=OUTP}
+C {lab_pin.sym} 620 -240 0 1 {name=l24 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 580 -240 0 0 {name=l25 sig_type=std_logic lab=VDD}
+N 580 -180 680 -180 {lab=OUTP}
+C {lab_pin.sym} 680 -180 0 1 {name=l26 sig_type=std_logic lab=OUTP}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -120 0 1 {name=M9 W=12 L=1 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 580 -180 580 -150 {lab=OUTP}
+N 580 -90 580 -60 {lab=SP}
+C {lab_pin.sym} 620 -120 0 1 {name=l27 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 580 -120 0 0 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 -75 0 0 {name=l29 sig_type=std_logic lab=SP}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -30 0 1 {name=M11 W=8 L=1 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 580 0 580 30 {lab=VSS}
+C {lab_pin.sym} 620 -30 0 1 {name=l30 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} 580 -30 0 0 {name=l31 sig_type=std_logic lab=VSS}
+T {Bias: four ~5 uA branches from VBN.} 1000 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -360 0 0 {name=M13 W=16 L=2 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1020 -420 1020 -390 {lab=VDD}
+N 1020 -330 1020 -300 {lab=VBP}
+N 1020 -300 1020 -60 {lab=VBP}
+N 980 -360 960 -360 {lab=VBP}
+N 960 -360 960 -300 {lab=VBP}
+N 960 -300 1020 -300 {lab=VBP}
+C {lab_pin.sym} 1020 -300 0 1 {name=l32 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1020 -360 0 1 {name=l33 sig_type=std_logic lab=VDD}
+T {M13: PMOS diode, 1/8 of M4:
+VBP for 40 uA sources} 960 -510 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -30 0 0 {name=M12 W=6 L=1 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1020 0 1020 30 {lab=VSS}
+C {lab_pin.sym} 980 -30 0 0 {name=l34 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1020 -30 0 1 {name=l35 sig_type=std_logic lab=VSS}
+T {M12: 5 uA from VBN into
+the PMOS source diode} 960 80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 -360 0 0 {name=M15 W=0.5 L=1.2 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1270 -420 1270 -390 {lab=VDD}
+N 1270 -330 1270 -300 {lab=VCP}
+N 1270 -300 1270 -60 {lab=VCP}
+N 1230 -360 1210 -360 {lab=VCP}
+N 1210 -360 1210 -300 {lab=VCP}
+N 1210 -300 1270 -300 {lab=VCP}
+C {lab_pin.sym} 1270 -300 0 1 {name=l36 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 1270 -360 0 1 {name=l37 sig_type=std_logic lab=VDD}
+T {M15: weak PMOS diode: VCP = VDD - Vth
+- ~0.35 V, leaves M4 0.24-0.31 V Vds;
+at ss_cold M14 is at the edge of
+saturation (Vds 0.09 V, 4.1 uA)} 1210 -530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 -30 0 0 {name=M14 W=6 L=1 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1270 0 1270 30 {lab=VSS}
+C {lab_pin.sym} 1230 -30 0 0 {name=l38 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1270 -30 0 1 {name=l39 sig_type=std_logic lab=VSS}
+T {M14: 5 uA from VBN into
+the PMOS cascode-bias diode} 1210 80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -360 0 0 {name=M16 W=16 L=2 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1520 -420 1520 -390 {lab=VDD}
+N 1520 -330 1520 -90 {lab=VCN}
+C {lab_pin.sym} 1480 -360 0 0 {name=l40 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1520 -360 0 1 {name=l41 sig_type=std_logic lab=VDD}
+T {M16: 5 uA (mirror of M13) into
+the NMOS cascode-bias diode} 1460 -510 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -30 0 0 {name=M17 W=0.42 L=3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1520 -90 1520 -60 {lab=VCN}
+N 1480 -30 1460 -30 {lab=VCN}
+N 1460 -30 1460 -90 {lab=VCN}
+N 1460 -90 1520 -90 {lab=VCN}
+N 1520 0 1520 30 {lab=VSS}
+C {lab_pin.sym} 1520 -90 0 1 {name=l42 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 1520 -30 0 1 {name=l43 sig_type=std_logic lab=VSS}
+T {M17: weak NMOS diode: VCN = Vth
++ ~0.5 V, leaves M10 ~0.3 V Vds} 1460 80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1750 -360 0 0 {name=M18 W=16 L=2 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1770 -420 1770 -390 {lab=VDD}
+N 1770 -330 1770 -90 {lab=VBC}
+C {lab_pin.sym} 1730 -360 0 0 {name=l44 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1770 -360 0 1 {name=l45 sig_type=std_logic lab=VDD}
+T {M18: 5 uA (mirror of M13)
+into the VBC diode} 1710 -510 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1750 -30 0 0 {name=M19 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1770 -90 1770 -60 {lab=VBC}
+N 1730 -30 1710 -30 {lab=VBC}
+N 1710 -30 1710 -90 {lab=VBC}
+N 1710 -90 1770 -90 {lab=VBC}
+N 1770 0 1770 30 {lab=VSS}
+C {lab_pin.sym} 1770 -90 0 1 {name=l46 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 1770 -30 0 1 {name=l47 sig_type=std_logic lab=VSS}
+T {M19: VBC diode, 1/4 of M10 at 5 uA:
+nominal CMC for 20 uA sinks} 1710 80 0 0 0.15 0.15 {}

@@ -159,6 +159,25 @@ hand runs were plain ngspice decks. Figures here are schematic-level unless said
    committed) gave the faults check's verdict in 62 s: "pass cmfb2_on_vbn: caught by spec:cm_pm: -109.3105 deg (at
    least 45) at ss_cold; 12 values from -109.31 to 118.32, 6 outside". In a whole `signoff run` (CI) the clean side
    is the run's own spec results, so the fault adds only its three cm_ac runs.
+12. int1 as one leaf schematic (cells/int1.sch, architecture section 8), three netlisting faults on the way:
+   (a) xschem netlisted cmfb_sc.sch with exit code 10 (and no message) once cmfb_sc.sym existed. Cause: the
+   symbol's pins were dir=in/out, the schematic's ports are iopins. Fix: every pin of the three symbols is
+   inout. (b) Run from the project's root, xschem wrote `*  XCF -  cf_array  IS MISSING !!!!` in place of
+   the three instance lines and exited 0: the symbols in cells/ were not on its library path (a run from
+   cells/ found them). Fix: the netlist rule appends cells/ to XSCHEM_LIBRARY_PATH and refuses a netlist
+   with 'IS MISSING'. (c) With spice_stop=true on the symbols, int1.spice still held empty .subckt ota_fc,
+   cmfb_sc and cf_array definitions beside the cells' own files. Fix: spice_primitive=true (the instance
+   line only). Device lines of the four netlists before and after (sorted, order of W and L aside): equal,
+   less CW1, CW2 (int1_core) and Cw1..Cw4 (cf_array). With the wire loads gone, signoff sim at tt
+   (schematic) moved int1_ac's unity-gain frequency from 33.0 / 18.2 / 20.1 to 33.3 / 18.6 / 20.6 MHz (AZ /
+   P1 / P2) and its margin from 77.94 / 84.02 / 83.32 to 77.85 / 83.95 / 83.21 deg; int1_step's settle_ns
+   from 22.13 / 52.52 / 50.42 to 21.91 / 51.43 / 49.23; cm_ac's margins by less than 0.08 deg; power from
+   0.37773 to 0.37777 mW; sign_check's gains not at all (dy_p1_units 1.9987, dx2_p2_units 1.0024). The same
+   netlists with their lines in another order (the redrawn schematics) moved int1_ac's AZ margin by 0.02 deg.
+13. Seen in every run of a deck that holds both int1 (schematic) and int2_core: signoff writes ota_fc and
+   cmfb_sc twice into the run's cells.spice (once as int1's subcircuits, once for int2), and ngspice says
+   "redefinition of .subckt ota_fc, ignored" (identical text, so no change to the circuit). Left as it is;
+   with int1's layout key the extracted int1 is flat and needs neither.
 
 ## Crossings
 
