@@ -1,7 +1,7 @@
 # int1: the first integrator of Nyacap, drawn (architecture section 8).
 #   int1_cap  Cf1 (2 x 4 common-centroid MIM array with a ring of dummy units), the summing-node
 #             wiring XP/XN (met4, shielded) and FP/FN (met3 bottom plates), the two bleed capacitors.
-#   int1_act  OTA1, its CMFB and the switches (its own proc, below or sourced before int1_build).
+#   int1_act  OTA1, its CMFB and the switches (its proc stands between int1_cap and the top cell).
 #   int1      int1_cap above int1_act, the joins, one substrate tie ring, the ports; writes the GDS.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/int1.tcl
 # (from the project root; writes build/layout/int1.gds). Set ::int1_no_build to only define the procs.
@@ -21,7 +21,7 @@ proc int1cap_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A row of via cuts of TYPE (Magic contact area) centred in a box, leaving the metal to the caller.
+# A via as a Magic contact area (Magic writes the cuts); the metal around it is the caller's.
 proc int1cap_via {type x1 y1 x2 y2} {
     int1cap_rect $type $x1 $y1 $x2 $y2
 }
@@ -54,11 +54,10 @@ proc int1cap_pin {name layer x1 y1 x2 y2 idx} {
 }
 
 proc int1_cap {} {
-    # Unit and array pitch. Column pitch 10: the 2.53 um channel between plates holds a VSS met4
+    # Unit and array pitch. Column pitch 10 um: the 2.53 um channel between plates holds a VSS met4
     # shield and, in the two outer channels of row 2, the XP/XN exit; mid channel 5 um between the
     # met3 plates holds the two crossings of each side (met4/met5 for the top plates, met3/met2 for
     # the bottom plates).
-    set px 10.0
     set Y1 6.965          ;# row centres +-Y1: 2.5 (half the mid channel) + 4.465
     set YD 17.395         ;# dummy row centres +-YD: 1.5 um met3 gap to the active rows
     set gu [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 7.07 l 7.07]
@@ -71,7 +70,6 @@ proc int1_cap {} {
     cellname create int1_cap
     load int1_cap
     tech unlock *
-    snap internal
     box values 0 0 0 0
 
     # --- Cf1: row 1 (top, contact north) A1 B1 B2 A2; row 2 (contact south) B3 A3 A4 B4.
@@ -122,56 +120,64 @@ proc int1_cap {} {
     # from a MIM (capm.11); below row 2 the exits run over the dummy row's VSS met3.)
 
     # --- Centre bridges: B1-B2 (row 1) and A3-A4 (row 2), top plates on met4, bottom plates on met3
+    # (met4 and met3 side by side, not stacked: their overlap would add to Cf1)
     foreach y [list $Y1 -$Y1] {
-        int1cap_rect m4 -1.7 [expr {$y-2.0}] 1.7 [expr {$y+2.0}]
-        int1cap_rect m3 -1.8 [expr {$y-2.0}] 1.8 [expr {$y+2.0}]
+        int1cap_rect m4 -1.7 [expr {$y+0.2}] 1.7 [expr {$y+2.0}]
+        int1cap_rect m3 -1.8 [expr {$y-2.0}] 1.8 [expr {$y-0.2}]
     }
 
     # --- The two crossings in the mid channel. Left (A1-A3 and B3-B1): XP and FP straight on met4
     # and met3, XN and FN jump on met5 and met2. Right: the same turned by 180 degrees (XN and FN
     # straight, XP and FP jump), so that each side has one straight run and one jump.
     foreach s {1 -1} {
-        # straight: stub down from the top-left unit, run, stub down into the bottom-right unit
-        foreach {l e} {m4 3.0 m3 2.6} {
-            int1cap_rect $l [expr {$s*-14.0}] [expr {$s*-0.6}] [expr {$s*-12.4}] [expr {$s*$e}]
-            int1cap_rect $l [expr {$s*-14.0}] [expr {$s*-0.6}] [expr {$s*-6.0}] [expr {$s*0.6}]
-            int1cap_rect $l [expr {$s*-7.6}] [expr {$s*-$e}] [expr {$s*-6.0}] [expr {$s*0.6}]
-        }
+        # straight: stub down from the top-left unit, run, stub down into the bottom-right unit;
+        # the met4 (top plate) and met3 (bottom plate) paths side by side, not stacked, so that they
+        # add no wiring capacitance across Cf1
+        int1cap_rect m4 [expr {$s*-13.2}] [expr {$s*0.0}] [expr {$s*-12.4}] [expr {$s*3.0}]
+        int1cap_rect m4 [expr {$s*-13.2}] [expr {$s*0.0}] [expr {$s*-6.8}] [expr {$s*0.6}]
+        int1cap_rect m4 [expr {$s*-7.6}] [expr {$s*-3.0}] [expr {$s*-6.8}] [expr {$s*0.6}]
+        int1cap_rect m3 [expr {$s*-14.0}] [expr {$s*-0.6}] [expr {$s*-13.4}] [expr {$s*2.6}]
+        int1cap_rect m3 [expr {$s*-14.0}] [expr {$s*-0.6}] [expr {$s*-6.0}] [expr {$s*-0.3}]
+        int1cap_rect m3 [expr {$s*-6.6}] [expr {$s*-2.6}] [expr {$s*-6.0}] [expr {$s*-0.3}]
         # jump: pads on the bottom-left and top-right units
         foreach {l e} {m4 3.0 m3 2.6} {
             int1cap_rect $l [expr {$s*-14.0}] [expr {$s*-$e}] [expr {$s*-12.4}] [expr {$s*-1.0}]
             int1cap_rect $l [expr {$s*-7.6}] [expr {$s*1.0}] [expr {$s*-6.0}] [expr {$s*$e}]
         }
-        # met5 S: along the bottom track, across the straight met4 run once (1.6 x 1.2 um), along
+        # met5 S: along the bottom track, across the straight met4 run once (1.6 x 0.6 um), along
         # the top track over the row-1 shield; via4 on the pads
         int1cap_rect m5 [expr {$s*-14.0}] [expr {$s*-2.5}] [expr {$s*-10.6}] [expr {$s*-0.9}]
         int1cap_rect m5 [expr {$s*-12.2}] [expr {$s*-2.5}] [expr {$s*-10.6}] [expr {$s*2.5}]
         int1cap_rect m5 [expr {$s*-12.2}] [expr {$s*0.9}] [expr {$s*-6.0}] [expr {$s*2.5}]
         int1cap_via via4 [expr {$s*-13.8}] [expr {$s*-2.3}] [expr {$s*-12.6}] [expr {$s*-1.1}]
         int1cap_via via4 [expr {$s*-7.4}] [expr {$s*1.1}] [expr {$s*-6.2}] [expr {$s*2.3}]
-        # met2 Z under the straight met3 run, with via2 on the pads
-        int1cap_rect m2 [expr {$s*-14.0}] [expr {$s*-2.2}] [expr {$s*-12.4}] [expr {$s*0.8}]
-        int1cap_rect m2 [expr {$s*-14.0}] [expr {$s*-0.8}] [expr {$s*-6.0}] [expr {$s*0.8}]
-        int1cap_rect m2 [expr {$s*-7.6}] [expr {$s*-0.8}] [expr {$s*-6.0}] [expr {$s*2.2}]
+        # met2 Z under the straight met3 run (not under the met4 one), rising beside the met4 stub's
+        # end, with via2 on the pads
+        int1cap_rect m2 [expr {$s*-14.0}] [expr {$s*-2.2}] [expr {$s*-12.4}] [expr {$s*-0.3}]
+        int1cap_rect m2 [expr {$s*-14.0}] [expr {$s*-0.8}] [expr {$s*-6.0}] [expr {$s*-0.3}]
+        int1cap_rect m2 [expr {$s*-6.5}] [expr {$s*-0.8}] [expr {$s*-6.0}] [expr {$s*2.2}]
         int1cap_via via2 [expr {$s*-13.6}] [expr {$s*-2.0}] [expr {$s*-12.8}] [expr {$s*-1.3}]
-        int1cap_via via2 [expr {$s*-7.2}] [expr {$s*1.3}] [expr {$s*-6.4}] [expr {$s*2.0}]
+        int1cap_via via2 [expr {$s*-6.45}] [expr {$s*1.3}] [expr {$s*-6.15}] [expr {$s*2.0}]
     }
 
     # --- Exits of the summing nodes: XP down the A1|B1 / B3|A3 channel from the left straight run,
-    # XN down the B2|A2 / A4|B4 channel from the right one; met4 over the VSS met3 of the shields
-    # and of the bottom dummy row.
+    # XN down the B2|A2 / A4|B4 channel from the right one; met4 beside a VSS met4 shield (on the
+    # side of the other half's unit), then over the bottom dummy row's VSS met3.
     set ybot -32.0        ;# the cell's bottom edge (the stubs' ends)
     set ystk -31.0        ;# centre of the via stacks down to met2 (1.34 um from the bleed MIMs)
     int1cap_rect m4 -10.0 $ystk -9.4 0.6
-    int1cap_rect m4 10.0 $ystk 10.6 0.6
+    int1cap_rect m4 10.0 $ystk 10.6 0.0
     int1cap_down m4 -9.7 $ystk
     int1cap_down m4 10.3 $ystk
     # --- Exits of the bottom plates on met2, under their own units and under the bottom dummies:
-    # FP from the A3 stub of the left crossing, FN from the B4 stub of the right one.
-    int1cap_via via2 -7.2 -2.2 -6.4 -1.5
-    int1cap_via via2 12.8 -2.2 13.6 -1.5
-    int1cap_rect m2 -7.4 $ybot -6.2 -1.2
-    int1cap_rect m2 12.6 $ybot 13.8 -1.2
+    # FN from the B4 stub of the right crossing, FP from the A3 stub of the left one, moved out to
+    # the mirror place of FN under the dummy row (it passes under XP with the dummies' VSS met3 between).
+    int1cap_via via2 -6.45 -2.3 -6.15 -1.5
+    int1cap_via via2 13.55 -2.3 13.85 -1.5
+    int1cap_rect m2 -6.9 -18.0 -5.7 -1.2
+    int1cap_rect m2 -14.3 -18.0 -5.7 -16.8
+    int1cap_rect m2 -14.3 $ybot -13.1 -16.8
+    int1cap_rect m2 13.1 $ybot 14.3 -1.2
     # --- Bleed capacitors below the ring corners, contact north: bottom plate (met3, and its met4
     # strip) joined to the ring, top plate down to the edge.
     set yb -26.025
@@ -187,13 +193,16 @@ proc int1_cap {} {
     int1cap_down m3 0 $ystk
     # --- Stubs on met2 at the bottom edge, labelled, P side left and N side right
     set i 0
-    foreach {n x w} {BLP -22 0.6 XP -9.7 0.6 FP -6.8 1.2 VSS 0 0.6 XN 10.3 0.6 FN 13.2 1.2 BLN 22 0.6} {
+    foreach {n x w} {BLP -22 0.6 FP -13.7 1.2 XP -9.7 0.6 VSS 0 0.6 XN 10.3 0.6 FN 13.7 1.2 BLN 22 0.6} {
         set a [expr {$x-$w/2.0}]; set b [expr {$x+$w/2.0}]
         int1cap_rect m2 $a $ybot $b $ystk
         int1cap_pin $n m2 $a $ybot $b [expr {$ybot+0.5}] [incr i]
     }
     select clear
 }
+
+# ---- int1_act: the active part (OTA1, CMFB, switches) -------------------------------------------
+# (its proc and helpers stand here, between int1_cap and the top cell)
 
 # ---- the top cell --------------------------------------------------------------------------------
 
@@ -210,9 +219,11 @@ proc int1cap_findlbl {cell name} {
     set ly [lindex [setlabel layer] $i]
     set b [box values]
     select clear
-    set u 0.005
-    return [list [expr {([lindex $b 0] + [lindex $b 2]) * $u / 2.0}] \
-                 [expr {([lindex $b 1] + [lindex $b 3]) * $u / 2.0}] $ly]
+    set u [cif scale out]   ;# um per internal unit
+    # a label on a via is put on the metal above it
+    set ly [string map {via1 metal2 via2 metal3 via3 metal4 via4 metal5 mcon metal1 m2contact metal2} $ly]
+    return [list [expr {round([lindex $b 0] * $u * 1000) / 1000.0}] \
+                 [expr {round([lindex $b 1] * $u * 1000) / 1000.0}] $ly]
 }
 
 # Bounding box of a cell in um.
@@ -221,15 +232,21 @@ proc int1cap_bbox {cell} {
     select top cell
     set b [box values]
     select clear
-    set u 0.005
-    return [list [expr {[lindex $b 0]*$u}] [expr {[lindex $b 1]*$u}] [expr {[lindex $b 2]*$u}] [expr {[lindex $b 3]*$u}]]
+    set u [cif scale out]   ;# um per internal unit
+    set r {}
+    foreach v $b { lappend r [expr {round($v * $u * 1000) / 1000.0}] }
+    return $r
 }
 
 proc int1_top {} {
     set ports {VDD VSS XP XN GP GN O1P O1N VCM VBN CMCO CMCI VBC AZA AZAB INE INEB AZD AZDB IN INB RS}
     set phases {AZA AZAB INE INEB AZD AZDB IN INB RS}
     set joins {BLP XP FP VSS XN FN BLN}
+    # track of each join (0 lowest): VSS runs to the active part's VSS stub at its left end; the
+    # others move inwards, the outer nets on the lower tracks, so that no two runs meet.
+    set trk [dict create VSS 0 BLP 1 BLN 1 FP 2 FN 2 XP 3 XN 3]
     set have_act [expr {[info procs int1_act] ne ""}]
+    if {!$have_act} { puts stderr "int1: no proc int1_act; int1 holds the capacitor part alone" }
 
     int1_cap
     if {$have_act} { int1_act }
@@ -239,7 +256,6 @@ proc int1_top {} {
         set cs($n) [int1cap_findlbl int1_cap $n]
         set as($n) [expr {$have_act ? [int1cap_findlbl int1_act $n] : {}}]
     }
-    set apos {}
     foreach p $ports {
         set ap($p) [expr {$have_act ? [int1cap_findlbl int1_act $p] : {}}]
     }
@@ -247,7 +263,7 @@ proc int1_top {} {
     # The join channel: one met3 track a net between the parts, met2 up and down.
     set tp 0.9
     set y0 1.0
-    set gap [expr {$y0 + [llength $joins] * $tp + 0.5}]
+    set gap [expr {$y0 + 4 * $tp + 0.5}]
     set cb [int1cap_bbox int1_cap]
     set ycap [expr {$gap - [lindex $cb 1]}]   ;# int1_cap's origin: its bottom edge at y = gap
 
@@ -255,7 +271,6 @@ proc int1_top {} {
     cellname create int1
     load int1
     tech unlock *
-    snap internal
     box values 0 0 0 0
     if {$have_act} {
         getcell int1_act child 0 0 parent 0 0
@@ -265,12 +280,10 @@ proc int1_top {} {
     getcell int1_cap child 0 0 parent 0um ${ycap}um
     identify XCAP
 
-    # Joins: cap stub (x_c, top of channel) -> track k -> act stub (x_a, y = 0). Tracks are taken in
-    # the order of the joins list, outer nets low, so that no met2 run meets another net's.
-    set k 0
+    # Joins: cap stub (x_c, top of the channel) down on met2 to its track, met3 along it, met2 down
+    # to the act stub (x_a, y = 0). The tracks (trk above) keep every met2 run clear of other nets'.
     foreach n $joins {
-        set yk [expr {$y0 + $k * $tp}]
-        incr k
+        set yk [expr {$y0 + [dict get $trk $n] * $tp}]
         if {$cs($n) eq ""} continue
         set xc [lindex $cs($n) 0]
         set yc [expr {[lindex $cs($n) 1] + $ycap}]
@@ -278,20 +291,19 @@ proc int1_top {} {
         if {$as($n) eq ""} continue
         set xa [lindex $as($n) 0]
         set ya [lindex $as($n) 1]
-        if {abs($xa - $xc) < 0.01} {
-            int1cap_rect m2 [expr {$xc-0.3}] $ya [expr {$xc+0.3}] $yk
-            continue
-        }
-        int1cap_rect m2 [expr {$xa-0.3}] $ya [expr {$xa+0.3}] [expr {$yk+0.3}]
+        # the active part's stubs are 0.3 wide: meet them at their width, widen at the track
+        int1cap_rect m2 [expr {$xa-0.15}] $ya [expr {$xa+0.15}] $yk
+        int1cap_rect m2 [expr {$xa-0.3}] [expr {$yk-0.3}] [expr {$xa+0.3}] [expr {$yk+0.3}]
+        if {abs($xa - $xc) < 0.01} continue
         int1cap_rect m3 [expr {min($xa,$xc)-0.3}] [expr {$yk-0.2}] [expr {max($xa,$xc)+0.3}] [expr {$yk+0.2}]
-        int1cap_via via2 [expr {$xc-0.2}] [expr {$yk-0.2}] [expr {$xc+0.2}] [expr {$yk+0.2}]
-        int1cap_via via2 [expr {$xa-0.2}] [expr {$yk-0.2}] [expr {$xa+0.2}] [expr {$yk+0.2}]
+        int1cap_via via2 [expr {$xc-0.15}] [expr {$yk-0.15}] [expr {$xc+0.15}] [expr {$yk+0.15}]
+        int1cap_via via2 [expr {$xa-0.15}] [expr {$yk-0.15}] [expr {$xa+0.15}] [expr {$yk+0.15}]
     }
 
     # One substrate tie ring (VSS) around the whole cell: p+ tap, local interconnect and met1.
     select top cell
     set b [box values]
-    set u 0.005
+    set u [cif scale out]   ;# um per internal unit
     set x1 [expr {[lindex $b 0]*$u - 2.0}]; set y1 [expr {[lindex $b 1]*$u - 2.0}]
     set x2 [expr {[lindex $b 2]*$u + 2.0}]; set y2 [expr {[lindex $b 3]*$u + 2.0}]
     set x1 [expr {round($x1*10)/10.0}]; set y1 [expr {round($y1*10)/10.0}]
@@ -349,6 +361,7 @@ proc int1_build {} {
     gds write build/layout/int1.gds
 }
 
+# Keep this block last: it runs when Magic reads the file, after every proc above is defined.
 if {![info exists ::int1_no_build]} {
     int1_build
     quit -noprompt
