@@ -1,0 +1,527 @@
+# int1_act: the active part of Nyacap's first integrator (int1), drawn in Magic on sky130A.
+#   OTA1 (cells/ota_fc.sch), its switched-capacitor CMFB (cells/cmfb_sc.sch, switches and its four
+#   MIM caps) and int1_core's own switches (spice/int1.sp: autozero TGs with their half-size dummies,
+#   Cf1 connect TGs, bleed switches). The Cf1 array and the bleed caps (cell int1_cap) sit above the
+#   top edge (y = 0); XP XN FP FN BLP BLN and VSS leave that edge as labelled met2 stubs.
+#
+# Devices come from the kit's own generators (sky130::*_draw), each with its guard ring (local taps).
+# Wiring style, by hand: every row has its gate pads on one side and its source/drain stripes on the
+# other; met1 stubs run from pads and stripes into a channel of horizontal met2 tracks (one net a
+# track), a via1 where a stub meets its own net; met3 runs vertically between channels. Stubs from the
+# row above and the row below land in separate halves of a channel, so that they never meet.
+# Axis of symmetry: x = 0, P side (XP, GP = OTA INP, O1N) on the left, N side on the right.
+#
+# Use: source this file in Magic (sky130A tech), then `int1_act`; it leaves the cell int1_act loaded
+# and unsaved (run it where no int1_act.mag or act_*.mag lies, or Magic reads those first).
+
+namespace eval act {
+    variable made {}
+}
+
+# ---- small wire helpers (um) --------------------------------------------------------------------
+proc act::g {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc act::rect {layer x1 y1 x2 y2} {
+    set xa [g [expr {min($x1, $x2)}]]; set xb [g [expr {max($x1, $x2)}]]
+    set ya [g [expr {min($y1, $y2)}]]; set yb [g [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+proc act::hw {layer x1 x2 y w} { rect $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}] }
+proc act::vw {layer x y1 y2 w} { rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2 }
+# via1 with its met1 grown along y (stubs) and met2 along x (tracks)
+proc act::v1 {x y} {
+    rect m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    rect m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+# via2: met2 grown along x (tracks), met3 square
+proc act::v2 {x y} {
+    rect m2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
+    rect m3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+# via3: met3 grown along y, met4 square
+proc act::v3 {x y} {
+    rect m3 [expr {$x-0.16}] [expr {$y-0.19}] [expr {$x+0.16}] [expr {$y+0.19}]
+    rect m4 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+# mcon on a guard ring's li, met1 grown along y
+proc act::mc {x y} {
+    rect m1 [expr {$x-0.115}] [expr {$y-0.18}] [expr {$x+0.115}] [expr {$y+0.18}]
+    rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+}
+proc act::lbl {name layer x y} {
+    set x [g $x]; set y [g $y]
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+
+# ---- kit devices ---------------------------------------------------------------------------------
+# One Magic cell for each size, drawn by the kit's generator with its guard ring; gside t or b says
+# which side carries the poly contacts (the other side is left free for the source/drain stubs).
+proc act::devcell {model w l nf gside} {
+    variable made
+    set cell [string map {. p} "act_${model}_w${w}_l${l}_n${nf}_${gside}"]
+    set cell [string map {sky130_fd_pr__ {} _01v8 {}} $cell]
+    if {[lsearch $made $cell] < 0} {
+        load $cell
+        set p [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+                   [list w $w l $l nf $nf guard 1 full_metal 1 \
+                        topc [expr {$gside eq "t"}] botc [expr {$gside eq "b"}]]]
+        sky130::sky130_fd_pr__${model}_draw $p
+        lappend made $cell
+        load int1_act
+    }
+    return $cell
+}
+
+# the kit's MIM generator, one cell a size
+proc act::capcell {w l} {
+    variable made
+    set cell [string map {. p} "act_cap_mim_m3_1_w${w}_l${l}"]
+    if {[lsearch $made $cell] < 0} {
+        load $cell
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw \
+            [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+        lappend made $cell
+        load int1_act
+    }
+    return $cell
+}
+
+# Geometry of a generated device whose origin is placed at (x0, y0), from the generator's rules:
+# stripe pitch l + 0.29; gate centre shifted by half the one-sided poly contact; ring centre lines
+# at half of (nf*p + 1.14) and (w + gpc + 0.985).
+proc act::dev {inst model w l nf gside x0 y0} {
+    variable D
+    set cell [devcell $model $w $l $nf $gside]
+    set x0 [g $x0]; set y0 [g $y0]
+    box ${x0}um ${y0}um ${x0}um ${y0}um
+    getcell $cell child 0 0
+    identify $inst
+    set ptype [string match pfet* $model]
+    set gpc [expr {$ptype ? 0.32 : 0.275}]
+    set pe $l
+    if {$nf > 1 && $l < 0.185} { set pe 0.185 }
+    set p [expr {$pe + 0.29}]
+    set T [expr {$w/2.0 + $gpc + 0.165}]
+    set B [expr {$w/2.0 + 0.13}]
+    set yc [expr {$y0 + ($gside eq "t" ? -1 : 1) * ($T - $B) / 2.0}]
+    set sx {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend sx [expr {$x0 + ($i - $nf/2.0) * $p}] }
+    set fx {}
+    for {set k 0} {$k < $nf} {incr k} { lappend fx [expr {$x0 + ($k + 0.5 - $nf/2.0) * $p}] }
+    set s [expr {$gside eq "t" ? 1 : -1}]
+    set D($inst) [dict create x $x0 y $y0 yc $yc w $w l $l nf $nf s $s ptype $ptype sx $sx fx $fx \
+        pady [expr {$yc + $s * ($w/2.0 + $gpc)}] \
+        padh [expr {max($l/2.0 - 0.02, 0.145)}] \
+        sdend [expr {$yc - $s * $w/2.0}] \
+        rx [expr {($nf * $p + 1.14) / 2.0}] ry [expr {($T + $B + 0.69) / 2.0}]]
+    return $D($inst)
+}
+proc act::dget {inst key} { variable D; return [dict get $D($inst) $key] }
+
+# stub from stripe i of inst to the met2 track at y (source/drain side), with its via1
+proc act::sd {inst i y} {
+    set x [lindex [dget $inst sx] $i]
+    set e [dget $inst sdend]; set s [dget $inst s]
+    vw m1 $x [expr {$e + $s * 0.3}] $y 0.23
+    v1 $x $y
+}
+# stub from the poly contact of finger k to the met2 track at y (gate side)
+proc act::gt {inst k y} {
+    set x [lindex [dget $inst fx] $k]
+    vw m1 $x [dget $inst pady] $y 0.23
+    v1 $x $y
+}
+# met1 strap over the poly contacts of fingers k1..k2 (one gate net)
+proc act::gstrap {inst k1 k2} {
+    set fx [dget $inst fx]; set h [dget $inst padh]
+    hw m1 [expr {[lindex $fx $k1] - $h}] [expr {[lindex $fx $k2] + $h}] [dget $inst pady] 0.23
+}
+# guard ring tie: mcon on the ring corner (gate side, left), met1 stub to the track at y
+proc act::tie {inst y} {
+    set x [expr {[dget $inst x] - [dget $inst rx]}]
+    set yr [expr {[dget $inst y] + [dget $inst s] * [dget $inst ry]}]
+    mc $x $yr
+    vw m1 $x $yr $y 0.23
+    v1 $x $y
+}
+# n-well over a group of PMOS (merges the generators' wells)
+proc act::well {insts} {
+    set x1 1e9; set x2 -1e9; set y1 1e9; set y2 -1e9
+    foreach i $insts {
+        set x1 [expr {min($x1, [dget $i x] - [dget $i rx] - 0.27)}]
+        set x2 [expr {max($x2, [dget $i x] + [dget $i rx] + 0.27)}]
+        set y1 [expr {min($y1, [dget $i y] - [dget $i ry] - 0.27)}]
+        set y2 [expr {max($y2, [dget $i y] + [dget $i ry] + 0.27)}]
+    }
+    rect nwell $x1 $y1 $x2 $y2
+}
+# met2 track
+proc act::trk {x1 x2 y} { hw m2 $x1 $x2 $y 0.3 }
+# met3 riser joining tracks at ys (via2 on each)
+proc act::riser {x ys} {
+    set ya [tcl::mathfunc::min {*}$ys]; set yb [tcl::mathfunc::max {*}$ys]
+    vw m3 $x [expr {$ya - 0.165}] [expr {$yb + 0.165}] 0.4
+    foreach y $ys { v2 $x $y }
+}
+
+# =================================================================================================
+proc int1_act {} {
+    namespace eval act {
+        set made {}
+        array unset D
+    }
+    load int1_act
+    namespace eval act {
+    # ---- global frame ----------------------------------------------------------------------------
+    # half width: set by the M4/M5 row (34 fingers of L = 2); rails just outside it.
+    set XW 46.0
+    set XL [expr {-$XW}]
+    set tp 0.7                 ;# track pitch (met2 0.3 wide, 0.4 apart)
+
+    # =============================================================================================
+    # Channel A (top edge): source/drain tracks of the int1 switch row; XP/FP/BLP leave upwards.
+    set yA 0.0
+    set cA [dict create XP -1.0 FP -1.7 BLP -2.4 O1N -3.1 VCM -3.8]
+    foreach n {XP FP BLP O1N} m {XN FN BLN O1P} {
+        trk [expr {$XL + 4}] -0.5 [dict get $cA $n]
+        trk 0.5 [expr {$XW - 4}] [dict get $cA $n]
+    }
+    trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cA VCM]
+
+    # ---- Row SW1: int1 switches, poly contacts at the bottom (phase lines below), source/drain up.
+    # Each side from the axis outwards: the three NMOS (Cf1 connect, dummy, autozero) in one p-well
+    # group, then the five LVT PMOS in one n-well; the right side mirrors the left one, so XP and XN
+    # see the same switch layout and the same clock coupling.
+    set ySW1 -6.4
+    # name  model  W  L  nets(left: stripe0 stripe1 gate)  x (left side)
+    set sw1 {
+        XMINP nfet_01v8_lvt 2 0.15 {O1N FP INE}    -1.8
+        XMDP  nfet_01v8_lvt 2 0.15 {XP XP AZAB}    -4.2
+        XMAZP nfet_01v8_lvt 4 0.15 {O1N XP AZA}    -6.6
+        XMIPP pfet_01v8_lvt 4 0.35 {O1N FP INEB}   -10.6
+        XMAPP pfet_01v8_lvt 6 0.35 {O1N XP AZAB}   -13.2
+        XMDPP pfet_01v8_lvt 3 0.35 {XP XP AZA}     -15.8
+        XMBIP pfet_01v8_lvt 1 0.35 {XP BLP INB}    -18.4
+        XMBRP pfet_01v8_lvt 1 0.35 {VCM BLP AZDB}  -21.0
+    }
+    # right-side twins: same sizes, mirrored x, P nets swapped for N nets
+    set twin {XMINP XMINN XMDP XMDN XMAZP XMAZN XMIPP XMIPN XMAPP XMAPN XMDPP XMDPN XMBIP XMBIN XMBRP XMBRN}
+    set swap {O1N O1P FP FN XP XN BLP BLN}
+    # channel B, upper half: SW1 gates (from above)
+    set cB [dict create AZA -9.9 AZAB -10.6 INE -11.3 INEB -12.0 AZDB -12.7 INB -13.4 VDD1 -14.1 VSS1 -14.8]
+    # channel B, lower half: SW2 gates (from below)
+    set cB2 [dict create AZD -15.8 AZDB2 -16.5 IN -17.2 INB2 -17.9 RS -18.6 VDD2 -19.3 VSS2 -20.0]
+    set pw1 {}; set pw1r {}
+    foreach {inst model w l nets x} $sw1 {
+        foreach side {L R} {
+            if {$side eq "L"} { set i $inst; set xx $x; set nn $nets } else {
+                set i [dict get $twin $inst]; set xx [expr {-$x}]; set nn [string map $swap $nets]
+                # mirrored device: stripe 0 is now on the axis side
+                set nn [list [lindex $nn 1] [lindex $nn 0] [lindex $nn 2]]
+            }
+            dev $i $model $w $l 1 b $xx $ySW1
+            foreach k {0 1} {
+                set n [lindex $nn $k]
+                set key [string map {O1P O1N XN XP FN FP BLN BLP} $n]
+                sd $i $k [dict get $cA $key]
+            }
+            gt $i 0 [dict get $cB [lindex $nn 2]]
+            if {[string match pfet* $model]} {
+                tie $i [dict get $cB VDD1]
+                if {$side eq "L"} { lappend pw1 $i } else { lappend pw1r $i }
+            } else {
+                tie $i [dict get $cB VSS1]
+            }
+        }
+    }
+    well $pw1; well $pw1r
+    foreach n {AZA AZAB INE INEB AZDB INB VDD1 VSS1} { trk $XL [expr {$XW - 4}] [dict get $cB $n] }
+    foreach n {AZD AZDB2 IN INB2 RS VDD2 VSS2} { trk $XL [expr {$XW - 4}] [dict get $cB2 $n] }
+    # the two AZDB and INB tracks joined at the left edge (met1 across the tracks between)
+    foreach {a b xj} {AZDB AZDB2 -42.6 INB INB2 -43.2} {
+        set ya [dict get $cB $a]; set yb [dict get $cB2 $b]
+        vw m1 $xj $ya $yb 0.23
+        v1 $xj $ya; v1 $xj $yb
+    }
+    # phase lines enter here, on met2, at the left edge only
+    foreach n {AZA AZAB INE INEB AZDB INB} { lbl $n m2 [expr {$XL + 0.2}] [dict get $cB $n] }
+    foreach n {AZD IN RS} { lbl $n m2 [expr {$XL + 0.2}] [dict get $cB2 $n] }
+
+    # ---- Row SW2: CMFB switches, poly contacts on top (phase lines above), source/drain down.
+    # O1N side on the left, O1P side on the right (the CMFB senses both outputs alike); the reset
+    # switch M11 (CMC to VBC) on the axis.
+    set ySW2 -22.3
+    set sw2 {
+        XCM_M3  nfet_01v8_lvt 0.5 0.15 {O1N TN IN}   -2.6
+        XCM_M6  nfet_01v8_lvt 0.5 0.15 {BN CMCO IN}  -5.0
+        XCM_M10 nfet_01v8_lvt 0.5 0.15 {BN VBC AZD}  -7.4
+        XCM_M4  pfet_01v8_lvt 1 0.35 {O1N TN INB2}   -11.4
+        XCM_M8  pfet_01v8_lvt 1 0.35 {VCM TN AZDB2}  -14.0
+    }
+    set twin2 {XCM_M3 XCM_M1 XCM_M6 XCM_M5 XCM_M10 XCM_M9 XCM_M4 XCM_M2 XCM_M8 XCM_M7}
+    set swap2 {O1N O1P TN TP BN BP}
+    # channel C, upper half: SW2 source/drain (from above)
+    set cC [dict create O1N -25.0 TN -25.7 BN -26.4 CMCO -27.1 VBC -27.8 VCM -28.5]
+    # channel C, lower half: gates of the PMOS cascode/bias row (from below)
+    set cC2 [dict create VCP -29.5 VBP -30.2 VDD -30.9]
+    set pw2 {}; set pw2r {}
+    foreach {inst model w l nets x} $sw2 {
+        foreach side {L R} {
+            if {$side eq "L"} { set i $inst; set xx $x; set nn $nets } else {
+                set i [dict get $twin2 $inst]; set xx [expr {-$x}]; set nn [string map $swap2 $nets]
+                set nn [list [lindex $nn 1] [lindex $nn 0] [lindex $nn 2]]
+            }
+            dev $i $model $w $l 1 t $xx $ySW2
+            foreach k {0 1} {
+                set n [lindex $nn $k]
+                set key [string map {O1P O1N TP TN BP BN} $n]
+                sd $i $k [dict get $cC $key]
+            }
+            gt $i 0 [dict get $cB2 [lindex $nn 2]]
+            if {[string match pfet* $model]} {
+                tie $i [dict get $cB2 VDD2]
+                if {$side eq "L"} { lappend pw2 $i } else { lappend pw2r $i }
+            } else {
+                tie $i [dict get $cB2 VSS2]
+            }
+        }
+    }
+    well $pw2; well $pw2r
+    # reset switch on the axis: CMC held at VBC in reset
+    dev XCM_M11 nfet_01v8_lvt 0.42 0.15 1 t 0.0 $ySW2
+    sd XCM_M11 0 [dict get $cC CMCO]
+    sd XCM_M11 1 [dict get $cC VBC]
+    gt XCM_M11 0 [dict get $cB2 RS]
+    tie XCM_M11 [dict get $cB2 VSS2]
+    foreach n {O1N TN BN} { trk [expr {$XL + 4}] -0.5 [dict get $cC $n]; trk 0.5 [expr {$XW - 4}] [dict get $cC $n] }
+    foreach n {CMCO VBC VCM} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cC $n] }
+    foreach n {VCP VBP VDD} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cC2 $n] }
+
+    # ---- CMFB capacitors (kit MIM, 5 x 5 um): Cc (outputs to CMC) and Cs (T to B), beside the
+    # outputs' tracks, O1N's pair on the left and O1P's on the right, mirrored. Bottom plate (met3)
+    # via2 straight down onto its track; top plate (met4) out towards the axis, via3/via2 down.
+    set ycap [expr {([dict get $cC O1N] + [dict get $cC VCM]) / 2.0}]
+    set caps {
+        XCM_C2 O1N CMCO -29.0
+        XCM_C4 TN  BN   -38.0
+    }
+    foreach {inst top bot x} $caps {
+        foreach side {L R} {
+            if {$side eq "L"} { set i $inst; set xx $x; set tn $top; set bn $bot; set sg -1 } else {
+                set i [string map {C2 C1 C4 C3} $inst]; set xx [expr {-$x}]
+                set tn [string map {O1N O1P TN TP} $top]; set bn [string map {BN BP} $bot]; set sg 1
+            }
+            set cell [capcell 5 5]
+            box ${xx}um ${ycap}um ${xx}um ${ycap}um
+            getcell $cell child 0 0
+            identify $i
+            # generator cell: capm x -3.23..1.77, met3 -3.43..3.43, bottom met4 strip 2.93..3.41
+            if {$side eq "L"} { sideways }
+            # bottom plate: via2 under the plate margin outside capm
+            set xb [expr {$xx + $sg * 2.35}]
+            v2 $xb [dict get $cC [string map {TP TN BP BN O1P O1N} $bn]]
+            # top plate: met4 out towards the axis, beyond the bottom plate, via3 then met3 to its track
+            # (capm keeps 1.34 um from unrelated met3: capm.11)
+            set xt [expr {$xx - $sg * 4.9}]
+            set yt [expr {$ycap + 1.5}]
+            rect m4 [expr {$xx - $sg * 1.2}] [expr {$yt - 0.3}] [expr {$xt - $sg * 0.2}] [expr {$yt + 0.3}]
+            v3 $xt $yt
+            set ytr [dict get $cC [string map {TP TN BP BN O1P O1N} $tn]]
+            vw m3 $xt [expr {min($yt, $ytr) - 0.3}] [expr {max($yt, $ytr) + 0.3}] 0.4
+            v2 $xt $ytr
+        }
+    }
+
+    # =============================================================================================
+    # OTA1 (ota_fc). Five rows, each symmetric about x = 0, poly contacts on top, stripes down.
+    # ---- Row O1: PMOS cascodes M6/M7 beside the axis (mirror pair), bias PMOS outside them:
+    # M13 (VBP diode) and M18 (VBC source) at equal distance from the axis, M16 and M15 outermost.
+    set yO1 -36.3
+    set cD [dict create O1N -41.5 FA -42.2 VDD -42.9 VBP -43.6 VCN -44.3]
+    set cD2 [dict create VBP -45.3 VDD -46.0]
+    # M6: finger W 7.5 (W 30 nf 4); sources on the even stripes, drains on the odd ones
+    foreach {i x fa o} {M6 -4.0 FA O1N M7 4.0 FB O1P} {
+        dev X$i pfet_01v8 7.5 1 4 t $x $yO1
+        foreach k {0 1 2 3 4} { sd X$i $k [dict get $cD [expr {$k % 2 ? "O1N" : "FA"}]] }
+        gstrap X$i 0 3
+        gt X$i 1 [dict get $cC2 VCP]; gt X$i 2 [dict get $cC2 VCP]
+        tie X$i [dict get $cC2 VDD]
+    }
+    # VBP mirrors, finger W 8 (W 16 nf 2, L 2): drain on the middle stripe
+    foreach {i x d} {M13 -11.0 VBP M16 -17.5 VCN M18 11.0 VBP} {
+        dev X$i pfet_01v8 8 2 2 t $x $yO1
+        sd X$i 0 [dict get $cD VDD]; sd X$i 2 [dict get $cD VDD]
+        sd X$i 1 [dict get $cD $d]
+        gstrap X$i 0 1
+        gt X$i 0 [dict get $cC2 VBP]
+        tie X$i [dict get $cC2 VDD]
+    }
+    # weak VCP diode
+    dev XM15 pfet_01v8 0.5 1.2 1 t 16.5 $yO1
+    sd XM15 0 [dict get $cD VDD]; sd XM15 1 [dict get $cD VCN]
+    gt XM15 0 [dict get $cC2 VCP]
+    tie XM15 [dict get $cC2 VDD]
+    well {XM16 XM13 XM6 XM7 XM18 XM15}
+    # tracks: left half / right half (VBP|VBC, VCN|VCP share a height)
+    foreach n {O1N FA VBP VCN} { trk [expr {$XL + 4}] -0.5 [dict get $cD $n]; trk 0.5 [expr {$XW - 4}] [dict get $cD $n] }
+    trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cD VDD]
+    trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cD2 VBP]
+    trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cD2 VDD]
+
+    # ---- Row O2: PMOS sources M4/M5 as one interdigitated row of 34 fingers (L 2, finger W 8):
+    # 16 finger pairs that share their drain, in the order ABBA ABBA ABBA ABBA (common centroid on
+    # the axis), shared sources between pairs, one dummy finger at each end (gate, source at VDD).
+    set yO2 -51.4
+    set cE [dict create VDD -56.7 FA -57.4 FB -58.1]
+    set cE2 [dict create VCN -59.1 CMCI -59.8 VBC -60.5 VSS -61.2]
+    dev XM45 pfet_01v8 8 2 34 t 0.0 $yO2
+    for {set st 0} {$st <= 34} {incr st} {
+        if {$st % 2 == 1 || $st == 0 || $st == 34} { sd XM45 $st [dict get $cE VDD]; continue }
+        set j [expr {$st / 2 - 1}]
+        sd XM45 $st [dict get $cE [expr {($j % 4 == 0 || $j % 4 == 3) ? "FA" : "FB"}]]
+    }
+    gstrap XM45 1 32
+    foreach k {4 13 20 29} { gt XM45 $k [dict get $cD2 VBP] }
+    gt XM45 0 [dict get $cD2 VDD]; gt XM45 33 [dict get $cD2 VDD]
+    tie XM45 [dict get $cD2 VDD]
+    well {XM45}
+    foreach n {VDD FA FB} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cE $n] }
+    foreach n {VCN CMCI VBC VSS} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cE2 $n] }
+
+    # ---- Row O3: NMOS cascodes M8/M9 (mirror pair at the axis), sinks M10/M11 (mirror pair),
+    # the weak VCN diode M17 and the VBC diode M19 at the ends.
+    set yO3 -65.5
+    set cF [dict create O1N -69.8 SN -70.5 VSS -71.2 VCN -71.9]
+    set cF2 [dict create INP -72.9 INN -73.6 VSS -74.3]
+    foreach {i x s o} {M8 -3.0 SN O1N M9 3.0 SP O1P} {
+        dev X$i nfet_01v8 6 1 2 t $x $yO3
+        sd X$i 0 [dict get $cF SN]; sd X$i 2 [dict get $cF SN]; sd X$i 1 [dict get $cF O1N]
+        gstrap X$i 0 1
+        gt X$i 0 [dict get $cE2 VCN]
+        tie X$i [dict get $cE2 VSS]
+    }
+    foreach {i x} {M10 -7.5 M11 7.5} {
+        dev X$i nfet_01v8 4 1 2 t $x $yO3
+        sd X$i 0 [dict get $cF VSS]; sd X$i 2 [dict get $cF VSS]; sd X$i 1 [dict get $cF SN]
+        gstrap X$i 0 1
+        gt X$i 0 [dict get $cE2 CMCI]
+        tie X$i [dict get $cE2 VSS]
+    }
+    dev XM17 nfet_01v8 0.42 3 1 t -13.0 $yO3
+    sd XM17 0 [dict get $cF VCN]; sd XM17 1 [dict get $cF VSS]
+    gt XM17 0 [dict get $cE2 VCN]
+    tie XM17 [dict get $cE2 VSS]
+    dev XM19 nfet_01v8 2 1 1 t 12.0 $yO3
+    sd XM19 0 [dict get $cF VSS]; sd XM19 1 [dict get $cF VCN]
+    gt XM19 0 [dict get $cE2 VBC]
+    tie XM19 [dict get $cE2 VSS]
+    foreach n {O1N SN VCN} { trk [expr {$XL + 4}] -0.5 [dict get $cF $n]; trk 0.5 [expr {$XW - 4}] [dict get $cF $n] }
+    trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cF VSS]
+    foreach n {INP INN VSS} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cF2 $n] }
+
+    # ---- Row O4: the input pair M1/M2 (LVT, finger W 4, L 1) as one interdigitated row of 18
+    # fingers: 8 pairs sharing their drain, ABBA ABBA, common centroid on the axis, tail on the
+    # shared sources, a dummy finger at each end (gate and outer stripe on the tail: off, and matched).
+    set yO4 -77.6
+    set cG [dict create TAIL -80.9 FA -81.6 FB -82.3]
+    set cG2 [dict create VBN -83.3 VSS -84.0]
+    dev XM12q nfet_01v8_lvt 4 1 18 t 0.0 $yO4
+    for {set st 0} {$st <= 18} {incr st} {
+        if {$st % 2 == 1 || $st == 0 || $st == 18} { sd XM12q $st [dict get $cG TAIL]; continue }
+        set j [expr {$st / 2 - 1}]
+        sd XM12q $st [dict get $cG [expr {($j % 4 == 0 || $j % 4 == 3) ? "FA" : "FB"}]]
+    }
+    for {set k 0} {$k < 18} {incr k} {
+        if {$k == 0 || $k == 17} {
+            # dummy: gate tied to its own outer stripe (tail), so that D = G = S (a shorted dummy)
+            set st [expr {$k == 0 ? 0 : 18}]
+            set xs [lindex [dget XM12q sx] $st]; set xg [lindex [dget XM12q fx] $k]
+            set yp [dget XM12q pady]
+            vw m1 $xs [expr {[dget XM12q yc] + 1.0}] [expr {$yp + 0.115}] 0.23
+            hw m1 $xs $xg $yp 0.23
+            continue
+        }
+        set j [expr {($k - 1) / 2}]
+        gt XM12q $k [dict get $cF2 [expr {($j % 4 == 0 || $j % 4 == 3) ? "INP" : "INN"}]]
+    }
+    tie XM12q [dict get $cF2 VSS]
+    foreach n {TAIL FA FB} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cG $n] }
+    foreach n {VBN VSS} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cG2 $n] }
+
+    # ---- Row O5: tail source M3 (finger W 6, 8 fingers) on the axis, its VBN mirrors M12 (VBP
+    # branch) and M14 (VCP branch) at equal distance on either side.
+    set yO5 -88.3
+    set cH [dict create TAIL -92.6 VSS -93.3 VBP -94.0]
+    dev XM3 nfet_01v8 6 1 8 t 0.0 $yO5
+    for {set st 0} {$st <= 8} {incr st} { sd XM3 $st [dict get $cH [expr {$st % 2 ? "TAIL" : "VSS"}]] }
+    gstrap XM3 0 7
+    gt XM3 3 [dict get $cG2 VBN]; gt XM3 4 [dict get $cG2 VBN]
+    tie XM3 [dict get $cG2 VSS]
+    foreach {i x d s} {M12 -9.0 VBP VSS M14 9.0 VSS VBP} {
+        dev X$i nfet_01v8 6 1 1 t $x $yO5
+        sd X$i 0 [dict get $cH $d]; sd X$i 1 [dict get $cH $s]
+        gt X$i 0 [dict get $cG2 VBN]
+        tie X$i [dict get $cG2 VSS]
+    }
+    foreach n {TAIL VSS} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cH $n] }
+    trk [expr {$XL + 4}] -0.5 [dict get $cH VBP]; trk 0.5 [expr {$XW - 4}] [dict get $cH VBP]
+    set ybot -95.0
+
+    # ---- met3 risers between channels (one net each, left/right twins at mirrored x)
+    riser -22 [list [dict get $cA O1N] [dict get $cC O1N] [dict get $cD O1N] [dict get $cF O1N]]
+    riser  22 [list [dict get $cA O1N] [dict get $cC O1N] [dict get $cD O1N] [dict get $cF O1N]]
+    riser -20 [list [dict get $cD FA] [dict get $cE FA] [dict get $cG FA]]
+    riser  20 [list [dict get $cD FA] [dict get $cE FB] [dict get $cG FB]]
+    riser -18 [list [dict get $cC2 VBP] [dict get $cD VBP] [dict get $cD2 VBP] [dict get $cH VBP]]
+    riser  18 [list [dict get $cC2 VCP] [dict get $cD VCN] [dict get $cH VBP]]
+    riser -16 [list [dict get $cD VCN] [dict get $cE2 VCN] [dict get $cF VCN]]
+    riser  16 [list [dict get $cC VBC] [dict get $cD VBP] [dict get $cE2 VBC] [dict get $cF VCN]]
+    riser -14 [list [dict get $cA VCM] [dict get $cC VCM]]
+    riser 0.0 [list [dict get $cG TAIL] [dict get $cH TAIL]]
+
+    # ---- supply rails (met3, both edges): VSS outside, VDD inside; every VSS/VDD track ends on them
+    set xs [expr {$XW - 0.6}]; set xd [expr {$XW - 1.8}]
+    set vss [list [dict get $cB VSS1] [dict get $cB2 VSS2] [dict get $cE2 VSS] [dict get $cF VSS] \
+                 [dict get $cF2 VSS] [dict get $cG2 VSS] [dict get $cH VSS]]
+    set vdd [list [dict get $cB VDD1] [dict get $cB2 VDD2] [dict get $cC2 VDD] [dict get $cD VDD] \
+                 [dict get $cD2 VDD] [dict get $cE VDD]]
+    foreach sg {-1 1} {
+        vw m3 [expr {$sg * $xs}] $ybot $yA 0.8
+        vw m3 [expr {$sg * $xd}] $ybot [expr {$yA - 1.0}] 0.8
+        foreach y $vss { trk [expr {$sg * ($XW - 4)}] [expr {$sg * ($xs + 0.2)}] $y; v2 [expr {$sg * $xs}] $y }
+        foreach y $vdd { trk [expr {$sg * ($XW - 4)}] [expr {$sg * ($xd + 0.2)}] $y; v2 [expr {$sg * $xd}] $y }
+    }
+    lbl VDD m3 [expr {-$xd}] [expr {$yA - 1.5}]
+    # VSS leaves the top edge on met2 too (for the Cf1 array's dummy ring)
+    foreach sg {-1 1} {
+        v2 [expr {$sg * $xs}] -0.35
+        vw m2 [expr {$sg * $xs}] -0.5 $yA 0.3
+    }
+    lbl VSS m2 [expr {-$xs}] -0.1
+
+    # ---- exports at the top edge: XP/XN straight up (top track), FP/FN and BLP/BLN over met3
+    foreach sg {-1 1} nx {XP XN} nf {FP FN} nb {BLP BLN} {
+        set x [expr {$sg * 4.0}]
+        vw m2 $x [dict get $cA XP] $yA 0.3
+        lbl $nx m2 $x -0.1
+        foreach n [list $nf $nb] x [list [expr {$sg * 6.0}] [expr {$sg * 8.0}]] tk {FP BLP} {
+            set y [dict get $cA $tk]
+            vw m3 $x [expr {$y - 0.165}] -0.185 0.4
+            v2 $x $y; v2 $x -0.35
+            vw m2 $x -0.5 $yA 0.3
+            lbl $n m2 $x -0.1
+        }
+    }
+    # ---- port labels on their tracks
+    lbl O1N m2 -30.0 [dict get $cA O1N];  lbl O1P m2 30.0 [dict get $cA O1N]
+    lbl VCM m2 -30.0 [dict get $cA VCM]
+    lbl CMCO m2 -2.0 [dict get $cC CMCO]; lbl VBC m2 -2.0 [dict get $cC VBC]
+    lbl CMCI m2 -2.0 [dict get $cE2 CMCI]
+    lbl GP m2 -2.0 [dict get $cF2 INP];   lbl GN m2 2.0 [dict get $cF2 INN]
+    lbl VBN m2 -2.0 [dict get $cG2 VBN]
+    }
+}
