@@ -16,6 +16,8 @@
 
 namespace eval act {
     variable made {}
+    variable vias {}      ;# via1/via2 landings: {x y} pairs, for trimming the tracks
+    variable tracks {}    ;# declared tracks: {x1 x2 y keepleft}
 }
 
 # ---- small wire helpers (um) --------------------------------------------------------------------
@@ -30,12 +32,14 @@ proc act::hw {layer x1 x2 y w} { rect $layer $x1 [expr {$y - $w/2.0}] $x2 [expr 
 proc act::vw {layer x y1 y2 w} { rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2 }
 # via1 with its met1 grown along y (stubs) and met2 along x (tracks)
 proc act::v1 {x y} {
+    variable vias; lappend vias [list $x $y]
     rect m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
     rect m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
     rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
 }
 # via2: met2 grown along x (tracks), met3 square
 proc act::v2 {x y} {
+    variable vias; lappend vias [list $x $y]
     rect m2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
     rect m3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
     rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
@@ -159,8 +163,33 @@ proc act::well {insts} {
     }
     rect nwell $x1 $y1 $x2 $y2
 }
-# met2 track
-proc act::trk {x1 x2 y} { hw m2 $x1 $x2 $y 0.3 }
+# met2 track at height y, searched for its vias between x1 and x2; drawn at the end (trkdraw) from its
+# first via to its last one, or from x1 when keepleft is set (the phase lines start at the left edge)
+proc act::trk {x1 x2 y {keepleft 0}} { variable tracks; lappend tracks [list $x1 $x2 $y $keepleft] }
+# label a track on met2 at its via nearest to x
+proc act::lbltrk {name y x} {
+    variable vias
+    set best {}
+    foreach v $vias {
+        lassign $v vx vy
+        if {abs($vy - $y) < 0.01 && ($best eq {} || abs($vx - $x) < abs($best - $x))} { set best $vx }
+    }
+    lbl $name m2 $best $y
+}
+proc act::trkdraw {} {
+    variable tracks; variable vias
+    foreach t $tracks {
+        lassign $t x1 x2 y keep
+        set xs {}
+        foreach v $vias {
+            lassign $v vx vy
+            if {abs($vy - $y) < 0.01 && $vx >= $x1 && $vx <= $x2} { lappend xs $vx }
+        }
+        if {[llength $xs] == 0} { error "track at y = $y, x $x1..$x2 has no via" }
+        set xa [expr {$keep ? $x1 : [tcl::mathfunc::min {*}$xs] - 0.3}]
+        hw m2 $xa [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $y 0.3
+    }
+}
 # met3 riser joining tracks at ys (via2 on each)
 proc act::riser {x ys} {
     set ya [tcl::mathfunc::min {*}$ys]; set yb [tcl::mathfunc::max {*}$ys]
@@ -168,10 +197,41 @@ proc act::riser {x ys} {
     foreach y $ys { v2 $x $y }
 }
 
+# A row of single-finger switches, drawn on the left and mirrored on the right. rows: inst model W L
+# {stripe0 stripe1 gate} x (left side). twin: right-hand names; swap: left net -> right net. Source/drain
+# stubs go to tracks sdch, gates to gch, rings to the supply tracks vddy/vssy; back: the PMOS of each
+# side (for their wells). Track keys are the left-side names (a left/right pair shares one height).
+proc act::swrow {rows twin swap gside y sdch gch vddy vssy} {
+    set back [dict create L {} R {}]
+    set unswap {}
+    foreach {a b} $swap { lappend unswap $b $a }
+    foreach {inst model w l nets x} $rows {
+        foreach side {L R} {
+            if {$side eq "L"} { set i $inst; set xx $x; set nn $nets } else {
+                set i [dict get $twin $inst]; set xx [expr {-$x}]; set nn [string map $swap $nets]
+                # mirrored device: stripe 0 is now on the axis side
+                set nn [list [lindex $nn 1] [lindex $nn 0] [lindex $nn 2]]
+            }
+            dev $i $model $w $l 1 $gside $xx $y
+            foreach k {0 1} { sd $i $k [dict get $sdch [string map $unswap [lindex $nn $k]]] }
+            gt $i 0 [dict get $gch [lindex $nn 2]]
+            if {[string match pfet* $model]} {
+                tie $i $vddy
+                dict lappend back $side $i
+            } else {
+                tie $i $vssy
+            }
+        }
+    }
+    return $back
+}
+
 # =================================================================================================
 proc int1_act {} {
     namespace eval act {
         set made {}
+        set vias {}
+        set tracks {}
         array unset D
     }
     load int1_act
@@ -215,41 +275,18 @@ proc int1_act {} {
     set cB [dict create AZA -9.9 AZAB -10.6 INE -11.3 INEB -12.0 AZDB -12.7 INB -13.4 VDD1 -14.1 VSS1 -14.8]
     # channel B, lower half: SW2 gates (from below)
     set cB2 [dict create AZD -15.8 AZDB2 -16.5 IN -17.2 INB2 -17.9 RS -18.6 VDD2 -19.3 VSS2 -20.0]
-    set pw1 {}; set pw1r {}
-    foreach {inst model w l nets x} $sw1 {
-        foreach side {L R} {
-            if {$side eq "L"} { set i $inst; set xx $x; set nn $nets } else {
-                set i [dict get $twin $inst]; set xx [expr {-$x}]; set nn [string map $swap $nets]
-                # mirrored device: stripe 0 is now on the axis side
-                set nn [list [lindex $nn 1] [lindex $nn 0] [lindex $nn 2]]
-            }
-            dev $i $model $w $l 1 b $xx $ySW1
-            foreach k {0 1} {
-                set n [lindex $nn $k]
-                set key [string map {O1P O1N XN XP FN FP BLN BLP} $n]
-                sd $i $k [dict get $cA $key]
-            }
-            gt $i 0 [dict get $cB [lindex $nn 2]]
-            if {[string match pfet* $model]} {
-                tie $i [dict get $cB VDD1]
-                if {$side eq "L"} { lappend pw1 $i } else { lappend pw1r $i }
-            } else {
-                tie $i [dict get $cB VSS1]
-            }
-        }
-    }
-    well $pw1; well $pw1r
-    foreach n {AZA AZAB INE INEB AZDB INB VDD1 VSS1} { trk $XL [expr {$XW - 4}] [dict get $cB $n] }
-    foreach n {AZD AZDB2 IN INB2 RS VDD2 VSS2} { trk $XL [expr {$XW - 4}] [dict get $cB2 $n] }
+    set pw [swrow $sw1 $twin $swap b $ySW1 $cA $cB [dict get $cB VDD1] [dict get $cB VSS1]]
+    well [dict get $pw L]; well [dict get $pw R]
+    foreach n {AZA AZAB INE INEB AZDB INB} { trk $XL [expr {$XW - 4}] [dict get $cB $n] 1 }
+    foreach n {AZD AZDB2 IN INB2 RS} { trk $XL [expr {$XW - 4}] [dict get $cB2 $n] 1 }
+    foreach n {VDD1 VSS1} { trk $XL $XW [dict get $cB $n] }
+    foreach n {VDD2 VSS2} { trk $XL $XW [dict get $cB2 $n] }
     # the two AZDB and INB tracks joined at the left edge (met1 across the tracks between)
     foreach {a b xj} {AZDB AZDB2 -42.6 INB INB2 -43.2} {
         set ya [dict get $cB $a]; set yb [dict get $cB2 $b]
         vw m1 $xj $ya $yb 0.23
         v1 $xj $ya; v1 $xj $yb
     }
-    # phase lines enter here, on met2, at the left edge only
-    foreach n {AZA AZAB INE INEB AZDB INB} { lbl $n m2 [expr {$XL + 0.2}] [dict get $cB $n] }
-    foreach n {AZD IN RS} { lbl $n m2 [expr {$XL + 0.2}] [dict get $cB2 $n] }
 
     # ---- Row SW2: CMFB switches, poly contacts on top (phase lines above), source/drain down.
     # O1N side on the left, O1P side on the right (the CMFB senses both outputs alike); the reset
@@ -268,29 +305,8 @@ proc int1_act {} {
     set cC [dict create O1N -25.0 TN -25.7 BN -26.4 CMCO -27.1 VBC -27.8 VCM -28.5]
     # channel C, lower half: gates of the PMOS cascode/bias row (from below)
     set cC2 [dict create VCP -29.5 VBP -30.2 VDD -30.9]
-    set pw2 {}; set pw2r {}
-    foreach {inst model w l nets x} $sw2 {
-        foreach side {L R} {
-            if {$side eq "L"} { set i $inst; set xx $x; set nn $nets } else {
-                set i [dict get $twin2 $inst]; set xx [expr {-$x}]; set nn [string map $swap2 $nets]
-                set nn [list [lindex $nn 1] [lindex $nn 0] [lindex $nn 2]]
-            }
-            dev $i $model $w $l 1 t $xx $ySW2
-            foreach k {0 1} {
-                set n [lindex $nn $k]
-                set key [string map {O1P O1N TP TN BP BN} $n]
-                sd $i $k [dict get $cC $key]
-            }
-            gt $i 0 [dict get $cB2 [lindex $nn 2]]
-            if {[string match pfet* $model]} {
-                tie $i [dict get $cB2 VDD2]
-                if {$side eq "L"} { lappend pw2 $i } else { lappend pw2r $i }
-            } else {
-                tie $i [dict get $cB2 VSS2]
-            }
-        }
-    }
-    well $pw2; well $pw2r
+    set pw [swrow $sw2 $twin2 $swap2 t $ySW2 $cC $cB2 [dict get $cB2 VDD2] [dict get $cB2 VSS2]]
+    well [dict get $pw L]; well [dict get $pw R]
     # reset switch on the axis: CMC held at VBC in reset
     dev XCM_M11 nfet_01v8_lvt 0.42 0.15 1 t 0.0 $ySW2
     sd XCM_M11 0 [dict get $cC CMCO]
@@ -299,7 +315,8 @@ proc int1_act {} {
     tie XCM_M11 [dict get $cB2 VSS2]
     foreach n {O1N TN BN} { trk [expr {$XL + 4}] -0.5 [dict get $cC $n]; trk 0.5 [expr {$XW - 4}] [dict get $cC $n] }
     foreach n {CMCO VBC VCM} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cC $n] }
-    foreach n {VCP VBP VDD} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cC2 $n] }
+    foreach n {VCP VBP} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cC2 $n] }
+    trk $XL $XW [dict get $cC2 VDD]
 
     # ---- CMFB capacitors (kit MIM, 5 x 5 um): Cc (outputs to CMC) and Cs (T to B), beside the
     # outputs' tracks, O1N's pair on the left and O1P's on the right, mirrored. Bottom plate (met3)
@@ -368,9 +385,9 @@ proc int1_act {} {
     well {XM16 XM13 XM6 XM7 XM18 XM15}
     # tracks: left half / right half (VBP|VBC, VCN|VCP share a height)
     foreach n {O1N FA VBP VCN} { trk [expr {$XL + 4}] -0.5 [dict get $cD $n]; trk 0.5 [expr {$XW - 4}] [dict get $cD $n] }
-    trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cD VDD]
+    trk $XL $XW [dict get $cD VDD]
     trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cD2 VBP]
-    trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cD2 VDD]
+    trk $XL $XW [dict get $cD2 VDD]
 
     # ---- Row O2: PMOS sources M4/M5 as one interdigitated row of 34 fingers (L 2, finger W 8):
     # 16 finger pairs that share their drain, in the order ABBA ABBA ABBA ABBA (common centroid on
@@ -389,8 +406,10 @@ proc int1_act {} {
     gt XM45 0 [dict get $cD2 VDD]; gt XM45 33 [dict get $cD2 VDD]
     tie XM45 [dict get $cD2 VDD]
     well {XM45}
-    foreach n {VDD FA FB} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cE $n] }
-    foreach n {VCN CMCI VBC VSS} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cE2 $n] }
+    foreach n {FA FB} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cE $n] }
+    trk $XL $XW [dict get $cE VDD]
+    foreach n {VCN CMCI VBC} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cE2 $n] }
+    trk $XL $XW [dict get $cE2 VSS]
 
     # ---- Row O3: NMOS cascodes M8/M9 (mirror pair at the axis), sinks M10/M11 (mirror pair),
     # the weak VCN diode M17 and the VBC diode M19 at the ends.
@@ -420,8 +439,9 @@ proc int1_act {} {
     gt XM19 0 [dict get $cE2 VBC]
     tie XM19 [dict get $cE2 VSS]
     foreach n {O1N SN VCN} { trk [expr {$XL + 4}] -0.5 [dict get $cF $n]; trk 0.5 [expr {$XW - 4}] [dict get $cF $n] }
-    trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cF VSS]
-    foreach n {INP INN VSS} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cF2 $n] }
+    trk $XL $XW [dict get $cF VSS]
+    foreach n {INP INN} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cF2 $n] }
+    trk $XL $XW [dict get $cF2 VSS]
 
     # ---- Row O4: the input pair M1/M2 (LVT, finger W 4, L 1) as one interdigitated row of 18
     # fingers: 8 pairs sharing their drain, ABBA ABBA, common centroid on the axis, tail on the
@@ -450,7 +470,8 @@ proc int1_act {} {
     }
     tie XM12q [dict get $cF2 VSS]
     foreach n {TAIL FA FB} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cG $n] }
-    foreach n {VBN VSS} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cG2 $n] }
+    trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cG2 VBN]
+    trk $XL $XW [dict get $cG2 VSS]
 
     # ---- Row O5: tail source M3 (finger W 6, 8 fingers) on the axis, its VBN mirrors M12 (VBP
     # branch) and M14 (VCP branch) at equal distance on either side.
@@ -467,7 +488,8 @@ proc int1_act {} {
         gt X$i 0 [dict get $cG2 VBN]
         tie X$i [dict get $cG2 VSS]
     }
-    foreach n {TAIL VSS} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cH $n] }
+    trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cH TAIL]
+    trk $XL $XW [dict get $cH VSS]
     trk [expr {$XL + 4}] -0.5 [dict get $cH VBP]; trk 0.5 [expr {$XW - 4}] [dict get $cH VBP]
     set ybot -95.0
 
@@ -492,8 +514,8 @@ proc int1_act {} {
     foreach sg {-1 1} {
         vw m3 [expr {$sg * $xs}] $ybot $yA 0.8
         vw m3 [expr {$sg * $xd}] $ybot [expr {$yA - 1.0}] 0.8
-        foreach y $vss { trk [expr {$sg * ($XW - 4)}] [expr {$sg * ($xs + 0.2)}] $y; v2 [expr {$sg * $xs}] $y }
-        foreach y $vdd { trk [expr {$sg * ($XW - 4)}] [expr {$sg * ($xd + 0.2)}] $y; v2 [expr {$sg * $xd}] $y }
+        foreach y $vss { v2 [expr {$sg * $xs}] $y }
+        foreach y $vdd { v2 [expr {$sg * $xd}] $y }
     }
     lbl VDD m3 [expr {-$xd}] [expr {$yA - 1.5}]
     # VSS leaves the top edge on met2 too (for the Cf1 array's dummy ring)
@@ -516,12 +538,16 @@ proc int1_act {} {
             lbl $n m2 $x -0.1
         }
     }
+    trkdraw
     # ---- port labels on their tracks
-    lbl O1N m2 -30.0 [dict get $cA O1N];  lbl O1P m2 30.0 [dict get $cA O1N]
-    lbl VCM m2 -30.0 [dict get $cA VCM]
-    lbl CMCO m2 -2.0 [dict get $cC CMCO]; lbl VBC m2 -2.0 [dict get $cC VBC]
-    lbl CMCI m2 -2.0 [dict get $cE2 CMCI]
-    lbl GP m2 -2.0 [dict get $cF2 INP];   lbl GN m2 2.0 [dict get $cF2 INN]
-    lbl VBN m2 -2.0 [dict get $cG2 VBN]
+    lbltrk O1N [dict get $cA O1N] -22;  lbltrk O1P [dict get $cA O1N] 22
+    lbltrk VCM [dict get $cA VCM] -14
+    lbltrk CMCO [dict get $cC CMCO] 0; lbltrk VBC [dict get $cC VBC] 0
+    lbltrk CMCI [dict get $cE2 CMCI] 0
+    lbltrk GP [dict get $cF2 INP] -1;   lbltrk GN [dict get $cF2 INN] 1
+    lbltrk VBN [dict get $cG2 VBN] 0
+    # phase lines enter here, on met2, at the left edge only
+    foreach n {AZA AZAB INE INEB AZDB INB} { lbl $n m2 [expr {$XL + 0.15}] [dict get $cB $n] }
+    foreach n {AZD IN RS} { lbl $n m2 [expr {$XL + 0.15}] [dict get $cB2 $n] }
     }
 }
