@@ -323,8 +323,8 @@ proc int1_act {} {
     # via2 straight down onto its track; top plate (met4) out towards the axis, via3/via2 down.
     set ycap [expr {([dict get $cC O1N] + [dict get $cC VCM]) / 2.0}]
     set caps {
-        XCM_C2 O1N CMCO -29.0
-        XCM_C4 TN  BN   -38.0
+        XCM_C2 O1N CMCO -22.0
+        XCM_C4 TN  BN   -31.0
     }
     foreach {inst top bot x} $caps {
         foreach side {L R} {
@@ -493,15 +493,16 @@ proc int1_act {} {
     trk [expr {$XL + 4}] -0.5 [dict get $cH VBP]; trk 0.5 [expr {$XW - 4}] [dict get $cH VBP]
     set ybot -95.0
 
-    # ---- met3 risers between channels (one net each, left/right twins at mirrored x)
-    riser -22 [list [dict get $cA O1N] [dict get $cC O1N] [dict get $cD O1N] [dict get $cF O1N]]
-    riser  22 [list [dict get $cA O1N] [dict get $cC O1N] [dict get $cD O1N] [dict get $cF O1N]]
-    riser -20 [list [dict get $cD FA] [dict get $cE FA] [dict get $cG FA]]
-    riser  20 [list [dict get $cD FA] [dict get $cE FB] [dict get $cG FB]]
-    riser -18 [list [dict get $cC2 VBP] [dict get $cD VBP] [dict get $cD2 VBP] [dict get $cH VBP]]
-    riser  18 [list [dict get $cC2 VCP] [dict get $cD VCN] [dict get $cH VBP]]
-    riser -16 [list [dict get $cD VCN] [dict get $cE2 VCN] [dict get $cF VCN]]
-    riser  16 [list [dict get $cC VBC] [dict get $cD VBP] [dict get $cE2 VBC] [dict get $cF VCN]]
+    # ---- met3 risers between channels (one net each, left/right twins at mirrored x), each placed
+    # next to the devices it joins, to keep the output and folding-node wiring short
+    riser -10.0 [list [dict get $cA O1N] [dict get $cC O1N] [dict get $cD O1N] [dict get $cF O1N]]
+    riser  10.0 [list [dict get $cA O1N] [dict get $cC O1N] [dict get $cD O1N] [dict get $cF O1N]]
+    riser -8.6 [list [dict get $cD FA] [dict get $cE FA] [dict get $cG FA]]
+    riser  8.6 [list [dict get $cD FA] [dict get $cE FB] [dict get $cG FB]]
+    riser -12.0 [list [dict get $cC2 VBP] [dict get $cD VBP] [dict get $cD2 VBP] [dict get $cH VBP]]
+    riser  13.0 [list [dict get $cC2 VCP] [dict get $cD VCN] [dict get $cH VBP]]
+    riser -15.0 [list [dict get $cD VCN] [dict get $cE2 VCN] [dict get $cF VCN]]
+    riser  14.5 [list [dict get $cC VBC] [dict get $cD VBP] [dict get $cE2 VBC] [dict get $cF VCN]]
     riser -14 [list [dict get $cA VCM] [dict get $cC VCM]]
     riser 0.0 [list [dict get $cG TAIL] [dict get $cH TAIL]]
 
@@ -540,7 +541,7 @@ proc int1_act {} {
     }
     trkdraw
     # ---- port labels on their tracks
-    lbltrk O1N [dict get $cA O1N] -22;  lbltrk O1P [dict get $cA O1N] 22
+    lbltrk O1N [dict get $cA O1N] -10;  lbltrk O1P [dict get $cA O1N] 10
     lbltrk VCM [dict get $cA VCM] -14
     lbltrk CMCO [dict get $cC CMCO] 0; lbltrk VBC [dict get $cC VBC] 0
     lbltrk CMCI [dict get $cE2 CMCI] 0
