@@ -11,8 +11,11 @@
 # row above and the row below land in separate halves of a channel, so that they never meet.
 # Axis of symmetry: x = 0, P side (XP, GP = OTA INP, O1N) on the left, N side on the right.
 #
+# Top edge (y = 0), met2 stubs 0.3 wide from y = -0.5, labelled at y = -0.1:
+#   BLP -8, FP -6, XP -4 | XN 4, FN 6, BLN 8; VSS at -45.4 and 45.4 (the VSS rails).
+# Phase lines (met2, labelled at x = -45.85): AZA AZAB INE INEB AZDB INB, AZD IN RS.
 # Use: source this file in Magic (sky130A tech), then `int1_act`; it leaves the cell int1_act loaded
-# and unsaved (run it where no int1_act.mag or act_*.mag lies, or Magic reads those first).
+# and unsaved (it draws int1_act and its act_* device cells afresh, in memory).
 
 namespace eval act {
     variable made {}
@@ -61,6 +64,14 @@ proc act::lbl {name layer x y} {
     label $name c $layer
 }
 
+# an empty cell of this name, in memory only (a .mag of the same name on disk is not read)
+proc act::fresh {cell} {
+    set e [cellname list exists $cell]
+    if {$e ne "0" && $e ne ""} { cellname delete $cell }
+    cellname create $cell
+    load $cell
+}
+
 # ---- kit devices ---------------------------------------------------------------------------------
 # One Magic cell for each size, drawn by the kit's generator with its guard ring; gside t or b says
 # which side carries the poly contacts (the other side is left free for the source/drain stubs).
@@ -69,7 +80,7 @@ proc act::devcell {model w l nf gside} {
     set cell [string map {. p} "act_${model}_w${w}_l${l}_n${nf}_${gside}"]
     set cell [string map {sky130_fd_pr__ {} _01v8 {}} $cell]
     if {[lsearch $made $cell] < 0} {
-        load $cell
+        fresh $cell
         set p [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
                    [list w $w l $l nf $nf guard 1 full_metal 1 \
                         topc [expr {$gside eq "t"}] botc [expr {$gside eq "b"}]]]
@@ -85,7 +96,7 @@ proc act::capcell {w l} {
     variable made
     set cell [string map {. p} "act_cap_mim_m3_1_w${w}_l${l}"]
     if {[lsearch $made $cell] < 0} {
-        load $cell
+        fresh $cell
         sky130::sky130_fd_pr__cap_mim_m3_1_draw \
             [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
         lappend made $cell
@@ -234,7 +245,7 @@ proc int1_act {} {
         set tracks {}
         array unset D
     }
-    load int1_act
+    act::fresh int1_act
     namespace eval act {
     # ---- global frame ----------------------------------------------------------------------------
     # half width: set by the M4/M5 row (34 fingers of L = 2); rails just outside it.
@@ -395,17 +406,17 @@ proc int1_act {} {
     set yO2 -51.4
     set cE [dict create VDD -56.7 FA -57.4 FB -58.1]
     set cE2 [dict create VCN -59.1 CMCI -59.8 VBC -60.5 VSS -61.2]
-    dev XM45 pfet_01v8 8 2 34 t 0.0 $yO2
+    dev XM4M5 pfet_01v8 8 2 34 t 0.0 $yO2
     for {set st 0} {$st <= 34} {incr st} {
-        if {$st % 2 == 1 || $st == 0 || $st == 34} { sd XM45 $st [dict get $cE VDD]; continue }
+        if {$st % 2 == 1 || $st == 0 || $st == 34} { sd XM4M5 $st [dict get $cE VDD]; continue }
         set j [expr {$st / 2 - 1}]
-        sd XM45 $st [dict get $cE [expr {($j % 4 == 0 || $j % 4 == 3) ? "FA" : "FB"}]]
+        sd XM4M5 $st [dict get $cE [expr {($j % 4 == 0 || $j % 4 == 3) ? "FA" : "FB"}]]
     }
-    gstrap XM45 1 32
-    foreach k {4 13 20 29} { gt XM45 $k [dict get $cD2 VBP] }
-    gt XM45 0 [dict get $cD2 VDD]; gt XM45 33 [dict get $cD2 VDD]
-    tie XM45 [dict get $cD2 VDD]
-    well {XM45}
+    gstrap XM4M5 1 32
+    foreach k {4 13 20 29} { gt XM4M5 $k [dict get $cD2 VBP] }
+    gt XM4M5 0 [dict get $cD2 VDD]; gt XM4M5 33 [dict get $cD2 VDD]
+    tie XM4M5 [dict get $cD2 VDD]
+    well {XM4M5}
     foreach n {FA FB} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cE $n] }
     trk $XL $XW [dict get $cE VDD]
     foreach n {VCN CMCI VBC} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cE2 $n] }
@@ -449,26 +460,26 @@ proc int1_act {} {
     set yO4 -77.6
     set cG [dict create TAIL -80.9 FA -81.6 FB -82.3]
     set cG2 [dict create VBN -83.3 VSS -84.0]
-    dev XM12q nfet_01v8_lvt 4 1 18 t 0.0 $yO4
+    dev XM1M2 nfet_01v8_lvt 4 1 18 t 0.0 $yO4
     for {set st 0} {$st <= 18} {incr st} {
-        if {$st % 2 == 1 || $st == 0 || $st == 18} { sd XM12q $st [dict get $cG TAIL]; continue }
+        if {$st % 2 == 1 || $st == 0 || $st == 18} { sd XM1M2 $st [dict get $cG TAIL]; continue }
         set j [expr {$st / 2 - 1}]
-        sd XM12q $st [dict get $cG [expr {($j % 4 == 0 || $j % 4 == 3) ? "FA" : "FB"}]]
+        sd XM1M2 $st [dict get $cG [expr {($j % 4 == 0 || $j % 4 == 3) ? "FA" : "FB"}]]
     }
     for {set k 0} {$k < 18} {incr k} {
         if {$k == 0 || $k == 17} {
             # dummy: gate tied to its own outer stripe (tail), so that D = G = S (a shorted dummy)
             set st [expr {$k == 0 ? 0 : 18}]
-            set xs [lindex [dget XM12q sx] $st]; set xg [lindex [dget XM12q fx] $k]
-            set yp [dget XM12q pady]
-            vw m1 $xs [expr {[dget XM12q yc] + 1.0}] [expr {$yp + 0.115}] 0.23
+            set xs [lindex [dget XM1M2 sx] $st]; set xg [lindex [dget XM1M2 fx] $k]
+            set yp [dget XM1M2 pady]
+            vw m1 $xs [expr {[dget XM1M2 yc] + 1.0}] [expr {$yp + 0.115}] 0.23
             hw m1 $xs $xg $yp 0.23
             continue
         }
         set j [expr {($k - 1) / 2}]
-        gt XM12q $k [dict get $cF2 [expr {($j % 4 == 0 || $j % 4 == 3) ? "INP" : "INN"}]]
+        gt XM1M2 $k [dict get $cF2 [expr {($j % 4 == 0 || $j % 4 == 3) ? "INP" : "INN"}]]
     }
-    tie XM12q [dict get $cF2 VSS]
+    tie XM1M2 [dict get $cF2 VSS]
     foreach n {TAIL FA FB} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cG $n] }
     trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cG2 VBN]
     trk $XL $XW [dict get $cG2 VSS]
