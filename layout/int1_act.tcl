@@ -366,21 +366,22 @@ proc int1_act {} {
 
     # =============================================================================================
     # OTA1 (ota_fc). Five rows, each symmetric about x = 0, poly contacts on top, stripes down.
-    # ---- Row O1: PMOS cascodes M6/M7 beside the axis (mirror pair), bias PMOS outside them:
-    # M13 (VBP diode) and M18 (VBC source) at equal distance from the axis, M16 and M15 outermost.
+    # ---- Row O1: PMOS cascodes M6/M7 at the axis, each split into two halves of 2 fingers (finger
+    # W 7.5, L 1) in the order M6 M7 | M7 M6: common centroid on the axis. Bias PMOS outside them: M13
+    # (VBP diode) and M18 (VBC source) at equal distance from the axis, M16 and M15 outermost.
     set yO1 -36.3
-    set cD [dict create O1N -41.5 FA -42.2 VDD -42.9 VBP -43.6 VCN -44.3]
-    set cD2 [dict create VBP -45.3 VDD -46.0]
-    # M6: finger W 7.5 (W 30 nf 4); sources on the even stripes, drains on the odd ones
-    foreach {i x fa o} {M6 -4.0 FA O1N M7 4.0 FB O1P} {
-        dev X$i pfet_01v8 7.5 1 4 t $x $yO1
-        foreach k {0 1 2 3 4} { sd X$i $k [dict get $cD [expr {$k % 2 ? "O1N" : "FA"}]] }
-        gstrap X$i 0 3
-        gt X$i 1 [dict get $cC2 VCP]; gt X$i 2 [dict get $cC2 VCP]
+    set cD [dict create O1N -41.5 O1P -42.2 FA -42.9 FB -43.6 VDD -44.3 VBP -45.0 VCN -45.7]
+    set cD2 [dict create VBP -46.7 VDD -47.4]
+    # each half: drain (output) on the middle stripe, sources (folding node) on the outer two
+    foreach {i x f o} {M6a -6.6 FA O1N M7a -2.2 FB O1P M7b 2.2 FB O1P M6b 6.6 FA O1N} {
+        dev X$i pfet_01v8 7.5 1 2 t $x $yO1
+        sd X$i 0 [dict get $cD $f]; sd X$i 2 [dict get $cD $f]; sd X$i 1 [dict get $cD $o]
+        gstrap X$i 0 1
+        gt X$i 0 [dict get $cC2 VCP]
         tie X$i [dict get $cC2 VDD]
     }
-    # VBP mirrors, finger W 8 (W 16 nf 2, L 2): drain on the middle stripe
-    foreach {i x d} {M13 -11.0 VBP M16 -17.5 VCN M18 11.0 VBP} {
+    # VBP mirrors, finger W 8 (W 16 nf 2, L 2, as M4/M5's fingers): drain on the middle stripe
+    foreach {i x d} {M13 -12.0 VBP M16 -18.5 VCN M18 12.0 VBP} {
         dev X$i pfet_01v8 8 2 2 t $x $yO1
         sd X$i 0 [dict get $cD VDD]; sd X$i 2 [dict get $cD VDD]
         sd X$i 1 [dict get $cD $d]
@@ -389,13 +390,15 @@ proc int1_act {} {
         tie X$i [dict get $cC2 VDD]
     }
     # weak VCP diode
-    dev XM15 pfet_01v8 0.5 1.2 1 t 16.5 $yO1
+    dev XM15 pfet_01v8 0.5 1.2 1 t 17.0 $yO1
     sd XM15 0 [dict get $cD VDD]; sd XM15 1 [dict get $cD VCN]
     gt XM15 0 [dict get $cC2 VCP]
     tie XM15 [dict get $cC2 VDD]
-    well {XM16 XM13 XM6 XM7 XM18 XM15}
-    # tracks: left half / right half (VBP|VBC, VCN|VCP share a height)
-    foreach n {O1N FA VBP VCN} { trk [expr {$XL + 4}] -0.5 [dict get $cD $n]; trk 0.5 [expr {$XW - 4}] [dict get $cD $n] }
+    well {XM16 XM13 XM6a XM7a XM7b XM6b XM18 XM15}
+    # tracks: the outputs and folding nodes full width (both halves of each cascode on them);
+    # left half / right half for VBP|VBC and VCN|VCP, which share a height
+    foreach n {O1N O1P FA FB} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cD $n] }
+    foreach n {VBP VCN} { trk [expr {$XL + 4}] -0.5 [dict get $cD $n]; trk 0.5 [expr {$XW - 4}] [dict get $cD $n] }
     trk $XL $XW [dict get $cD VDD]
     trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cD2 VBP]
     trk $XL $XW [dict get $cD2 VDD]
@@ -403,9 +406,9 @@ proc int1_act {} {
     # ---- Row O2: PMOS sources M4/M5 as one interdigitated row of 34 fingers (L 2, finger W 8):
     # 16 finger pairs that share their drain, in the order ABBA ABBA ABBA ABBA (common centroid on
     # the axis), shared sources between pairs, one dummy finger at each end (gate, source at VDD).
-    set yO2 -51.4
-    set cE [dict create VDD -56.7 FA -57.4 FB -58.1]
-    set cE2 [dict create VCN -59.1 CMCI -59.8 VBC -60.5 VSS -61.2]
+    set yO2 -52.8
+    set cE [dict create VDD -58.1 FA -58.8 FB -59.5]
+    set cE2 [dict create VCN -60.5 CMCI -61.2 VBC -61.9 VSS -62.6]
     dev XM4M5 pfet_01v8 8 2 34 t 0.0 $yO2
     for {set st 0} {$st <= 34} {incr st} {
         if {$st % 2 == 1 || $st == 0 || $st == 34} { sd XM4M5 $st [dict get $cE VDD]; continue }
@@ -422,34 +425,34 @@ proc int1_act {} {
     foreach n {VCN CMCI VBC} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cE2 $n] }
     trk $XL $XW [dict get $cE2 VSS]
 
-    # ---- Row O3: NMOS cascodes M8/M9 (mirror pair at the axis), sinks M10/M11 (mirror pair),
-    # the weak VCN diode M17 and the VBC diode M19 at the ends.
-    set yO3 -65.5
-    set cF [dict create O1N -69.8 SN -70.5 VSS -71.2 VCN -71.9]
-    set cF2 [dict create INP -72.9 INN -73.6 VSS -74.3]
-    foreach {i x s o} {M8 -3.0 SN O1N M9 3.0 SP O1P} {
-        dev X$i nfet_01v8 6 1 2 t $x $yO3
-        sd X$i 0 [dict get $cF SN]; sd X$i 2 [dict get $cF SN]; sd X$i 1 [dict get $cF O1N]
-        gstrap X$i 0 1
-        gt X$i 0 [dict get $cE2 VCN]
+    # ---- Row O3: NMOS cascodes M8/M9 (finger W 6) and sinks M10/M11 (finger W 4), each split into
+    # two single-finger halves, in the order M10 M11 M8 M9 | M9 M8 M11 M10: both pairs common centroid
+    # on the axis, mirror-symmetric. The weak VCN diode M17 and the VBC diode M19 at the ends.
+    set yO3 -66.9
+    set cF [dict create O1N -71.2 O1P -71.9 SN -72.6 SP -73.3 VSS -74.0 VCN -74.7]
+    set cF2 [dict create INP -75.7 INN -76.4 VSS -77.1]
+    # name W x {stripe0 stripe1} gate: stripe 0 outward on the left, inward on the right (mirrored)
+    foreach {i w x nets g} {
+        M10a 4 -10.5 {SN VSS} CMCI   M11a 4 -7.5 {SP VSS} CMCI
+        M8a  6 -4.5 {O1N SN}  VCN    M9a  6 -1.5 {O1P SP} VCN
+        M9b  6  1.5 {SP O1P}  VCN    M8b  6  4.5 {SN O1N} VCN
+        M11b 4  7.5 {VSS SP}  CMCI   M10b 4 10.5 {VSS SN} CMCI
+    } {
+        dev X$i nfet_01v8 $w 1 1 t $x $yO3
+        sd X$i 0 [dict get $cF [lindex $nets 0]]; sd X$i 1 [dict get $cF [lindex $nets 1]]
+        gt X$i 0 [dict get $cE2 $g]
         tie X$i [dict get $cE2 VSS]
     }
-    foreach {i x} {M10 -7.5 M11 7.5} {
-        dev X$i nfet_01v8 4 1 2 t $x $yO3
-        sd X$i 0 [dict get $cF VSS]; sd X$i 2 [dict get $cF VSS]; sd X$i 1 [dict get $cF SN]
-        gstrap X$i 0 1
-        gt X$i 0 [dict get $cE2 CMCI]
-        tie X$i [dict get $cE2 VSS]
-    }
-    dev XM17 nfet_01v8 0.42 3 1 t -13.0 $yO3
+    dev XM17 nfet_01v8 0.42 3 1 t -14.5 $yO3
     sd XM17 0 [dict get $cF VCN]; sd XM17 1 [dict get $cF VSS]
     gt XM17 0 [dict get $cE2 VCN]
     tie XM17 [dict get $cE2 VSS]
-    dev XM19 nfet_01v8 2 1 1 t 12.0 $yO3
+    dev XM19 nfet_01v8 2 1 1 t 14.0 $yO3
     sd XM19 0 [dict get $cF VSS]; sd XM19 1 [dict get $cF VCN]
     gt XM19 0 [dict get $cE2 VBC]
     tie XM19 [dict get $cE2 VSS]
-    foreach n {O1N SN VCN} { trk [expr {$XL + 4}] -0.5 [dict get $cF $n]; trk 0.5 [expr {$XW - 4}] [dict get $cF $n] }
+    foreach n {O1N O1P SN SP} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cF $n] }
+    trk [expr {$XL + 4}] -0.5 [dict get $cF VCN]; trk 0.5 [expr {$XW - 4}] [dict get $cF VCN]
     trk $XL $XW [dict get $cF VSS]
     foreach n {INP INN} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cF2 $n] }
     trk $XL $XW [dict get $cF2 VSS]
@@ -457,9 +460,9 @@ proc int1_act {} {
     # ---- Row O4: the input pair M1/M2 (LVT, finger W 4, L 1) as one interdigitated row of 18
     # fingers: 8 pairs sharing their drain, ABBA ABBA, common centroid on the axis, tail on the
     # shared sources, a dummy finger at each end (gate and outer stripe on the tail: off, and matched).
-    set yO4 -77.6
-    set cG [dict create TAIL -80.9 FA -81.6 FB -82.3]
-    set cG2 [dict create VBN -83.3 VSS -84.0]
+    set yO4 -80.4
+    set cG [dict create TAIL -83.7 FA -84.4 FB -85.1]
+    set cG2 [dict create VBN -86.1 VSS -86.8]
     dev XM1M2 nfet_01v8_lvt 4 1 18 t 0.0 $yO4
     for {set st 0} {$st <= 18} {incr st} {
         if {$st % 2 == 1 || $st == 0 || $st == 18} { sd XM1M2 $st [dict get $cG TAIL]; continue }
@@ -486,8 +489,8 @@ proc int1_act {} {
 
     # ---- Row O5: tail source M3 (finger W 6, 8 fingers) on the axis, its VBN mirrors M12 (VBP
     # branch) and M14 (VCP branch) at equal distance on either side.
-    set yO5 -88.3
-    set cH [dict create TAIL -92.6 VSS -93.3 VBP -94.0]
+    set yO5 -91.1
+    set cH [dict create TAIL -95.4 VSS -96.1 VBP -96.8]
     dev XM3 nfet_01v8 6 1 8 t 0.0 $yO5
     for {set st 0} {$st <= 8} {incr st} { sd XM3 $st [dict get $cH [expr {$st % 2 ? "TAIL" : "VSS"}]] }
     gstrap XM3 0 7
@@ -502,14 +505,14 @@ proc int1_act {} {
     trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cH TAIL]
     trk $XL $XW [dict get $cH VSS]
     trk [expr {$XL + 4}] -0.5 [dict get $cH VBP]; trk 0.5 [expr {$XW - 4}] [dict get $cH VBP]
-    set ybot -95.0
+    set ybot -97.5
 
     # ---- met3 risers between channels (one net each, left/right twins at mirrored x), each placed
     # next to the devices it joins, to keep the output and folding-node wiring short
     riser -10.0 [list [dict get $cA O1N] [dict get $cC O1N] [dict get $cD O1N] [dict get $cF O1N]]
-    riser  10.0 [list [dict get $cA O1N] [dict get $cC O1N] [dict get $cD O1N] [dict get $cF O1N]]
+    riser  10.0 [list [dict get $cA O1N] [dict get $cC O1N] [dict get $cD O1P] [dict get $cF O1P]]
     riser -8.6 [list [dict get $cD FA] [dict get $cE FA] [dict get $cG FA]]
-    riser  8.6 [list [dict get $cD FA] [dict get $cE FB] [dict get $cG FB]]
+    riser  8.6 [list [dict get $cD FB] [dict get $cE FB] [dict get $cG FB]]
     riser -12.0 [list [dict get $cC2 VBP] [dict get $cD VBP] [dict get $cD2 VBP] [dict get $cH VBP]]
     riser  13.0 [list [dict get $cC2 VCP] [dict get $cD VCN] [dict get $cH VBP]]
     riser -15.0 [list [dict get $cD VCN] [dict get $cE2 VCN] [dict get $cF VCN]]

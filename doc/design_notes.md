@@ -500,3 +500,30 @@ kit-cell decks (static_kit, make seq-kit, make speed). Runs: signoff sim at tt u
    by parts: weight steps are ~1/180^2). The exact known answer (1e-12) still catches it; the guard
    in the test now asks > 1e-5. Mutation runs (swapped y sign, window off by one, Cg instead of 2 Cg,
    no 150 ns delay, falling edge, swapped bit threshold, A/d instead of 2A/d) each fail a test.
+
+## Drawn first integrator: the active part (layout/int1_act.tcl)
+
+Layout checks of the cell int1_act alone (OTA1, its CMFB with its four MIM caps, int1's switches),
+with a scratch configuration and a scratch schematic (int1_core's devices minus Cf1, the bleed caps and
+the wire loads), `signoff run --only drc` and `signoff extract`.
+
+1. LVS, first cut: "nfet_01v8_lvt: 16 in the layout, 15 in the schematic". Cause: the input pair's two
+   dummy fingers (gate at VSS, both stripes on the tail) are devices with a gate of their own, which
+   the match keeps; only shorted dummies are dropped. Fix: each dummy's gate is tied on met1 to its
+   outer stripe (tail), so that drain, gate and source are one net: the dummy is off (Vgs = 0) and drops
+   out of the match. The M4/M5 row's dummies (gate, source, drain and well at VDD) never showed.
+2. LVS after the met2 tracks were trimmed to their vias: "the ports VSS and AZA are shorted" (and the
+   other phase lines). Cause: the phase-line labels were placed before their tracks were drawn, where
+   only the VSS rail (met3) lay under them, so Magic put the labels on the rail. Fix: labels are placed
+   after the tracks. The same change first left BLP/BLN open (their exports' via2 came after the
+   tracks were drawn, outside the trimmed span); fixed by drawing the tracks after every via.
+3. Magic DRC on the CMFB caps: capm.11 (MIM 1.34 um from unrelated met3), met3.3d and met3.1 at the
+   top-plate via stack. Cause: the via3/via2 stack was 0.54 um from the capm edge. Fix: the top plate's
+   met4 runs out 4.9 um from the cap's centre before it drops to met3.
+
+With the extracted int1_act (Cf1 and the bleed caps still from the schematic), int1_ac gives a
+phase margin of 76.0 deg at tt, 66.7 deg at ss_cold and 77.3 deg at ff_hot (schematic: 77.9, 68.6 and
+79.3 deg), the lowest over AZ, P1 and P2; the output nets carry ~35 fF and OTA1's folding nodes
+~50-54 fF of extracted wiring. int1_step at tt: 0.1 % settling in 54.9 ns (schematic 52.5 ns);
+cm_ac at tt: 69.5 deg (schematic 69.6 deg). These were scratch runs of copies of the benches, one
+corner each as listed, not the locked row on the drawn int1.
