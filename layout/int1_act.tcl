@@ -457,40 +457,49 @@ proc int1_act {} {
     foreach n {INP INN} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cF2 $n] }
     trk $XL $XW [dict get $cF2 VSS]
 
-    # ---- Row O4: the input pair M1/M2 (LVT, finger W 4, L 1) as one interdigitated row of 18
-    # fingers: 8 pairs sharing their drain, ABBA ABBA, common centroid on the axis, tail on the
-    # shared sources, a dummy finger at each end (gate and outer stripe on the tail: off, and matched).
-    set yO4 -80.4
-    set cG [dict create TAIL -83.7 FA -84.4 FB -85.1]
-    set cG2 [dict create VBN -86.1 VSS -86.8]
-    dev XM1M2 nfet_01v8_lvt 4 1 18 t 0.0 $yO4
-    for {set st 0} {$st <= 18} {incr st} {
-        if {$st % 2 == 1 || $st == 0 || $st == 18} { sd XM1M2 $st [dict get $cG TAIL]; continue }
-        set j [expr {$st / 2 - 1}]
-        sd XM1M2 $st [dict get $cG [expr {($j % 4 == 0 || $j % 4 == 3) ? "FA" : "FB"}]]
-    }
-    for {set k 0} {$k < 18} {incr k} {
-        if {$k == 0 || $k == 17} {
-            # dummy: gate tied to its own outer stripe (tail), so that D = G = S (a shorted dummy)
-            set st [expr {$k == 0 ? 0 : 18}]
-            set xs [lindex [dget XM1M2 sx] $st]; set xg [lindex [dget XM1M2 fx] $k]
-            set yp [dget XM1M2 pady]
-            vw m1 $xs [expr {[dget XM1M2 yc] + 1.0}] [expr {$yp + 0.115}] 0.23
-            hw m1 $xs $xg $yp 0.23
-            continue
+    # ---- Rows O4a/O4b: the input pair M1/M2 (LVT, finger W 4, L 1) as a cross-coupled quad of two
+    # rows, 4 drain-sharing finger pairs a row: A B B A over B A A B (pairs of M1 = A, M2 = B), so
+    # that each device has its centroid on the axis and midway between the rows, and each row is
+    # interdigitated. Tail on the shared sources; a dummy finger at each row end, its gate tied to its
+    # outer stripe (tail): off, a shorted dummy for LVS, and the end fingers see the same neighbours.
+    set yO4a -80.4
+    set cQ [dict create TAIL -83.7 FA -84.4 FB -85.1]
+    set cQ2 [dict create INP -86.1 INN -86.8 VSS -87.5]
+    set yO4b -90.8
+    set cG [dict create TAIL -94.1 FA -94.8 FB -95.5]
+    set cG2 [dict create VBN -96.5 VSS -97.2]
+    foreach {i y order sdch gch} [list XM1M2a $yO4a {A B B A} $cQ $cF2 XM1M2b $yO4b {B A A B} $cG $cQ2] {
+        dev $i nfet_01v8_lvt 4 1 10 t 0.0 $y
+        for {set st 0} {$st <= 10} {incr st} {
+            if {$st % 2 == 1 || $st == 0 || $st == 10} { sd $i $st [dict get $sdch TAIL]; continue }
+            set pr [lindex $order [expr {$st / 2 - 1}]]
+            sd $i $st [dict get $sdch [expr {$pr eq "A" ? "FA" : "FB"}]]
         }
-        set j [expr {($k - 1) / 2}]
-        gt XM1M2 $k [dict get $cF2 [expr {($j % 4 == 0 || $j % 4 == 3) ? "INP" : "INN"}]]
+        for {set k 0} {$k < 10} {incr k} {
+            if {$k == 0 || $k == 9} {
+                set st [expr {$k == 0 ? 0 : 10}]
+                set xs [lindex [dget $i sx] $st]; set xg [lindex [dget $i fx] $k]
+                set yp [dget $i pady]
+                vw m1 $xs [expr {[dget $i yc] + 1.0}] [expr {$yp + 0.115}] 0.23
+                hw m1 $xs $xg $yp 0.23
+                continue
+            }
+            set pr [lindex $order [expr {($k - 1) / 2}]]
+            gt $i $k [dict get $gch [expr {$pr eq "A" ? "INP" : "INN"}]]
+        }
+        tie $i [dict get $gch VSS]
     }
-    tie XM1M2 [dict get $cF2 VSS]
+    foreach n {TAIL FA FB} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cQ $n] }
+    foreach n {INP INN} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cQ2 $n] }
+    trk $XL $XW [dict get $cQ2 VSS]
     foreach n {TAIL FA FB} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cG $n] }
     trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cG2 VBN]
     trk $XL $XW [dict get $cG2 VSS]
 
     # ---- Row O5: tail source M3 (finger W 6, 8 fingers) on the axis, its VBN mirrors M12 (VBP
     # branch) and M14 (VCP branch) at equal distance on either side.
-    set yO5 -91.1
-    set cH [dict create TAIL -95.4 VSS -96.1 VBP -96.8]
+    set yO5 -101.5
+    set cH [dict create TAIL -105.8 VSS -106.5 VBP -107.2]
     dev XM3 nfet_01v8 6 1 8 t 0.0 $yO5
     for {set st 0} {$st <= 8} {incr st} { sd XM3 $st [dict get $cH [expr {$st % 2 ? "TAIL" : "VSS"}]] }
     gstrap XM3 0 7
@@ -505,25 +514,28 @@ proc int1_act {} {
     trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cH TAIL]
     trk $XL $XW [dict get $cH VSS]
     trk [expr {$XL + 4}] -0.5 [dict get $cH VBP]; trk 0.5 [expr {$XW - 4}] [dict get $cH VBP]
-    set ybot -97.5
+    set ybot -107.9
 
     # ---- met3 risers between channels (one net each, left/right twins at mirrored x), each placed
     # next to the devices it joins, to keep the output and folding-node wiring short
     riser -10.0 [list [dict get $cA O1N] [dict get $cC O1N] [dict get $cD O1N] [dict get $cF O1N]]
     riser  10.0 [list [dict get $cA O1N] [dict get $cC O1N] [dict get $cD O1P] [dict get $cF O1P]]
-    riser -8.6 [list [dict get $cD FA] [dict get $cE FA] [dict get $cG FA]]
-    riser  8.6 [list [dict get $cD FB] [dict get $cE FB] [dict get $cG FB]]
+    riser -8.6 [list [dict get $cD FA] [dict get $cE FA] [dict get $cQ FA] [dict get $cG FA]]
+    riser  8.6 [list [dict get $cD FB] [dict get $cE FB] [dict get $cQ FB] [dict get $cG FB]]
     riser -12.0 [list [dict get $cC2 VBP] [dict get $cD VBP] [dict get $cD2 VBP] [dict get $cH VBP]]
     riser  13.0 [list [dict get $cC2 VCP] [dict get $cD VCN] [dict get $cH VBP]]
     riser -15.0 [list [dict get $cD VCN] [dict get $cE2 VCN] [dict get $cF VCN]]
     riser  14.5 [list [dict get $cC VBC] [dict get $cD VBP] [dict get $cE2 VBC] [dict get $cF VCN]]
     riser -14 [list [dict get $cA VCM] [dict get $cC VCM]]
-    riser 0.0 [list [dict get $cG TAIL] [dict get $cH TAIL]]
+    riser 0.0 [list [dict get $cQ TAIL] [dict get $cG TAIL] [dict get $cH TAIL]]
+    # the quad's gates: the two rows' INP (INN) tracks joined beside the quad
+    riser -5.5 [list [dict get $cF2 INP] [dict get $cQ2 INP]]
+    riser  5.5 [list [dict get $cF2 INN] [dict get $cQ2 INN]]
 
     # ---- supply rails (met3, both edges): VSS outside, VDD inside; every VSS/VDD track ends on them
     set xs [expr {$XW - 0.6}]; set xd [expr {$XW - 1.8}]
     set vss [list [dict get $cB VSS1] [dict get $cB2 VSS2] [dict get $cE2 VSS] [dict get $cF VSS] \
-                 [dict get $cF2 VSS] [dict get $cG2 VSS] [dict get $cH VSS]]
+                 [dict get $cF2 VSS] [dict get $cQ2 VSS] [dict get $cG2 VSS] [dict get $cH VSS]]
     set vdd [list [dict get $cB VDD1] [dict get $cB2 VDD2] [dict get $cC2 VDD] [dict get $cD VDD] \
                  [dict get $cD2 VDD] [dict get $cE VDD]]
     foreach sg {-1 1} {

@@ -522,8 +522,8 @@ the wire loads), `signoff run --only drc` and `signoff extract`.
    met4 runs out 4.9 um from the cap's centre before it drops to met3.
 
 With the extracted int1_act (Cf1 and the bleed caps still from the schematic), int1_ac gives a
-phase margin of 76.0 deg at tt, 66.7 deg at ss_cold and 77.3 deg at ff_hot (schematic: 77.9, 68.6 and
+phase margin of 76.0 deg at tt, 66.9 deg at ss_cold and 77.3 deg at ff_hot (schematic: 77.9, 68.6 and
 79.3 deg), the lowest over AZ, P1 and P2; the output nets carry ~35 fF and OTA1's folding nodes
-~50-54 fF of extracted wiring. int1_step at tt: 0.1 % settling in 54.9 ns (schematic 52.5 ns);
+~51-55 fF of extracted wiring. int1_step at tt: 0.1 % settling in 55.0 ns (schematic 52.5 ns);
 cm_ac at tt: 69.5 deg (schematic 69.6 deg). These were scratch runs of copies of the benches, one
 corner each as listed, not the locked row on the drawn int1.
