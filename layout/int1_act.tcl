@@ -365,7 +365,7 @@ proc int1_act {} {
     }
 
     # =============================================================================================
-    # OTA1 (ota_fc). Five rows, each symmetric about x = 0, poly contacts on top, stripes down.
+    # OTA1 (ota_fc). Six rows, each symmetric about x = 0, poly contacts on top, stripes down.
     # ---- Row O1: PMOS cascodes M6/M7 at the axis, each split into two halves of 2 fingers (finger
     # W 7.5, L 1) in the order M6 M7 | M7 M6: common centroid on the axis. Bias PMOS outside them: M13
     # (VBP diode) and M18 (VBC source) at equal distance from the axis, M16 and M15 outermost.
