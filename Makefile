@@ -27,7 +27,7 @@ SEQ_VVP    := $(BUILD)/rtl/nyacap_seq.vvp
 
 .DELETE_ON_ERROR:
 .PHONY: all netlists layout osdi rtl static speed seq-kit test unit pending signoff fault-check crossings clean
-all: netlists osdi rtl
+all: netlists layout osdi rtl
 
 # Leaf cells: the xschem schematics cells/NAME.sch are the source; xschem netlists them, one
 # .subckt NAME a file. int1.sch instantiates ota_fc, cmfb_sc and cf_array through their symbols
@@ -110,12 +110,16 @@ pending:
 	@echo "== signoff/pending: every row, cell and fault not yet met or built"
 	@cat signoff/pending
 
-signoff: all
-	signoff run signoff/nyacap.toml
+# Both configurations run whole, the drawn integrator's first; the second runs even when the first fails,
+# and the target fails if either did.
+SIGNOFF_ALL = rc=0; for c in signoff/int1.toml signoff/nyacap.toml; do signoff run $$c || rc=1; done; exit $$rc
 
-# The test command: unit tests of the project's own measurements, the open items, then the sign-off run.
+signoff: all
+	@$(SIGNOFF_ALL)
+
+# The test command: unit tests of the project's own measurements, the open items, then the sign-off runs.
 test: all unit pending
-	signoff run signoff/nyacap.toml
+	@$(SIGNOFF_ALL)
 
 # The planted faults that run only at a release (their reruns of whole-circuit rows are too long for CI).
 fault-check: all

@@ -202,7 +202,586 @@ proc int1_cap {} {
 }
 
 # ---- int1_act: the active part (OTA1, CMFB, switches) -------------------------------------------
-# (its proc and helpers stand here, between int1_cap and the top cell)
+# int1_act: the active part of Nyacap's first integrator (int1), drawn in Magic on sky130A.
+#   OTA1 (cells/ota_fc.sch), its switched-capacitor CMFB (cells/cmfb_sc.sch, switches and its four
+#   MIM caps) and int1's own switches (cells/int1.sch: autozero TGs with their half-size dummies,
+#   Cf1 connect TGs, bleed switches). The Cf1 array and the bleed caps (cell int1_cap) sit above the
+#   top edge (y = 0); XP XN FP FN BLP BLN and VSS leave that edge as labelled met2 stubs.
+#
+# Devices come from the kit's own generators (sky130::*_draw), each with its guard ring (local taps).
+# Wiring style, by hand: every row has its gate pads on one side and its source/drain stripes on the
+# other; met1 stubs run from pads and stripes into a channel of horizontal met2 tracks (one net a
+# track), a via1 where a stub meets its own net; met3 runs vertically between channels. Stubs from the
+# row above and the row below land in separate halves of a channel, so that they never meet.
+# Axis of symmetry: x = 0, P side (XP, GP = OTA INP, O1N) on the left, N side on the right.
+#
+# Top edge (y = 0), met2 stubs 0.3 wide from y = -0.5, labelled at y = -0.1:
+#   BLP -8, FP -6, XP -4 | XN 4, FN 6, BLN 8; VSS at -45.4 and 45.4 (the VSS rails).
+# Phase lines (met2, labelled at x = -45.85): AZA AZAB INE INEB AZDB INB, AZD IN RS.
+# Use: the top cell below calls `int1_act`; it leaves the cell int1_act loaded
+# and unsaved (it draws int1_act and its act_* device cells afresh, in memory).
+
+namespace eval act {
+    variable made {}
+    variable vias {}      ;# via1/via2 landings: {x y} pairs, for trimming the tracks
+    variable tracks {}    ;# declared tracks: {x1 x2 y keepleft}
+}
+
+# ---- small wire helpers (um) --------------------------------------------------------------------
+proc act::g {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc act::rect {layer x1 y1 x2 y2} {
+    set xa [g [expr {min($x1, $x2)}]]; set xb [g [expr {max($x1, $x2)}]]
+    set ya [g [expr {min($y1, $y2)}]]; set yb [g [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+proc act::hw {layer x1 x2 y w} { rect $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}] }
+proc act::vw {layer x y1 y2 w} { rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2 }
+# via1 with its met1 grown along y (stubs) and met2 along x (tracks)
+proc act::v1 {x y} {
+    variable vias; lappend vias [list $x $y]
+    rect m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    rect m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+# via2: met2 grown along x (tracks), met3 square
+proc act::v2 {x y} {
+    variable vias; lappend vias [list $x $y]
+    rect m2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
+    rect m3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+# via3: met3 grown along y, met4 square
+proc act::v3 {x y} {
+    rect m3 [expr {$x-0.16}] [expr {$y-0.19}] [expr {$x+0.16}] [expr {$y+0.19}]
+    rect m4 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+# mcon on a guard ring's li, met1 grown along y
+proc act::mc {x y} {
+    rect m1 [expr {$x-0.115}] [expr {$y-0.18}] [expr {$x+0.115}] [expr {$y+0.18}]
+    rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+}
+proc act::lbl {name layer x y} {
+    set x [g $x]; set y [g $y]
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+
+# an empty cell of this name, in memory only (a .mag of the same name on disk is not read)
+proc act::fresh {cell} {
+    set e [cellname list exists $cell]
+    if {$e ne "0" && $e ne ""} { cellname delete $cell }
+    cellname create $cell
+    load $cell
+}
+
+# ---- kit devices ---------------------------------------------------------------------------------
+# One Magic cell for each size, drawn by the kit's generator with its guard ring; gside t or b says
+# which side carries the poly contacts (the other side is left free for the source/drain stubs).
+proc act::devcell {model w l nf gside} {
+    variable made
+    set cell [string map {. p} "act_${model}_w${w}_l${l}_n${nf}_${gside}"]
+    set cell [string map {sky130_fd_pr__ {} _01v8 {}} $cell]
+    if {[lsearch $made $cell] < 0} {
+        fresh $cell
+        set p [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+                   [list w $w l $l nf $nf guard 1 full_metal 1 \
+                        topc [expr {$gside eq "t"}] botc [expr {$gside eq "b"}]]]
+        sky130::sky130_fd_pr__${model}_draw $p
+        lappend made $cell
+        load int1_act
+    }
+    return $cell
+}
+
+# the kit's MIM generator, one cell a size
+proc act::capcell {w l} {
+    variable made
+    set cell [string map {. p} "act_cap_mim_m3_1_w${w}_l${l}"]
+    if {[lsearch $made $cell] < 0} {
+        fresh $cell
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw \
+            [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+        lappend made $cell
+        load int1_act
+    }
+    return $cell
+}
+
+# Geometry of a generated device whose origin is placed at (x0, y0), from the generator's rules:
+# stripe pitch l + 0.29; gate centre shifted by half the one-sided poly contact; ring centre lines
+# at half of (nf*p + 1.14) and (w + gpc + 0.985).
+proc act::dev {inst model w l nf gside x0 y0} {
+    variable D
+    set cell [devcell $model $w $l $nf $gside]
+    set x0 [g $x0]; set y0 [g $y0]
+    box ${x0}um ${y0}um ${x0}um ${y0}um
+    getcell $cell child 0 0
+    identify $inst
+    set ptype [string match pfet* $model]
+    set gpc [expr {$ptype ? 0.32 : 0.275}]
+    set pe $l
+    if {$nf > 1 && $l < 0.185} { set pe 0.185 }
+    set p [expr {$pe + 0.29}]
+    set T [expr {$w/2.0 + $gpc + 0.165}]
+    set B [expr {$w/2.0 + 0.13}]
+    set yc [expr {$y0 + ($gside eq "t" ? -1 : 1) * ($T - $B) / 2.0}]
+    set sx {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend sx [expr {$x0 + ($i - $nf/2.0) * $p}] }
+    set fx {}
+    for {set k 0} {$k < $nf} {incr k} { lappend fx [expr {$x0 + ($k + 0.5 - $nf/2.0) * $p}] }
+    set s [expr {$gside eq "t" ? 1 : -1}]
+    set D($inst) [dict create x $x0 y $y0 yc $yc w $w l $l nf $nf s $s ptype $ptype sx $sx fx $fx \
+        pady [expr {$yc + $s * ($w/2.0 + $gpc)}] \
+        padh [expr {max($l/2.0 - 0.02, 0.145)}] \
+        sdend [expr {$yc - $s * $w/2.0}] \
+        rx [expr {($nf * $p + 1.14) / 2.0}] ry [expr {($T + $B + 0.69) / 2.0}]]
+    return $D($inst)
+}
+proc act::dget {inst key} { variable D; return [dict get $D($inst) $key] }
+
+# stub from stripe i of inst to the met2 track at y (source/drain side), with its via1
+proc act::sd {inst i y} {
+    set x [lindex [dget $inst sx] $i]
+    set e [dget $inst sdend]; set s [dget $inst s]
+    vw m1 $x [expr {$e + $s * 0.3}] $y 0.23
+    v1 $x $y
+}
+# stub from the poly contact of finger k to the met2 track at y (gate side)
+proc act::gt {inst k y} {
+    set x [lindex [dget $inst fx] $k]
+    vw m1 $x [dget $inst pady] $y 0.23
+    v1 $x $y
+}
+# met1 strap over the poly contacts of fingers k1..k2 (one gate net)
+proc act::gstrap {inst k1 k2} {
+    set fx [dget $inst fx]; set h [dget $inst padh]
+    hw m1 [expr {[lindex $fx $k1] - $h}] [expr {[lindex $fx $k2] + $h}] [dget $inst pady] 0.23
+}
+# guard ring tie: mcon on the ring corner (gate side, left), met1 stub to the track at y
+proc act::tie {inst y} {
+    set x [expr {[dget $inst x] - [dget $inst rx]}]
+    set yr [expr {[dget $inst y] + [dget $inst s] * [dget $inst ry]}]
+    mc $x $yr
+    vw m1 $x $yr $y 0.23
+    v1 $x $y
+}
+# n-well over a group of PMOS (merges the generators' wells)
+proc act::well {insts} {
+    set x1 1e9; set x2 -1e9; set y1 1e9; set y2 -1e9
+    foreach i $insts {
+        set x1 [expr {min($x1, [dget $i x] - [dget $i rx] - 0.27)}]
+        set x2 [expr {max($x2, [dget $i x] + [dget $i rx] + 0.27)}]
+        set y1 [expr {min($y1, [dget $i y] - [dget $i ry] - 0.27)}]
+        set y2 [expr {max($y2, [dget $i y] + [dget $i ry] + 0.27)}]
+    }
+    rect nwell $x1 $y1 $x2 $y2
+}
+# met2 track at height y, searched for its vias between x1 and x2; drawn at the end (trkdraw) from its
+# first via to its last one, or from x1 when keepleft is set (the phase lines start at the left edge)
+proc act::trk {x1 x2 y {keepleft 0}} { variable tracks; lappend tracks [list $x1 $x2 $y $keepleft] }
+# label a track on met2 at its via nearest to x
+proc act::lbltrk {name y x} {
+    variable vias
+    set best {}
+    foreach v $vias {
+        lassign $v vx vy
+        if {abs($vy - $y) < 0.01 && ($best eq {} || abs($vx - $x) < abs($best - $x))} { set best $vx }
+    }
+    lbl $name m2 $best $y
+}
+proc act::trkdraw {} {
+    variable tracks; variable vias
+    foreach t $tracks {
+        lassign $t x1 x2 y keep
+        set xs {}
+        foreach v $vias {
+            lassign $v vx vy
+            if {abs($vy - $y) < 0.01 && $vx >= $x1 && $vx <= $x2} { lappend xs $vx }
+        }
+        if {[llength $xs] == 0} { error "track at y = $y, x $x1..$x2 has no via" }
+        set xa [expr {$keep ? $x1 : [tcl::mathfunc::min {*}$xs] - 0.3}]
+        hw m2 $xa [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $y 0.3
+    }
+}
+# met3 riser joining tracks at ys (via2 on each)
+proc act::riser {x ys} {
+    set ya [tcl::mathfunc::min {*}$ys]; set yb [tcl::mathfunc::max {*}$ys]
+    vw m3 $x [expr {$ya - 0.165}] [expr {$yb + 0.165}] 0.4
+    foreach y $ys { v2 $x $y }
+}
+
+# A row of single-finger switches, drawn on the left and mirrored on the right. rows: inst model W L
+# {stripe0 stripe1 gate} x (left side). twin: right-hand names; swap: left net -> right net. Source/drain
+# stubs go to tracks sdch, gates to gch, rings to the supply tracks vddy/vssy; back: the PMOS of each
+# side (for their wells). Track keys are the left-side names (a left/right pair shares one height).
+proc act::swrow {rows twin swap gside y sdch gch vddy vssy} {
+    set back [dict create L {} R {}]
+    set unswap {}
+    foreach {a b} $swap { lappend unswap $b $a }
+    foreach {inst model w l nets x} $rows {
+        foreach side {L R} {
+            if {$side eq "L"} { set i $inst; set xx $x; set nn $nets } else {
+                set i [dict get $twin $inst]; set xx [expr {-$x}]; set nn [string map $swap $nets]
+                # mirrored device: stripe 0 is now on the axis side
+                set nn [list [lindex $nn 1] [lindex $nn 0] [lindex $nn 2]]
+            }
+            dev $i $model $w $l 1 $gside $xx $y
+            foreach k {0 1} { sd $i $k [dict get $sdch [string map $unswap [lindex $nn $k]]] }
+            gt $i 0 [dict get $gch [lindex $nn 2]]
+            if {[string match pfet* $model]} {
+                tie $i $vddy
+                dict lappend back $side $i
+            } else {
+                tie $i $vssy
+            }
+        }
+    }
+    return $back
+}
+
+# =================================================================================================
+proc int1_act {} {
+    namespace eval act {
+        set made {}
+        set vias {}
+        set tracks {}
+        array unset D
+    }
+    act::fresh int1_act
+    namespace eval act {
+    # ---- global frame ----------------------------------------------------------------------------
+    # half width: set by the M4/M5 row (34 fingers of L = 2); rails just outside it.
+    set XW 46.0
+    set XL [expr {-$XW}]
+    set tp 0.7                 ;# track pitch (met2 0.3 wide, 0.4 apart)
+
+    # =============================================================================================
+    # Channel A (top edge): source/drain tracks of the int1 switch row; XP/FP/BLP leave upwards.
+    set yA 0.0
+    set cA [dict create XP -1.0 FP -1.7 BLP -2.4 O1N -3.1 VCM -3.8]
+    foreach n {XP FP BLP O1N} m {XN FN BLN O1P} {
+        trk [expr {$XL + 4}] -0.5 [dict get $cA $n]
+        trk 0.5 [expr {$XW - 4}] [dict get $cA $n]
+    }
+    trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cA VCM]
+
+    # ---- Row SW1: int1 switches, poly contacts at the bottom (phase lines below), source/drain up.
+    # Each side from the axis outwards: the three NMOS (Cf1 connect, dummy, autozero) in one p-well
+    # group, then the five LVT PMOS in one n-well; the right side mirrors the left one, so XP and XN
+    # see the same switch layout and the same clock coupling.
+    set ySW1 -6.4
+    # name  model  W  L  nets(left: stripe0 stripe1 gate)  x (left side)
+    set sw1 {
+        XMINP nfet_01v8_lvt 2 0.15 {O1N FP INE}    -1.8
+        XMDP  nfet_01v8_lvt 2 0.15 {XP XP AZAB}    -4.2
+        XMAZP nfet_01v8_lvt 4 0.15 {O1N XP AZA}    -6.6
+        XMIPP pfet_01v8_lvt 4 0.35 {O1N FP INEB}   -10.6
+        XMAPP pfet_01v8_lvt 6 0.35 {O1N XP AZAB}   -13.2
+        XMDPP pfet_01v8_lvt 3 0.35 {XP XP AZA}     -15.8
+        XMBIP pfet_01v8_lvt 1 0.35 {XP BLP INB}    -18.4
+        XMBRP pfet_01v8_lvt 1 0.35 {VCM BLP AZDB}  -21.0
+    }
+    # right-side twins: same sizes, mirrored x, P nets swapped for N nets
+    set twin {XMINP XMINN XMDP XMDN XMAZP XMAZN XMIPP XMIPN XMAPP XMAPN XMDPP XMDPN XMBIP XMBIN XMBRP XMBRN}
+    set swap {O1N O1P FP FN XP XN BLP BLN}
+    # channel B, upper half: SW1 gates (from above)
+    set cB [dict create AZA -9.9 AZAB -10.6 INE -11.3 INEB -12.0 AZDB -12.7 INB -13.4 VDD1 -14.1 VSS1 -14.8]
+    # channel B, lower half: SW2 gates (from below)
+    set cB2 [dict create AZD -15.8 AZDB2 -16.5 IN -17.2 INB2 -17.9 RS -18.6 VDD2 -19.3 VSS2 -20.0]
+    set pw [swrow $sw1 $twin $swap b $ySW1 $cA $cB [dict get $cB VDD1] [dict get $cB VSS1]]
+    well [dict get $pw L]; well [dict get $pw R]
+    foreach n {AZA AZAB INE INEB AZDB INB} { trk $XL [expr {$XW - 4}] [dict get $cB $n] 1 }
+    foreach n {AZD AZDB2 IN INB2 RS} { trk $XL [expr {$XW - 4}] [dict get $cB2 $n] 1 }
+    foreach n {VDD1 VSS1} { trk $XL $XW [dict get $cB $n] }
+    foreach n {VDD2 VSS2} { trk $XL $XW [dict get $cB2 $n] }
+    # the two AZDB and INB tracks joined at the left edge (met1 across the tracks between)
+    foreach {a b xj} {AZDB AZDB2 -42.6 INB INB2 -43.2} {
+        set ya [dict get $cB $a]; set yb [dict get $cB2 $b]
+        vw m1 $xj $ya $yb 0.23
+        v1 $xj $ya; v1 $xj $yb
+    }
+
+    # ---- Row SW2: CMFB switches, poly contacts on top (phase lines above), source/drain down.
+    # O1N side on the left, O1P side on the right (the CMFB senses both outputs alike); the reset
+    # switch M11 (CMC to VBC) on the axis.
+    set ySW2 -22.3
+    set sw2 {
+        XCM_M3  nfet_01v8_lvt 0.5 0.15 {O1N TN IN}   -2.6
+        XCM_M6  nfet_01v8_lvt 0.5 0.15 {BN CMCO IN}  -5.0
+        XCM_M10 nfet_01v8_lvt 0.5 0.15 {BN VBC AZD}  -7.4
+        XCM_M4  pfet_01v8_lvt 1 0.35 {O1N TN INB2}   -11.4
+        XCM_M8  pfet_01v8_lvt 1 0.35 {VCM TN AZDB2}  -14.0
+    }
+    set twin2 {XCM_M3 XCM_M1 XCM_M6 XCM_M5 XCM_M10 XCM_M9 XCM_M4 XCM_M2 XCM_M8 XCM_M7}
+    set swap2 {O1N O1P TN TP BN BP}
+    # channel C, upper half: SW2 source/drain (from above)
+    set cC [dict create O1N -25.0 TN -25.7 BN -26.4 CMCO -27.1 VBC -27.8 VCM -28.5]
+    # channel C, lower half: gates of the PMOS cascode/bias row (from below)
+    set cC2 [dict create VCP -29.5 VBP -30.2 VDD -30.9]
+    set pw [swrow $sw2 $twin2 $swap2 t $ySW2 $cC $cB2 [dict get $cB2 VDD2] [dict get $cB2 VSS2]]
+    well [dict get $pw L]; well [dict get $pw R]
+    # reset switch on the axis: CMC held at VBC in reset
+    dev XCM_M11 nfet_01v8_lvt 0.42 0.15 1 t 0.0 $ySW2
+    sd XCM_M11 0 [dict get $cC CMCO]
+    sd XCM_M11 1 [dict get $cC VBC]
+    gt XCM_M11 0 [dict get $cB2 RS]
+    tie XCM_M11 [dict get $cB2 VSS2]
+    foreach n {O1N TN BN} { trk [expr {$XL + 4}] -0.5 [dict get $cC $n]; trk 0.5 [expr {$XW - 4}] [dict get $cC $n] }
+    foreach n {CMCO VBC VCM} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cC $n] }
+    foreach n {VCP VBP} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cC2 $n] }
+    trk $XL $XW [dict get $cC2 VDD]
+
+    # ---- CMFB capacitors (kit MIM, 5 x 5 um): Cc (outputs to CMC) and Cs (T to B), beside the
+    # outputs' tracks, O1N's pair on the left and O1P's on the right, mirrored. Bottom plate (met3)
+    # via2 straight down onto its track; top plate (met4) out towards the axis, via3/via2 down.
+    set ycap [expr {([dict get $cC O1N] + [dict get $cC VCM]) / 2.0}]
+    set caps {
+        XCM_C2 O1N CMCO -22.0
+        XCM_C4 TN  BN   -31.0
+    }
+    foreach {inst top bot x} $caps {
+        foreach side {L R} {
+            if {$side eq "L"} { set i $inst; set xx $x; set tn $top; set bn $bot; set sg -1 } else {
+                set i [string map {C2 C1 C4 C3} $inst]; set xx [expr {-$x}]
+                set tn [string map {O1N O1P TN TP} $top]; set bn [string map {BN BP} $bot]; set sg 1
+            }
+            set cell [capcell 5 5]
+            box ${xx}um ${ycap}um ${xx}um ${ycap}um
+            getcell $cell child 0 0
+            identify $i
+            # generator cell: capm x -3.23..1.77, met3 -3.43..3.43, bottom met4 strip 2.93..3.41
+            if {$side eq "L"} { sideways }
+            # bottom plate: via2 under the plate margin outside capm
+            set xb [expr {$xx + $sg * 2.35}]
+            v2 $xb [dict get $cC [string map {TP TN BP BN O1P O1N} $bn]]
+            # top plate: met4 out towards the axis, beyond the bottom plate, via3 then met3 to its track
+            # (capm keeps 1.34 um from unrelated met3: capm.11)
+            set xt [expr {$xx - $sg * 4.9}]
+            set yt [expr {$ycap + 1.5}]
+            rect m4 [expr {$xx - $sg * 1.2}] [expr {$yt - 0.3}] [expr {$xt - $sg * 0.2}] [expr {$yt + 0.3}]
+            v3 $xt $yt
+            set ytr [dict get $cC [string map {TP TN BP BN O1P O1N} $tn]]
+            vw m3 $xt [expr {min($yt, $ytr) - 0.3}] [expr {max($yt, $ytr) + 0.3}] 0.4
+            v2 $xt $ytr
+        }
+    }
+
+    # =============================================================================================
+    # OTA1 (ota_fc). Six rows, each symmetric about x = 0, poly contacts on top, stripes down.
+    # ---- Row O1: PMOS cascodes M6/M7 at the axis, each split into two halves of 2 fingers (finger
+    # W 7.5, L 1) in the order M6 M7 | M7 M6: common centroid on the axis. Bias PMOS outside them: M13
+    # (VBP diode) and M18 (VBC source) at equal distance from the axis, M16 and M15 outermost.
+    set yO1 -36.3
+    set cD [dict create O1N -41.5 O1P -42.2 FA -42.9 FB -43.6 VDD -44.3 VBP -45.0 VCN -45.7]
+    set cD2 [dict create VBP -46.7 VDD -47.4]
+    # each half: drain (output) on the middle stripe, sources (folding node) on the outer two
+    foreach {i x f o} {M6a -6.6 FA O1N M7a -2.2 FB O1P M7b 2.2 FB O1P M6b 6.6 FA O1N} {
+        dev X$i pfet_01v8 7.5 1 2 t $x $yO1
+        sd X$i 0 [dict get $cD $f]; sd X$i 2 [dict get $cD $f]; sd X$i 1 [dict get $cD $o]
+        gstrap X$i 0 1
+        gt X$i 0 [dict get $cC2 VCP]
+        tie X$i [dict get $cC2 VDD]
+    }
+    # VBP mirrors, finger W 8 (W 16 nf 2, L 2, as M4/M5's fingers): drain on the middle stripe
+    foreach {i x d} {M13 -12.0 VBP M16 -18.5 VCN M18 12.0 VBP} {
+        dev X$i pfet_01v8 8 2 2 t $x $yO1
+        sd X$i 0 [dict get $cD VDD]; sd X$i 2 [dict get $cD VDD]
+        sd X$i 1 [dict get $cD $d]
+        gstrap X$i 0 1
+        gt X$i 0 [dict get $cC2 VBP]
+        tie X$i [dict get $cC2 VDD]
+    }
+    # weak VCP diode
+    dev XM15 pfet_01v8 0.5 1.2 1 t 17.0 $yO1
+    sd XM15 0 [dict get $cD VDD]; sd XM15 1 [dict get $cD VCN]
+    gt XM15 0 [dict get $cC2 VCP]
+    tie XM15 [dict get $cC2 VDD]
+    well {XM16 XM13 XM6a XM7a XM7b XM6b XM18 XM15}
+    # tracks: the outputs and folding nodes full width (both halves of each cascode on them);
+    # left half / right half for VBP|VBC and VCN|VCP, which share a height
+    foreach n {O1N O1P FA FB} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cD $n] }
+    foreach n {VBP VCN} { trk [expr {$XL + 4}] -0.5 [dict get $cD $n]; trk 0.5 [expr {$XW - 4}] [dict get $cD $n] }
+    trk $XL $XW [dict get $cD VDD]
+    trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cD2 VBP]
+    trk $XL $XW [dict get $cD2 VDD]
+
+    # ---- Row O2: PMOS sources M4/M5 as one interdigitated row of 34 fingers (L 2, finger W 8):
+    # 16 finger pairs that share their drain, in the order ABBA ABBA ABBA ABBA (common centroid on
+    # the axis), shared sources between pairs, one dummy finger at each end (gate, source at VDD).
+    set yO2 -52.8
+    set cE [dict create VDD -58.1 FA -58.8 FB -59.5]
+    set cE2 [dict create VCN -60.5 CMCI -61.2 VBC -61.9 VSS -62.6]
+    dev XM4M5 pfet_01v8 8 2 34 t 0.0 $yO2
+    for {set st 0} {$st <= 34} {incr st} {
+        if {$st % 2 == 1 || $st == 0 || $st == 34} { sd XM4M5 $st [dict get $cE VDD]; continue }
+        set j [expr {$st / 2 - 1}]
+        sd XM4M5 $st [dict get $cE [expr {($j % 4 == 0 || $j % 4 == 3) ? "FA" : "FB"}]]
+    }
+    gstrap XM4M5 1 32
+    foreach k {4 13 20 29} { gt XM4M5 $k [dict get $cD2 VBP] }
+    gt XM4M5 0 [dict get $cD2 VDD]; gt XM4M5 33 [dict get $cD2 VDD]
+    tie XM4M5 [dict get $cD2 VDD]
+    well {XM4M5}
+    foreach n {FA FB} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cE $n] }
+    trk $XL $XW [dict get $cE VDD]
+    foreach n {VCN CMCI VBC} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cE2 $n] }
+    trk $XL $XW [dict get $cE2 VSS]
+
+    # ---- Row O3: NMOS cascodes M8/M9 (finger W 6) and sinks M10/M11 (finger W 4), each split into
+    # two single-finger halves, in the order M10 M11 M8 M9 | M9 M8 M11 M10: both pairs common centroid
+    # on the axis, mirror-symmetric. The weak VCN diode M17 and the VBC diode M19 at the ends.
+    set yO3 -66.9
+    set cF [dict create O1N -71.2 O1P -71.9 SN -72.6 SP -73.3 VSS -74.0 VCN -74.7]
+    set cF2 [dict create INP -75.7 INN -76.4 VSS -77.1]
+    # name W x {stripe0 stripe1} gate: stripe 0 outward on the left, inward on the right (mirrored)
+    foreach {i w x nets g} {
+        M10a 4 -10.5 {SN VSS} CMCI   M11a 4 -7.5 {SP VSS} CMCI
+        M8a  6 -4.5 {O1N SN}  VCN    M9a  6 -1.5 {O1P SP} VCN
+        M9b  6  1.5 {SP O1P}  VCN    M8b  6  4.5 {SN O1N} VCN
+        M11b 4  7.5 {VSS SP}  CMCI   M10b 4 10.5 {VSS SN} CMCI
+    } {
+        dev X$i nfet_01v8 $w 1 1 t $x $yO3
+        sd X$i 0 [dict get $cF [lindex $nets 0]]; sd X$i 1 [dict get $cF [lindex $nets 1]]
+        gt X$i 0 [dict get $cE2 $g]
+        tie X$i [dict get $cE2 VSS]
+    }
+    dev XM17 nfet_01v8 0.42 3 1 t -14.5 $yO3
+    sd XM17 0 [dict get $cF VCN]; sd XM17 1 [dict get $cF VSS]
+    gt XM17 0 [dict get $cE2 VCN]
+    tie XM17 [dict get $cE2 VSS]
+    dev XM19 nfet_01v8 2 1 1 t 14.0 $yO3
+    sd XM19 0 [dict get $cF VSS]; sd XM19 1 [dict get $cF VCN]
+    gt XM19 0 [dict get $cE2 VBC]
+    tie XM19 [dict get $cE2 VSS]
+    foreach n {O1N O1P SN SP} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cF $n] }
+    trk [expr {$XL + 4}] -0.5 [dict get $cF VCN]; trk 0.5 [expr {$XW - 4}] [dict get $cF VCN]
+    trk $XL $XW [dict get $cF VSS]
+    foreach n {INP INN} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cF2 $n] }
+    trk $XL $XW [dict get $cF2 VSS]
+
+    # ---- Rows O4a/O4b: the input pair M1/M2 (LVT, finger W 4, L 1) as a cross-coupled quad of two
+    # rows, 4 drain-sharing finger pairs a row: A B B A over B A A B (pairs of M1 = A, M2 = B), so
+    # that each device has its centroid on the axis and midway between the rows, and each row is
+    # interdigitated. Tail on the shared sources; a dummy finger at each row end, its gate tied to its
+    # outer stripe (tail): off, a shorted dummy for LVS, and the end fingers see the same neighbours.
+    set yO4a -80.4
+    set cQ [dict create TAIL -83.7 FA -84.4 FB -85.1]
+    set cQ2 [dict create INP -86.1 INN -86.8 VSS -87.5]
+    set yO4b -90.8
+    set cG [dict create TAIL -94.1 FA -94.8 FB -95.5]
+    set cG2 [dict create VBN -96.5 VSS -97.2]
+    foreach {i y order sdch gch} [list XM1M2a $yO4a {A B B A} $cQ $cF2 XM1M2b $yO4b {B A A B} $cG $cQ2] {
+        dev $i nfet_01v8_lvt 4 1 10 t 0.0 $y
+        for {set st 0} {$st <= 10} {incr st} {
+            if {$st % 2 == 1 || $st == 0 || $st == 10} { sd $i $st [dict get $sdch TAIL]; continue }
+            set pr [lindex $order [expr {$st / 2 - 1}]]
+            sd $i $st [dict get $sdch [expr {$pr eq "A" ? "FA" : "FB"}]]
+        }
+        for {set k 0} {$k < 10} {incr k} {
+            if {$k == 0 || $k == 9} {
+                set st [expr {$k == 0 ? 0 : 10}]
+                set xs [lindex [dget $i sx] $st]; set xg [lindex [dget $i fx] $k]
+                set yp [dget $i pady]
+                vw m1 $xs [expr {[dget $i yc] + 1.0}] [expr {$yp + 0.115}] 0.23
+                hw m1 $xs $xg $yp 0.23
+                continue
+            }
+            set pr [lindex $order [expr {($k - 1) / 2}]]
+            gt $i $k [dict get $gch [expr {$pr eq "A" ? "INP" : "INN"}]]
+        }
+        tie $i [dict get $gch VSS]
+    }
+    foreach n {TAIL FA FB} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cQ $n] }
+    foreach n {INP INN} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cQ2 $n] }
+    trk $XL $XW [dict get $cQ2 VSS]
+    foreach n {TAIL FA FB} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cG $n] }
+    trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cG2 VBN]
+    trk $XL $XW [dict get $cG2 VSS]
+
+    # ---- Row O5: tail source M3 (finger W 6, 8 fingers) on the axis, its VBN mirrors M12 (VBP
+    # branch) and M14 (VCP branch) at equal distance on either side.
+    set yO5 -101.5
+    set cH [dict create TAIL -105.8 VSS -106.5 VBP -107.2]
+    dev XM3 nfet_01v8 6 1 8 t 0.0 $yO5
+    for {set st 0} {$st <= 8} {incr st} { sd XM3 $st [dict get $cH [expr {$st % 2 ? "TAIL" : "VSS"}]] }
+    gstrap XM3 0 7
+    gt XM3 3 [dict get $cG2 VBN]; gt XM3 4 [dict get $cG2 VBN]
+    tie XM3 [dict get $cG2 VSS]
+    foreach {i x d s} {M12 -9.0 VBP VSS M14 9.0 VSS VBP} {
+        dev X$i nfet_01v8 6 1 1 t $x $yO5
+        sd X$i 0 [dict get $cH $d]; sd X$i 1 [dict get $cH $s]
+        gt X$i 0 [dict get $cG2 VBN]
+        tie X$i [dict get $cG2 VSS]
+    }
+    trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cH TAIL]
+    trk $XL $XW [dict get $cH VSS]
+    trk [expr {$XL + 4}] -0.5 [dict get $cH VBP]; trk 0.5 [expr {$XW - 4}] [dict get $cH VBP]
+    set ybot -107.9
+
+    # ---- met3 risers between channels (one net each, left/right twins at mirrored x), each placed
+    # next to the devices it joins, to keep the output and folding-node wiring short
+    riser -10.0 [list [dict get $cA O1N] [dict get $cC O1N] [dict get $cD O1N] [dict get $cF O1N]]
+    riser  10.0 [list [dict get $cA O1N] [dict get $cC O1N] [dict get $cD O1P] [dict get $cF O1P]]
+    riser -8.6 [list [dict get $cD FA] [dict get $cE FA] [dict get $cQ FA] [dict get $cG FA]]
+    riser  8.6 [list [dict get $cD FB] [dict get $cE FB] [dict get $cQ FB] [dict get $cG FB]]
+    riser -12.0 [list [dict get $cC2 VBP] [dict get $cD VBP] [dict get $cD2 VBP] [dict get $cH VBP]]
+    riser  13.0 [list [dict get $cC2 VCP] [dict get $cD VCN] [dict get $cH VBP]]
+    riser -15.0 [list [dict get $cD VCN] [dict get $cE2 VCN] [dict get $cF VCN]]
+    riser  14.5 [list [dict get $cC VBC] [dict get $cD VBP] [dict get $cE2 VBC] [dict get $cF VCN]]
+    riser -14 [list [dict get $cA VCM] [dict get $cC VCM]]
+    riser 0.0 [list [dict get $cQ TAIL] [dict get $cG TAIL] [dict get $cH TAIL]]
+    # the quad's gates: the two rows' INP (INN) tracks joined beside the quad
+    riser -5.5 [list [dict get $cF2 INP] [dict get $cQ2 INP]]
+    riser  5.5 [list [dict get $cF2 INN] [dict get $cQ2 INN]]
+
+    # ---- supply rails (met3, both edges): VSS outside, VDD inside; every VSS/VDD track ends on them
+    set xs [expr {$XW - 0.6}]; set xd [expr {$XW - 1.8}]
+    set vss [list [dict get $cB VSS1] [dict get $cB2 VSS2] [dict get $cE2 VSS] [dict get $cF VSS] \
+                 [dict get $cF2 VSS] [dict get $cQ2 VSS] [dict get $cG2 VSS] [dict get $cH VSS]]
+    set vdd [list [dict get $cB VDD1] [dict get $cB2 VDD2] [dict get $cC2 VDD] [dict get $cD VDD] \
+                 [dict get $cD2 VDD] [dict get $cE VDD]]
+    foreach sg {-1 1} {
+        vw m3 [expr {$sg * $xs}] $ybot $yA 0.8
+        vw m3 [expr {$sg * $xd}] $ybot [expr {$yA - 1.0}] 0.8
+        foreach y $vss { v2 [expr {$sg * $xs}] $y }
+        foreach y $vdd { v2 [expr {$sg * $xd}] $y }
+    }
+    lbl VDD m3 [expr {-$xd}] [expr {$yA - 1.5}]
+    # VSS leaves the top edge on met2 too (for the Cf1 array's dummy ring)
+    foreach sg {-1 1} {
+        v2 [expr {$sg * $xs}] -0.35
+        vw m2 [expr {$sg * $xs}] -0.5 $yA 0.3
+    }
+    lbl VSS m2 [expr {-$xs}] -0.1
+
+    # ---- exports at the top edge: XP/XN straight up (top track), FP/FN and BLP/BLN over met3
+    foreach sg {-1 1} nx {XP XN} nf {FP FN} nb {BLP BLN} {
+        set x [expr {$sg * 4.0}]
+        vw m2 $x [dict get $cA XP] $yA 0.3
+        lbl $nx m2 $x -0.1
+        foreach n [list $nf $nb] x [list [expr {$sg * 6.0}] [expr {$sg * 8.0}]] tk {FP BLP} {
+            set y [dict get $cA $tk]
+            vw m3 $x [expr {$y - 0.165}] -0.185 0.4
+            v2 $x $y; v2 $x -0.35
+            vw m2 $x -0.5 $yA 0.3
+            lbl $n m2 $x -0.1
+        }
+    }
+    trkdraw
+    # ---- port labels on their tracks
+    lbltrk O1N [dict get $cA O1N] -10;  lbltrk O1P [dict get $cA O1N] 10
+    lbltrk VCM [dict get $cA VCM] -14
+    lbltrk CMCO [dict get $cC CMCO] 0; lbltrk VBC [dict get $cC VBC] 0
+    lbltrk CMCI [dict get $cE2 CMCI] 0
+    lbltrk GP [dict get $cF2 INP] -1;   lbltrk GN [dict get $cF2 INN] 1
+    lbltrk VBN [dict get $cG2 VBN] 0
+    # phase lines enter here, on met2, at the left edge only
+    foreach n {AZA AZAB INE INEB AZDB INB} { lbl $n m2 [expr {$XL + 0.15}] [dict get $cB $n] }
+    foreach n {AZD IN RS} { lbl $n m2 [expr {$XL + 0.15}] [dict get $cB2 $n] }
+    }
+}
 
 # ---- the top cell --------------------------------------------------------------------------------
 

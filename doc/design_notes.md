@@ -520,7 +520,7 @@ kit-cell decks (static_kit, make seq-kit, make speed). Runs: signoff sim at tt u
    in the test now asks > 1e-5. Mutation runs (swapped y sign, window off by one, Cg instead of 2 Cg,
    no 150 ns delay, falling edge, swapped bit threshold, A/d instead of 2A/d) each fail a test.
 
-## Drawn first integrator: the active part (layout/int1_act.tcl)
+## Drawn first integrator: the active part (layout/int1.tcl, proc int1_act)
 
 Layout checks of the cell int1_act alone (OTA1, its CMFB with its four MIM caps, int1's switches),
 with a scratch configuration and a scratch schematic (int1_core's devices minus Cf1, the bleed caps and
