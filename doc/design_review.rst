@@ -9,8 +9,9 @@ spends a large share of a budget; *low* costs margin or time only.
 
 Status words: *covered* means the named test or run exists in this project and was run as said, with
 the figure quoted; *partly* says what is missing; *open* means that nothing here shows it yet (the item
-stands in ``signoff/pending``). Every figure below is from the schematic with estimated wire loads (no
-block is drawn yet) unless it says otherwise, and names its run: "CI run" is the clean-clone run of
+stands in ``signoff/pending``). Figures quoted before the first integrator was drawn are from the
+schematic with estimated wire loads; a figure of a later run says whether int1 was extracted. Each figure
+names its run: "CI run" is the clean-clone run of
 ``.ci/run`` named in the README's results table.
 
 .. list-table::
@@ -166,9 +167,9 @@ block is drawn yet) unless it says otherwise, and names its run: "CI run" is the
      - a project-written int1.limits.toml: "1 of 2 locked files are missing or changed"
      - medium
      - the locked ``signoff/int1.limits.toml`` is copied unchanged
-     - signoff's lock check in every CI run
-     - covered for the copy; ``signoff/int1.toml`` comes with the drawn block (pending
-       ``int1_layout``)
+     - signoff's lock check of both configurations in every CI run
+     - covered: ``signoff/int1.toml`` includes the copy (DRC, LVS, extraction and int1_pm on int1
+       alone, SIGNOFF PASS in its run of 2026-12-22, doc/design_notes.md, drawn first integrator, item 6)
    * - R18
      - The slot errors are explained without evidence
      - 18 irregular P2 spacings in one mismatch sample; the short digital bench sees a once-per-run

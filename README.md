@@ -90,8 +90,22 @@ distance of the mean from the gain-scaled ratio in % of loop full scale.
 ## The sign-off tool
 
 The project needs `signoff` (on PATH) as its sign-off: `make test` ends with `signoff run
-signoff/nyacap.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that every failure stands on the list of open items, `signoff/pending`, which the test command prints.
+signoff/int1.toml` (the drawn first integrator: DRC, LVS, extraction, int1_pm on int1 alone) and `signoff
+run signoff/nyacap.toml` (the whole IP), whose last lines are the verdicts. Only SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that every failure stands on the list of open items, `signoff/pending`, which the test
+command prints.
+
+## Layout of the first integrator
+
+![int1 layout](doc/int1_layout.png)
+
+`layout/int1.tcl` (Magic Tcl, kit devices from the kit's generators, wires drawn by the script; `make layout`
+writes build/layout/int1.gds): Cf1 at the top as the 2 x 4 common-centroid array (A B B A / B A A B, 100 fF
+units) in a ring of dummy units, its summing-node wires on met4 between VSS shields; below it int1's switches
+at the array's edge, the CMFB's switches and capacitors beside OTA1's outputs, OTA1 on the axis (the input
+pair a cross-coupled quad with end dummies, sources, cascodes and sinks in matched rows); phase lines enter
+from the left; one substrate tie ring. 16,439 um2. The plot is written by `layout/int1_png.py` from the GDS.
+Every bench that instantiates int1 simulates its extracted netlist (capacitance only).
 
 ## Layout of the repository
 
@@ -103,16 +117,18 @@ that every failure stands on the list of open items, `signoff/pending`, which th
   views: `seq.sp` (event-driven: the synthesised gate netlist in d_cosim with Icarus, entered and left
   through kit cells on transistors; every whole-circuit run uses it) and `seq_kit.sp` (the same netlist
   as kit cells on transistors, for the clock-generator bench and the kit-cell checks).
+- `layout/` the drawn first integrator `int1.tcl` (Magic Tcl) and the script of its plot.
 - `rtl/` the sequencer `nyacap_seq.sv`, its Yosys script and its one-vector wrapper for d_cosim.
 - `benches/` ngspice decks, the OpenVAF sensor `nyacap_sensor.va`, and `crossings.toml` (crossing corners,
   not a sign-off configuration).
 - `nyameas/` the project's measurements (bitstream mean, settling, run-time comparison), with tests in `tests/`.
-- `signoff/` the configuration, the locked limits (unchanged copies) and `pending`.
+- `signoff/` the two configurations (`nyacap.toml`, the whole IP; `int1.toml`, the drawn first integrator), the locked
+  limits (unchanged copies) and `pending`.
 - `tests/faults/` the planted faults (patches applied to a copy by signoff).
 - `doc/` design notes (`design_notes.md`: each failure, its cause and fix) and the review table
   (`design_review.rst`).
 
-Make targets besides the two above: `make speed` (26 us of the static deck with the event-driven and the
+Make targets besides the two above: `make layout` (the first integrator's GDS), `make speed` (26 us of the static deck with the event-driven and the
 kit-cell sequencer side by side, with ngspice's rusage counts), `make seq-kit CORNER=tt SEED=1` (one whole
 static run with the kit-cell sequencer at a mismatch seed), `make crossings` (the block benches at the
 crossing corners), `make fault-check` (the release-only planted fault).

@@ -520,7 +520,69 @@ kit-cell decks (static_kit, make seq-kit, make speed). Runs: signoff sim at tt u
    in the test now asks > 1e-5. Mutation runs (swapped y sign, window off by one, Cg instead of 2 Cg,
    no 150 ns delay, falling edge, swapped bit threshold, A/d instead of 2A/d) each fail a test.
 
-## Drawn first integrator: the active part (layout/int1.tcl, proc int1_act)
+## Drawn first integrator (layout/int1.tcl, signoff/int1.toml)
+
+One Magic Tcl script draws int1 (architecture section 8): proc int1_cap (Cf1's 2 x 4 common-centroid array
+in a ring of 16 dummy units, the summing-node wiring, the bleed capacitors), proc int1_act (OTA1, its CMFB,
+the switches) and the top cell int1 (int1_cap above int1_act, the joins, one substrate tie ring, the 22
+ports); `make layout` writes build/layout/int1.gds. Figures below are from the extracted layout
+(capacitance only) unless marked schematic; the runs are named.
+
+### The capacitor part and the top cell (proc int1_cap, top cell)
+
+Checked with scratch configurations (`signoff run --only drc,lvs` on int1_cap alone, then on int1).
+
+1. Magic DRC capm.11: met3 of another net must stay 1.34 um from a MIM, so no VSS met3 shield fits under
+   the XP/XN exits between active units. Fix: those exits are shielded by VSS met4 lines beside them, and
+   below row 2 they run over the dummy row's VSS met3.
+2. met4.5a/b and met3.3d: wide met4 and met3 need 0.4 um spacing. Fix: bands and shields moved, the breaks
+   where the exits pass widened.
+3. via4: Magic wants a via4 area of at least 1.18 um. Fix: the met5 jumpers' pads made that size.
+4. The two places where XP crosses XN (and FP crosses FN) in the mid channel cannot be avoided with the
+   common-centroid placement; each side has one straight run and one met5 (met2) jumper, the second crossing
+   a 180 degree copy of the first, so both halves see the same wiring. Extracted (top cell, run of
+   `signoff extract` on int1): XP-FP 23.49 fF / XN-FN 23.47 fF besides the units, XP-VSS 12.38 / XN-VSS 12.30
+   fF, XP-XN 2.29 fF, XP-FN 0.44 / XN-FP 0.42 fF; FP-VSS 21.6 fF against FN-VSS 19.4 fF (FP's met2 exit is
+   longer; output side).
+5. Noticed and left alone: Magic's extraction reads Cf1 about 5 % high. One kit MIM unit extracted alone
+   carries 4.95 fF between its plates besides the device (the top plate's met4 over the met3 bottom plate is
+   counted too); that is 19.8 fF of the 23.5 fF XP-FP above. With the whole extracted int1, int1_step's x1
+   after P1 is 0.2547 V at tt against 0.2729 V on the schematic (-6.7 %; the active part alone -1.6 %). The
+   loop's static mean is set by the charge balance at XP, not by Cf1's value; the model will take its
+   integrator gain from the same extracted runs.
+
+### Sign-off configuration of the drawn block
+
+6. First `signoff run signoff/int1.toml`, with the int1_ac deck of signoff/nyacap.toml (int2 on transistors
+   as OTA1's load): DRC, LVS and extraction passed, spec failed with "int1_pm: ota_fc, cmfb_sc has no layout
+   yet; met on the schematic". Cause: in a configuration of kind analog a row is judged on drawn cells only,
+   and the deck's int2 holds OTA2 (ota_fc, cmfb_sc), which is not drawn. Fix: benches/int1_alone_ac.sp, the
+   same loop break, phases and measurements on int1 alone, loaded by int2's input network (Cd2 and Cs2 as kit
+   MIM units with their S1, S1E and S2 switches) with int2's summing nodes held at VCM, i.e. OTA2's virtual
+   ground; the int1_ac row of signoff/nyacap.toml keeps int2 on transistors with the same extracted int1.
+   Run of 2026-12-22 (`signoff run signoff/int1.toml`, SIGNOFF PASS): int1_pm AZ / P1 / P2 at tt 75.9 / 82.5
+   / 81.7 deg, ss_cold 66.3 / 77.6 / 76.5, ff_hot 77.2 / 83.3 / 82.6; area 16,439 um2; int1.wiring_fF 835.
+   With int2 on transistors (signoff/nyacap.toml's int1_ac, `signoff sim ... int1_ac --corner ss_cold`):
+   67.2 deg at ss_cold in AZ (schematic 68.6).
+7. Planted layout fault cf1_bridge_missing (tests/faults/cf1_bridge_missing.patch: the loop that draws Cf1's
+   two centre bridges given row 1 alone). Run on a patched copy (`make layout`, `signoff run
+   signoff/int1.toml --only lvs`): LVS FAIL, "cap_mim_m3_1: 9 in the layout, 8 in the schematic (parallel ones
+   as one); 40 nets in the layout, 38 in the schematic; unmatched nets of the layout: ... (1 cap_mim_m3_1 top
+   plate), ... (1 cap_mim_m3_1 bottom plate)": one A unit of row 2 lies on nets of its own. It runs in CI
+   as a [[fault]] of signoff/int1.toml.
+
+### Whole circuit on the extracted int1
+
+8. The extracted int1 holds 146 devices (each finger one) and 299 wiring capacitors against 65 devices in
+   the schematic. Run time, 26 us of the static deck at tt, both runs side by side (`signoff sim
+   signoff/nyacap.toml speed --corner tt`, and the same with `--schematic`), ngspice's rusage all: extracted
+   44,566 iterations, 10,805 time points, 26.74 s of analysis; schematic 44,709 iterations, 10,600 time
+   points, 21.46 s. The same iterations at 1.25x the cost each; CI's static runs grow by about that much.
+9. Block rows with the extracted int1 (`signoff sim signoff/nyacap.toml int1_step cm_ac power --corner
+   tt,ss_cold,ff_hot`): int1_step settle_ns worst 64.3 ns (ff_hot; schematic 60.6 ns), cm_pm worst 69.5 deg
+   (tt, OTA2), power at tt 0.378 mW.
+
+### The active part (proc int1_act)
 
 Layout checks of the cell int1_act alone (OTA1, its CMFB with its four MIM caps, int1's switches),
 with a scratch configuration and a scratch schematic (int1_core's devices minus Cf1, the bleed caps and
