@@ -578,6 +578,10 @@ Checked with scratch configurations (`signoff run --only drc,lvs` on int1_cap al
    signoff/nyacap.toml speed --corner tt`, and the same with `--schematic`), ngspice's rusage all: extracted
    44,566 iterations, 10,805 time points, 26.74 s of analysis; schematic 44,709 iterations, 10,600 time
    points, 21.46 s. The same iterations at 1.25x the cost each; CI's static runs grow by about that much.
+   One whole static run on the extracted int1 (`signoff sim signoff/nyacap.toml static --corner tt --samples
+   0 -j 2`, the two runs side by side with two other ngspice processes beside them): -2 g 691,110 iterations,
+   168,526 time points, 423 s of analysis; +2 g 690,058 iterations, 413 s. Figures: err_fs_pct 0.29 (-2 g) and
+   0.48 (+2 g), 400 samples each, no slot error (schematic, CI run of 2026-12-22: 0.24 / 0.72).
 9. Block rows with the extracted int1 (`signoff sim signoff/nyacap.toml int1_step cm_ac power --corner
    tt,ss_cold,ff_hot`): int1_step settle_ns worst 64.3 ns (ff_hot; schematic 60.6 ns), cm_pm worst 69.5 deg
    (tt, OTA2), power at tt 0.378 mW.
