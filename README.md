@@ -34,56 +34,60 @@ decision, slots 5-7 feedback (P2).
 
 ## Results (latest CI run)
 
-From the clean-clone run of `.ci/run` on 2026-12-22 on commit "speed_kit: say what the reference deck is" (signoff
-1.6c, `make test`: `signoff run signoff/nyacap.toml`): **SIGNOFF OPEN**, exit 0, 71 min 12 s on 8 cores (523 min
-of CPU), against the 60 minutes aimed at ('run_time' in signoff/pending). Every figure is from the schematic with
-estimated wire loads: no block is drawn yet, nothing is extracted, and the model does not exist yet. The
-whole-circuit runs use the event-driven sequencer (spice/seq.sp). Every one of the 30 static runs measured 400
-samples with no slot error; with the bench sensor's over-range stops no run started at contact (the previous
-run's failure, doc/design_notes.md, whole modulator, item 7). The six function runs read as in the previous
-clean-clone run of the same day; the block rows' worst figures in this run's table are the same (power 0.37773 mW,
-int1_pm 68.602 deg, int1_settle 60.6 ns, int2_pm 69.031 deg, cm_pm 69.582 deg); the per-phase figures below are
-the previous run's.
+From the clean-clone run of `.ci/run` on 2026-12-22 on commit "Design notes: one static run at tt on the extracted
+int1" (signoff 1.6c, `make test`: `signoff run` on signoff/int1.toml, then on signoff/nyacap.toml): **SIGNOFF PASS**
+for int1 and **SIGNOFF OPEN** for nyacap, exit 0, **29 min** (1,739 s) on 8 cores. The first integrator is drawn:
+every figure marked *extracted* simulates int1's extracted layout (capacitance only), with the rest of the circuit
+(int2, quantizer, clkgen, gain arrays, front end, sequencer cells) from the schematic; nothing else is drawn, and the
+model does not exist yet. The whole-circuit runs use the event-driven sequencer (spice/seq.sp). Every one of the 30
+static runs measured 400 samples with no slot error; each took 393-462 s of one core, eight at a time.
 
-| row | figure | limit | result (clean-clone CI run, 2026-12-22, schematic) | status |
-|---|---|---|---|---|
-| function_tt | static.err_fs_pct, +-2 g, tt | <= 3 %FS | 0.24 (-2 g), 0.72 (+2 g); measured gain 25.29 / 24.94 against nominal 25.46 (code 5) | met |
-| function_corners | static.err_fs_pct, +-2 g, every corner | <= 3 %FS | tt 0.24 / 0.72, ss_cold 1.69 / 1.03, ff_hot 0.65 / 0.82 | met |
-| static_mismatch | static.err_fs_pct, 4 fixed-seed samples a corner, +-2 g | <= 3 %FS | worst: tt 1.97, ss_cold 2.70, ff_hot 2.14 (all 24 runs measured) | met |
-| power_tt | power.power_mw, tt, every supply and reference pin | <= 1.3 mW | 0.378 | met |
-| int1_pm | int1_ac.pm_deg, AZ / P1 / P2 | >= 60 deg | tt 77.9 / 84.0 / 83.3, ss_cold 68.6 / 79.1 / 78.1, ff_hot 79.3 / 84.7 / 84.2 | met (schematic; the row asks for extracted) |
-| int1_settle | int1_step.settle_ns, AZ return / P1 / P2 | <= 400 ns | tt 22 / 53 / 50, ss_cold 15 / 48 / 44, ff_hot 25 / 61 / 58 | met (schematic) |
-| int2_pm | int2_ac.pm_deg, P1 / P2 | >= 45 deg | tt 70.9 / 75.9, ss_cold 69.0 / 76.7, ff_hot 70.0 / 74.1 | met |
-| cm_pm | cm_ac.pm_deg, OTA1 AZ / OTA2 AZ / OTA1 IN / OTA2 IN | >= 45 deg | tt 93.1 / 76.6 / 89.5 / 69.6, ss_cold 117.9 / 78.1 / 105.2 / 73.8, ff_hot 91.2 / 77.2 / 87.4 / 71.2; DC loop gain 99 / 87 / 109 | met |
-| sndr, thd, sndr_stretch, model_agreement | model, agree | | not built | pending |
-| logic_bench, logic_reset, logic_routed, logic_setup, logic_hold | seq, flow | | not built | pending |
+signoff/int1.toml (the drawn integrator alone): DRC zero errors in KLayout's and Magic's rules, LVS match, area
+16,439 um2, 835 fF of extracted wiring; the planted layout fault `cf1_bridge_missing` was caught by LVS.
 
-OTA1's DC gain (int1_ac.a0_db, no locked row; >= 66 dB is the architecture's target): 79.2 / 79.4 / 77.4 dB
-at tt / ss_cold / ff_hot. Every static run of that CI run that finished measured 400 samples with no slot
-error (the measurement now refuses a run with any).
+| row | figure | limit | result (clean-clone CI run, 2026-12-22) | netlist | status |
+|---|---|---|---|---|---|
+| int1_pm (int1.toml) | int1_ac.pm_deg on int1 alone, AZ / P1 / P2 | >= 60 deg | tt 75.9 / 82.5 / 81.7, ss_cold 66.3 / 77.6 / 76.5, ff_hot 77.2 / 83.3 / 82.6 | extracted int1; int2's input network as kit devices | met |
+| int1_pm (nyacap.toml) | int1_ac.pm_deg, AZ / P1 / P2, int2 as the load | >= 60 deg | tt 76.2 / 83.1 / 82.4, ss_cold 67.2 / 78.3 / 77.4, ff_hot 77.5 / 83.8 / 83.2 | extracted int1, schematic int2 | met |
+| int1_settle | int1_step.settle_ns, AZ return / P1 / P2 | <= 400 ns | tt 22 / 56 / 54, ss_cold 18 / 50 / 47, ff_hot 25 / 64 / 62 | extracted int1, schematic int2 | met |
+| function_tt | static.err_fs_pct, +-2 g, tt | <= 3 %FS | 0.29 (-2 g), 0.48 (+2 g) | extracted int1, rest schematic | met |
+| function_corners | static.err_fs_pct, +-2 g, every corner | <= 3 %FS | tt 0.29 / 0.48, ss_cold 0.90 / 0.92, ff_hot 0.51 / 0.80 | extracted int1, rest schematic | met |
+| static_mismatch | static.err_fs_pct, 4 fixed-seed samples a corner, +-2 g | <= 3 %FS | worst: tt 1.80, ss_cold 1.77, ff_hot 1.90 (all 24 runs measured) | extracted int1, rest schematic | met |
+| power_tt | power.power_mw, tt, every supply and reference pin | <= 1.3 mW | 0.378 | extracted int1, rest schematic | met |
+| int2_pm | int2_ac.pm_deg, P1 / P2 | >= 45 deg | tt 70.9 / 75.9, ss_cold 69.0 / 76.7, ff_hot 70.0 / 74.1 | schematic | met |
+| cm_pm | cm_ac.pm_deg, OTA1 AZ / OTA2 AZ / OTA1 IN / OTA2 IN | >= 45 deg | tt 93.1 / 76.6 / 89.6 / 69.5, ss_cold 114.6 / 78.0 / 102.6 / 73.6, ff_hot 91.5 / 77.1 / 87.9 / 71.1 | extracted int1, schematic int2 | met |
+| sndr, thd, sndr_stretch, model_agreement | model, agree | | not built | | pending |
+| logic_bench, logic_reset, logic_routed, logic_setup, logic_hold | seq, flow | | not built | | pending |
 
-Planted faults: `cmfb2_on_vbn` (OTA2's CMC and VBN pins swapped in int2, a common-mode loop of the wrong
-sign) runs in CI and was caught by cm_pm in that run (faults check PASS, 22 s; the bench prints a negative
-DC loop gain and margin). `cd2_uncrossed` (Cd2 without cross-coupling, R2) stays a listed miss on
-function_tt, release only (`make fault-check`).
+signoff's own report marks the nyacap rows "schematic", since int2 and the other blocks in the same decks are not
+drawn; the column above says which part is extracted. OTA1's DC gain (int1_ac.a0_db, no locked row; >= 66 dB is the
+architecture's target): 79.2 / 79.3 / 77.5 dB at tt / ss_cold / ff_hot (extracted int1).
 
-Run time (`make speed`, 26 us of the static deck side by side): the event-driven deck takes 44,743
-iterations against 49,272 for the same deck with the kit-cell sequencer (the first build's bench settings), 1.73-2.10x less CPU in three pairs;
-the 2.5x asked is not met after three recorded attempts: it would need the ideal-phase floor itself
-('run_time' in signoff/pending; doc/design_notes.md, event-driven sequencer, item 11). Crossing corners (`make crossings`): every
-block bench meets its row at ff_hot_lv, ss_cold_clow and ff_hot_chigh; two open findings are listed in
-signoff/pending (doc/design_notes.md, Crossings).
+Planted faults: `cf1_bridge_missing` (signoff/int1.toml: one Cf1 unit left off XP and FP in the layout script) and
+`cmfb2_on_vbn` (OTA2's CMC and VBN pins swapped in int2, a common-mode loop of the wrong sign) run in CI and were
+caught in that run (by LVS, 3 s; by cm_pm, 16 s). `cd2_uncrossed` (Cd2 without cross-coupling, R2) stays a listed
+miss on function_tt, release only (`make fault-check`).
+
+Run time: the CI run above took 29 min. The run before the integrator was drawn took 71 min 12 s on the machine
+of that run (15-20 min a static run there, eight at a time); the drop comes from the machine, not from the design,
+whose change since then made each whole-circuit iteration 1.25x dearer (extracted against schematic int1, side by
+side on one machine, doc/design_notes.md, drawn first integrator, item 8). `make speed` (26 us of the static
+deck side by side): the event-driven deck takes 44,743 iterations against 49,272 for the same deck with the kit-cell
+sequencer, 1.73-2.10x less CPU in three pairs; the 2.5x asked is not met after three recorded attempts
+('run_time' in signoff/pending; doc/design_notes.md, event-driven sequencer, item 11). Crossing corners (`make
+crossings`, schematic int1, before the layout): every block bench meets its row at ff_hot_lv, ss_cold_clow and
+ff_hot_chigh; two open findings are listed in signoff/pending (doc/design_notes.md, Crossings).
 
 ## Set-up on a fresh machine
 
 Two commands do all of it, from the project's root:
 
     bash .ci/run          # installs what is used, builds everything, passes the tests (make test)
-    make static           # the main job: static +-2 g run of the whole modulator at tt (~15-20 min)
+    make static           # the main job: static +-2 g run of the whole modulator at tt (~7 min here)
 
-`make static` runs the two 400-sample runs side by side, one core each; each takes 15-20 minutes of
-one core (tt: 18.2 and 20.1 min in the CI run named below, eight runs at a time; 12-17 min with fewer beside
-it, doc/design_notes.md, event-driven sequencer, item 7). It prints, for each of -2 g and +2 g, the sinc^2-weighted bitstream mean (`mean_y`), the
+`make static` runs the two 400-sample runs side by side, one core each; each took about 7 minutes of one core
+on the machine of the CI run named above (413 and 423 s with two other ngspice runs beside them; 393-462 s in
+that CI run, eight at a time; 15-20 min on the machine of the previous CI run, doc/design_notes.md). It prints, for each of -2 g and +2 g, the sinc^2-weighted bitstream mean (`mean_y`), the
 sensor's own ratio x/d0 over the same samples (`mean_ratio`), the measured gain and `err_fs_pct`, the
 distance of the mean from the gain-scaled ratio in % of loop full scale.
 
