@@ -54,6 +54,7 @@ layout: $(LAYOUT)
 $(LAYOUT): $(wildcard layout/*.tcl)
 	@test -f layout/int1.tcl || { echo "layout: no layout/int1.tcl"; exit 1; }
 	@mkdir -p $(@D)
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/int1.tcl < /dev/null
 	@test -s $@ || { echo "layout/int1.tcl wrote no $@"; exit 1; }
 

@@ -13,13 +13,8 @@
 # -4.07..2.61 (contact north) or -2.61..4.07 (contact south) in y; contact strip met4 +-3.675 in x at
 # 3.965..4.445 from the centre.
 
-# Paint one rectangle (um).
-proc int1cap_rect {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1,$x2)}]; set xb [expr {max($x1,$x2)}]
-    set ya [expr {min($y1,$y2)}]; set yb [expr {max($y1,$y2)}]
-    box values ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
+# Paint one rectangle (um): the one painter of the script, act::rect below (snapped to the 5 nm grid).
+proc int1cap_rect {layer x1 y1 x2 y2} { act::rect $layer $x1 $y1 $x2 $y2 }
 
 # A via as a Magic contact area (Magic writes the cuts); the metal around it is the caller's.
 proc int1cap_via {type x1 y1 x2 y2} {
@@ -824,19 +819,23 @@ proc int1_top {} {
     # track of each join (0 lowest): VSS runs to the active part's VSS stub at its left end; the
     # others move inwards, the outer nets on the lower tracks, so that no two runs meet.
     set trk [dict create VSS 0 BLP 1 BLN 1 FP 2 FN 2 XP 3 XN 3]
-    set have_act [expr {[info procs int1_act] ne ""}]
-    if {!$have_act} { puts stderr "int1: no proc int1_act; int1 holds the capacitor part alone" }
-
     int1_cap
-    if {$have_act} { int1_act }
+    int1_act
 
     # Stubs of the two parts (um, in each part's own frame)
     foreach n $joins {
         set cs($n) [int1cap_findlbl int1_cap $n]
-        set as($n) [expr {$have_act ? [int1cap_findlbl int1_act $n] : {}}]
+        set as($n) [int1cap_findlbl int1_act $n]
     }
     foreach p $ports {
-        set ap($p) [expr {$have_act ? [int1cap_findlbl int1_act $p] : {}}]
+        set ap($p) [int1cap_findlbl int1_act $p]
+    }
+    # every stub and port label must be there: a missing one is an error, never a skipped join
+    foreach n $joins {
+        if {$cs($n) eq "" || $as($n) eq ""} { error "int1: no stub $n in int1_cap or int1_act" }
+    }
+    foreach p $ports {
+        if {$p ne "VSS" && $ap($p) eq ""} { error "int1: no label $p in int1_act" }
     }
 
     # The join channel: one met3 track a net between the parts, met2 up and down.
@@ -851,10 +850,8 @@ proc int1_top {} {
     load int1
     tech unlock *
     box values 0 0 0 0
-    if {$have_act} {
-        getcell int1_act child 0 0 parent 0 0
-        identify XACT
-    }
+    getcell int1_act child 0 0 parent 0 0
+    identify XACT
     box values 0 0 0 0
     getcell int1_cap child 0 0 parent 0um ${ycap}um
     identify XCAP
@@ -863,11 +860,9 @@ proc int1_top {} {
     # to the act stub (x_a, y = 0). The tracks (trk above) keep every met2 run clear of other nets'.
     foreach n $joins {
         set yk [expr {$y0 + [dict get $trk $n] * $tp}]
-        if {$cs($n) eq ""} continue
         set xc [lindex $cs($n) 0]
         set yc [expr {[lindex $cs($n) 1] + $ycap}]
         int1cap_rect m2 [expr {$xc-0.3}] [expr {$yk-0.3}] [expr {$xc+0.3}] $yc
-        if {$as($n) eq ""} continue
         set xa [lindex $as($n) 0]
         set ya [lindex $as($n) 1]
         # the active part's stubs are 0.3 wide: meet them at their width, widen at the track
@@ -915,12 +910,10 @@ proc int1_top {} {
             continue
         }
         if {$p eq "XP" || $p eq "XN"} {
-            if {$cs($p) eq ""} continue
             set xc [lindex $cs($p) 0]; set yc [expr {[lindex $cs($p) 1] + $ycap}]
             int1cap_pin $p m2 [expr {$xc-0.3}] [expr {$yc-0.5}] [expr {$xc+0.3}] $yc $i
             continue
         }
-        if {$ap($p) eq ""} continue
         lassign $ap($p) xa ya ly
         if {[lsearch -exact $phases $p] >= 0} {
             int1cap_rect m2 $x1 [expr {$ya-0.15}] $xa [expr {$ya+0.15}]

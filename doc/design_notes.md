@@ -563,7 +563,11 @@ Checked with scratch configurations (`signoff run --only drc,lvs` on int1_cap al
    Run of 2026-12-22 (`signoff run signoff/int1.toml`, SIGNOFF PASS): int1_pm AZ / P1 / P2 at tt 75.9 / 82.5
    / 81.7 deg, ss_cold 66.3 / 77.6 / 76.5, ff_hot 77.2 / 83.3 / 82.6; area 16,439 um2; int1.wiring_fF 835.
    With int2 on transistors (signoff/nyacap.toml's int1_ac, `signoff sim ... int1_ac --corner ss_cold`):
-   67.2 deg at ss_cold in AZ (schematic 68.6).
+   67.2 deg at ss_cold in AZ (schematic 68.6). The two int1_ac decks now share everything but the load
+   (benches/int1_ac_loop.inc: supplies, phases, int1 with its loop break, C_X, the measurement); int1_alone_ac
+   gives the same nine figures as before the split, and int1_ac at tt moved from 76.246 to 76.266 deg in AZ
+   (lines in another order; ss_cold unchanged at 67.227), runs of `signoff run signoff/int1.toml` and
+   `signoff sim signoff/nyacap.toml int1_ac --corner tt,ss_cold`.
 7. Planted layout fault cf1_bridge_missing (tests/faults/cf1_bridge_missing.patch: the loop that draws Cf1's
    two centre bridges given row 1 alone). Run on a patched copy (`make layout`, `signoff run
    signoff/int1.toml --only lvs`): LVS FAIL, "cap_mim_m3_1: 9 in the layout, 8 in the schematic (parallel ones
