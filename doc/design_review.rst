@@ -78,8 +78,8 @@ names its run: "CI run" is the clean-clone run of
      - medium
      - 8 MHz clock and 8 slots; saved nodes only; the sequencer event-driven (R14)
      - ``make speed`` (26 us side by side); the CI run's wall time (README)
-     - covered for the 60 min: the clean-clone CI run named in the README (extracted int1) took 29 min on 8
-       cores, 400-sample runs 393-462 s each eight at a time (the two runs before, on another machine: 72 min
+     - covered for the 60 min: the clean-clone CI run named in the README (extracted int1) took 31 min 42 s on 8
+       cores, 400-sample runs 399-540 s each eight at a time (the two runs before, on another machine: 72 min
        53 s and 71 min 12 s, 18-21 min a run); the 2.5x of R14 stays open (pending ``run_time``)
    * - R7
      - Heaviest-loaded phase is AZ, not P1

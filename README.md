@@ -34,13 +34,12 @@ decision, slots 5-7 feedback (P2).
 
 ## Results (latest CI run)
 
-From the clean-clone run of `.ci/run` on 2026-12-22 on commit "Design notes: one static run at tt on the extracted
-int1" (signoff 1.6c, `make test`: `signoff run` on signoff/int1.toml, then on signoff/nyacap.toml): **SIGNOFF PASS**
-for int1 and **SIGNOFF OPEN** for nyacap, exit 0, **29 min** (1,739 s) on 8 cores. The first integrator is drawn:
+From the clean-clone run of `.ci/run` on 2026-12-22 on commit "Review of the drawn-integrator change" (signoff 1.6c, `make test`: `signoff run` on signoff/int1.toml, then on signoff/nyacap.toml): **SIGNOFF PASS**
+for int1 and **SIGNOFF OPEN** for nyacap, exit 0, **31 min 42 s** (1,902 s) on 8 cores. The first integrator is drawn:
 every figure marked *extracted* simulates int1's extracted layout (capacitance only), with the rest of the circuit
 (int2, quantizer, clkgen, gain arrays, front end, sequencer cells) from the schematic; nothing else is drawn, and the
 model does not exist yet. The whole-circuit runs use the event-driven sequencer (spice/seq.sp). Every one of the 30
-static runs measured 400 samples with no slot error; each took 393-462 s of one core, eight at a time.
+static runs measured 400 samples with no slot error; each took 399-540 s of one core, eight at a time.
 
 signoff/int1.toml (the drawn integrator alone): DRC zero errors in KLayout's and Magic's rules, LVS match, area
 16,439 um2, 835 fF of extracted wiring; the planted layout fault `cf1_bridge_missing` was caught by LVS.
@@ -48,7 +47,7 @@ signoff/int1.toml (the drawn integrator alone): DRC zero errors in KLayout's and
 | row | figure | limit | result (clean-clone CI run, 2026-12-22) | netlist | status |
 |---|---|---|---|---|---|
 | int1_pm (int1.toml) | int1_ac.pm_deg on int1 alone, AZ / P1 / P2 | >= 60 deg | tt 75.9 / 82.5 / 81.7, ss_cold 66.3 / 77.6 / 76.5, ff_hot 77.2 / 83.3 / 82.6 | extracted int1; int2's input network as kit devices | met |
-| int1_pm (nyacap.toml) | int1_ac.pm_deg, AZ / P1 / P2, int2 as the load | >= 60 deg | tt 76.2 / 83.1 / 82.4, ss_cold 67.2 / 78.3 / 77.4, ff_hot 77.5 / 83.8 / 83.2 | extracted int1, schematic int2 | met |
+| int1_pm (nyacap.toml) | int1_ac.pm_deg, AZ / P1 / P2, int2 as the load | >= 60 deg | tt 76.3 / 83.1 / 82.4, ss_cold 67.2 / 78.3 / 77.4, ff_hot 77.5 / 83.8 / 83.2 | extracted int1, schematic int2 | met |
 | int1_settle | int1_step.settle_ns, AZ return / P1 / P2 | <= 400 ns | tt 22 / 56 / 54, ss_cold 18 / 50 / 47, ff_hot 25 / 64 / 62 | extracted int1, schematic int2 | met |
 | function_tt | static.err_fs_pct, +-2 g, tt | <= 3 %FS | 0.29 (-2 g), 0.48 (+2 g) | extracted int1, rest schematic | met |
 | function_corners | static.err_fs_pct, +-2 g, every corner | <= 3 %FS | tt 0.29 / 0.48, ss_cold 0.90 / 0.92, ff_hot 0.51 / 0.80 | extracted int1, rest schematic | met |
@@ -68,7 +67,8 @@ Planted faults: `cf1_bridge_missing` (signoff/int1.toml: one Cf1 unit left off X
 caught in that run (by LVS, 3 s; by cm_pm, 16 s). `cd2_uncrossed` (Cd2 without cross-coupling, R2) stays a listed
 miss on function_tt, release only (`make fault-check`).
 
-Run time: the CI run above took 29 min. The run before the integrator was drawn took 71 min 12 s on the machine
+Run time: the CI run above took 31 min 42 s (two earlier clean-clone runs on the same machine, on the
+commits before, 29 min and 30 min 13 s, with the same figures but int1_pm's AZ margin at tt, 76.25 deg there). The run before the integrator was drawn took 71 min 12 s on the machine
 of that run (15-20 min a static run there, eight at a time); the drop comes from the machine, not from the design,
 whose change since then made each whole-circuit iteration 1.25x dearer (extracted against schematic int1, side by
 side on one machine, doc/design_notes.md, drawn first integrator, item 8). `make speed` (26 us of the static
@@ -86,7 +86,7 @@ Two commands do all of it, from the project's root:
     make static           # the main job: static +-2 g run of the whole modulator at tt (~7 min here)
 
 `make static` runs the two 400-sample runs side by side, one core each; each took about 7 minutes of one core
-on the machine of the CI run named above (413 and 423 s with two other ngspice runs beside them; 393-462 s in
+on the machine of the CI run named above (413 and 423 s with two other ngspice runs beside them; 399-540 s in
 that CI run, eight at a time; 15-20 min on the machine of the previous CI run, doc/design_notes.md). It prints, for each of -2 g and +2 g, the sinc^2-weighted bitstream mean (`mean_y`), the
 sensor's own ratio x/d0 over the same samples (`mean_ratio`), the measured gain and `err_fs_pct`, the
 distance of the mean from the gain-scaled ratio in % of loop full scale.

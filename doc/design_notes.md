@@ -586,8 +586,8 @@ Checked with scratch configurations (`signoff run --only drc,lvs` on int1_cap al
    0 -j 2`, the two runs side by side with two other ngspice processes beside them): -2 g 691,110 iterations,
    168,526 time points, 423 s of analysis; +2 g 690,058 iterations, 413 s. Figures: err_fs_pct 0.29 (-2 g) and
    0.48 (+2 g), 400 samples each, no slot error (schematic, CI run of 2026-12-22: 0.24 / 0.72).
-   The clean-clone CI run on the extracted int1 (README) took 29 min (1,739 s) on 8 cores, its 30 static runs
-   393-462 s each, eight at a time. The run before (schematic int1) took 71 min 12 s, 15-20 min a static run,
+   The clean-clone CI runs on the extracted int1 took 29 min (1,739 s), 30 min 13 s and 31 min 42 s (the one in the
+   README) on 8 cores, their 30 static runs 393-462 s (first) and 399-540 s (last) each, eight at a time. The run before (schematic int1) took 71 min 12 s, 15-20 min a static run,
    on the machine of that run: the machines differ by more than 2x, and the extraction made each iteration
    dearer, so the drop is the machine's.
 9. Block rows with the extracted int1 (`signoff sim signoff/nyacap.toml int1_step cm_ac power --corner
