@@ -7,6 +7,8 @@
 #   make seq-kit    one whole static run with the kit-cell sequencer: CORNER=tt SEED=1 (R18)
 #   make test       unit tests, then the sign-off run (signoff run signoff/nyacap.toml)
 #   make crossings  the block benches at the crossing corners of benches/crossings.toml (not a sign-off)
+#   make seq        the sequencer's self-checking bench around the model and its reset test (Icarus)
+#   make flow       the sequencer through the stock OpenROAD flow (sky130hd), timed at slow and fast
 SHELL      := bash
 PDK_ROOT   ?= /opt/pdk
 PDK        ?= sky130A
@@ -26,7 +28,7 @@ SEQ_V      := $(BUILD)/rtl/nyacap_seq.v
 SEQ_VVP    := $(BUILD)/rtl/nyacap_seq.vvp
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists layout osdi rtl static speed seq-kit test unit pending signoff fault-check crossings clean
+.PHONY: all netlists layout osdi rtl static speed seq-kit seq flow test unit pending signoff fault-check crossings clean
 all: netlists layout osdi rtl
 
 # Leaf cells: the xschem schematics cells/NAME.sch are the source; xschem netlists them, one
@@ -77,6 +79,16 @@ $(SEQ_KIT) $(SEQ_V) &: rtl/nyacap_seq.sv rtl/synth.tcl
 $(SEQ_VVP): $(SEQ_V) rtl/nyacap_seq_cosim.v
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.001 -s nyacap_seq_cosim -o $@ \
 	  $(HD_VLOG)/primitives.v $(HD_VLOG)/sky130_fd_sc_hd.v $(SEQ_V) rtl/nyacap_seq_cosim.v
+
+# The sequencer's logic benches by hand (CI runs them through signoff: benches seq and flow, no corner).
+# seq: rtl/tb/seq.sh, the self-checking bench around the model and the reset test, RTL and gate netlist,
+# work in build/seq. flow: flow/run.sh, ORFS sky130hd in build/flow (empty HOME there), then the routed
+# design timed at the slow and the fast corner with a 5 % derate.
+seq: rtl
+	bash rtl/tb/seq.sh
+
+flow:
+	bash flow/run.sh
 
 static: all
 	signoff sim signoff/nyacap.toml static --corner tt --samples 0

@@ -620,3 +620,37 @@ phase margin of 76.0 deg at tt, 66.9 deg at ss_cold and 77.3 deg at ff_hot (sche
 ~51-55 fF of extracted wiring. int1_step at tt: 0.1 % settling in 55.0 ns (schematic 52.5 ns);
 cm_ac at tt: 69.5 deg (schematic 69.6 deg). These were scratch runs of copies of the benches, one
 corner each as listed, not the locked row on the drawn int1.
+
+## Sequencer logic: self-checking bench, reset test, OpenROAD flow
+
+`rtl/tb/seq.sh` (bench `seq`) runs `rtl/tb/nyacap_seq_tb.sv` (every slot of 2 x 400 samples and three
+reset releases against architecture sections 2 and 4, and the model's bitstream mean at +-2 g) and
+`rtl/tb/nyacap_seq_reset_tb.sv` (any x or z on an output from 1 ns after power-up reset to the end), each
+on the RTL and on the synthesised gate netlist. `flow/run.sh` (bench `flow`) takes nyacap_seq through
+ORFS sky130hd (`flow/config.mk`, `flow/constraint.sdc`) and times the routed design at the slow
+(ss, -40 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) corner with a 5 % derate (`flow/sta.tcl`, one
+openroad session a corner, the flow's OpenRCX SPEF, nominal RC for both corners); `nyameas/flow_report.py`
+reads the figures. The benches found no fault in rtl/nyacap_seq.sv.
+
+1. The first timing script printed `setup_slack_ns = 0.0000` and `hold_slack_ns = 0.0000` at both corners
+   (scratch run of flow/sta.tcl on the routed design in build/flow). Cause: it called OpenSTA's internal
+   `sta::worst_slack_cmd max`, which takes other arguments and returned 0 without an error; a zero slack
+   passes `min = 0`, so the fault would have been a silent pass. Fix: `sta::worst_slack -max | -min`
+   (the figure report_worst_slack prints, 9.55 / 0.73 ns at slow without derate), and the parser
+   refuses a log without exactly one setup and one hold line or with a slack that is not finite.
+2. The guard that every endpoint is constrained stopped the timing run with STA-0562 (an option
+   that this OpenSTA's check_setup does not have, `-unclocked`). Cause: option names taken from another
+   version. Fix: `check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock
+   -no_input_delay -loops -generated_clocks`, its output captured; any message stops the run
+   (exit 1), so a slack over fewer paths than the design has can't pass.
+3. Hold is the tight figure: 0.21 ns at the fast corner after the 5 % derate (0.69 ns at slow), on the
+   synchroniser's second flop (sync_n[0] -> sync_n[1], a direct Q to D path) and the removal of the
+   counter's clear from RUN; the flow inserts a hold buffer on RUN (HOLD_SLACK_MARGIN 0.2 ns). Setup
+   has 9.17 ns (fast) and 9.50 ns (slow), both on the recovery of RST_N's release at the synchroniser,
+   which the SDC allows up to 116 ns after an edge (the benches release it 9 ns before one).
+
+Runs (this machine, `signoff sim signoff/nyacap.toml flow --corner tt --out /work/runs/logic/sim_flow`,
+routed design, extracted wiring): route_violations 0 (4 after the router's first iteration, 0 after the
+second), setup_slack_ns 9.1683 (slow 9.5024, fast 9.1683), hold_slack_ns 0.2072 (slow 0.6945, fast
+0.2072); 64 s for the whole bench (63 s flow and timing); 107 s for `bash flow/run.sh` with
+HOME=/nonexistent beside another job.
