@@ -7,6 +7,7 @@
 #   make seq-kit    one whole static run with the kit-cell sequencer: CORNER=tt SEED=1 (R18)
 #   make test       unit tests, then the sign-off run (signoff run signoff/nyacap.toml)
 #   make crossings  the block benches at the crossing corners of benches/crossings.toml (not a sign-off)
+#   make model      the model bench at tt: block decks, then the real-number model's 65,536-sample tone (not CI)
 SHELL      := bash
 PDK_ROOT   ?= /opt/pdk
 PDK        ?= sky130A
@@ -26,8 +27,8 @@ SEQ_V      := $(BUILD)/rtl/nyacap_seq.v
 SEQ_VVP    := $(BUILD)/rtl/nyacap_seq.vvp
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists layout osdi rtl static speed seq-kit test unit pending signoff fault-check crossings clean
-all: netlists layout osdi rtl
+.PHONY: all netlists layout osdi rtl model-build model static speed seq-kit test unit pending signoff fault-check crossings clean
+all: netlists layout osdi rtl model-build
 
 # Leaf cells: the xschem schematics cells/NAME.sch are the source; xschem netlists them, one
 # .subckt NAME a file. int1.sch instantiates ota_fc, cmfb_sc and cf_array through their symbols
@@ -77,6 +78,18 @@ $(SEQ_KIT) $(SEQ_V) &: rtl/nyacap_seq.sv rtl/synth.tcl
 $(SEQ_VVP): $(SEQ_V) rtl/nyacap_seq_cosim.v
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.001 -s nyacap_seq_cosim -o $@ \
 	  $(HD_VLOG)/primitives.v $(HD_VLOG)/sky130_fd_sc_hd.v $(SEQ_V) rtl/nyacap_seq_cosim.v
+
+# The real-number model (architecture section 9) in Icarus: its bench with the RTL sequencer
+# (nyameas.model_run uses this build while it is newer than the sources).
+MODEL_VVP  := $(BUILD)/model/nyacap_model_tb.vvp
+model-build: $(MODEL_VVP)
+$(MODEL_VVP): rtl/nyacap_seq.sv model/nyacap_model.sv model/nyacap_model_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s nyacap_model_tb -o $@ $^
+
+# The model bench at tt (block decks at the corner, then the model; prints the p_ parameters, sndr_db, thd_dbc).
+model: all
+	signoff sim signoff/nyacap.toml model --corner tt --out $(BUILD)/model/sim
 
 static: all
 	signoff sim signoff/nyacap.toml static --corner tt --samples 0

@@ -1,0 +1,78 @@
+"""The model command bench (signoff/nyacap.toml, bench 'model'; architecture sections 7 and 9).
+
+At the corner signoff sets (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP, in SIGNOFF_DIR):
+  1. the block decks of nyameas.model_params set the model's parameters; each is printed as p_NAME = value
+     (in the units of the name) together with the raw block figures (b_NAME), and written to model_params.txt;
+  2. the real-number model (model/nyacap_model.sv) runs in Icarus: a 4 g peak tone of 9 cycles in 65,536
+     samples (9/65536 MHz = 137.33 Hz), after SKIP start-up samples, noise on, seed 1;
+  3. nyameas.spectrum: Hann window, 6 kHz band; prints sndr_db and thd_dbc.
+Exits non-zero on any failure. Run times of the block decks and of Icarus are printed as t_blocks_s, t_model_s.
+"""
+
+import os
+import sys
+import time
+
+from nyameas.model_params import BlockRunError, block_params
+from nyameas.model_run import ModelRunError, run_model
+from nyameas.spectrum import SpectrumError, analyze, bitstream_y
+
+FS = 1e6                 # sample rate, Hz
+N = 65536                # samples scored
+CYCLES = 9               # tone cycles in the record: coherent
+TONE_G = 4.0             # peak, g
+SKIP = 4096              # start-up samples (4 ms: the loop from reset and the sensor's 3.8 kHz transient)
+BAND = 6e3               # Hz
+SEED = 1
+
+# units for printing the parameters
+SCALE = {"c0": ("ff", 1e15), "cpad": ("ff", 1e15), "cg_unit": ("ff", 1e15), "c_x": ("ff", 1e15),
+         "cf1": ("ff", 1e15), "cs2": ("ff", 1e15), "cf2": ("ff", 1e15), "q_az": ("ac", 1e18),
+         "q_ota": ("ac", 1e18), "v_y": ("uv", 1e6), "vos": ("mv", 1e3), "d0": ("um", 1e6),
+         "sens": ("ff_per_g", 1e15), "k1": ("v_per_pc", 1e-12)}
+
+
+def main():
+    workdir = os.environ.get("SIGNOFF_DIR")
+    if not workdir:
+        print("model_bench: no SIGNOFF_DIR", file=sys.stderr)
+        return 1
+    try:
+        t0 = time.monotonic()
+        figures = {}
+        params = block_params(os.environ, os.path.join(workdir, "blocks"), figures=figures)
+        t_blocks = time.monotonic() - t0
+        with open(os.path.join(workdir, "model_params.txt"), "w") as f:
+            f.write(f"# model parameters at corner {os.environ.get('SIGNOFF_CORNER', '?')}, from the block decks\n")
+            for name, value in params.items():
+                f.write(f"{name} {value:.10g}\n")
+        for name, value in params.items():
+            if name in SCALE:
+                unit, k = SCALE[name]
+                print(f"p_{name}_{unit} = {value * k:.6g}")
+            else:
+                print(f"p_{name} = {value:.6g}")
+        for name, value in figures.items():
+            print(f"b_{name} = {value:.6g}")
+        t1 = time.monotonic()
+        bits, _ = run_model(params, os.path.join(workdir, "model_tone.txt"), tone_g=TONE_G,
+                            tone_hz=CYCLES * FS / N, samples=N, skip=SKIP, noise=True, seed=SEED,
+                            workdir=os.path.join(workdir, "model"))
+        t_model = time.monotonic() - t1
+        result = analyze(bitstream_y(bits), FS, BAND, CYCLES)
+    except (BlockRunError, ModelRunError, SpectrumError, OSError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    print("note: the model's noise is an estimate from .noise at fixed switch states (ngspice has no periodic "
+          "noise analysis) plus kT/C of the electrode switches and of Cs2")
+    print(f"# tone {TONE_G} g peak, {CYCLES} cycles in {N} samples ({CYCLES * FS / N:.2f} Hz) after {SKIP}; "
+          f"Hann window, band bins 0..{result['kb']} (6 kHz), signal bin {result['f0']}")
+    print(f"t_blocks_s = {t_blocks:.1f}")
+    print(f"t_model_s = {t_model:.1f}")
+    print(f"sndr_db = {result['sndr_db']:.2f}")
+    print(f"thd_dbc = {result['thd_dbc']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

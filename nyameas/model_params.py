@@ -1,0 +1,216 @@
+"""Block runs that set the real-number model's parameters at a corner (architecture section 9).
+
+block_params(corner_env, workdir) runs short ngspice decks on the cells the calling command bench lists, through
+corner_env['SIGNOFF_HEADER'] (the corner's models, seed, temperature, vdd) and corner_env['SIGNOFF_NETLIST']
+(the listed cells: int1 extracted, the others from their schematics), in workdir, two at a time, and returns
+the model's parameters (model/nyacap_model.sv) as a dict:
+
+  deck                          figures                              parameters
+  benches/model_caps.sp         Cf1 half, gain-array unit, replica   cf1, cg_unit, c_x (XP's sum, below)
+  benches/model_dc.sp           OTA1/OTA2 DC gain, output swing      a0, a02, swing1, swing2
+  benches/model_noise.sp        .noise in AZ, P2, decision           q_az, q_ota, v_y
+  benches/model_comp.sp         quantizer decisions on a staircase   vos
+  benches/sign_check.sp         open-loop int1 + int2 response       k1, a_d, a_s (their signs as measured)
+  benches/int1_step.sp          0.1 % settling of P1 and P2          tau1_ns, tau2_ns
+The sensor's (benches/nyacap_sensor.va) and the bench references (benches/modulator_bench.sp) are fixed values.
+
+A deck is the bench file after a title, `.include HEADER` and `.include NETLIST`, with `$ROOT` and `../spice/`
+made absolute. Any failure (ngspice exit, an 'Error' line, a figure missing or not finite) raises
+BlockRunError. block_params(..., figures=d) also fills d with every raw figure measured.
+"""
+
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from nyameas.settle import SettleError, settle_time, windows
+from nyameas.settle_post import read_columns
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KB = 1.380649e-23
+
+# Sensor (benches/nyacap_sensor.va defaults, the static bench's) and references (benches/modulator_bench.sp).
+FIXED = {"c0": 320e-15, "d0": 2.5e-6, "mass": 2e-8, "sens": 4.5e-15, "q_mech": 0.7, "cpad": 0.5e-12,
+         "vrp": 1.6, "vrn": 0.2, "vfp": 1.508, "vfn": 0.292, "vcm": 0.9,
+         "code": 5}
+# XP rests at VCM once RUN is high; in reset its level is not regulated (signoff/pending 'reset_level'): the
+# model starts from VCM.
+V_XP_RESET = 0.9
+# int2's capacitors (spice/int2.sp): Cs2 one 50 fF unit, Cf2 two; Cs2/Cf2 is the k = 0.5 that sign_check's units
+# are divided by.
+CS2, CF2, K2 = 50e-15, 100e-15, 0.5
+# sign_check: the bench charge into XP in P1, 20 fF (a bench capacitor) stepped by 1.4 V.
+Q_SIGN_CHECK = 20e-15 * 1.4
+# int1_step: measured windows are 371.5 (P1) and 372 ns (P2); the model's phase length for the residual.
+T_PHASE_NS = 371.5
+# model_noise: the bench capacitance on each summing node.
+C_X_NOISE = 1.33e-12
+NOISE_FIGS = ("vn_az_v", "vn_p2_v", "vn_y_v")
+COMP_FIRST_STROBE_NS, COMP_PERIOD_NS, COMP_READ_NS, COMP_STROBES = 50.0, 100.0, 40.0, 32
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class BlockRunError(RuntimeError):
+    """A block deck failed or did not give its figure."""
+
+
+def compose(bench, header, netlist, out_path):
+    """The run deck of benches/BENCH.sp: a title, the corner's header and netlist, the bench's lines."""
+    src = os.path.join(ROOT, "benches", bench + ".sp")
+    with open(src) as f:
+        body = f.read()
+    body = body.replace("$ROOT", ROOT).replace("../spice/", ROOT + "/spice/")
+    with open(out_path, "w") as f:
+        f.write(f"* {bench} for the real-number model's parameters\n")
+        f.write(f".include {header}\n.include {netlist}\n")
+        f.write(body)
+
+
+def run_deck(bench, env, workdir):
+    """Runs one deck in its own folder under workdir; returns (figures printed as name = value, folder)."""
+    folder = os.path.join(workdir, bench)
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, bench + ".cir")
+    compose(bench, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], deck)
+    proc = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
+    log = proc.stdout + proc.stderr
+    with open(os.path.join(folder, bench + ".log"), "w") as f:
+        f.write(log)
+    errors = [ln for ln in log.splitlines() if ln.lstrip().lower().startswith("error")]
+    if proc.returncode != 0 or errors:
+        raise BlockRunError(f"{bench}: ngspice exit {proc.returncode}: {'; '.join(errors[:3])}")
+    figures = {}
+    for line in log.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            figures[m.group(1)] = float(m.group(2))
+    return figures, folder
+
+
+def need(figures, bench, *names):
+    for name in names:
+        if name not in figures or not math.isfinite(figures[name]):
+            raise BlockRunError(f"{bench}: no finite '{name}' (got {sorted(figures)})")
+    return [figures[n] for n in names]
+
+
+def comparator_offset(path):
+    """Offset (V) from model_comp.txt: Q read COMP_READ_NS after each strobe; the threshold midway between the
+    last input that gave 0 and the first that gave 1. Raises BlockRunError if Q is not one monotonic step."""
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except (OSError, ValueError) as error:
+        raise BlockRunError(f"model_comp: {error}")
+    if data.ndim != 2 or data.shape[1] < 3:
+        raise BlockRunError(f"model_comp: {path}: expected columns time v(q) v(vid)")
+    t, q, vid = data[:, 0], data[:, 1], data[:, 2]
+    vmax = q.max()
+    bits, inputs = [], []
+    for k in range(COMP_STROBES):
+        at = (COMP_FIRST_STROBE_NS + k * COMP_PERIOD_NS + COMP_READ_NS) * 1e-9
+        i = int(np.searchsorted(t, at))
+        if i >= t.size:
+            raise BlockRunError(f"model_comp: the run ends before strobe {k + 1}")
+        bits.append(1 if q[i] > 0.5 * vmax else 0)
+        inputs.append(vid[i])
+    flips = [i for i in range(1, len(bits)) if bits[i] != bits[i - 1]]
+    if len(flips) != 1 or bits[0] != 0:
+        raise BlockRunError(f"model_comp: decisions are not one 0 -> 1 step: {''.join(map(str, bits))}")
+    i = flips[0]
+    return 0.5 * (inputs[i - 1] + inputs[i])
+
+
+def int1_settling(folder):
+    """settle_ns of int1_step's P1 and P2 windows (nyameas.settle, as its post script)."""
+    try:
+        cols = read_columns(os.path.join(folder, "int1_step.txt"))
+        out = []
+        for marker in ("m1", "m2"):
+            found = windows(cols["time"], cols[marker])
+            if len(found) != 1:
+                raise SettleError(f"{marker}: expected one window, found {len(found)}")
+            t0, t1 = found[0]
+            out.append(settle_time(cols["time"], cols["x1"], t0, t1) * 1e9)
+        return out
+    except (OSError, SettleError) as error:
+        raise BlockRunError(f"int1_step: {error}")
+
+
+def block_params(corner_env, workdir, figures=None):
+    """The model's parameters at the corner of corner_env (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP).
+    Raises BlockRunError on any failure. If figures is a dict, every raw figure is added to it."""
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+        if not corner_env.get(key):
+            raise BlockRunError(f"no {key} in the corner's environment")
+    try:
+        temp_k = float(corner_env["SIGNOFF_TEMP"]) + 273.15
+    except ValueError:
+        raise BlockRunError(f"SIGNOFF_TEMP is not a number: {corner_env['SIGNOFF_TEMP']!r}")
+    os.makedirs(workdir, exist_ok=True)
+    benches = ["int1_step", "sign_check", "model_noise", "model_dc", "model_caps", "model_comp"]
+    with ThreadPoolExecutor(max_workers=2) as pool:     # two ngspice runs at a time
+        futures = {b: pool.submit(run_deck, b, corner_env, workdir) for b in benches}
+        results = {b: f.result() for b, f in futures.items()}
+    raw = {}
+    cf1_ff, cg_unit_ff, creplica_ff = need(results["model_caps"][0], "model_caps", "cf1_ff", "cg_unit_ff",
+                                           "creplica_ff")
+    a0_db, a02_db, swing1, swing2 = need(results["model_dc"][0], "model_dc", "a0_db", "a02_db", "swing1_v",
+                                         "swing2_v")
+    vn_az, vn_p2, vn_y = need(results["model_noise"][0], "model_noise", *NOISE_FIGS)
+    dx1_p1_mv, a_d, a_s = need(results["sign_check"][0], "sign_check", "dx1_p1_mv", "dy_p1_units",
+                               "dx2_p2_units")
+    settle_p1, settle_p2 = int1_settling(results["int1_step"][1])
+    vos = comparator_offset(os.path.join(results["model_comp"][1], "model_comp.txt"))
+    raw.update(cf1_ff=cf1_ff, cg_unit_ff=cg_unit_ff, creplica_ff=creplica_ff, a0_db=a0_db, a02_db=a02_db,
+               swing1_v=swing1, swing2_v=swing2, vn_az_uv=vn_az * 1e6, vn_p2_uv=vn_p2 * 1e6, vn_y_uv=vn_y * 1e6,
+               dx1_p1_mv=dx1_p1_mv, a_d=a_d, a_s=a_s, settle_p1_ns=settle_p1, settle_p2_ns=settle_p2,
+               vos_mv=vos * 1e3)
+    cf1 = cf1_ff * 1e-15
+    cg_unit = cg_unit_ff * 1e-15
+    if cf1 <= 0 or cg_unit <= 0 or dx1_p1_mv == 0 or settle_p1 <= 0 or settle_p2 <= 0:
+        raise BlockRunError(f"a block figure is out of range: {raw}")
+    # XP's capacitance: the sensor at rest, its pad, both gain arrays (7 units each) at the corner
+    c_x = 2 * FIXED["c0"] + FIXED["cpad"] + 14 * cg_unit
+    # the noise charges of section 6: the AZ sample is C_X times the differential voltage sampled on the summing
+    # nodes; at the end of P2 the charge left on Cf1 by an input-referred v_n is C_X v_n, with the output
+    # v_o = v_n (1 + C_X/Cf1), so C_X Cf1 / (C_X + Cf1) v_o
+    q_az = C_X_NOISE * vn_az
+    q_ota = C_X_NOISE * cf1 / (C_X_NOISE + cf1) * vn_p2
+    params = dict(FIXED)
+    params.update({
+        "v_xp_reset": V_XP_RESET,
+        "cg_unit": cg_unit,
+        "c_x": c_x,
+        "cf1": cf1,
+        "k1": dx1_p1_mv * 1e-3 / Q_SIGN_CHECK,        # x1 per charge into XP, V/C (sign as measured)
+        "a0": 10 ** (a0_db / 20),
+        "tau1_ns": settle_p1 / math.log(1000.0),       # 0.1 % settling of one pole: 6.9 tau
+        "tau2_ns": settle_p2 / math.log(1000.0),
+        "t_phase_ns": T_PHASE_NS,
+        "swing1": swing1,
+        "swing2": swing2,
+        "a_d": a_d,
+        "a_s": a_s,
+        "k2": K2,
+        "cs2": CS2,
+        "cf2": CF2,
+        "a02": 10 ** (a02_db / 20),
+        "vos": vos,
+        "temp_k": temp_k,
+        "q_az": q_az,
+        "q_ota": q_ota,
+        "v_y": vn_y,
+    })
+    raw.update(q_az_ac=q_az * 1e18, q_ota_ac=q_ota * 1e18,
+               q_ktc_az_ac=math.sqrt(2 * KB * temp_k * C_X_NOISE) * 1e18)
+    for name, value in params.items():
+        if not math.isfinite(value):
+            raise BlockRunError(f"parameter {name} is not finite")
+    if figures is not None:
+        figures.update(raw)
+    return params
