@@ -654,3 +654,14 @@ routed design, extracted wiring): route_violations 0 (4 after the router's first
 second), setup_slack_ns 9.1683 (slow 9.5024, fast 9.1683), hold_slack_ns 0.2072 (slow 0.6945, fast
 0.2072); 64 s for the whole bench (63 s flow and timing); 107 s for `bash flow/run.sh` with
 HOME=/nonexistent beside another job.
+
+Seq runs (this machine, after the model's merge; `signoff sim signoff/nyacap.toml seq --corner tt --out
+/work/runs/logic/sim_seq`, RTL and gate netlist in Icarus, model with tests/cases/seq_model_params.txt,
++noise=0 +seed=1): failures 0 and unknown_outputs 0 on both; 6,444 mid-slot checks a run; RUN and the
+first AZ slot on the 2nd CLK edge after each of the three releases; bitstream mean over samples 41-400
+0.33333 at +2 g against G x/d0 = 25.458 x 0.013142 = 0.33455 (error -0.0012) and -0.31111 at -2 g against
+-0.31062 (error -0.0005), tolerance 0.01 (model, not the circuit). 1.3 s for the whole bench (0.23 s
+and 0.25 s for the two self-checking runs, 0.02 s each reset run). Checks of the checks, by hand in
+scratch copies: the planted fault seq_p2_in_decision gave failures 1608 (804 on each view, every slot 4
+reported) and left unknown_outputs 0; the model at gain code 0 instead of 5 gave mean errors +0.054 and
+-0.045, 4 failures; the RTL with P2 left out of the reset branch gave 813 unknown outputs.
