@@ -100,8 +100,12 @@ def need(figures, bench, *names):
 
 
 def comparator_offset(path):
-    """Offset (V) from model_comp.txt: Q read COMP_READ_NS after each strobe; the threshold midway between the
-    last input that gave 0 and the first that gave 1. Raises BlockRunError if Q is not one monotonic step."""
+    """(offset, dead zone) in V from model_comp.txt: Q read COMP_READ_NS after each strobe of the alternating
+    staircase. Wrong decisions of one sign only, the largest of size m: the threshold lies between m and the next
+    size, offset sign x (m + 0.25 mV), dead zone 0. Wrong decisions of both signs (the largest p positive, n negative):
+    a band in which the decision follows the previous one; offset (p - n)/2, dead zone (p + n)/2 + 0.25 mV (a
+    figure; the model takes the offset). None wrong: 0, 0. Raises BlockRunError if an input of the largest size
+    (7.75 mV) is decided wrong (no threshold inside the staircase), or the file is missing or short."""
     try:
         data = np.loadtxt(path, skiprows=1)
     except (OSError, ValueError) as error:
@@ -110,19 +114,27 @@ def comparator_offset(path):
         raise BlockRunError(f"model_comp: {path}: expected columns time v(q) v(vid)")
     t, q, vid = data[:, 0], data[:, 1], data[:, 2]
     vmax = q.max()
-    bits, inputs = [], []
+    wrong, largest = [], 0.0
     for k in range(COMP_STROBES):
         at = (COMP_FIRST_STROBE_NS + k * COMP_PERIOD_NS + COMP_READ_NS) * 1e-9
         i = int(np.searchsorted(t, at))
         if i >= t.size:
             raise BlockRunError(f"model_comp: the run ends before strobe {k + 1}")
-        bits.append(1 if q[i] > 0.5 * vmax else 0)
-        inputs.append(vid[i])
-    flips = [i for i in range(1, len(bits)) if bits[i] != bits[i - 1]]
-    if len(flips) != 1 or bits[0] != 0:
-        raise BlockRunError(f"model_comp: decisions are not one 0 -> 1 step: {''.join(map(str, bits))}")
-    i = flips[0]
-    return 0.5 * (inputs[i - 1] + inputs[i])
+        if vid[i] == 0.0:
+            raise BlockRunError(f"model_comp: a zero input at strobe {k + 1}")
+        largest = max(largest, abs(vid[i]))
+        if (q[i] > 0.5 * vmax) != (vid[i] > 0.0):
+            wrong.append(vid[i])
+    if wrong and max(abs(v) for v in wrong) >= largest - 1e-6:
+        raise BlockRunError("model_comp: the quantizer decides against inputs of the largest size "
+                            f"({largest * 1e3:.2f} mV); wrong: " + " ".join(f"{v * 1e3:+.2f}" for v in wrong) + " mV")
+    if not wrong:
+        return 0.0, 0.0
+    p = max([v for v in wrong if v > 0.0], default=0.0)
+    n = max([-v for v in wrong if v < 0.0], default=0.0)
+    if p > 0.0 and n > 0.0:
+        return 0.5 * (p - n), 0.5 * (p + n) + 0.25e-3
+    return (p + 0.25e-3, 0.0) if p > 0.0 else (-(n + 0.25e-3), 0.0)
 
 
 def int1_settling(folder):
@@ -165,11 +177,11 @@ def block_params(corner_env, workdir, figures=None):
     dx1_p1_mv, a_d, a_s = need(results["sign_check"][0], "sign_check", "dx1_p1_mv", "dy_p1_units",
                                "dx2_p2_units")
     settle_p1, settle_p2 = int1_settling(results["int1_step"][1])
-    vos = comparator_offset(os.path.join(results["model_comp"][1], "model_comp.txt"))
+    vos, deadzone = comparator_offset(os.path.join(results["model_comp"][1], "model_comp.txt"))
     raw.update(cf1_ff=cf1_ff, cg_unit_ff=cg_unit_ff, creplica_ff=creplica_ff, a0_db=a0_db, a02_db=a02_db,
                swing1_v=swing1, swing2_v=swing2, vn_az_uv=vn_az * 1e6, vn_p2_uv=vn_p2 * 1e6, vn_y_uv=vn_y * 1e6,
                dx1_p1_mv=dx1_p1_mv, a_d=a_d, a_s=a_s, settle_p1_ns=settle_p1, settle_p2_ns=settle_p2,
-               vos_mv=vos * 1e3)
+               vos_mv=vos * 1e3, comp_deadzone_mv=deadzone * 1e3)
     cf1 = cf1_ff * 1e-15
     cg_unit = cg_unit_ff * 1e-15
     if cf1 <= 0 or cg_unit <= 0 or dx1_p1_mv == 0 or settle_p1 <= 0 or settle_p2 <= 0:

@@ -620,3 +620,41 @@ phase margin of 76.0 deg at tt, 66.9 deg at ss_cold and 77.3 deg at ff_hot (sche
 ~51-55 fF of extracted wiring. int1_step at tt: 0.1 % settling in 55.0 ns (schematic 52.5 ns);
 cm_ac at tt: 69.5 deg (schematic 69.6 deg). These were scratch runs of copies of the benches, one
 corner each as listed, not the locked row on the drawn int1.
+
+## Real-number model (model/nyacap_model.sv, bench `model`)
+
+Built: the model (architecture section 9) with the sense capacitors as input (P1) and DAC (P2) and the mass
+moved by the electrode voltages of each slot; its Icarus bench with the RTL sequencer; `nyameas.model_params`
+(block decks benches/model_caps.sp, model_dc.sp, model_noise.sp, model_comp.sp, and the existing sign_check.sp
+and int1_step.sp, at the bench's corner on int1 extracted and the other cells from their schematics);
+`nyameas.model_bench` (65,536 samples of a 4 g, 9-cycle tone after 4,096 start-up samples, seed 1, Hann window,
+6 kHz band). Runs: `signoff sim signoff/nyacap.toml model --corner C` (single runs, figures from the model fed
+by block runs on the extracted int1 and schematic cells).
+
+| corner | sndr_db | thd_dbc | block decks | Icarus | main figures |
+|---|---|---|---|---|---|
+| tt | 54.41 | -64.97 | 10.7 s | 19.2 s | A0 79.2 dB, swing 1.55 V, settle P1/P2 55.5/53.7 ns, a_d 1.999, a_s 1.003, q_az 210 aC, q_ota 227 aC |
+| ss_cold | 48.89 | -59.61 | 11.3 s | 20.3 s | A0 79.3 dB, swing 1.31 V, q_az 185 aC, q_ota 559 aC (vn at x1 1.59 mV), comparator dead zone 1.0 mV |
+| ff_hot | not measured | not measured | exits 1 | - | model_comp: the quantizer decides against every input of +-0.25..7.75 mV |
+
+1. The quantizer at ff_hot (benches/model_comp.sp, a hand run of the deck on the ff_hot header): StrongARM alone,
+   CK 10 MHz through 100 ohm with 0.5 ns edges, inputs 0.9 V +- vid/2 through 100 ohm, alternating in sign and
+   growing by 0.5 mV. At tt every input beyond +-0.25 mV is decided right; at ss_cold +0.25, -0.75 and +0.75 mV
+   are wrong (a 1 mV band where the decision follows the previous one, as signoff/pending 'quantizer_ss_cold');
+   at ff_hot Q is high for every negative input and low for every positive one (XA falls first when INP < INN,
+   seen on the internal nodes). The deck's CK edge is sharper than clkgen's CKC; whether the loop's quantizer
+   (digital_check passes at ff_hot with inputs of 2 mV and more in alternating sign) does the same is not yet
+   known. Cause not found; the model bench refuses the corner rather than take a wrong sign. Fix: open.
+2. SNDR at ss_cold, 48.9 dB: the noise charge left by OTA1 at the end of P2, from .noise of int1 in P2 integrated
+   over 100 kHz - 10 GHz, is 559 aC at ss_cold against 227 aC at tt, though the cold corner has less thermal
+   noise: 1/f noise between 100 kHz and a few MHz. The model adds the AZ sample (q_az) and the P2 sample (q_ota)
+   as independent, each with that band; the autozero subtracts the two samples 875 ns apart, which removes noise
+   below about 1/(pi 875 ns) = 360 kHz. The estimate counts that part twice and is pessimistic; the fix is to
+   weight the input-referred .noise spectrum by the double-sampling 4 sin^2(pi f T) before integrating. Not done
+   yet; no figure or limit was changed, and 54 dB stays unmet at ss_cold in this estimate.
+3. The first comparator-offset rule (one 0 -> 1 step over a rising staircase) failed at ss_cold and ff_hot
+   (model runs sim_ss, sim_ff): the decision depends on the previous one. Fix: the alternating staircase and a
+   dead-zone figure (b_comp_deadzone_mv); the model takes the band's centre as its offset.
+4. Planted fault cd2_uncrossed_model (Cd2 uncrossed, tests/faults/cd2_uncrossed.patch) on a patched copy, model at
+   tt: the sign check gives a_d = -1.999, and sndr falls to 39.29 dB (thd -55.5 dBc): caught by spec:sndr. Not yet
+   run at ss_cold and ff_hot.
