@@ -633,7 +633,7 @@ by block runs on the extracted int1 and schematic cells).
 
 | corner | sndr_db | thd_dbc | block decks | Icarus | main figures |
 |---|---|---|---|---|---|
-| tt | 54.41 | -64.97 | 10.7 s | 19.2 s | A0 79.2 dB, swing 1.55 V, settle P1/P2 55.5/53.7 ns, a_d 1.999, a_s 1.003, q_az 210 aC, q_ota 227 aC |
+| tt | 54.55 (54.41 with the first offset rule, vos 0) | -64.98 | 11.7 s | 19.4 s | vos +0.5 mV, A0 79.2 dB, swing 1.55 V, settle P1/P2 55.5/53.7 ns, a_d 1.999, a_s 1.003, q_az 210 aC, q_ota 227 aC |
 | ss_cold | 48.89 | -59.61 | 11.3 s | 20.3 s | A0 79.3 dB, swing 1.31 V, q_az 185 aC, q_ota 559 aC (vn at x1 1.59 mV), comparator dead zone 1.0 mV |
 | ff_hot | not measured | not measured | exits 1 | - | model_comp: the quantizer decides against every input of +-0.25..7.75 mV |
 
