@@ -1,14 +1,21 @@
 * model_noise: noise of OTA1 and OTA2 in their loop configurations for the real-number model (nyameas.model_params).
-* ngspice has no periodic noise analysis: these are .noise runs at fixed switch states, integrated over
-* 100 kHz - 10 GHz (the autozero and the integration phases remove what lies below about the 1 MHz sample rate:
-* offset and 1/f noise are sampled in AZ and subtracted in P1). An estimate, as the specification says.
-*   vn_az_v   rms V(XP) - V(XN) in AZ: OTA1 in unity gain through its AZ switches, each summing node on C_X
-*             (1.33 pF); the voltage the autozero samples onto C_X (its kT/C with OTA1's excess noise)
-*   vn_p2_v   rms V(O1P) - V(O1N) in P2: OTA1 integrating on Cf1 with C_X at its inputs, int2 as its load
-*   vn_y_v    rms V(O2P) - V(O2N) in the decision slot: OTA2 with Cf2 and Cd2, int1 in P2 as its source
+* ngspice has no periodic noise analysis: these are .noise runs at fixed switch states (an estimate, as the
+* specification says). The two OTA1 spectra are written out, 10 kHz - 10 GHz at 20 points a decade, and
+* nyameas.model_params.int1_noise_charge combines them with the autozero's double-sampling weight:
+*   noise_az.txt   density of V(XP) - V(XN) in AZ: OTA1 in unity gain through its AZ switches, each summing node on
+*                  C_X (1.33 pF); the voltage the autozero leaves on C_X at the end of slot 0
+*   noise_p2.txt   density of V(O1P) - V(O1N) in P2: OTA1 integrating on Cf1 with C_X at its inputs, int2 as its load
+*   vn_y_v         rms V(O2P) - V(O2N) in the decision slot, 100 kHz - 10 GHz: OTA2 with Cf2 and Cd2, int1 in P2 as
+*                  its source (added at the comparator input, shaped by both integrators)
 * int1 and int2_core as in benches/sign_check.sp; GP = XP, GN = XN, CMCO = CMCI; the CMC bench conductance (the SC
 * CMFB's DC law, common mode only) as in the other decks. Sensor, pad and arrays on XP as a 1.33 pF bench
 * capacitor to ground (the reference switches are closed in every phase), the replica likewise on XN.
+* DC keepers: in P2 and the decision slot the summing nodes (XP, XN; SP2, SN2) have no DC path but rshunt, which put
+* them at 0.49 and 0.46 V at ss_cold (input pairs starved; the P2 density came out 40x the AZ one at 100 kHz). A
+* noiseless 10 nS (a VCCS, 100 Mohm) from each summing node to the output its feedback joins (OTA1: the AZ
+* connection, O1N to XP; OTA2: Cf2, O2N to SP2) sets the loop's own operating point (XP within 15 mV of O1N with
+* the junction leakage at 125 C); its corner with Cf1, 1/(2 pi 100 Mohm 0.42 pF) = 3.8 kHz, lies below the
+* spectra's 10 kHz start, so above it each phase is the circuit's.
 .include $ROOT/spice/bias.sp
 .include $ROOT/spice/int2.sp
 VDD VDD 0 {vdd}
@@ -41,22 +48,26 @@ CQP O2P 0 20f
 CQN O2N 0 20f
 CXP XP 0 1.33p
 CXN XN 0 1.33p
+GKP XP O1N XP O1N 10n
+GKN XN O1P XN O1P 10n
+GK2P SP2 O2N SP2 O2N 10n
+GK2N SN2 O2P SN2 O2P 10n
 BH1 0 CMC1 I = 1m*(v(VBC1) + (v(O1P)+v(O1N))/2 - v(VCM) - v(CMC1))
 BH2 0 CMC2 I = 1m*(v(VBC2) + (v(O2P)+v(O2N))/2 - v(VCM) - v(CMC2))
 .option rshunt=1e12
 .control
 set num_threads=1
-noise v(xp,xn) vcm dec 10 100k 10g
-setplot noise2
-let vn_az_v = onoise_total
-print vn_az_v
+set wr_singlescale
+set wr_vecnames
+noise v(xp,xn) vcm dec 20 10k 10g
+setplot noise1
+wrdata noise_az.txt onoise_spectrum
 * P2: AZ off, IN on (int1 integrating on Cf1)
 alter vcaz dc = 0
 alter vcin dc = 1
-noise v(o1p,o1n) vcm dec 10 100k 10g
-setplot noise4
-let vn_p2_v = onoise_total
-print vn_p2_v
+noise v(o1p,o1n) vcm dec 20 10k 10g
+setplot noise3
+wrdata noise_p2.txt onoise_spectrum
 noise v(o2p,o2n) vcm dec 10 100k 10g
 setplot noise6
 let vn_y_v = onoise_total

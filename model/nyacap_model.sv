@@ -22,7 +22,7 @@ module nyacap_model (
     localparam real KB   = 1.380649e-23;   // Boltzmann, J/K
 
     // ---- parameters (names as in the params file) ----
-    localparam int NP = 34;
+    localparam int NP = 33;
     string pname [NP] = '{
         "c0", "d0", "mass", "sens", "q_mech", "cpad",           // sensor (benches/nyacap_sensor.va)
         "vrp", "vrn", "vfp", "vfn", "vcm", "v_xp_reset",        // references, reset level of XP
@@ -32,14 +32,14 @@ module nyacap_model (
         "swing1", "swing2",                                     // OTA output swing limits, differential
         "a_d", "a_s", "k2", "cs2", "cf2", "a02",                // int2 (sign_check), its caps and gain
         "vos",                                                  // comparator offset at its input (y)
-        "temp_k", "q_az", "q_ota", "v_y"                        // noise: T, AZ and OTA1 charges, OTA2 at y
+        "temp_k", "q_int1", "v_y"                               // noise: T, OTA1's charge a sample, OTA2 at y
     };
     real pval [NP];
     bit  pset [NP];
 
     real c0, d0, mass, sens, q_mech, cpad, vrp, vrn, vfp, vfn, vcm, v_xp_reset, cg_unit, code;
     real c_x, cf1, k1, a0, tau1_ns, tau2_ns, t_phase_ns, swing1, swing2;
-    real a_d, a_s, k2, cs2, cf2, a02, vos, temp_k, q_az, q_ota, v_y;
+    real a_d, a_s, k2, cs2, cf2, a02, vos, temp_k, q_int1, v_y;
 
     // derived
     real kspring, bdamp, cg, eps1, eps2, leak1, leak2, q_el_rms, v_cs2_rms;
@@ -153,7 +153,7 @@ module nyacap_model (
         swing1 = pval[21]; swing2 = pval[22];
         a_d = pval[23]; a_s = pval[24]; k2 = pval[25]; cs2 = pval[26]; cf2 = pval[27]; a02 = pval[28];
         vos = pval[29];
-        temp_k = pval[30]; q_az = pval[31]; q_ota = pval[32]; v_y = pval[33];
+        temp_k = pval[30]; q_int1 = pval[31]; v_y = pval[32];
     endtask
 
     // ---------------- the loop ----------------
@@ -204,17 +204,17 @@ module nyacap_model (
     end
 
     // P1 (slots 1-3): SP VRN -> VRP, SN VRP -> VRN: Q_FF = A (C+ - C-), A = VRP - VRN (section 2).
-    // s[k] = x1[k-1] + Q_FF (section 1), here in volts through int1's charge gain k1 (1/Cf1), plus the
-    // noise the autozero left on XP and XN (AZ sampling with OTA1's noise, from .noise).
+    // s[k] = x1[k-1] + Q_FF (section 1), here in volts through int1's charge gain k1 (1/Cf1). OTA1's noise
+    // is one charge a sample, added at the end of P2 (below): the autozero's sample and the P2 sample it is
+    // subtracted from are correlated, so they are not two independent draws.
     // Cs2 samples x1 at the end of P1, and y is read at the decision: both see the step less its
     // unsettled part eps1; the rest still arrives in Cf1 before P2 (charge is conserved).
     always @(posedge P1) if (RUN) begin : p1_phase
-        real q_ff, q_n, dq;
+        real q_ff, dq;
         advance_mech();
         q_ff = (vrp - vrn) * (cplus(x) - cminus(x));
-        q_n  = q_az * gauss();
         vsp = vrp; vsn = vrn;
-        dq = k1 * (q_ff + q_n);
+        dq = k1 * q_ff;
         s_true = clip(x1 + dq, swing1);
         s_seen = clip(x1 + (1.0 - eps1) * dq, swing1);
         x1 = s_true;
@@ -233,7 +233,10 @@ module nyacap_model (
     //   v = 1: SP and GP VRP -> VFP: Q_FB = -d (C+ + Cg), d = VRP - VFP
     //   v = 0: SN and GN VRN -> VFN: Q_FB = +d (C- + Cg), d = VFN - VRN
     // x1[k] = s[k] + Q_FB, less the part not settled at the end of P2 (the AZ that follows discards it
-    // with XP's charge); OTA1's noise and the electrode switches' kT/C are sampled at its end.
+    // with XP's charge); OTA1's noise and the electrode switches' kT/C are sampled at its end. q_int1 is
+    // the charge C_X [v_n(end of P2) - v_n(end of AZ)] that OTA1's noise leaves in Cf1 each sample: the
+    // .noise spectra of the AZ and P2 configurations weighted by the double-sampling transfer
+    // (nyameas.model_params.int1_noise_charge).
     // x2[k] = x2[k-1] + s[k]: Cs2 gives the x1 it sampled, coefficient a_s k2 from the sign check.
     always @(posedge P2) if (RUN) begin : p2_phase
         real q_fb, q_n;
@@ -245,7 +248,7 @@ module nyacap_model (
             q_fb = (vfn - vrn) * (cminus(x) + cg);
             vsn = vfn;
         end
-        q_n = q_ota * gauss() + q_el_rms * gauss();
+        q_n = q_int1 * gauss() + q_el_rms * gauss();
         x1 = clip(s_true + k1 * ((1.0 - eps2) * q_fb + q_n), swing1);
         x2c = x2c + a_s * k2 * (s_seen + v_cs2_rms * gauss());
         clip_y();

@@ -27,8 +27,7 @@ SEED = 1
 
 # units for printing the parameters
 SCALE = {"c0": ("ff", 1e15), "cpad": ("ff", 1e15), "cg_unit": ("ff", 1e15), "c_x": ("ff", 1e15),
-         "cf1": ("ff", 1e15), "cs2": ("ff", 1e15), "cf2": ("ff", 1e15), "q_az": ("ac", 1e18),
-         "q_ota": ("ac", 1e18), "v_y": ("uv", 1e6), "vos": ("mv", 1e3), "d0": ("um", 1e6),
+         "cf1": ("ff", 1e15), "cs2": ("ff", 1e15), "cf2": ("ff", 1e15), "q_int1": ("ac", 1e18), "v_y": ("uv", 1e6), "vos": ("mv", 1e3), "d0": ("um", 1e6),
          "sens": ("ff_per_g", 1e15), "k1": ("v_per_pc", 1e-12)}
 
 
@@ -64,7 +63,8 @@ def main():
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
     print("note: the model's noise is an estimate from .noise at fixed switch states (ngspice has no periodic "
-          "noise analysis) plus kT/C of the electrode switches and of Cs2")
+          "noise analysis), OTA1's weighted by the autozero's double sampling, plus kT/C of the electrode switches "
+          "and of Cs2")
     print(f"# tone {TONE_G} g peak, {CYCLES} cycles in {N} samples ({CYCLES * FS / N:.2f} Hz) after {SKIP}; "
           f"Hann window, band bins 0..{result['kb']} (6 kHz), signal bin {result['f0']}")
     print(f"t_blocks_s = {t_blocks:.1f}")

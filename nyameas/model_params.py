@@ -8,7 +8,7 @@ the model's parameters (model/nyacap_model.sv) as a dict:
   deck                          figures                              parameters
   benches/model_caps.sp         Cf1 half, gain-array unit, replica   cf1, cg_unit, c_x (XP's sum, below)
   benches/model_dc.sp           OTA1/OTA2 DC gain, output swing      a0, a02, swing1, swing2
-  benches/model_noise.sp        .noise in AZ, P2, decision           q_az, q_ota, v_y
+  benches/model_noise.sp        .noise spectra in AZ and P2, decision q_int1 (int1_noise_charge), v_y
   benches/model_comp.sp         quantizer decisions on a staircase   vos
   benches/sign_check.sp         open-loop int1 + int2 response       k1, a_d, a_s (their signs as measured)
   benches/int1_step.sp          0.1 % settling of P1 and P2          tau1_ns, tau2_ns
@@ -49,8 +49,10 @@ Q_SIGN_CHECK = 20e-15 * 1.4
 T_PHASE_NS = 371.5
 # model_noise: the bench capacitance on each summing node.
 C_X_NOISE = 1.33e-12
-NOISE_FIGS = ("vn_az_v", "vn_p2_v", "vn_y_v")
-COMP_FIRST_STROBE_NS, COMP_PERIOD_NS, COMP_READ_NS, COMP_STROBES = 50.0, 100.0, 40.0, 32
+# The autozero's sample (end of slot 0) and the end of P2 (end of slot 7) it is subtracted from: 7 slots of 125 ns
+# (architecture sections 2 and 3).
+T_CDS = 7 * 125e-9
+COMP_FIRST_STROBE_NS, COMP_PERIOD_NS, COMP_READ_NS, COMP_STROBES = 50.0, 100.0, 40.0, 16
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -105,7 +107,7 @@ def comparator_offset(path):
     size, offset sign x (m + 0.25 mV), dead zone 0. Wrong decisions of both signs (the largest p positive, n negative):
     a band in which the decision follows the previous one; offset (p - n)/2, dead zone (p + n)/2 + 0.25 mV (a
     figure; the model takes the offset). None wrong: 0, 0. Raises BlockRunError if an input of the largest size
-    (7.75 mV) is decided wrong (no threshold inside the staircase), or the file is missing or short."""
+    (3.75 mV) is decided wrong (no threshold inside the staircase), or the file is missing or short."""
     try:
         data = np.loadtxt(path, skiprows=1)
     except (OSError, ValueError) as error:
@@ -135,6 +137,56 @@ def comparator_offset(path):
     if p > 0.0 and n > 0.0:
         return 0.5 * (p - n), 0.5 * (p + n) + 0.25e-3
     return (p + 0.25e-3, 0.0) if p > 0.0 else (-(n + 0.25e-3), 0.0)
+
+
+def read_spectrum(path):
+    """(frequency, density) from a wrdata file of .noise (a header line, then 'f value' rows). Raises BlockRunError
+    if the file is missing, garbled, shorter than 3 rows, not rising in frequency, or has a negative or non-finite
+    density."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BlockRunError(f"model_noise: {error}")
+    if data.shape[1] != 2 or data.shape[0] < 3:
+        raise BlockRunError(f"model_noise: {path}: expected rows 'frequency density', got shape {data.shape}")
+    f, e = data[:, 0], data[:, 1]
+    if not (np.all(np.isfinite(data)) and np.all(np.diff(f) > 0) and f[0] > 0 and np.all(e >= 0)):
+        raise BlockRunError(f"model_noise: {path}: frequencies not rising or a density not finite and >= 0")
+    return f, e
+
+
+def int1_noise_charge(f, e_az, e_p2, c_x, cf1, t_cds):
+    """OTA1's noise charge a sample (C rms) left in Cf1, from the .noise densities (V/sqrt(Hz)) of V(XP) - V(XN) in
+    AZ (e_az) and of V(O1P) - V(O1N) in P2 (e_p2) on one frequency grid f (Hz). Returns (q_int1, q_az, q_p2): the
+    correlated-double-sampled charge the model takes, and the two samples alone (figures).
+
+    Derivation. The autozero stores the summing nodes' noise v_a(t0) at the end of AZ on C_X; at the end of P2, T
+    later, the charge in Cf1 follows the summing nodes' noise v_b(t0 + T); the charge that stays in the integrator
+    is q = C_X [v_b(t0 + T) - v_a(t0)]. With one source (OTA1's input noise, density S_n) reaching the two samples
+    through H_a (AZ: unity gain) and H_b (P2: the integrator referred to its summing node),
+        E[q^2] = C_X^2 int S_n |H_b exp(-j 2 pi f T) - H_a|^2 df.
+    With the charge densities S_a = (C_X e_az)^2 and S_b = (C_X Cf1/(C_X + Cf1) e_p2)^2 (in P2 the output is the
+    summing node's noise times 1 + C_X/Cf1) and the phases of H_a, H_b dropped (both near zero below the
+    closed-loop bandwidths, where the cosine matters; above 1/T the cosine averages out over the spectrum):
+        E[q^2] = int [S_a + S_b - 2 sqrt(S_a S_b) cos(2 pi f T)] df
+               = int [(sqrt(S_a) - sqrt(S_b))^2 + 4 sin^2(pi f T) sqrt(S_a S_b)] df.
+    Where the two densities agree (offset, 1/f, white noise below both bandwidths) this is the double-sampling
+    transfer 4 sin^2(pi f T), which removes what lies below about 1/(pi T); over a band wide against 1/T its mean is
+    2, so independent wideband noise counts as the sum of the two samples' variances, S_a + S_b, kT/C-like. Limits:
+    the grid's own (benches/model_noise.sp, 10 kHz - 10 GHz). The upper end lies far above each phase's closed-loop
+    bandwidth (tens of MHz), which sets where the densities fall; all of that wideband noise folds into the sample
+    (sampling aliases it into 0 - fs/2, where the model adds it as a white charge a sample). Below 10 kHz the weight
+    is under 3e-3 (1e-4 of a 1/f density's part there)."""
+    f, e_az, e_p2 = (np.asarray(v, dtype=float) for v in (f, e_az, e_p2))
+    if not (f.shape == e_az.shape == e_p2.shape and f.ndim == 1 and f.size >= 3):
+        raise BlockRunError("model_noise: the AZ and P2 spectra are not on one grid")
+    if not (np.all(np.diff(f) > 0) and c_x > 0 and cf1 > 0 and t_cds > 0):
+        raise BlockRunError("model_noise: frequencies not rising, or C_X, Cf1 or T not positive")
+    s_a = (c_x * e_az) ** 2
+    s_b = (c_x * cf1 / (c_x + cf1) * e_p2) ** 2
+    w = 4.0 * np.sin(np.pi * f * t_cds) ** 2
+    dens = (np.sqrt(s_a) - np.sqrt(s_b)) ** 2 + w * np.sqrt(s_a * s_b)
+    return tuple(math.sqrt(np.trapezoid(d, f)) for d in (dens, s_a, s_b))
 
 
 def int1_settling(folder):
@@ -173,13 +225,17 @@ def block_params(corner_env, workdir, figures=None):
                                            "creplica_ff")
     a0_db, a02_db, swing1, swing2 = need(results["model_dc"][0], "model_dc", "a0_db", "a02_db", "swing1_v",
                                          "swing2_v")
-    vn_az, vn_p2, vn_y = need(results["model_noise"][0], "model_noise", *NOISE_FIGS)
+    (vn_y,) = need(results["model_noise"][0], "model_noise", "vn_y_v")
+    f_az, e_az = read_spectrum(os.path.join(results["model_noise"][1], "noise_az.txt"))
+    f_p2, e_p2 = read_spectrum(os.path.join(results["model_noise"][1], "noise_p2.txt"))
+    if f_az.shape != f_p2.shape or not np.allclose(f_az, f_p2, rtol=1e-6):
+        raise BlockRunError("model_noise: the AZ and P2 spectra are not on one grid")
     dx1_p1_mv, a_d, a_s = need(results["sign_check"][0], "sign_check", "dx1_p1_mv", "dy_p1_units",
                                "dx2_p2_units")
     settle_p1, settle_p2 = int1_settling(results["int1_step"][1])
     vos, deadzone = comparator_offset(os.path.join(results["model_comp"][1], "model_comp.txt"))
     raw.update(cf1_ff=cf1_ff, cg_unit_ff=cg_unit_ff, creplica_ff=creplica_ff, a0_db=a0_db, a02_db=a02_db,
-               swing1_v=swing1, swing2_v=swing2, vn_az_uv=vn_az * 1e6, vn_p2_uv=vn_p2 * 1e6, vn_y_uv=vn_y * 1e6,
+               swing1_v=swing1, swing2_v=swing2, vn_y_uv=vn_y * 1e6,
                dx1_p1_mv=dx1_p1_mv, a_d=a_d, a_s=a_s, settle_p1_ns=settle_p1, settle_p2_ns=settle_p2,
                vos_mv=vos * 1e3, comp_deadzone_mv=deadzone * 1e3)
     cf1 = cf1_ff * 1e-15
@@ -188,11 +244,8 @@ def block_params(corner_env, workdir, figures=None):
         raise BlockRunError(f"a block figure is out of range: {raw}")
     # XP's capacitance: the sensor at rest, its pad, both gain arrays (7 units each) at the corner
     c_x = 2 * FIXED["c0"] + FIXED["cpad"] + 14 * cg_unit
-    # the noise charges of section 6: the AZ sample is C_X times the differential voltage sampled on the summing
-    # nodes; at the end of P2 the charge left on Cf1 by an input-referred v_n is C_X v_n, with the output
-    # v_o = v_n (1 + C_X/Cf1), so C_X Cf1 / (C_X + Cf1) v_o
-    q_az = C_X_NOISE * vn_az
-    q_ota = C_X_NOISE * cf1 / (C_X_NOISE + cf1) * vn_p2
+    # OTA1's noise charge a sample (section 6), the autozero's double sampling included
+    q_int1, q_az, q_p2 = int1_noise_charge(f_az, e_az, e_p2, C_X_NOISE, cf1, T_CDS)
     params = dict(FIXED)
     params.update({
         "v_xp_reset": V_XP_RESET,
@@ -214,11 +267,10 @@ def block_params(corner_env, workdir, figures=None):
         "a02": 10 ** (a02_db / 20),
         "vos": vos,
         "temp_k": temp_k,
-        "q_az": q_az,
-        "q_ota": q_ota,
+        "q_int1": q_int1,
         "v_y": vn_y,
     })
-    raw.update(q_az_ac=q_az * 1e18, q_ota_ac=q_ota * 1e18,
+    raw.update(q_int1_ac=q_int1 * 1e18, q_az_ac=q_az * 1e18, q_p2_ac=q_p2 * 1e18,
                q_ktc_az_ac=math.sqrt(2 * KB * temp_k * C_X_NOISE) * 1e18)
     for name, value in params.items():
         if not math.isfinite(value):

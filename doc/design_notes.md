@@ -633,9 +633,16 @@ by block runs on the extracted int1 and schematic cells).
 
 | corner | sndr_db | thd_dbc | block decks | Icarus | main figures |
 |---|---|---|---|---|---|
-| tt | 54.55 (54.41 with the first offset rule, vos 0) | -64.98 | 11.7 s | 19.4 s | vos +0.5 mV, A0 79.2 dB, swing 1.55 V, settle P1/P2 55.5/53.7 ns, a_d 1.999, a_s 1.003, q_az 210 aC, q_ota 227 aC |
-| ss_cold | 48.89 | -59.61 | 11.3 s | 20.3 s | A0 79.3 dB, swing 1.31 V, q_az 185 aC, q_ota 559 aC (vn at x1 1.59 mV), comparator dead zone 1.0 mV |
-| ff_hot | not measured | not measured | exits 1 | - | model_comp: the quantizer decides against every input of +-0.25..7.75 mV |
+| tt | 55.56 | -67.00 | 27.3 s | 16.8 s | vos 0 (no wrong decision), A0 79.2 dB, swing 1.55 V, settle P1/P2 55.5/53.7 ns, a_d 1.999, a_s 1.003, Cf1 417 fF, q_int1 273 aC (AZ sample alone 211, P2 alone 193) |
+| ss_cold | 55.68 | -67.13 | 29.0 s | 17.3 s | vos 0, no dead zone, A0 79.3 dB, swing 1.31 V, settle 50.4/47.0 ns, Cf1 477 fF, q_int1 271 aC (182, 217) |
+| ff_hot | 54.26 | -65.75 | 27.0 s | 18.8 s | vos 0, A0 77.5 dB, swing 1.58 V, settle 64.3/62.5 ns, Cf1 361 fF, q_int1 317 aC (251, 216) |
+
+Figures from the model fed by block runs on the extracted int1 and the other cells' schematics; runs
+`signoff sim signoff/nyacap.toml model --corner C --out /work/runs/model2/sim_C` on the commit that adds items 5-7,
+one bench each, 46-48 s wall. The first rows (54.55 dB at tt, 48.89 dB at ss_cold, ff_hot refused) came from the
+model with the coarse comparator deck and OTA1's two noise samples counted as independent from a P2 deck at a false
+operating point (items 5-7). ff_hot meets 54 dB by 0.26 dB only; its noise is the largest (q_int1 317 aC at 398 K,
+Cf1 361 fF).
 
 1. The quantizer at ff_hot (benches/model_comp.sp, a hand run of the deck on the ff_hot header): StrongARM alone,
    CK 10 MHz through 100 ohm with 0.5 ns edges, inputs 0.9 V +- vid/2 through 100 ohm, alternating in sign and
@@ -644,17 +651,55 @@ by block runs on the extracted int1 and schematic cells).
    at ff_hot Q is high for every negative input and low for every positive one (XA falls first when INP < INN,
    seen on the internal nodes). The deck's CK edge is sharper than clkgen's CKC; whether the loop's quantizer
    (digital_check passes at ff_hot with inputs of 2 mV and more in alternating sign) does the same is not yet
-   known. Cause not found; the model bench refuses the corner rather than take a wrong sign. Fix: open.
+   known. Cause: the deck's time step (item 5). Fixed.
 2. SNDR at ss_cold, 48.9 dB: the noise charge left by OTA1 at the end of P2, from .noise of int1 in P2 integrated
    over 100 kHz - 10 GHz, is 559 aC at ss_cold against 227 aC at tt, though the cold corner has less thermal
    noise: 1/f noise between 100 kHz and a few MHz. The model adds the AZ sample (q_az) and the P2 sample (q_ota)
    as independent, each with that band; the autozero subtracts the two samples 875 ns apart, which removes noise
-   below about 1/(pi 875 ns) = 360 kHz. The estimate counts that part twice and is pessimistic; the fix is to
-   weight the input-referred .noise spectrum by the double-sampling 4 sin^2(pi f T) before integrating. Not done
-   yet; no figure or limit was changed, and 54 dB stays unmet at ss_cold in this estimate.
+   below about 1/(pi 875 ns) = 360 kHz. The estimate counted that part twice. Fixed in items 6 and 7 (most of the
+   559 aC was a false operating point of the P2 deck, item 6).
 3. The first comparator-offset rule (one 0 -> 1 step over a rising staircase) failed at ss_cold and ff_hot
    (model runs sim_ss, sim_ff): the decision depends on the previous one. Fix: the alternating staircase and a
    dead-zone figure (b_comp_deadzone_mv); the model takes the band's centre as its offset.
 4. Planted fault cd2_uncrossed_model (Cd2 uncrossed, tests/faults/cd2_uncrossed.patch) on a patched copy, model at
-   tt: the sign check gives a_d = -1.999, and sndr falls to 39.29 dB (thd -55.5 dBc): caught by spec:sndr. Not yet
-   run at ss_cold and ff_hot.
+   tt: the sign check gives a_d = -1.999, and sndr falls to 39.29 dB (thd -55.5 dBc): caught by spec:sndr. Rerun
+   after items 5-7 in item 8.
+5. Comparator deck stepped over the regeneration (benches/model_comp.sp): the StrongARM regenerates within ~0.5 ns
+   of CK rising, and the deck's `tran 0.1n 3200n 0 0.5n` let the solver take 0.5 ns steps across it. Hand reruns of
+   the deck (a -7.25..+8.25 mV staircase): at ff_hot with the 0.5 ns largest step every decision came out inverted,
+   with 3 ns CK edges the decisions were random at ff_hot and -2.75 mV was decided wrong at tt; with a 10 ps
+   largest step every decision was right at ff_hot (0.5 and 3 ns edges) and at tt (3 ns edges), so the offset lies
+   within +-0.25 mV. Fix: largest step 10 ps (`tran 1n 1650n 0 10p`, output still on a 1 ns grid) and 16 strobes
+   (+-0.25..+-3.75 mV) instead of 32 to hold the run time: 24.6 s at tt, 25.7 s at ss_cold (hand runs of the
+   deck on the corners' headers), 48.8 s at ff_hot with 32 strobes. Every decision is right at tt, ss_cold and
+   ff_hot: vos 0 and no dead zone, so the 1 mV "dead zone" at ss_cold (item 3) was the same artefact. Whether
+   the loop's own quantizer_ss_cold finding (signoff/pending) has the same cause is not known: digital_check was
+   not rerun.
+6. P2 noise deck at a false operating point (benches/model_noise.sp): in P2 and in the decision slot the summing
+   nodes XP, XN (int1) and SP2, SN2 (int2) have no DC path but rshunt (1e12 to ground), so the operating point of
+   the .noise run put them at 0.49 and 0.46 V at ss_cold instead of ~0.89 V, with the input pairs starved: the P2
+   output density was 40x the AZ one at 100 kHz where the loop's noise gain 1 + C_X/Cf1 is 4.2. Found by printing
+   the P2 operating point. Fix: a noiseless 10 nS (a VCCS) from each summing node to the output its feedback joins
+   (O1N to XP, as the AZ switch; O2N to SP2, as Cf2): XP within 1-14 mV of O1N at every corner, the ratio of the
+   two densities 1.05-1.23 between 10 kHz and 10 MHz (the OTA's input capacitance, not in the deck's C_X, makes
+   the P2 noise gain a little larger). Its corner with Cf1, 3.8 kHz, lies below the spectra's 10 kHz start.
+   OTA2's figure v_y moved from 2.99 to 0.93 mV at ss_cold for the same reason; it is added at the comparator and
+   shaped by both integrators (no effect seen).
+7. OTA1's noise as the autozero sees it (nyameas.model_params.int1_noise_charge): the charge that OTA1's noise
+   leaves in Cf1 each sample is C_X [v_b(t0 + T) - v_a(t0)], the summing nodes' noise at the end of P2 less the
+   autozero's sample, T = 7 slots = 875 ns. The deck now writes the AZ and P2 densities (10 kHz - 10 GHz), and
+       E[q^2] = int [(sqrt(S_a) - sqrt(S_b))^2 + 4 sin^2(pi f T) sqrt(S_a S_b)] df,
+   S_a = (C_X e_az)^2, S_b = (C_X Cf1/(C_X + Cf1) e_p2)^2: the double-sampling transfer on the common part, and
+   the two samples' variances added where they differ or lie far above 1/T (the derivation and the limits are in
+   the function's comment). The model takes it as one charge a sample at the end of P2 (q_int1) in place of the two
+   independent draws q_az (P1) and q_ota (P2). Figures: 273 / 271 / 317 aC at tt / ss_cold / ff_hot, against
+   sqrt(q_az^2 + q_ota^2) = 309 / 589 aC before (tt / ss_cold); of the ss_cold drop, the operating point
+   (item 6) gives most: with it fixed, the two samples counted independently give 282 aC. Kept as they were:
+   kT/C of the electrode switches, once a sample (sqrt(kT (2 C0 + 14 Cg)), 65 aC at ff_hot; an upper bound per
+   sampling instant, since each loop follows the switch noise only within its own bandwidth), Cs2's kT/C and
+   OTA2 at y. Tests: tests/test_model_noise.py (white noise counted twice, 1/f cancelled as 2 pi^2 T^2 K (f2^2 -
+   f1^2), either sample alone, the weight at 1/(2T) and 1/T, bad and garbled spectra).
+8. Planted fault cd2_uncrossed_model after items 5-7, hand runs on a patched copy (tests/faults/cd2_uncrossed.patch
+   with `patch -p1`, `make all`, `signoff sim signoff/nyacap.toml model --corner C`): a_d = -1.999 at each corner;
+   sndr 39.10 dB at tt (thd -56.32 dBc), 39.03 dB at ss_cold (-58.15 dBc), 39.45 dB at ff_hot (-57.88 dBc). Caught by spec:sndr at every
+   corner (thd stays within its limit: the fault is aimed at sndr).
