@@ -17,7 +17,7 @@
 //     41-400 after release (R9's window; plain mean) against G (C+ - C-)/(C+ + C-), with the model's
 //     own x/d0 over the same samples, C+ + C- = 2 C0/(1 - (x/d0)^2), G = (2A/d - 1)(C+ + C-)/(C+ + C- + 2 Cg)
 //     (architecture section 2; A = 1.4 V, d = 92 mV, C0 = 320 fF, Cg = 50 fF for code 5, the values of
-//     tests/cases/seq_model_params.txt). Tolerance 0.01 of loop full scale: a second-order 1-bit loop's
+//     tests/cases/model_params_nominal.txt). Tolerance 0.01 of loop full scale: a second-order 1-bit loop's
 //     plain mean over 360 samples is off by its state change at the ends, |dx1| < ~3 feedback steps,
 //     3/360 = 0.008; G x/d0 is 0.358 at 2 g, so a factor of 2 or a sign is 30 times the tolerance.
 // Summary lines: 'seq_failures N', 'seq_bench_end' (the last line; rtl/tb/seq.sh requires it).

@@ -18,7 +18,7 @@ mkdir -p "$work"
 hd="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 gates="$root/build/rtl/nyacap_seq.v"
 model="$root/model/nyacap_model.sv"
-params="$root/tests/cases/seq_model_params.txt"
+params="$root/tests/cases/model_params_nominal.txt"
 for f in "$gates" "$model" "$params" "$hd/primitives.v" "$hd/sky130_fd_sc_hd.v"; do
     test -s "$f" || { echo "seq: missing $f (make rtl builds the gate netlist)"; exit 1; }
 done
