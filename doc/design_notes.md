@@ -748,3 +748,23 @@ Cf1 361 fF).
    with `patch -p1`, `make all`, `signoff sim signoff/nyacap.toml model --corner C`): a_d = -1.999 at each corner;
    sndr 39.10 dB at tt (thd -56.32 dBc), 39.03 dB at ss_cold (-58.15 dBc), 39.45 dB at ff_hot (-57.88 dBc). Caught by spec:sndr at every
    corner (thd stays within its limit: the fault is aimed at sndr).
+
+## Model against transistors (bench `agree`, nyameas/agree.py)
+
+Figures here are from `signoff sim signoff/nyacap.toml agree --corner C` runs (extracted int1, the other leaf
+cells from their schematics, noise off in the model); the README's table has the CI run's.
+
+1. The command bench assembles the static deck itself (its includes read in, `$ROOT` set, its accel_g line set
+   to the point, the kit's boundary cells of spice/seq.sp copied from the kit's cell library, since
+   `$SIGNOFF_NETLIST` holds only the listed leaf cells). Check: its transistor half alone, at tt and +2 g,
+   gave mean_y 0.352916 and err_fs_pct 0.480, the same digits as `signoff sim ... static --corner tt
+   --at accel_g=2` on the same tree (511 s of one core for 400 samples).
+2. First runs, agree_fs_pct (worse of -2 / +2 g): tt 0.546 (0.546 / 0.338, with the model's first comparator
+   deck, offset read as +0.5 mV), ss_cold 0.295 (0.295 / 0.276), ff_hot 0.104 (0.104 / 0.012), against 2 %FS
+   and the 1.4 %FS of the architecture's budget. The model's x/d0 over the window is 0.01398 at both points,
+   the transistors' 0.01403-0.01411: the bench sensor's start and force see XP's reset level (pending
+   `reset_level`), the model takes VCM. A run takes 8-10 min of wall time with the two whole-circuit runs
+   side by side.
+3. ss_cold first failed with "model_comp: decisions are not one 0 -> 1 step" (the model's first comparator
+   deck, before its time step was mended; see the model's section): a check that can't run fails, as it
+   should; after the mend the run measured.
