@@ -60,7 +60,9 @@ CL25 BS VSS 50f
 set num_threads=1
 save v(CLK) v(RST_N) v(AZ_N) v(P1) v(STB) v(P2) v(RUN) v(AZA) v(INE) v(AZD) v(AZDB) v(IN) v(SPRPB) v(SPFPB)
 + v(SNRN) v(SNFN) v(F1) v(F1B) v(F0) v(F0B) v(S1) v(S1E) v(S2) v(CKC) v(BS) v(Q) v(QB) v(DONE) v(INP) v(INN) v(VDD)
-tran 0.1n 6.75u 0 0.25n
+* Largest step 20 ps: the StrongARM regenerates within ~0.5 ns of CKC rising, and a 0.25 ns step stepped over it
+* (a +2 mV decision after a -1 V sample came out wrong at ss_cold; doc/design_notes.md, event-driven sequencer, item 6).
+tran 0.1n 6.75u 0 0.02n
 meas tran vdd_v find v(VDD) at=10n
 let lo = 0.1*vdd_v
 let hi = 0.9*vdd_v

@@ -346,6 +346,14 @@ kit-cell decks (static_kit, make seq-kit, make speed). Runs: signoff sim at tt u
    deck gave f_wrong 0 at 1e-3. Cause: that decision lies within the integration error at reltol 1e-3 at
    ss_cold (the quantizer's memory of a -1 V sample is near 2 mV there); the new netlists only moved the
    time points. Open for the quantizer: its resolution after a full-scale sample at ss_cold.
+   Cause found later: the time step. The same ss_cold deck with only its largest step changed from 0.25 ns
+   to 20 ps (hand run of the deck signoff wrote, ~30 min on a loaded host) gives f_wrong 0, bbm 1.655,
+   nonoverlap 8.631, decide 1.166 ns; the StrongARM regenerates within ~0.5 ns of CKC rising and a
+   0.25 ns step steps over it. The model's comparator deck showed the same at every corner (decisions
+   inverted at ff_hot with a 0.5 ns step, right with 10 ps: real-number model section, item 5). Fix:
+   benches/digital_check.sp runs with a 20 ps largest step; 'quantizer_ss_cold' left signoff/pending.
+   Not shown: whether the whole-circuit runs, whose step the whole circuit sets, ever step over a
+   decision near zero; their figures (static rows, agreement with the model) show no sign of it.
 7. Run time (R16), `make speed`: 26 us of the static deck at tt, event-driven (bench speed) and
    kit-cell (bench speed_kit: the deck as the first build ran it), one `signoff sim signoff/nyacap.toml
    speed speed_kit --corner tt -j 2`, both started together, each ending with rusage all; then
