@@ -7,6 +7,8 @@
 #   make seq-kit    one whole static run with the kit-cell sequencer: CORNER=tt SEED=1 (R18)
 #   make test       unit tests, then the sign-off run (signoff run signoff/nyacap.toml)
 #   make crossings  the block benches at the crossing corners of benches/crossings.toml (not a sign-off)
+#   make sensors, overload, tone-2dbfs, power-blocks, gain-spread, plots: the datasheet's sweeps and
+#                   plots (benches/sweeps.toml, doc/plots/; not a sign-off; results in doc/datasheet.md)
 SHELL      := bash
 PDK_ROOT   ?= /opt/pdk
 PDK        ?= sky130A
@@ -17,6 +19,8 @@ HD_VLOG    := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG   ?= iverilog
 BUILD      := build
 comma      := ,
+empty      :=
+space      := $(empty) $(empty)
 
 SCHS       := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/cells/%.spice,$(SCHS))
@@ -26,7 +30,8 @@ SEQ_V      := $(BUILD)/rtl/nyacap_seq.v
 SEQ_VVP    := $(BUILD)/rtl/nyacap_seq.vvp
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists layout osdi rtl static speed seq-kit test unit pending signoff fault-check crossings clean
+.PHONY: all netlists layout osdi rtl static speed seq-kit test unit pending signoff fault-check crossings clean \
+        sensors overload tone-2dbfs power-blocks gain-spread plots
 all: netlists layout osdi rtl
 
 # Leaf cells: the xschem schematics cells/NAME.sch are the source; xschem netlists them, one
@@ -139,6 +144,60 @@ crossings: all
 	benches/crossings_table.sh $(BUILD)/crossings "$(CROSS_BENCHES)" "$(subst $(comma), ,$(CROSS_CORNERS))" \
 	  > $(BUILD)/crossings.table.txt; trc=$$?; cat $(BUILD)/crossings.table.txt; \
 	test $$rc -eq 0 -a $$trc -eq 0
+
+# --- The datasheet's sweeps (doc/datasheet.md records their results, failures too). Each writes its
+# table under $(BUILD)/sweeps/ and prints it; the runs lie in $(BUILD)/sweeps/runs/. benches/sweeps.toml
+# (outside signoff/, so CI does not run it) holds their benches. Two ngspice runs at a time.
+SWEEPS     := $(BUILD)/sweeps
+SWEEP_SIM  := signoff sim benches/sweeps.toml
+STATIC_FIG := err_fs_pct,gain_meas,gain_nom,mean_y,mean_ratio,xd0_t0,xcm_min_v,xcm_max_v
+
+# Sensors at the ends of the range: the static +-2 g deck at tt for C0 = 320 fF (code 5) and 375 fF (code 0),
+# pads of 0.3 and 0.7 pF on SM, SP and SN, the replica at its nominal (R4). 8 runs of ~7 min.
+sensors: all
+	@mkdir -p $(SWEEPS)
+	$(SWEEP_SIM) sweep_c320 --corner tt --samples 0 --at accel_g=-2,2 --at pad_c=0.3p,0.7p -j 2 --out $(SWEEPS)/runs/c320 \
+	  > $(SWEEPS)/sensors.sim.txt 2>&1; rc1=$$?; \
+	$(SWEEP_SIM) sweep_c375 --corner tt --samples 0 --at accel_g=-2,2 --at pad_c=0.3p,0.7p --at sen_c0=375f \
+	  --at code0=0 --at code2=0 -j 2 --out $(SWEEPS)/runs/c375 >> $(SWEEPS)/sensors.sim.txt 2>&1; rc2=$$?; \
+	{ $(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/c320 sweep_c320 --figures $(STATIC_FIG) --title "C0 = 320 fF, code 5"; t1=$$?; echo; \
+	  $(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/c375 sweep_c375 --figures $(STATIC_FIG) --title "C0 = 375 fF, code 0"; t2=$$?; \
+	  exit $$((t1 | t2)); } > $(SWEEPS)/sensors.txt; trc=$$?; cat $(SWEEPS)/sensors.txt; \
+	test $$rc1 -eq 0 -a $$rc2 -eq 0 -a $$trc -eq 0
+
+# Overload at 6 g from reset (~300 samples), then a step to 2 g (~400 samples), on transistors at tt.
+OVER_FIG   := samples_over,samples_after,mean_y_over,gratio_over,x1_peak_v,x2_peak_v,o1_min_v,o1_max_v,err_2g_pct,recovery_samples
+overload: all
+	@mkdir -p $(SWEEPS)
+	$(SWEEP_SIM) sweep_overload --corner tt --samples 0 -j 1 --out $(SWEEPS)/runs/overload > $(SWEEPS)/overload.sim.txt 2>&1; rc=$$?; \
+	$(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/overload sweep_overload --figures $(OVER_FIG) > $(SWEEPS)/overload.txt; trc=$$?; \
+	cat $(SWEEPS)/overload.txt; test $$rc -eq 0 -a $$trc -eq 0
+
+# Supply current and power of each block in the whole circuit at tt, 50 us from reset (the power bench's run),
+# from the deck that benches/sweep_power_blocks.py generates out of spice/nyacap.sp and the fixture.
+PB_BLOCKS  := xbias xseq xclk xq xi1 xi2 xfe
+power-blocks: all
+	@mkdir -p $(SWEEPS)
+	$(PYTHON) benches/sweep_power_blocks.py --out $(SWEEPS)/power_blocks.sp
+	$(SWEEP_SIM) power_blocks --corner tt --samples 0 -j 1 --out $(SWEEPS)/runs/power_blocks > $(SWEEPS)/power_blocks.sim.txt 2>&1; rc=$$?; \
+	$(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/power_blocks power_blocks \
+	  --figures $(subst $(space),$(comma),$(foreach b,$(PB_BLOCKS),p_$(b)_uw)),p_vrp_uw,p_vrn_uw,p_vfp_uw,p_vfn_uw,p_vcm_uw,i_blocks_ua,i_supply_ua \
+	  > $(SWEEPS)/power_blocks.txt; trc=$$?; cat $(SWEEPS)/power_blocks.txt; test $$rc -eq 0 -a $$trc -eq 0
+
+# The gain array's unit and bits at the three corners (the MIM spread that moves G, R1).
+gain-spread: all
+	@mkdir -p $(SWEEPS)
+	$(SWEEP_SIM) sweep_gainarray --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(SWEEPS)/runs/gainarray > $(SWEEPS)/gainarray.sim.txt 2>&1; rc=$$?; \
+	$(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/gainarray sweep_gainarray --figures c_b0_ff,c_b1_ff,c_b2_ff,unit_ratio \
+	  > $(SWEEPS)/gainarray.txt; trc=$$?; cat $(SWEEPS)/gainarray.txt; test $$rc -eq 0 -a $$trc -eq 0
+
+# The datasheet's plots (PNG in doc/, each from its generator in doc/plots/). OTA1's loop gain comes from
+# the int1_ac bench (int1 extracted) at tt.
+plots: all
+	@mkdir -p $(SWEEPS)
+	$(SWEEP_SIM) plot_loop_gain --corner tt --samples 0 -j 1 --out $(SWEEPS)/runs/loop_gain > $(SWEEPS)/loop_gain.sim.txt 2>&1 \
+	  || { cat $(SWEEPS)/loop_gain.sim.txt; exit 1; }
+	$(PYTHON) doc/plots/plot_loop_gain.py --run-dir $(SWEEPS)/runs/loop_gain/spec/plot_loop_gain/tt --out doc/int1_loop_gain.png
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,9 @@
 * The whole-modulator bench fixture, included by benches/static.sp, benches/power.sp and the speed and
 * kit-cell decks: supply and references through real source impedances, the 8 MHz clock and reset with
 * real edges, the gain code, the bench sensor with its pads, and the IP. accel_g and the code bits are
-* .params of the deck. The deck also includes the sequencer it runs: spice/seq.sp (event-driven, every
+* .params of the deck. The sensor's rest capacitance, the pads and an acceleration step are .params
+* below with the values every CI deck simulates (C0 320 fF, pads 0.5 pF, no step); the sweep decks
+* (benches/sweep_*.sp) set them again after this include (a later .param wins). The deck also includes the sequencer it runs: spice/seq.sp (event-driven, every
 * whole-circuit run; the deck then sets xtrtol=7, R16) or spice/seq_kit.sp (kit cells on transistors).
 .include ../spice/nyacap.sp
 
@@ -47,13 +49,16 @@ rg1 g1_s gain1 1k
 vg2 g2_s 0 {code2*vdd}
 rg2 g2_s gain2 1k
 
+* Sensor and pads: sen_c0 the rest capacitance a side, pad_c each pad; accel2_g from t_step_us on
+* (t_step_us = 0: no step, acceleration accel_g throughout).
+.param sen_c0 = 320f pad_c = 0.5p accel2_g = 0 t_step_us = 0
 * The sensor: C0 = 320 fF a side, 4.5 fF/g, started at its mechanical equilibrium (operating point).
-nsen sp sn sm xout nyacap_sensor_model accel_g={accel_g}
-.model nyacap_sensor_model nyacap_sensor
+nsen sp sn sm xout nyacap_sensor_model accel_g={accel_g} accel2_g={accel2_g} t_step_us={t_step_us}
+.model nyacap_sensor_model nyacap_sensor c0={sen_c0}
 * Pads of 0.5 pF on SM, SP, SN.
-cpsm sm 0 0.5p
-cpsp sp 0 0.5p
-cpsn sn 0 0.5p
+cpsm sm 0 {pad_c}
+cpsp sp 0 {pad_c}
+cpsn sn 0 {pad_c}
 * Load on BS: the input of a decimation filter's first flop (~5 fF).
 cbs bs 0 5f
 

@@ -1,6 +1,8 @@
 // nyacap_sensor: bench model of a differential capacitive accelerometer (not part of the IP).
 //
 //   m x'' + b x' + k x = m a + F_es,     a = accel_g * g0
+//   (with t_step_us > 0, a ramps linearly from accel_g to accel2_g over t_ramp_us starting at
+//   t_step_us: the overload and recovery sweep; t_step_us = 0, the default, leaves a = accel_g)
 //   C+ = C0 / (1 - x/d0)   between sp and sm      (x > 0 closes the sp gap)
 //   C- = C0 / (1 + x/d0)   between sn and sm
 //   F_es = 1/2 V(sp,sm)^2 dC+/dx + 1/2 V(sn,sm)^2 dC-/dx   (both gaps, actual electrode voltages)
@@ -31,6 +33,9 @@ module nyacap_sensor(sp, sn, sm, xout);
     electrical xn, vn;                              // x/d0 and x'/(d0 omega_n), volts
 
     (*type="instance"*) parameter real accel_g = 0.0;  // acceleration, g (settable per instance)
+    (*type="instance"*) parameter real accel2_g = 0.0;        // acceleration after the step, g
+    (*type="instance"*) parameter real t_step_us = 0.0 from [0:inf); // start of the step, us; 0 = none
+    parameter real t_ramp_us = 0.5 from (0:inf);   // duration of the step's ramp, us
     parameter real c0    = 320e-15 from (0:inf);    // rest capacitance per side, F
     parameter real d0    = 2.5e-6  from (0:inf);    // rest gap, m
     parameter real mass  = 2e-8    from (0:inf);    // proof mass, kg
@@ -40,7 +45,7 @@ module nyacap_sensor(sp, sn, sm, xout);
     parameter real g0    = 9.80665 from (0:inf);    // standard gravity, m/s^2
     parameter real rout  = 1.0     from (0:inf);    // xout source resistance, ohm
 
-    real kk, wn, tau, xr, cp, cn, dcp, dcn, vp, vm, fes, fext;
+    real kk, wn, tau, xr, cp, cn, dcp, dcn, vp, vm, fes, fext, acc, fr;
 
     analog begin
         kk  = (k > 0.0) ? k : 2.0 * c0 * mass * g0 / (d0 * sens);
@@ -63,7 +68,18 @@ module nyacap_sensor(sp, sn, sm, xout);
         vp  = V(sp, sm);
         vm  = V(sn, sm);
         fes = 0.5 * vp * vp * dcp + 0.5 * vm * vm * dcn;
-        fext = (mass * accel_g * g0 + fes) / (kk * d0);  // force in units of k d0
+        // acceleration: accel_g, or a ramp to accel2_g from t_step_us (plain arithmetic on $abstime;
+        // the decks' maximum step, 20 ns, resolves the 0.5 us ramp)
+        acc = accel_g;
+        if (t_step_us > 0.0) begin
+            fr = ($abstime * 1e6 - t_step_us) / t_ramp_us;
+            if (fr > 1.0)
+                fr = 1.0;
+            else if (fr < 0.0)
+                fr = 0.0;
+            acc = accel_g + (accel2_g - accel_g) * fr;
+        end
+        fext = (mass * acc * g0 + fes) / (kk * d0);  // force in units of k d0
 
         // electrodes: charge-based currents
         I(sp, sm) <+ ddt(cp * vp);
