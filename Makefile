@@ -32,7 +32,7 @@ SEQ_VVP    := $(BUILD)/rtl/nyacap_seq.vvp
 
 .DELETE_ON_ERROR:
 .PHONY: all netlists layout osdi rtl model-build model static speed seq-kit test unit pending signoff fault-check crossings clean \
-        sensors overload tone-2dbfs power-blocks gain-spread plots
+        sensors overload overload-model model-params tone-2dbfs power-blocks gain-spread plots
 all: netlists layout osdi rtl model-build
 
 # Leaf cells: the xschem schematics cells/NAME.sch are the source; xschem netlists them, one
@@ -161,7 +161,7 @@ crossings: all
 # --- The datasheet's sweeps (doc/datasheet.md records their results, failures too). Each writes its
 # table under $(BUILD)/sweeps/ and prints it; the runs lie in $(BUILD)/sweeps/runs/. benches/sweeps.toml
 # (outside signoff/, so CI does not run it) holds their benches. Two ngspice runs at a time.
-SWEEPS     := $(BUILD)/sweeps
+SWEEPS     ?= $(BUILD)/sweeps
 SWEEP_SIM  := signoff sim benches/sweeps.toml
 STATIC_FIG := err_fs_pct,gain_meas,gain_nom,mean_y,mean_ratio,xd0_t0,xcm_min_v,xcm_max_v
 
@@ -186,6 +186,27 @@ overload: all
 	$(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/overload sweep_overload --figures $(OVER_FIG) > $(SWEEPS)/overload.txt; trc=$$?; \
 	cat $(SWEEPS)/overload.txt; test $$rc -eq 0 -a $$trc -eq 0
 
+# The model's parameters at the three corners: the model bench (block decks, then its own 4 g tone) once a
+# corner; its model_params.txt files feed tone-2dbfs, the model's overload run and the plots.
+# The stamp keeps one set for the targets below; remove it (or make clean) to run the model bench again.
+MODEL_RUNS := $(SWEEPS)/runs/model
+model-params: $(SWEEPS)/model-params.stamp
+$(SWEEPS)/model-params.stamp:
+	$(MAKE) all
+	@mkdir -p $(SWEEPS)
+	signoff sim signoff/nyacap.toml model --corner tt,ss_cold,ff_hot -j 1 --out $(MODEL_RUNS) > $(SWEEPS)/model.sim.txt 2>&1 \
+	  || { cat $(SWEEPS)/model.sim.txt; exit 1; }
+	touch $@
+
+# The tone at -2 dBFS of the loop's range with the model at the three corners' parameters (noise off: SQNR;
+# noise on: SNDR), and the model's overload at 6 g then 2 g with the tt parameters.
+tone-2dbfs: model-params
+	$(PYTHON) -m nyameas.sweep_model tone --params-dir $(MODEL_RUNS) --workdir $(SWEEPS)/runs/tone > $(SWEEPS)/tone_2dbfs.txt; \
+	rc=$$?; cat $(SWEEPS)/tone_2dbfs.txt; exit $$rc
+overload-model: model-params
+	$(PYTHON) -m nyameas.sweep_model overload --params $(MODEL_RUNS)/spec/model/tt/model_params.txt \
+	  --workdir $(SWEEPS)/runs/overload_model > $(SWEEPS)/overload_model.txt; rc=$$?; cat $(SWEEPS)/overload_model.txt; exit $$rc
+
 # Supply current and power of each block in the whole circuit at tt, 50 us from reset (the power bench's run),
 # from the deck that benches/sweep_power_blocks.py generates out of spice/nyacap.sp and the fixture.
 PB_BLOCKS  := xbias xseq xclk xq xi1 xi2 xfe
@@ -204,13 +225,18 @@ gain-spread: all
 	$(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/gainarray sweep_gainarray --figures c_b0_ff,c_b1_ff,c_b2_ff,unit_ratio \
 	  > $(SWEEPS)/gainarray.txt; trc=$$?; cat $(SWEEPS)/gainarray.txt; test $$rc -eq 0 -a $$trc -eq 0
 
-# The datasheet's plots (PNG in doc/, each from its generator in doc/plots/). OTA1's loop gain comes from
-# the int1_ac bench (int1 extracted) at tt.
-plots: all
-	@mkdir -p $(SWEEPS)
+# The datasheet's plots (PNG in doc/, each from its generator in doc/plots/): OTA1's loop gain from the int1_ac
+# bench (int1 extracted) at tt; the model's 4 g spectrum and static transfer with the tt parameters of
+# model-params. STATIC_RUNS: static run folders (with post.log) whose transistor points join the transfer plot.
+STATIC_RUNS ?=
+plots: model-params
 	$(SWEEP_SIM) plot_loop_gain --corner tt --samples 0 -j 1 --out $(SWEEPS)/runs/loop_gain > $(SWEEPS)/loop_gain.sim.txt 2>&1 \
 	  || { cat $(SWEEPS)/loop_gain.sim.txt; exit 1; }
 	$(PYTHON) doc/plots/plot_loop_gain.py --run-dir $(SWEEPS)/runs/loop_gain/spec/plot_loop_gain/tt --out doc/int1_loop_gain.png
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/plot_spectrum.py --params $(MODEL_RUNS)/spec/model/tt/model_params.txt \
+	  --workdir $(SWEEPS)/runs/plot_spectrum --out doc/spectrum_4g.png
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/plot_static.py --params $(MODEL_RUNS)/spec/model/tt/model_params.txt \
+	  --workdir $(SWEEPS)/runs/plot_static --out doc/static_transfer.png $(foreach r,$(STATIC_RUNS),--transistor $(r))
 
 clean:
 	rm -rf $(BUILD)

@@ -34,7 +34,7 @@ import sys
 
 import numpy as np
 
-from nyameas.bitstream import (BitstreamError, SAMPLE_PERIOD, irregular_spacings, nominal_gain,
+from nyameas.bitstream import (BitstreamError, SAMPLE_DELAY, irregular_spacings, nominal_gain,
                                read_wrdata, rising_edges, sample_bitstream, sinc2_weights,
                                weighted_means)
 
@@ -71,10 +71,10 @@ def overload_figures(path, code, c0, a, d, lsb, t_step, window=100):
     if spacings:
         raise BitstreamError(f"{len(spacings)} slot errors (p2 spacings {spacings[:3]} ...)")
     pmax = float(np.max(cols["p2"]))
-    n = len(rising_edges(t, cols["p2"], 0.5 * pmax))
-    # the last edge's sample needs 150 ns of data after it
-    bits, ratio = sample_bitstream(t, cols["bs"], cols["xout"], cols["p2"], n=n - 1)
-    edges = rising_edges(t, cols["p2"], 0.5 * pmax)[: n - 1]
+    # every p2 edge whose sample (150 ns later) lies inside the data
+    edges = rising_edges(t, cols["p2"], 0.5 * pmax)
+    edges = edges[edges + SAMPLE_DELAY <= t[-1]]
+    bits, ratio = sample_bitstream(t, cols["bs"], cols["xout"], cols["p2"], n=len(edges))
     k_step = int(np.count_nonzero(edges < t_step))
     y = 2.0 * bits - 1.0
     over = slice(FIRST_SCORED - 1, k_step)
