@@ -32,7 +32,7 @@ SEQ_VVP    := $(BUILD)/rtl/nyacap_seq.vvp
 
 .DELETE_ON_ERROR:
 .PHONY: all netlists layout osdi rtl model-build model static speed seq-kit test unit pending signoff fault-check crossings clean \
-        sensors overload overload-model model-params tone-2dbfs power-blocks gain-spread plots
+        sensors overload overload-model model-params leak refimp tone-2dbfs power-blocks gain-spread plots
 all: netlists layout osdi rtl model-build
 
 # Leaf cells: the xschem schematics cells/NAME.sch are the source; xschem netlists them, one
@@ -194,8 +194,9 @@ model-params: $(SWEEPS)/model-params.stamp
 $(SWEEPS)/model-params.stamp:
 	$(MAKE) all
 	@mkdir -p $(SWEEPS)
-	signoff sim signoff/nyacap.toml model --corner tt,ss_cold,ff_hot -j 1 --out $(MODEL_RUNS) > $(SWEEPS)/model.sim.txt 2>&1 \
-	  || { cat $(SWEEPS)/model.sim.txt; exit 1; }
+	signoff sim signoff/nyacap.toml model --corner tt,ss_cold,ff_hot -j 1 --out $(MODEL_RUNS) > $(SWEEPS)/model.sim.txt 2>&1; \
+	  echo "model bench exit $$?" >> $(SWEEPS)/model.sim.txt; cat $(SWEEPS)/model.sim.txt
+	@# a corner whose block decks failed has no model_params.txt: the targets below report it as not measured
 	touch $@
 
 # The tone at -2 dBFS of the loop's range with the model at the three corners' parameters (noise off: SQNR;
@@ -207,6 +208,23 @@ overload-model: model-params
 	$(PYTHON) -m nyameas.sweep_model overload --params $(MODEL_RUNS)/spec/model/tt/model_params.txt \
 	  --workdir $(SWEEPS)/runs/overload_model > $(SWEEPS)/overload_model.txt; rc=$$?; cat $(SWEEPS)/overload_model.txt; exit $$rc
 
+# Leakage into SM: the static run at ff_hot (125 C), +2 g, without and with 0.39 nA into SM (the analysis's 1 %FS).
+leak: all
+	@mkdir -p $(SWEEPS)
+	$(SWEEP_SIM) sweep_leak --corner ff_hot --samples 0 --at accel_g=2 --at i_leak=0,0.39n -j 2 --out $(SWEEPS)/runs/leak \
+	  > $(SWEEPS)/leak.sim.txt 2>&1; rc=$$?; \
+	$(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/leak sweep_leak --figures $(STATIC_FIG) > $(SWEEPS)/leak.txt; trc=$$?; \
+	cat $(SWEEPS)/leak.txt; test $$rc -eq 0 -a $$trc -eq 0
+
+# Reference source impedance: the static run at tt, +2 g, with 50 ohm (the CI decks') and 400 ohm on VRP, VRN,
+# VFP and VFN (review R12's case: about 1 mV off d, 0.4 %FS expected).
+refimp: all
+	@mkdir -p $(SWEEPS)
+	$(SWEEP_SIM) sweep_c320 --corner tt --samples 0 --at accel_g=2 --at r_ref=50,400 -j 2 --out $(SWEEPS)/runs/refimp \
+	  > $(SWEEPS)/refimp.sim.txt 2>&1; rc=$$?; \
+	$(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/refimp sweep_c320 --figures $(STATIC_FIG) > $(SWEEPS)/refimp.txt; trc=$$?; \
+	cat $(SWEEPS)/refimp.txt; test $$rc -eq 0 -a $$trc -eq 0
+
 # Supply current and power of each block in the whole circuit at tt, 50 us from reset (the power bench's run),
 # from the deck that benches/sweep_power_blocks.py generates out of spice/nyacap.sp and the fixture.
 PB_BLOCKS  := xbias xseq xclk xq xi1 xi2 xfe
@@ -215,7 +233,7 @@ power-blocks: all
 	$(PYTHON) benches/sweep_power_blocks.py --out $(SWEEPS)/power_blocks.sp
 	$(SWEEP_SIM) power_blocks --corner tt --samples 0 -j 1 --out $(SWEEPS)/runs/power_blocks > $(SWEEPS)/power_blocks.sim.txt 2>&1; rc=$$?; \
 	$(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/power_blocks power_blocks \
-	  --figures $(subst $(space),$(comma),$(foreach b,$(PB_BLOCKS),p_$(b)_uw)),p_vrp_uw,p_vrn_uw,p_vfp_uw,p_vfn_uw,p_vcm_uw,i_blocks_ua,i_supply_ua \
+	  --figures $(subst $(space),$(comma),$(foreach b,$(PB_BLOCKS),p_$(b)_uw)),p_vrp_uw,p_vrn_uw,p_vfp_uw,p_vfn_uw,p_vcm_uw,i_vrp,i_vrn,i_vfp,i_vfn,i_blocks_ua,i_supply_ua \
 	  > $(SWEEPS)/power_blocks.txt; trc=$$?; cat $(SWEEPS)/power_blocks.txt; test $$rc -eq 0 -a $$trc -eq 0
 
 # The gain array's unit and bits at the three corners (the MIM spread that moves G, R1).
@@ -229,10 +247,11 @@ gain-spread: all
 # bench (int1 extracted) at tt; the model's 4 g spectrum and static transfer with the tt parameters of
 # model-params. STATIC_RUNS: static run folders (with post.log) whose transistor points join the transfer plot.
 STATIC_RUNS ?=
-plots: model-params
+plots: all
 	$(SWEEP_SIM) plot_loop_gain --corner tt --samples 0 -j 1 --out $(SWEEPS)/runs/loop_gain > $(SWEEPS)/loop_gain.sim.txt 2>&1 \
 	  || { cat $(SWEEPS)/loop_gain.sim.txt; exit 1; }
 	$(PYTHON) doc/plots/plot_loop_gain.py --run-dir $(SWEEPS)/runs/loop_gain/spec/plot_loop_gain/tt --out doc/int1_loop_gain.png
+	$(MAKE) model-params
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/plot_spectrum.py --params $(MODEL_RUNS)/spec/model/tt/model_params.txt \
 	  --workdir $(SWEEPS)/runs/plot_spectrum --out doc/spectrum_4g.png
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/plot_static.py --params $(MODEL_RUNS)/spec/model/tt/model_params.txt \

@@ -18,18 +18,20 @@
 vdd vdd_s 0 {vdd}
 rdd vdd_s vdd 0.5
 cdd vdd 0 2n
-* References, each <= 50 ohm with 1 nF decoupling (R12).
+* References, each <= 50 ohm with 1 nF decoupling (R12). r_ref: the source impedance of VRP, VRN, VFP and VFN
+* (50 ohm in every CI deck; the reference-impedance sweep sets it again after this include).
+.param r_ref = 50
 vrp vrp_s 0 1.6
-rrp vrp_s vrp 50
+rrp vrp_s vrp {r_ref}
 crp vrp 0 1n
 vrn vrn_s 0 0.2
-rrn vrn_s vrn 50
+rrn vrn_s vrn {r_ref}
 crn vrn 0 1n
 vfp vfp_s 0 1.508
-rfp vfp_s vfp 50
+rfp vfp_s vfp {r_ref}
 cfp vfp 0 1n
 vfn vfn_s 0 0.292
-rfn vfn_s vfn 50
+rfn vfn_s vfn {r_ref}
 cfn vfn 0 1n
 vcm vcm_s 0 0.9
 rcm vcm_s vcm 50

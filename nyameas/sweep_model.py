@@ -100,16 +100,24 @@ def main(argv=None):
             print()
             print("| corner | G | g peak | SQNR (dB) | THD, noise off (dBc) | SNDR (dB) | THD, noise on (dBc) |")
             print("|---|---|---|---|---|---|---|")
+            failed = []
             for c in corners:
                 path = os.path.join(a.params_dir, "spec", "model", c, "model_params.txt")
-                if not os.path.isfile(path):
-                    raise ModelRunError(f"no parameters of corner {c}: {path}")
-                p = read_params(path)
-                wd = os.path.join(a.workdir, c)
-                g_pk, off = tone(p, os.path.join(wd, "noise_off"), noise=False)
-                _, on = tone(p, os.path.join(wd, "noise_on"), noise=True)
+                try:
+                    if not os.path.isfile(path):
+                        raise ModelRunError(f"no parameters of corner {c} (the model bench's block decks failed?): {path}")
+                    p = read_params(path)
+                    wd = os.path.join(a.workdir, c)
+                    g_pk, off = tone(p, os.path.join(wd, "noise_off"), noise=False)
+                    _, on = tone(p, os.path.join(wd, "noise_on"), noise=True)
+                except (ModelRunError, SpectrumError, OSError) as e:
+                    failed.append(f"{c}: {e}")
+                    print(f"| {c} | not measured | | | | | |", flush=True)
+                    continue
                 print(f"| {c} | {loop_gain(p):.2f} | {g_pk:.3f} | {off['sndr_db']:.2f} | {off['thd_dbc']:.2f} | "
                       f"{on['sndr_db']:.2f} | {on['thd_dbc']:.2f} |", flush=True)
+            if failed:
+                raise ModelRunError("; ".join(failed))
         else:
             p = read_params(a.params)
             for k, v in overload(p, a.workdir).items():
