@@ -173,8 +173,8 @@ sensors: all
 	  > $(SWEEPS)/sensors.sim.txt 2>&1; rc1=$$?; \
 	$(SWEEP_SIM) sweep_c375 --corner tt --samples 0 --at accel_g=-2,2 --at pad_c=0.3p,0.7p --at sen_c0=375f \
 	  --at code0=0 --at code2=0 -j 2 --out $(SWEEPS)/runs/c375 >> $(SWEEPS)/sensors.sim.txt 2>&1; rc2=$$?; \
-	{ $(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/c320 sweep_c320 --figures $(STATIC_FIG) --title "C0 = 320 fF, code 5"; t1=$$?; echo; \
-	  $(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/c375 sweep_c375 --figures $(STATIC_FIG) --title "C0 = 375 fF, code 0"; t2=$$?; \
+	{ $(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/c320 sweep_c320 --figures $(STATIC_FIG) --signed --title "C0 = 320 fF, code 5"; t1=$$?; echo; \
+	  $(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/c375 sweep_c375 --figures $(STATIC_FIG) --signed --title "C0 = 375 fF, code 0"; t2=$$?; \
 	  exit $$((t1 | t2)); } > $(SWEEPS)/sensors.txt; trc=$$?; cat $(SWEEPS)/sensors.txt; \
 	test $$rc1 -eq 0 -a $$rc2 -eq 0 -a $$trc -eq 0
 
@@ -213,16 +213,16 @@ leak: all
 	@mkdir -p $(SWEEPS)
 	$(SWEEP_SIM) sweep_leak --corner ff_hot --samples 0 --at accel_g=2 --at i_leak=0,0.39n -j 2 --out $(SWEEPS)/runs/leak \
 	  > $(SWEEPS)/leak.sim.txt 2>&1; rc=$$?; \
-	$(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/leak sweep_leak --figures $(STATIC_FIG) > $(SWEEPS)/leak.txt; trc=$$?; \
+	$(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/leak sweep_leak --figures $(STATIC_FIG) --signed > $(SWEEPS)/leak.txt; trc=$$?; \
 	cat $(SWEEPS)/leak.txt; test $$rc -eq 0 -a $$trc -eq 0
 
-# Reference source impedance: the static run at tt, +2 g, with 50 ohm (the CI decks') and 400 ohm on VRP, VRN,
+# Reference source impedance: the static run at tt, +-2 g, with 50 ohm (the CI decks') and 400 ohm on VRP, VRN,
 # VFP and VFN (review R12's case: about 1 mV off d, 0.4 %FS expected).
 refimp: all
 	@mkdir -p $(SWEEPS)
-	$(SWEEP_SIM) sweep_c320 --corner tt --samples 0 --at accel_g=2 --at r_ref=50,400 -j 2 --out $(SWEEPS)/runs/refimp \
+	$(SWEEP_SIM) sweep_c320 --corner tt --samples 0 --at accel_g=-2,2 --at r_ref=50,400 -j 2 --out $(SWEEPS)/runs/refimp \
 	  > $(SWEEPS)/refimp.sim.txt 2>&1; rc=$$?; \
-	$(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/refimp sweep_c320 --figures $(STATIC_FIG) > $(SWEEPS)/refimp.txt; trc=$$?; \
+	$(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/refimp sweep_c320 --figures $(STATIC_FIG) --signed > $(SWEEPS)/refimp.txt; trc=$$?; \
 	cat $(SWEEPS)/refimp.txt; test $$rc -eq 0 -a $$trc -eq 0
 
 # Supply current and power of each block in the whole circuit at tt, 50 us from reset (the power bench's run),
@@ -239,7 +239,7 @@ power-blocks: all
 # The gain array's unit and bits at the three corners (the MIM spread that moves G, R1).
 gain-spread: all
 	@mkdir -p $(SWEEPS)
-	$(SWEEP_SIM) sweep_gainarray --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(SWEEPS)/runs/gainarray > $(SWEEPS)/gainarray.sim.txt 2>&1; rc=$$?; \
+	$(SWEEP_SIM) sweep_gainarray --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out $(SWEEPS)/runs/gainarray > $(SWEEPS)/gainarray.sim.txt 2>&1; rc=$$?; \
 	$(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/gainarray sweep_gainarray --figures c_b0_ff,c_b1_ff,c_b2_ff,unit_ratio \
 	  > $(SWEEPS)/gainarray.txt; trc=$$?; cat $(SWEEPS)/gainarray.txt; test $$rc -eq 0 -a $$trc -eq 0
 

@@ -52,8 +52,10 @@ vg2 g2_s 0 {code2*vdd}
 rg2 g2_s gain2 1k
 
 * Sensor and pads: sen_c0 the rest capacitance a side, pad_c each pad; accel2_g from t_step_us on
-* (t_step_us = 0: no step, acceleration accel_g throughout).
-.param sen_c0 = 320f pad_c = 0.5p accel2_g = 0 t_step_us = 0
+* (t_step_us = 0: no step, acceleration accel_g throughout). sen_c0 is written 320e-15, not 320f: numparam's
+* value of 320f differs from the model's default by one unit in the last place, and that alone changed the
+* whole-circuit run's step sequence (doc/design_notes.md, datasheet sweeps, item 1).
+.param sen_c0 = 320e-15 pad_c = 0.5p accel2_g = 0 t_step_us = 0
 * The sensor: C0 = 320 fF a side, 4.5 fF/g, started at its mechanical equilibrium (operating point).
 nsen sp sn sm xout nyacap_sensor_model accel_g={accel_g} accel2_g={accel2_g} t_step_us={t_step_us}
 .model nyacap_sensor_model nyacap_sensor c0={sen_c0}

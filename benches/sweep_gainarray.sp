@@ -4,7 +4,7 @@
 * C = |I| / (2 pi f). Prints c_b0_ff (the unit, nominal 10 fF), c_b1_ff (2 units), c_b2_ff (4 units) and
 * unit_ratio = c_b0 / 10 fF. The passive corner (cap high at ss_cold, low at ff_hot) is the MIM spread that
 * moves the loop gain G (architecture section 2, review R1).
-vtop top 0 dc 0.9 ac 1
+vtop top 0 dc {vdd/2} ac 1
 vb0 b0 0 dc 1.6
 vb1 b1 0 dc 1.6
 vb2 b2 0 dc 1.6

@@ -62,6 +62,7 @@ def main():
             name, _, val = item.partition("=")
             units[name] = float(val)
     print(f"K = 2A/d - 1 = {K:.2f} (A = {A} V, d = {D * 1e3:.0f} mV), LSB = {LSB * 1e15:.0f} fF")
+    print()
     print("| C0 (fF) | code GAIN[2:0] | Cg (fF) | G | 4 g peak (dBFS) |")
     print("|---|---|---|---|---|")
     for c0_ff in range(320, 376, 5):

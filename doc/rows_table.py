@@ -6,6 +6,11 @@ from a sign-off run's figures.
         --limits signoff/nyacap.limits.toml --values build/signoff/int1/spec/values.csv
         --limits signoff/int1.limits.toml]
 
+With --config signoff/NAME.toml (any number), a note under the table names the cells that those
+configurations simulate from their layout ([[cell]] entries with a layout key): signoff's netlist
+column of a kind-models configuration says "schematic" for every figure, while such a cell is simulated
+extracted in every bench that instantiates it.
+
 Each --values goes with the --limits of the same place (one configuration each; the defaults are the
 two configurations above); a row is named CONFIG:ROW, CONFIG the limits file's name before ".limits".
 
@@ -150,11 +155,28 @@ def table(rows, corners, values, run):
     return "\n".join(lines)
 
 
+def layout_note(configs):
+    """A note naming the cells simulated from their layout in the given configuration files."""
+    cells = []
+    for p in configs:
+        try:
+            with open(p, "rb") as f:
+                data = tomllib.load(f)
+        except (OSError, tomllib.TOMLDecodeError) as e:
+            raise RowsError(f"config {p}: {e}") from None
+        cells += [f"{c['name']} ({p})" for c in data.get("cell", []) if "layout" in c]
+    if not cells:
+        return ""
+    return ("\nSource: signoff's netlist column. Simulated from the extracted layout in every bench that "
+            "instantiates them: " + ", ".join(cells) + "; every other cell from its schematic.")
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="doc/rows_table.py", description=__doc__.splitlines()[0])
     p.add_argument("--run", required=True, help="the run that made the figures (named in the table)")
     p.add_argument("--values", action="append")
     p.add_argument("--limits", action="append")
+    p.add_argument("--config", action="append", default=[])
     a = p.parse_args(argv)
     values_paths = a.values or ["build/signoff/nyacap/spec/values.csv", "build/signoff/int1/spec/values.csv"]
     limits_paths = a.limits or ["signoff/nyacap.limits.toml", "signoff/int1.limits.toml"]
@@ -164,7 +186,9 @@ def main(argv=None):
     try:
         rows, corners = read_limits(limits_paths)
         configs = [p.rsplit("/", 1)[-1].split(".limits")[0] for p in limits_paths]
-        print(table(rows, corners, read_values(values_paths, configs), a.run))
+        text = table(rows, corners, read_values(values_paths, configs), a.run)
+        note = layout_note(a.config)
+        print(text + ("\n" + note if note else ""))
     except RowsError as e:
         print(f"rows_table: {e}", file=sys.stderr)
         return 2

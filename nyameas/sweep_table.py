@@ -4,8 +4,11 @@
 
 RUNS is the --out folder of a `signoff sim`; each run of BENCH lies in RUNS/spec/BENCH/POINT/ (POINT:
 the corner, then the --at parameters, as signoff names the folder). Each NAME is read from the run's
-printed "name = number" lines (run.log, then the post step's post.log; the last value printed under a
+printed "name = number" lines (also ngspice's meas lines, "name = number from= ... to= ..."; run.log, then the post step's post.log; the last value printed under a
 name counts). Prints a markdown table, one line per run, in the folders' order.
+
+With --signed, a last column err_signed_pct = 100 (mean_y - gain_nom x mean_ratio) is added, the static
+bench's error with its sign (err_fs_pct is its magnitude); the run must have printed all three.
 
 Exits non-zero (after printing what it has, with MISSING in the empty cells) when RUNS holds no run of
 BENCH, when a run has no run.log, or when a figure was not printed or is not a finite number.
@@ -17,7 +20,8 @@ import os
 import re
 import sys
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# "name = number", or ngspice's meas line "name = number from= ... to= ..."
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*(?:$|from=|targ=|at=)")
 
 
 def figures(paths):
@@ -42,15 +46,20 @@ def number(text):
     return v if math.isfinite(v) else None
 
 
-def sweep_table(runs, bench, names):
-    """(markdown lines, problems) for every run of bench under runs."""
+SIGNED_FROM = ("mean_y", "gain_nom", "mean_ratio")
+
+
+def sweep_table(runs, bench, names, signed=False):
+    """(markdown lines, problems) for every run of bench under runs; with signed, the column
+    err_signed_pct = 100 (mean_y - gain_nom mean_ratio) after the named figures."""
     folder = os.path.join(runs, "spec", bench)
     points = sorted(d for d in os.listdir(folder) if os.path.isdir(os.path.join(folder, d))) \
         if os.path.isdir(folder) else []
     problems = []
     if not points:
         problems.append(f"no run of {bench} in {folder}")
-    lines = ["| run | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    head = list(names) + (["err_signed_pct"] if signed else [])
+    lines = ["| run | " + " | ".join(head) + " |", "|---|" + "---|" * len(head)]
     for pt in points:
         d = os.path.join(folder, pt)
         if not os.path.isfile(os.path.join(d, "run.log")):
@@ -64,6 +73,13 @@ def sweep_table(runs, bench, names):
                 cells.append("MISSING")
             else:
                 cells.append(f"{v:.4g}")
+        if signed:
+            my, g, mr = (number(got.get(n)) for n in SIGNED_FROM)
+            if None in (my, g, mr):
+                problems.append(f"{pt}: no {'/'.join(SIGNED_FROM)} for err_signed_pct")
+                cells.append("MISSING")
+            else:
+                cells.append(f"{100 * (my - g * mr):+.3f}")
         lines.append(f"| {pt} | " + " | ".join(cells) + " |")
     return lines, problems
 
@@ -74,12 +90,13 @@ def main(argv=None):
     p.add_argument("bench")
     p.add_argument("--figures", required=True)
     p.add_argument("--title")
+    p.add_argument("--signed", action="store_true", help="add err_signed_pct (static bench figures)")
     a = p.parse_args(argv)
     names = [n.strip() for n in a.figures.split(",") if n.strip()]
     if not names:
         print("sweep_table: no figure named", file=sys.stderr)
         return 2
-    lines, problems = sweep_table(a.runs, a.bench, names)
+    lines, problems = sweep_table(a.runs, a.bench, names, a.signed)
     if a.title:
         print(a.title)
         print()

@@ -94,3 +94,19 @@ def test_stray_row_and_unknown_corner_fail(tmp_path):
     assert rt.main(["--run", "R", "--values", val, "--limits", lim]) != 0
     val, lim = files(tmp_path, ["err,ff_hot,1,%FS,layout"])
     assert rt.main(["--run", "R", "--values", val, "--limits", lim]) != 0
+
+
+def test_layout_note(tmp_path, capsys):
+    val, lim = files(tmp_path, ["err,tt,1,%FS,schematic"])
+    cfg = tmp_path / "cfg.toml"
+    cfg.write_text('[[cell]]\nname = "int1"\nlayout = "x.gds"\n[[cell]]\nname = "other"\nschematic = "y"\n')
+    assert rt.main(["--run", "R", "--values", val, "--limits", lim, "--config", str(cfg)]) == 0
+    out = capsys.readouterr().out
+    assert "int1 (" in out and "other (" not in out
+
+
+def test_garbled_config_fails(tmp_path):
+    val, lim = files(tmp_path, [])
+    cfg = tmp_path / "cfg.toml"
+    cfg.write_text("[[cell]\n")
+    assert rt.main(["--run", "R", "--values", val, "--limits", lim, "--config", str(cfg)]) != 0

@@ -187,6 +187,15 @@ def test_table_last_value_wins_and_post_after_run(tmp_path):
     assert lines[2] == "| tt | 3 |"
 
 
+def test_table_reads_meas_lines(tmp_path):
+    make_run(tmp_path, "b", "tt", "i_vrp               =  -2.298512e-06 from=  5.000000e-06 to=  5.000000e-05\n"
+                                  "junk = 1 2 3\n")
+    lines, problems = st.sweep_table(str(tmp_path), "b", ["i_vrp"])
+    assert problems == [] and lines[2] == "| tt | -2.299e-06 |"
+    lines, problems = st.sweep_table(str(tmp_path), "b", ["junk"])
+    assert problems
+
+
 def test_table_missing_figure_fails(tmp_path):
     make_run(tmp_path, "b", "tt", "a = 1\n")
     lines, problems = st.sweep_table(str(tmp_path), "b", ["a", "b"])
@@ -197,6 +206,22 @@ def test_table_missing_figure_fails(tmp_path):
 def test_table_garbled_value_fails(tmp_path):
     make_run(tmp_path, "b", "tt", "a = nan\n")
     assert st.main([str(tmp_path), "b", "--figures", "a"]) != 0
+
+
+def test_table_signed_error_both_signs(tmp_path):
+    """err_signed_pct = 100 (mean_y - gain_nom mean_ratio): +1.0 and -0.5 %FS come back with their signs."""
+    make_run(tmp_path, "b", "tt_a", "", "mean_y = 0.36\ngain_nom = 25\nmean_ratio = 0.014\n")
+    make_run(tmp_path, "b", "tt_b", "", "mean_y = -0.355\ngain_nom = 25\nmean_ratio = -0.014\n")
+    lines, problems = st.sweep_table(str(tmp_path), "b", ["mean_y"], signed=True)
+    assert problems == []
+    assert lines[2].endswith("| +1.000 |")
+    assert lines[3].endswith("| -0.500 |")
+
+
+def test_table_signed_error_missing_input_fails(tmp_path):
+    make_run(tmp_path, "b", "tt", "", "mean_y = 0.36\n")
+    lines, problems = st.sweep_table(str(tmp_path), "b", ["mean_y"], signed=True)
+    assert problems and "MISSING" in lines[2]
 
 
 def test_table_no_runs_fails(tmp_path):

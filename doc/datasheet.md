@@ -101,7 +101,22 @@ From the architecture's formula (A = 1.4 V, d = 92 mV, 10 fF a code step), the c
 -3 dBFS of the loop's range, its G and the level of a 4 g peak. Made by `python3 doc/gain_table.py` (arithmetic,
 not a simulation):
 
-GAIN_TABLE
+K = 2A/d - 1 = 29.43 (A = 1.4 V, d = 92 mV), LSB = 10 fF
+
+| C0 (fF) | code GAIN[2:0] | Cg (fF) | G | 4 g peak (dBFS) |
+|---|---|---|---|---|
+| 320 | 5 (101) | 50 | 25.5 | -2.9 |
+| 325 | 5 (101) | 50 | 25.5 | -3.0 |
+| 330 | 4 (100) | 40 | 26.3 | -2.9 |
+| 335 | 4 (100) | 40 | 26.3 | -3.0 |
+| 340 | 3 (011) | 30 | 27.0 | -2.9 |
+| 345 | 3 (011) | 30 | 27.1 | -3.0 |
+| 350 | 2 (010) | 20 | 27.8 | -2.9 |
+| 355 | 2 (010) | 20 | 27.9 | -3.0 |
+| 360 | 1 (001) | 10 | 28.6 | -2.9 |
+| 365 | 1 (001) | 10 | 28.6 | -3.0 |
+| 370 | 0 (000) | 0 | 29.4 | -2.9 |
+| 375 | 0 (000) | 0 | 29.4 | -3.0 |
 
 The gain arrays stay on the summing node whatever the code (the code only chooses which bottom plates are driven),
 so the summing node's capacitance, and the first integrator's feedback factor, do not move with the code.
@@ -113,16 +128,63 @@ moves with the MIM corner. The gain array's unit and bits were measured at each 
 `cap_bin3` (`benches/sweep_gainarray.sp`, `make gain-spread`; schematic, the kit's MIM model at cap nominal, high
 (ss_cold) and low (ff_hot)):
 
-GAIN_SPREAD_UNITS
+| corner (MIM) | unit (bit 0) | bit 1 | bit 2 | unit / 10 fF |
+|---|---|---|---|---|
+| tt (nominal) | 9.99 fF | 19.98 fF | 39.96 fF | 0.999 |
+| ss_cold (cap high) | 12.11 fF | 24.21 fF | 48.43 fF | 1.211 |
+| ff_hot (cap low) | 8.15 fF | 16.30 fF | 32.61 fF | 0.815 |
+
+The unit moves by +21 % and -18.5 % (area and edge spread together on a 2.085 um square); the bits track it
+(one model, so no mismatch between bits is in these figures). Run 2026-12-22, `make gain-spread`, three AC runs
+of about a second.
 
 G of each code in use with that unit (`python3 doc/gain_table.py --units ...`), and the static error the change
 makes at 2 g against the nominal G that the static rows use:
 
-GAIN_SPREAD_TABLE
+| C0 (fF) | code | G nominal | G tt (9.99 fF unit) | G ss_cold (12.11 fF unit) | G ff_hot (8.15 fF unit) | error at 2 g, worst (%FS) |
+|---|---|---|---|---|---|---|
+| 320 | 5 | 25.46 | 25.46 (+0.01 %) | 24.75 (-2.77 %) | 26.11 (+2.56 %) | 0.99 |
+| 325 | 5 | 25.51 | 25.51 (+0.01 %) | 24.81 (-2.74 %) | 26.15 (+2.53 %) | 0.97 |
+| 330 | 4 | 26.25 | 26.26 (+0.01 %) | 25.67 (-2.23 %) | 26.79 (+2.04 %) | 0.80 |
+| 335 | 4 | 26.30 | 26.30 (+0.01 %) | 25.72 (-2.20 %) | 26.82 (+2.01 %) | 0.78 |
+| 340 | 3 | 27.05 | 27.05 (+0.01 %) | 26.59 (-1.68 %) | 27.46 (+1.52 %) | 0.60 |
+| 345 | 3 | 27.08 | 27.08 (+0.01 %) | 26.63 (-1.66 %) | 27.49 (+1.50 %) | 0.59 |
+| 350 | 2 | 27.84 | 27.85 (+0.01 %) | 27.53 (-1.13 %) | 28.12 (+1.01 %) | 0.40 |
+| 355 | 2 | 27.86 | 27.87 (+0.01 %) | 27.55 (-1.11 %) | 28.14 (+1.00 %) | 0.39 |
+| 360 | 1 | 28.64 | 28.64 (+0.00 %) | 28.48 (-0.57 %) | 28.78 (+0.50 %) | 0.20 |
+| 365 | 1 | 28.65 | 28.65 (+0.00 %) | 28.49 (-0.56 %) | 28.79 (+0.50 %) | 0.20 |
+| 370 | 0 | 29.43 | 29.43 (+0.00 %) | 29.43 (+0.00 %) | 29.43 (+0.00 %) | 0.00 |
+| 375 | 0 | 29.43 | 29.43 (+0.00 %) | 29.43 (+0.00 %) | 29.43 (+0.00 %) | 0.00 |
+
+**G spread: -2.8 % to +2.6 % for code 5 (C0 = 320-325 fF), shrinking with the code to 0 for code 0 (C0 >= 370 fF,
+no gain capacitor driven).** At 2 g that is at most 0.99 %FS of static error, inside the 1.0 %FS that the static
+budget gives it (architecture section 6), and it scales with the signal: at a 4 g peak, 2.8 % of G is 0.25 dB of
+level. The static rows of the sign-off use the nominal G, so this spread is part of their measured error at
+ss_cold and ff_hot (the last CI run's 0.90 / 0.92 %FS at ss_cold, where G is 2.8 % low).
 
 ## 6. Sensors and pads across the range (transistors)
 
-SENSORS_SECTION
+The static +-2 g run of the whole modulator (benches/static.sp's deck and estimator: 400 samples from reset and
+mechanical equilibrium, sinc^2-weighted mean over samples 41-400 against G x/d0 over the same samples) at the two
+ends of the sensor range, each with its own gain code, and with pads of 0.3 and 0.7 pF on SM, SP and SN. The
+replica on XN stays at its nominal (C0 = 320 fF, 0.5 pF pads), which is the point: a sensor and pad away from it
+turn the summing nodes' common-mode charge into a differential one (review R4). Transistors at tt (int1 extracted,
+the rest schematic), no mismatch; `make sensors` (8 runs, two at a time, 442-502 s of one core each; run
+2026-12-22 in the run folder `sweeps/runs/c320`, `c375`). err_signed_pct = 100 (mean_y - G mean_ratio):
+
+| C0, code | pad | -2 g error (%FS) | +2 g error (%FS) | offset (mean of the two) | gain error (half the difference) | summing-node common mode, min-max (V) |
+|---|---|---|---|---|---|---|
+| 320 fF, 5 | 0.3 pF | -1.13 | -1.16 | -1.15 | -0.01 | 0.844-0.924 |
+| 320 fF, 5 | 0.7 pF | +0.28 | +0.21 | +0.25 | -0.04 | 0.856-0.922 |
+| 375 fF, 0 | 0.3 pF | -0.92 | -1.00 | -0.96 | -0.04 | 0.837-0.924 |
+| 375 fF, 0 | 0.7 pF | +0.57 | +0.42 | +0.50 | -0.08 | 0.851-0.921 |
+
+All eight are within the 3 %FS of the static rows (worst 1.16 %FS, C0 = 320 fF with 0.3 pF pads, +2 g). The pad
+sets an offset of opposite signs at its two ends (-1.15 %FS at 0.3 pF, +0.25 to +0.50 %FS at 0.7 pF), the common-mode
+conversion of the replica's mismatch (R4), while the gain follows the code within 0.1 %FS at 2 g. For
+comparison the CI deck (C0 = 320 fF, 0.5 pF pads) gave 0.29 / 0.48 %FS at -2 / +2 g in the last clean-clone CI
+run (README). The full table, with the measured gain and x/d0 at time 0 (-0.01422 and -0.01215 at -2 g: the sensor's
+C0 of 320 and 375 fF reached the deck), is `make sensors`'s output (build/sweeps/sensors.txt).
 
 ## 7. Overload and recovery
 
@@ -130,19 +192,100 @@ OVERLOAD_SECTION
 
 ## 8. Leakage on SM
 
-LEAK_SECTION
+A leakage current I into SM (the summing node XP) is integrated by the first integrator whenever XP is its virtual
+ground: slots 1-7 of each sample, 875 ns (in the autozero slot 0 OTA1 itself holds XP and supplies it). Charge
+balance per sample, with the feedback charges of architecture section 2, gives
+
+    mean(y) = (2 Q_FF + d (C- - C+)) / (d Ctot) + 2 Q_leak / (d Ctot),   Ctot = C+ + C- + 2 Cg,   Q_leak = I x 875 ns
+
+so 1 %FS of static error is Q_leak = 0.005 d Ctot:
+
+| sensor | Ctot | Q_leak for 1 %FS | I for 1 %FS (875 ns a sample) | I for 1 %FS (whole 1 us, bound) |
+|---|---|---|---|---|
+| C0 = 320 fF, code 5 | 740 fF | 0.340 fC | 0.39 nA | 0.34 nA |
+| C0 = 375 fF, code 0 | 750 fF | 0.345 fC | 0.39 nA | 0.35 nA |
+
+It is an offset (the same at every acceleration), independent of temperature as a bound; what grows with
+temperature is the leakage itself (junctions of the pad's protection and of the sensor at 125 C). Only the
+difference between the leakage on SM and that on the replica node XN counts, since the first integrator is
+differential; an external leak on SM is all difference. **Bound: at most 0.35 nA net into or out of SM at 125 C
+for 1 %FS** (0.1 nA keeps it within the 0.3 %FS that the static budget leaves for leakage and window together).
+
+LEAK_RUN
 
 ## 9. Reference impedance
 
-REF_SECTION
+The references deliver charge to the electrodes and gain arrays each sample. A source impedance R with the
+decoupling C_dec moves a reference in two ways:
+
+1. DC: the average current I through R shifts the reference by I R. What matters is d = VRP - VFP (and
+   VFN - VRN), 92 mV: G ~ (2A/d - 1), so dG/G = -(2A/d)/(2A/d - 1) x dd/d ~ -dd/d, and the static error at
+   2 g (G x/d0 ~ 0.36) is 0.36 x dd/d in full scale: 0.39 %FS per mV off d. A, 1.4 V, is 15 times less sensitive.
+2. Dynamic: each P1 edge draws (C_pad + C0) x 1.4 V ~ 1.2 pC from VRP and from VRN, a droop of 1.2 pC / C_dec
+   (1.2 mV on 1 nF) that recovers with tau = R C_dec. The electrode's feedback step in P2 starts from what is left
+   of it 500 ns later (P1 and D), so the step d is off by 1.2 mV x exp(-500 ns / (R C_dec)).
+
+REF_NUMBERS
 
 ## 10. Dynamic performance (model)
 
-TONE_SECTION
+**4 g peak (the specification's point).** The model bench (`signoff sim signoff/nyacap.toml model --corner C`,
+run 2026-12-22 in `sweeps/runs/model` by `make model-params`: block decks on the extracted int1 and schematic
+cells, then 65,536 samples of a 9-cycle tone, 137.33 Hz, after 4,096, Hann window, 6 kHz band, noise on, seed 1;
+71 s for the three corners):
+
+| corner | SNDR | THD | limit | |
+|---|---|---|---|---|
+| tt | 54.55 dB | -64.98 dBc | SNDR >= 54 dB, THD <= -56 dBc | met |
+| ss_cold | 48.89 dB | -59.61 dBc | | SNDR **missed** by 5.1 dB (THD met) |
+| ff_hot | not measured | not measured | | the model bench's quantizer deck decides against its input at ff_hot, so no parameters |
+
+The noise in the model is an estimate from .noise at fixed switch states (ngspice has no periodic noise analysis)
+plus kT/C; at ss_cold its OTA1 part is counted with its 1/f noise below the autozero's corner, which the autozero
+removes, so that figure is pessimistic (doc/design_notes.md, real-number model, item 2). The stretch row (60 dB)
+is not met at any corner. See `doc/spectrum_4g.png`.
+
+**Tone at -2 dBFS of the loop's range (overload margin).** `make tone-2dbfs` (nyameas/sweep_model.py): the peak
+acceleration that puts G x/d0 at -2 dBFS with the corner's own G (its gain-array unit from the block decks), the
+same tone and window, with the model's noise off (quantization together with the model's circuit non-idealities:
+leak, settling, swing, comparator offset) and on; the budget asks >= 75 dB and <= -66 dBc with noise off
+(architecture section 6). Run 2026-12-22, 75 s for the two corners that have parameters:
+
+| corner | G | peak | SNDR, noise off | THD, noise off | SNDR, noise on | THD, noise on |
+|---|---|---|---|---|---|---|
+| tt | 25.46 | 4.44 g | 76.5 dB (meets 75) | -89.1 dBc (meets -66) | 55.4 dB | -65.8 dBc |
+| ss_cold | 24.75 | 4.56 g | **74.7 dB (misses 75 by 0.3 dB)** | -87.3 dBc (meets -66) | 50.1 dB | -60.8 dBc |
+| ff_hot | not measured | | | | | |
+
+At -2 dBFS the loop is stable at both corners and its distortion stays below -87 dBc; the noise-off figure at
+ss_cold falls 0.3 dB short of the 75 dB budget; its cause is not established (the block decks give the integrators'
+swing as 1.31 V at ss_cold against 1.55 V at tt, one candidate not yet tested). With noise on, THD reads the noise floor in its 27 bins, so it is no distortion figure.
 
 ## 11. Power by block (transistors)
 
-POWER_SECTION
+The whole circuit at tt (1.8 V, 27 C), 0 g, 50 us from reset, each average over 5-50 us (the power bench's run),
+with ngspice's `.probe` current on each block's VDD pin (`make power-blocks`: benches/sweep_power_blocks.py writes
+the deck from spice/nyacap.sp, flattened one level, since `.probe` reaches only the deck's top level). Transistors,
+int1 extracted, the rest schematic; run 2026-12-22, 51 s of one core:
+
+| block | supply current | power |
+|---|---|---|
+| first integrator int1 (OTA1, its CMFB, Cf1 and switches) | 98.4 uA | 177.1 uW |
+| second integrator int2 (OTA2, its CMFB) | 98.3 uA | 177.0 uW |
+| IBIAS (10 uA from the supply into the pin) | 10.0 uA | 18.0 uW |
+| clock generator | 0.98 uA | 1.76 uW |
+| sequencer (kit-cell boundary buffers; its event-driven core draws nothing in this run) | 0.14 uA | 0.26 uW |
+| quantizer (StrongARM, latch) | 0.12 uA | 0.21 uW |
+| bias block (its VDD pin; the 10 uA enters through IBIAS) | 0 | 0 |
+| front end (gain-code inverters, static) | < 0.001 uA | 0.001 uW |
+| VRP (2.30 uA delivered) | | 3.68 uW |
+| VRN (2.30 uA sunk) | | 0.46 uW |
+| VFP, VFN, VCM | 41 nA, 38 nA, 2 nA | 0.07 uW |
+| **total** | 208 uA from VDD | **378 uW** |
+
+The blocks' sum, 198 uA, and IBIAS's 10 uA make the supply pin's 208 uA. The total agrees with the power row of
+the last clean-clone CI run (0.378 mW, README). Not in this figure: the sequencer's logic core (event-driven in
+every whole-circuit run; on kit cells it adds its switching power), and the decimation filter (not part of the IP).
 
 ## 12. Plots
 
@@ -152,16 +295,54 @@ POWER_SECTION
   where given; `make plots`).
 - Layout of the drawn first integrator: [doc/int1_layout.png](int1_layout.png).
 
-PLOTS_SECTION
+Each PNG is generated by its script in `doc/plots/` (its header says what it reads); `make plots` runs them.
+The committed plots come from the run of 2026-12-22 (run folder `sweeps/runs/`): the loop gain from the int1_ac
+bench with the extracted int1 at tt (AZ: unity-gain frequency 31.3 MHz, phase margin 76.3 deg; P1 83.1 deg, P2
+82.4 deg, as the int1_ac row prints); the spectrum and the static transfer from the model with the tt parameters
+of the model bench (SNDR 54.55 dB, THD -64.98 dBc at 4 g; static error of the model, noise off, within 0.08 %FS
+of G x/d0 over -4..4 g). TRANSFER_POINTS
+
+![OTA1 loop gain](int1_loop_gain.png)
+![Spectrum at 4 g (model)](spectrum_4g.png)
+![Static transfer](static_transfer.png)
+![First integrator layout](int1_layout.png)
 
 ## 13. Rows at every corner
 
-The table below is made by `python3 doc/rows_table.py --run "LABEL"` from signoff's `values.csv` of a run
-(`build/signoff/nyacap/spec/values.csv` and `build/signoff/int1/spec/values.csv` after `make test`) and the
-limits files. **It is to be filled from the final CI run**; until then it holds the generator's output from the
-run named in its first line, which is not a CI run.
+The table below is made by `python3 doc/rows_table.py --run "LABEL" --config signoff/nyacap.toml` from
+signoff's `values.csv` of a run (by default `build/signoff/nyacap/spec/values.csv` and
+`build/signoff/int1/spec/values.csv` after `make test`, with their limits files) and the limits files.
 
-ROWS_SECTION
+**To be filled from the final CI run.** Until then it holds the generator's output from the run named in its first
+line, which is **not a CI run**: the block benches of the nyacap configuration at the three corners. The model's
+rows are not in it (that run's ff_hot corner gave no value, so signoff wrote none; section 10 has the tt and
+ss_cold figures), nor the whole-circuit rows (static, power; the paragraph after the table has the last CI run's figures).
+
+<!-- rows table: generated by doc/rows_table.py; replace with its output on the final CI run's values.csv -->
+Rows at every corner, from signoff sim signoff/nyacap.toml int1_ac int1_step int2_ac cm_ac --corner tt,ss_cold,ff_hot (2026-12-22, run folder sweeps/runs/blocks, 94 s; not a CI run; block rows of the nyacap configuration only).
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| nyacap:function_tt | <= 3 %FS | not run | - | - | - |
+| nyacap:function_corners | <= 3 %FS | not run | not run | not run | - |
+| nyacap:static_mismatch | <= 3 %FS | not run | not run | not run | - |
+| nyacap:power_tt | <= 1.3 mW | not run | - | - | - |
+| nyacap:int1_pm | >= 60 deg | 76.27 (meets, worst of 3) | 67.23 (meets, worst of 3) | 77.5 (meets, worst of 3) | schematic |
+| nyacap:int1_settle | <= 400 ns | 55.5 (meets, worst of 3) | 50.36 (meets, worst of 3) | 64.25 (meets, worst of 3) | schematic |
+| nyacap:int2_pm | >= 45 deg | 70.9 (meets, worst of 2) | 69.03 (meets, worst of 2) | 69.96 (meets, worst of 2) | schematic |
+| nyacap:cm_pm | >= 45 deg | 69.48 (meets, worst of 4) | 73.58 (meets, worst of 4) | 71.08 (meets, worst of 4) | schematic |
+| nyacap:sndr | >= 54 dB | not run | not run | not run | - |
+| nyacap:thd | <= -56 dBc | not run | not run | not run | - |
+| nyacap:sndr_stretch | >= 60 dB (stretch) | not run | not run | not run | - |
+| nyacap:model_agreement | <= 2 %FS | not run | not run | not run | - |
+| nyacap:logic_bench | <= 0 count | not run | - | - | - |
+| nyacap:logic_reset | <= 0 count | not run | - | - | - |
+| nyacap:logic_routed | <= 0 count | not run | - | - | - |
+| nyacap:logic_setup | >= 0 ns | not run | - | - | - |
+| nyacap:logic_hold | >= 0 ns | not run | - | - | - |
+
+Source: signoff's netlist column. Simulated from the extracted layout in every bench that instantiates them: int1 (signoff/nyacap.toml); every other cell from its schematic.
+<!-- end of rows table -->
 
 The last clean-clone CI run on record (README, 2026-12-22, commit "Review of the drawn-integrator change"; its
 values.csv is not on this machine, so the generator was not run on it) gave: power 0.378 mW at tt; static error
@@ -171,4 +352,10 @@ common-mode PM >= 69.5 deg (all transistors, int1 extracted, the rest schematic)
 
 ## 14. Open items that a user should know
 
-OPEN_SECTION
+- The model's SNDR at 4 g is met at tt but not at ss_cold in the model's present noise estimate, and the model
+  is not measured at ff_hot (the quantizer's block deck decides against its input there); see section 10 and
+  signoff/pending.
+- The quantizer's resolution after a full-scale sample at ss_cold, the reset level of XP at the corners, and
+  SN's P2 step at the crossing corner ff, 1.62 V, 125 C stand in signoff/pending.
+- The static rows use the nominal G of the code; the gain spread of section 5 and the common-mode conversion of
+  section 6 (pads and sensor away from the replica's nominal) add to them untrimmed.
