@@ -78,7 +78,8 @@ def main(argv=None):
     ax1.legend(fontsize=8)
     ax1.grid(True, which="both", lw=0.3)
     ax2.grid(True, which="both", lw=0.3)
-    ax1.set_title(f"OTA1 loop gain ({a.label}; run {os.path.normpath(a.run_dir)})", fontsize=8)
+    short = "/".join(os.path.normpath(a.run_dir).split(os.sep)[-5:])
+    ax1.set_title(f"OTA1 loop gain ({a.label}; run .../{short})", fontsize=8)
     fig.tight_layout()
     fig.savefig(a.out, dpi=90)
     for (name, *_), (ugf, pm) in zip(curves, marks):

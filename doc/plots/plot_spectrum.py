@@ -53,7 +53,7 @@ def main(argv=None):
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=8, loc="lower right")
     ax.set_title(f"Model, 4 g peak at {CYCLES * FS / N:.2f} Hz, {N} samples: SNDR {res['sndr_db']:.1f} dB, "
-                 f"THD {res['thd_dbc']:.1f} dBc\nparameters {os.path.normpath(a.params)}", fontsize=8)
+                 f"THD {res['thd_dbc']:.1f} dBc\nparameters .../{'/'.join(os.path.normpath(a.params).split(os.sep)[-6:])}", fontsize=8)
     fig.tight_layout()
     fig.savefig(a.out, dpi=90)
     print(f"sndr_db = {res['sndr_db']:.2f}")

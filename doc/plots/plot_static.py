@@ -83,7 +83,7 @@ def main(argv=None):
     ax1.grid(True, lw=0.3)
     ax2.grid(True, lw=0.3)
     ax1.legend(fontsize=8)
-    ax1.set_title(f"Static transfer, G = {g:.2f}; model parameters {os.path.normpath(a.params)}", fontsize=8)
+    ax1.set_title(f"Static transfer, G = {g:.2f}; model parameters .../{'/'.join(os.path.normpath(a.params).split(os.sep)[-6:])}", fontsize=8)
     fig.tight_layout()
     fig.savefig(a.out, dpi=90)
     for acc, my, gr in model:

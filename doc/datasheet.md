@@ -188,7 +188,27 @@ C0 of 320 and 375 fF reached the deck), is `make sensors`'s output (build/sweeps
 
 ## 7. Overload and recovery
 
-OVERLOAD_SECTION
+`make overload` on transistors (benches/sweep_overload.sp: the CI sensor and fixture, C0 = 320 fF, code 5, 0.5 pF
+pads, tt; int1 extracted, the rest schematic): 6 g from reset and mechanical equilibrium, then a 0.5 us ramp to
+2 g at 300.5 us, 703.6 us in all; nyameas/sweep_overload.py reads the bitstream as the static bench does. Run
+2026-12-22, 777 s of one core, 1,221,489 iterations, no slot error:
+
+| figure | transistors (tt) | model (tt parameters, `make overload-model`) |
+|---|---|---|
+| input at 6 g, G x/d0 (samples 41-300) | 1.075 of full scale | 0.976 |
+| bitstream mean at 6 g | 1.000 (every bit 1: the loop is overloaded) | 0.915 |
+| x1 peak, differential (first integrator) | 1.28 V (outputs 0.26 to 1.54 V) | - |
+| x2 peak, differential (second integrator) | 1.80 V | - |
+| samples after the step until every later 100-sample running mean (triangular weights) is within 3 %FS of G x/d0 | **67** | 68 |
+| error at 2 g, sinc^2 mean over the last 360 samples | 0.54 %FS | 1.36 %FS |
+
+At 6 g the input is beyond the loop's range and the bitstream saturates at all ones. x1 stays below OTA1's
+differential swing of 1.55 V (the model's DC block deck at tt), so the first integrator does not clip, though its
+outputs come within 0.26 V of each rail; x2 reaches 1.80 V, beyond OTA2's 1.55 V, so the second integrator
+saturates. After the step to 2 g the loop is back within 3 %FS in 67 samples (67 us), and its static error at
+2 g afterwards, 0.54 %FS, is of the size of the static rows' (0.48 %FS at +2 g in the last CI run). The model's
+input at 6 g is lower than the transistors' (0.976 against 1.075: its sensor starts at rest, the circuit's at
+its 6 g equilibrium), so the model is not overloaded there to the same degree; it agrees on the recovery time.
 
 ## 8. Leakage on SM
 
@@ -225,7 +245,26 @@ decoupling C_dec moves a reference in two ways:
    (1.2 mV on 1 nF) that recovers with tau = R C_dec. The electrode's feedback step in P2 starts from what is left
    of it 500 ns later (P1 and D), so the step d is off by 1.2 mV x exp(-500 ns / (R C_dec)).
 
-REF_NUMBERS
+The average currents come from the power-by-block run (section 11): VRP delivers 2.30 uA, VRN sinks 2.30 uA,
+VFP and VFN carry 41 and 38 nA. So d loses R x 2.26 uA on each side, and with 1 nF of decoupling and
+(0.5 pF pad + 0.34 pF sensor) x 1.4 V = 1.2 pC drawn at each P1 edge, the part of the droop left at the end of P2
+(875 ns after it) adds 1.2 mV x exp(-875 ns / (R x 1 nF)):
+
+| R (each reference) | DC shift of d | droop left at the end of P2 | d off by | G off by | static error at 2 g |
+|---|---|---|---|---|---|
+| 50 ohm (the benches) | 0.113 mV | 0 | 0.113 mV | 0.12 % | 0.04 %FS |
+| 100 ohm | 0.226 mV | 0.0002 mV | 0.226 mV | 0.25 % | 0.09 %FS |
+| 150 ohm | 0.339 mV | 0.003 mV | 0.342 mV | 0.37 % | 0.13 %FS |
+| 200 ohm | 0.452 mV | 0.015 mV | 0.466 mV | 0.51 % | 0.18 %FS |
+| 400 ohm | 0.903 mV | 0.132 mV | 1.035 mV | 1.13 % | 0.40 %FS |
+
+(Arithmetic from the measured currents; the error is a gain error, so it is 0.8 % of G at a 4 g peak for 300 ohm.)
+**Bound: each of VRP, VRN, VFP, VFN at most 200 ohm with at least 1 nF decoupling for 0.2 %FS at 2 g (the static
+budget's share); the benches use 50 ohm.** What matters is the impedance seen at the IP's pins, including any
+on-board or on-chip routing, and VRP and VFP (VRN and VFN) should come from sources that track each other, since d
+is their difference.
+
+REF_RUN
 
 ## 10. Dynamic performance (model)
 

@@ -658,3 +658,59 @@ by block runs on the extracted int1 and schematic cells).
 4. Planted fault cd2_uncrossed_model (Cd2 uncrossed, tests/faults/cd2_uncrossed.patch) on a patched copy, model at
    tt: the sign check gives a_d = -1.999, and sndr falls to 39.29 dB (thd -55.5 dBc): caught by spec:sndr. Not yet
    run at ss_cold and ff_hot.
+
+## Datasheet sweeps (doc/datasheet.md, benches/sweeps.toml, make sensors / overload / tone-2dbfs / leak / refimp / power-blocks / gain-spread / plots)
+
+Built: the datasheet; the fixture's sensor C0, pad, acceleration step (benches/nyacap_sensor.va: accel2_g and
+t_step_us, a 0.5 us ramp on $abstime; t_step_us = 0 leaves the acceleration constant) and reference source
+impedance as .params of benches/modulator_bench.sp, with the values every CI deck simulated before; the sweep
+configuration benches/sweeps.toml (outside signoff/, not run by CI) and its make targets; nyameas/sweep_overload.py,
+sweep_table.py, sweep_model.py with tests; the generators doc/rows_table.py, doc/gain_table.py and doc/plots/*.
+Runs of 2026-12-22 on this machine (outputs in the run folder `sweeps/`, not committed), all at one thread each,
+at most two at a time:
+
+| target | what ran | run time | result |
+|---|---|---|---|
+| sensors | static +-2 g, tt, C0 320 fF (code 5) and 375 fF (code 0), pads 0.3 and 0.7 pF; 8 runs | 442-502 s each | all within 3 %FS, worst 1.16 %FS (320 fF, 0.3 pF, +2 g); the pad sets an offset of -1.15 / +0.25..0.50 %FS at 0.3 / 0.7 pF |
+| gain-spread | cap_bin3 AC at tt, ss_cold, ff_hot | 1 s | unit 9.99 / 12.11 / 8.15 fF: G of code 5 -2.8 / +2.6 %, <= 0.99 %FS at 2 g |
+| power-blocks | power bench's run with .probe on each block's VDD | 51 s | int1 177.1, int2 177.0, IBIAS 18.0, clkgen 1.8 uW ...; total 378 uW |
+| model-params | model bench at the three corners | 71 s | SNDR 54.55 / 48.89 dB at tt / ss_cold; ff_hot not measured (quantizer deck) |
+| tone-2dbfs | model, -2 dBFS tone, noise off and on | 75 s | noise off 76.5 dB (tt), 74.7 dB (ss_cold, misses 75 by 0.3 dB); THD <= -87 dBc |
+| plots | int1_ac with the writing block (tt); model 4 g tone and static transfer | 27 s | AZ PM 76.3 deg at 31.3 MHz |
+| overload | transistors, tt, 6 g then 2 g, 703.6 us | 777 s | mean 1.000 at 6 g (G x/d0 1.075), x1 peak 1.28 V, x2 1.80 V; back within 3 %FS 67 samples after the step; 0.54 %FS at 2 g |
+| overload-model | model, tt parameters, 6 g then 2 g | 1 s | mean 0.915 at 6 g (G x/d0 0.976), back within 3 %FS 68 samples after the step |
+| leak | static +2 g at ff_hot without and with 0.39 nA into SM | LEAK_TIME | LEAK_RESULT |
+| refimp | static +-2 g at tt with 50 and 400 ohm references | REF_TIME | REF_RESULT |
+
+1. A fixture parameter changed a CI deck's figures. With `.param sen_c0 = 320f` passed to the sensor's c0, 26 us
+   of the speed deck at tt took 44,449 iterations against 44,349 for the deck before the change, and xcm_min_v
+   read 0.8545 V against 0.8433 V (operating point identical). Cause, found by taking the parameters back one at
+   a time in a scratch copy (runs speed_a..speed_e): only c0 = {sen_c0} mattered, and with `320e-15` written in
+   place of `320f` the deck gives the old figures to the last digit (44,349 iterations, 0.843299 V): numparam's
+   value of "320f" is not the same double as the model's 320e-15, and one unit in the last place changes the
+   whole-circuit run's step sequence. Fix: the default is written 320e-15 (a comment says why). The sensor sweep's
+   eight runs were made before the fix (their C0 = 320 fF runs carry that last-place difference; their pads are
+   not the CI's anyway); the sweeps started after it (leak, refimp) use the fixed fixture.
+2. ngspice's `.probe i(INSTANCE,PIN)` reaches only instances at a deck's top level: in a test deck,
+   `.probe i(xo.xa,vdd)` on an instance inside a subcircuit added no vector and no message. Power by block
+   therefore runs a deck generated from spice/nyacap.sp with the IP's top level flattened one level
+   (benches/sweep_power_blocks.py), not a hand copy of its instance list.
+3. The first power-by-block table read no reference current: ngspice prints a meas as "name = value from= ...
+   to= ...", which the table's "name = number" pattern refused; the run itself was sound. Fix: the pattern takes
+   a meas line too (a test holds it).
+4. The gain-array deck was refused by signoff at its first run ("never uses {vdd}"): its top-plate source was a
+   fixed 0.9 V. Fix: {vdd/2}.
+5. The model bench exits 1 at ff_hot (the quantizer's block deck, real-number model item 1), so the first
+   model-params target stopped every target after it. Fix: a corner without parameters is printed as not
+   measured and makes the target fail at its end, after the other corners.
+6. The rows table first keyed rows by name alone; int1_pm is a row of both limits files, so the int1
+   configuration's figures would have been mixed into the nyacap row. Fix: rows are CONFIG:ROW, each values file
+   read with its own limits file. signoff's netlist column says "schematic" for every figure of the kind-models
+   configuration, though int1 is extracted there (its run.sp holds Magic's device names); the table's note says so.
+7. Two of the first overload-measurement tests were wrong, not the code: the recovery window is triangular, so a
+   window that only touches the overload's last samples still passes (the known answer is 11 samples, worked out
+   in the test), and the last sample of a run was dropped; the measurement now takes every p2 edge whose sample
+   lies inside the data.
+8. -2 dBFS tone with noise off at ss_cold: 74.7 dB against the 75 dB budget (architecture section 6). Cause not
+   established; no limit changed. Not yet tried: the same run with the tt swing, to see whether the integrators'
+   swing (1.31 V at ss_cold) is the cause.
