@@ -173,9 +173,9 @@ sensors: all
 	  > $(SWEEPS)/sensors.sim.txt 2>&1; rc1=$$?; \
 	$(SWEEP_SIM) sweep_c375 --corner tt --samples 0 --at accel_g=-2,2 --at pad_c=0.3p,0.7p --at sen_c0=375f \
 	  --at code0=0 --at code2=0 -j 2 --out $(SWEEPS)/runs/c375 >> $(SWEEPS)/sensors.sim.txt 2>&1; rc2=$$?; \
-	{ $(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/c320 sweep_c320 --figures $(STATIC_FIG) --signed --title "C0 = 320 fF, code 5"; t1=$$?; echo; \
+	( $(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/c320 sweep_c320 --figures $(STATIC_FIG) --signed --title "C0 = 320 fF, code 5"; t1=$$?; echo; \
 	  $(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/c375 sweep_c375 --figures $(STATIC_FIG) --signed --title "C0 = 375 fF, code 0"; t2=$$?; \
-	  exit $$((t1 | t2)); } > $(SWEEPS)/sensors.txt; trc=$$?; cat $(SWEEPS)/sensors.txt; \
+	  exit $$((t1 | t2)) ) > $(SWEEPS)/sensors.txt; trc=$$?; cat $(SWEEPS)/sensors.txt; \
 	test $$rc1 -eq 0 -a $$rc2 -eq 0 -a $$trc -eq 0
 
 # Overload at 6 g from reset (~300 samples), then a step to 2 g (~400 samples), on transistors at tt.

@@ -78,13 +78,16 @@ gates (netlists: `spice/frontend.sp`, `cells/int1.sch`, `cells/cmfb_sc.sch`, `sp
 Off, a PMOS gate sits at VDD: Vsg = VRP - VDD = -20 mV at 1.62 V, so the PMOS switches are off down to the lowest
 supply only if **VRP <= VDD**; an NMOS gate at 0 V has Vgs <= -0.2 V.
 
-**Level shifter: none.** Every reference switch is a single device of the right polarity, and at the lowest
-supply (1.62 V) the least gate overdrive drive is Vgs = 1.33 V (NMOS to VFN), against a threshold of about
-0.5-0.6 V at ss, -40 C. The switch resistance is a few kohm at most at ss_cold, and the electrode load (pad
-0.5 pF + sensor ~0.35 pF) settles with tau ~2 ns, far inside the 375 ns phase (frontend_check). No transmission
-gate and no level shifter are used on the reference switches.
+**Do the reference-sampling switches need a level shifter? No.** Every reference switch is a single device of
+the polarity that is fully on at its reference, driven by the clock generator's 0 / VDD gates; at the lowest
+supply (1.62 V) the least gate drive is Vgs = 1.33 V (NMOS to VFN) and the PMOS switches see Vsg >= 1.51 V.
+The front end's check (frontend_check, schematic, in the crossing-corner runs of doc/design_notes.md) reads the
+electrodes' 0.1 % settling at 8-20 ns after their edges, and 100 ns after the P2 edge they are within 68-176 ppm of
+the 92 mV step in every case run but one (1413 ppm at ff, 1.62 V, 125 C, an open item in signoff/pending). No transmission gate and no level shifter are used on the
+reference switches.
 
-Switches at the 0.9 V common mode (the reference switches' question does not arise here, since VCM is mid-rail):
+Switches at the 0.9 V common mode are transmission gates or single PMOS devices, all LVT, driven from the same
+0 / VDD gates (no level shifter either):
 
 | switch | device |
 |---|---|
@@ -93,7 +96,7 @@ Switches at the 0.9 V common mode (the reference switches' question does not ari
 | bleed capacitors (R13) to VCM and to XP / XN | PMOS LVT pfet_01v8_lvt 1/0.35 |
 | second-integrator sampling (Cs2 to OTA1's outputs) | transmission gate, LVT (nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 2/0.35) |
 | Cs2 bottom plates to VCM, int2 integration switches | PMOS LVT pfet_01v8_lvt 2/0.35 (Vsg = 0.9 V) |
-| int2 reset, SC CMFB switches | transmission gates, LVT |
+| int2 reset, SC CMFB switches | transmission gates (nfet_01v8_lvt 0.5-1/0.15 with pfet_01v8_lvt 1/0.35) and PMOS LVT to VCM |
 
 ## 5. Gain code
 
