@@ -234,7 +234,17 @@ difference between the leakage on SM and that on the replica node XN counts, sin
 differential; an external leak on SM is all difference. **Bound: at most 0.35 nA net into or out of SM at 125 C
 for 1 %FS** (0.1 nA keeps it within the 0.3 %FS that the static budget leaves for leakage and window together).
 
-LEAK_RUN
+**Checked on transistors** (`make leak`: benches/sweep_leak.sp, the static deck with a bench current source into
+SM; ff_hot, 1.98 V, 125 C, +2 g, C0 = 320 fF, code 5; int1 extracted, the rest schematic; run 2026-12-22, 2 runs
+side by side, 505-517 s):
+
+| current into SM | static error at +2 g, with its sign |
+|---|---|
+| 0 | +0.800 %FS (the last CI run's function_corners figure at ff_hot, +2 g, to the digit) |
+| 0.39 nA | +1.808 %FS |
+
+The 0.39 nA moves the mean by +1.008 %FS, as the analysis gives for 1 %FS (a current into SM raises the mean).
+The IP's own junctions on XP are in both runs.
 
 ## 9. Reference impedance
 

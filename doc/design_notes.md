@@ -679,7 +679,7 @@ at most two at a time:
 | plots | int1_ac with the writing block (tt); model 4 g tone and static transfer | 27 s | AZ PM 76.3 deg at 31.3 MHz |
 | overload | transistors, tt, 6 g then 2 g, 703.6 us | 777 s | mean 1.000 at 6 g (G x/d0 1.075), x1 peak 1.28 V, x2 1.80 V; back within 3 %FS 67 samples after the step; 0.54 %FS at 2 g |
 | overload-model | model, tt parameters, 6 g then 2 g | 1 s | mean 0.915 at 6 g (G x/d0 0.976), back within 3 %FS 68 samples after the step |
-| leak | static +2 g at ff_hot without and with 0.39 nA into SM | LEAK_TIME | LEAK_RESULT |
+| leak | static +2 g at ff_hot without and with 0.39 nA into SM | 505-517 s | +0.800 and +1.808 %FS: 0.39 nA moves the mean by 1.008 %FS (analysis: 1 %FS); without it the figure equals the last CI run's ff_hot +2 g figure (0.80) |
 | refimp | static +-2 g at tt with 50 and 400 ohm references | REF_TIME | REF_RESULT |
 
 1. A fixture parameter changed a CI deck's figures. With `.param sen_c0 = 320f` passed to the sensor's c0, 26 us
