@@ -252,32 +252,45 @@ The references deliver charge to the electrodes and gain arrays each sample. A s
 decoupling C_dec moves a reference in two ways:
 
 1. DC: the average current I through R shifts the reference by I R. What matters is d = VRP - VFP (and
-   VFN - VRN), 92 mV: G ~ (2A/d - 1), so dG/G = -(2A/d)/(2A/d - 1) x dd/d ~ -dd/d, and the static error at
-   2 g (G x/d0 ~ 0.36) is 0.36 x dd/d in full scale: 0.39 %FS per mV off d. A, 1.4 V, is 15 times less sensitive.
+   VFN - VRN), 92 mV: with K = 2A/d - 1, dK/K = (2A/d)/(2A/d - 1) x (dA/A - dd/d), so a d that is smaller by dd
+   makes G larger by about dd/d; A, 1.4 V, is 15 times less sensitive. The static error at 2 g (G x/d0 ~ 0.36) is
+   0.36 x dG/G of full scale.
 2. Dynamic: each P1 edge draws (C_pad + C0) x 1.4 V ~ 1.2 pC from VRP and from VRN, a droop of 1.2 pC / C_dec
-   (1.2 mV on 1 nF) that recovers with tau = R C_dec. The electrode's feedback step in P2 starts from what is left
-   of it 500 ns later (P1 and D), so the step d is off by 1.2 mV x exp(-500 ns / (R C_dec)).
+   (1.2 mV on 1 nF) that recovers with tau = R C_dec. What the loop integrates over a sample ends at the end of P2,
+   875 ns after that edge, so the droop left then, 1.2 mV x exp(-875 ns / (R C_dec)), takes a further part of d.
 
 The average currents come from the power-by-block run (section 11): VRP delivers 2.30 uA, VRN sinks 2.30 uA,
-VFP and VFN carry 41 and 38 nA. So d loses R x 2.26 uA on each side, and with 1 nF of decoupling and
-(0.5 pF pad + 0.34 pF sensor) x 1.4 V = 1.2 pC drawn at each P1 edge, the part of the droop left at the end of P2
-(875 ns after it) adds 1.2 mV x exp(-875 ns / (R x 1 nF)):
+VFP and VFN carry 41 and 38 nA. So d loses R x 2.26 uA on each side and A loses 2 R x 2.30 uA; with 1 nF of
+decoupling (arithmetic from the measured currents):
 
-| R (each reference) | DC shift of d | droop left at the end of P2 | d off by | G off by | static error at 2 g |
-|---|---|---|---|---|---|
-| 50 ohm (the benches) | 0.113 mV | 0 | 0.113 mV | 0.12 % | 0.04 %FS |
-| 100 ohm | 0.226 mV | 0.0002 mV | 0.226 mV | 0.25 % | 0.09 %FS |
-| 150 ohm | 0.339 mV | 0.003 mV | 0.342 mV | 0.37 % | 0.13 %FS |
-| 200 ohm | 0.452 mV | 0.015 mV | 0.466 mV | 0.51 % | 0.18 %FS |
-| 400 ohm | 0.903 mV | 0.132 mV | 1.035 mV | 1.13 % | 0.40 %FS |
+| R (each reference) | d smaller by (DC + droop left) | A smaller by | G larger by | static error at 2 g |
+|---|---|---|---|---|
+| 50 ohm (the benches) | 0.113 mV | 0.23 mV | 0.11 % | 0.04 %FS |
+| 100 ohm | 0.226 mV | 0.46 mV | 0.22 % | 0.08 %FS |
+| 150 ohm | 0.342 mV | 0.69 mV | 0.34 % | 0.12 %FS |
+| 200 ohm | 0.466 mV | 0.92 mV | 0.46 % | 0.16 %FS |
+| 300 ohm | 0.741 mV | 1.38 mV | 0.74 % | 0.26 %FS |
+| 400 ohm | 1.035 mV | 1.84 mV | 1.04 % | 0.37 %FS |
 
-(Arithmetic from the measured currents; the error is a gain error, so it is 0.8 % of G at a 4 g peak for 300 ohm.)
+The error is a gain error: at a 4 g peak, 0.74 % of G (300 ohm) is 0.06 dB.
 **Bound: each of VRP, VRN, VFP, VFN at most 200 ohm with at least 1 nF decoupling for 0.2 %FS at 2 g (the static
 budget's share); the benches use 50 ohm.** What matters is the impedance seen at the IP's pins, including any
-on-board or on-chip routing, and VRP and VFP (VRN and VFN) should come from sources that track each other, since d
-is their difference.
+routing, and VRP and VFP (VRN and VFN) should come from sources that track each other, since d is their
+difference.
 
-REF_RUN
+**Checked on transistors** (`make refimp`: the static deck at tt, C0 = 320 fF, code 5, with all four references
+at 50 and at 400 ohm, 1 nF each; int1 extracted, the rest schematic; run 2026-12-22, 4 runs two at a time,
+441-461 s each):
+
+| R | error at -2 g | error at +2 g | gain error at 2 g (half the difference) |
+|---|---|---|---|
+| 50 ohm | -0.304 %FS | -0.480 %FS (the last CI run's function_tt figure at +2 g, 0.48) | |
+| 400 ohm | -0.371 %FS | -0.419 %FS | |
+| change | -0.067 | +0.061 | **+0.064 %FS** (G 0.18 % larger) |
+
+The run agrees with the analysis in sign (G grows) but the change is a sixth of the 0.37 %FS that the table gives
+at 400 ohm; why the analysis overestimates it is not established. The 200 ohm bound above rests on the analysis
+and is therefore conservative; it was not relaxed on the strength of one run.
 
 ## 10. Dynamic performance (model)
 
@@ -352,7 +365,8 @@ The committed plots come from the run of 2026-12-22 (run folder `sweeps/runs/`):
 bench with the extracted int1 at tt (AZ: unity-gain frequency 31.3 MHz, phase margin 76.3 deg; P1 83.1 deg, P2
 82.4 deg, as the int1_ac row prints); the spectrum and the static transfer from the model with the tt parameters
 of the model bench (SNDR 54.55 dB, THD -64.98 dBc at 4 g; static error of the model, noise off, within 0.08 %FS
-of G x/d0 over -4..4 g). TRANSFER_POINTS
+of G x/d0 over -4..4 g). The transfer plot's transistor points are the two 50 ohm runs of `make refimp` (the CI deck at +-2 g, tt:
+-0.30 and -0.48 %FS), plotted by `make plots STATIC_RUNS="..."`.
 
 ![OTA1 loop gain](int1_loop_gain.png)
 ![Spectrum at 4 g (model)](spectrum_4g.png)

@@ -680,7 +680,7 @@ at most two at a time:
 | overload | transistors, tt, 6 g then 2 g, 703.6 us | 777 s | mean 1.000 at 6 g (G x/d0 1.075), x1 peak 1.28 V, x2 1.80 V; back within 3 %FS 67 samples after the step; 0.54 %FS at 2 g |
 | overload-model | model, tt parameters, 6 g then 2 g | 1 s | mean 0.915 at 6 g (G x/d0 0.976), back within 3 %FS 68 samples after the step |
 | leak | static +2 g at ff_hot without and with 0.39 nA into SM | 505-517 s | +0.800 and +1.808 %FS: 0.39 nA moves the mean by 1.008 %FS (analysis: 1 %FS); without it the figure equals the last CI run's ff_hot +2 g figure (0.80) |
-| refimp | static +-2 g at tt with 50 and 400 ohm references | REF_TIME | REF_RESULT |
+| refimp | static +-2 g at tt with 50 and 400 ohm references | 441-461 s | 50 ohm: -0.304 / -0.480 %FS (+2 g equal to the CI figure); 400 ohm: -0.371 / -0.419: a gain error of +0.064 %FS at 2 g |
 
 1. A fixture parameter changed a CI deck's figures. With `.param sen_c0 = 320f` passed to the sensor's c0, 26 us
    of the speed deck at tt took 44,449 iterations against 44,349 for the deck before the change, and xcm_min_v
@@ -714,3 +714,7 @@ at most two at a time:
 8. -2 dBFS tone with noise off at ss_cold: 74.7 dB against the 75 dB budget (architecture section 6). Cause not
    established; no limit changed. Not yet tried: the same run with the tt swing, to see whether the integrators'
    swing (1.31 V at ss_cold) is the cause.
+9. The reference-impedance analysis first had the sign of G's change wrong (a smaller d makes 2A/d - 1, and G,
+   larger) and left out A's share; corrected before the run. The run (refimp) then gave the analysis's sign but a
+   sixth of its size at 400 ohm (0.064 against 0.37 %FS at 2 g). Cause of the difference not established; the
+   datasheet keeps the analysis's 200 ohm bound as a conservative one.
