@@ -10,6 +10,8 @@
 #   make seq        the sequencer's self-checking bench around the model and its reset test (Icarus)
 #   make flow       the sequencer through the stock OpenROAD flow (sky130hd), timed at slow and fast
 #   make model      the model bench at tt: block decks, then the real-number model's 65,536-sample tone (not CI)
+#   make sensors, overload, tone-2dbfs, power-blocks, gain-spread, plots: the datasheet's sweeps and
+#                   plots (benches/sweeps.toml, doc/plots/; not a sign-off; results in doc/datasheet.md)
 SHELL      := bash
 PDK_ROOT   ?= /opt/pdk
 PDK        ?= sky130A
@@ -20,6 +22,8 @@ HD_VLOG    := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG   ?= iverilog
 BUILD      := build
 comma      := ,
+empty      :=
+space      := $(empty) $(empty)
 
 SCHS       := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/cells/%.spice,$(SCHS))
@@ -29,7 +33,8 @@ SEQ_V      := $(BUILD)/rtl/nyacap_seq.v
 SEQ_VVP    := $(BUILD)/rtl/nyacap_seq.vvp
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists layout osdi rtl model-build model static speed seq-kit seq flow test unit pending signoff fault-check crossings clean
+.PHONY: all netlists layout osdi rtl model-build model static speed seq-kit seq flow test unit pending signoff fault-check crossings clean \
+        sensors overload overload-model model-params leak refimp tone-2dbfs power-blocks gain-spread plots
 all: netlists layout osdi rtl model-build
 
 # Leaf cells: the xschem schematics cells/NAME.sch are the source; xschem netlists them, one
@@ -164,6 +169,105 @@ crossings: all
 	benches/crossings_table.sh $(BUILD)/crossings "$(CROSS_BENCHES)" "$(subst $(comma), ,$(CROSS_CORNERS))" \
 	  > $(BUILD)/crossings.table.txt; trc=$$?; cat $(BUILD)/crossings.table.txt; \
 	test $$rc -eq 0 -a $$trc -eq 0
+
+# --- The datasheet's sweeps (doc/datasheet.md records their results, failures too). Each writes its
+# table under $(BUILD)/sweeps/ and prints it; the runs lie in $(BUILD)/sweeps/runs/. benches/sweeps.toml
+# (outside signoff/, so CI does not run it) holds their benches. Two ngspice runs at a time.
+SWEEPS     ?= $(BUILD)/sweeps
+SWEEP_SIM  := signoff sim benches/sweeps.toml
+STATIC_FIG := err_fs_pct,gain_meas,gain_nom,mean_y,mean_ratio,xd0_t0,xcm_min_v,xcm_max_v
+
+# Sensors at the ends of the range: the static +-2 g deck at tt for C0 = 320 fF (code 5) and 375 fF (code 0),
+# pads of 0.3 and 0.7 pF on SM, SP and SN, the replica at its nominal (R4). 8 runs of ~7 min.
+sensors: all
+	@mkdir -p $(SWEEPS)
+	$(SWEEP_SIM) sweep_c320 --corner tt --samples 0 --at accel_g=-2,2 --at pad_c=0.3p,0.7p -j 2 --out $(SWEEPS)/runs/c320 \
+	  > $(SWEEPS)/sensors.sim.txt 2>&1; rc1=$$?; \
+	$(SWEEP_SIM) sweep_c375 --corner tt --samples 0 --at accel_g=-2,2 --at pad_c=0.3p,0.7p --at sen_c0=375f \
+	  --at code0=0 --at code2=0 -j 2 --out $(SWEEPS)/runs/c375 >> $(SWEEPS)/sensors.sim.txt 2>&1; rc2=$$?; \
+	( $(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/c320 sweep_c320 --figures $(STATIC_FIG) --signed --title "C0 = 320 fF, code 5"; t1=$$?; echo; \
+	  $(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/c375 sweep_c375 --figures $(STATIC_FIG) --signed --title "C0 = 375 fF, code 0"; t2=$$?; \
+	  exit $$((t1 | t2)) ) > $(SWEEPS)/sensors.txt; trc=$$?; cat $(SWEEPS)/sensors.txt; \
+	test $$rc1 -eq 0 -a $$rc2 -eq 0 -a $$trc -eq 0
+
+# Overload at 6 g from reset (~300 samples), then a step to 2 g (~400 samples), on transistors at tt.
+OVER_FIG   := samples_over,samples_after,mean_y_over,gratio_over,x1_peak_v,x2_peak_v,o1_min_v,o1_max_v,err_2g_pct,recovery_samples
+overload: all
+	@mkdir -p $(SWEEPS)
+	$(SWEEP_SIM) sweep_overload --corner tt --samples 0 -j 1 --out $(SWEEPS)/runs/overload > $(SWEEPS)/overload.sim.txt 2>&1; rc=$$?; \
+	$(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/overload sweep_overload --figures $(OVER_FIG) > $(SWEEPS)/overload.txt; trc=$$?; \
+	cat $(SWEEPS)/overload.txt; test $$rc -eq 0 -a $$trc -eq 0
+
+# The model's parameters at the three corners: the model bench (block decks, then its own 4 g tone) once a
+# corner; its model_params.txt files feed tone-2dbfs, the model's overload run and the plots.
+# The stamp keeps one set for the targets below; remove it (or make clean) to run the model bench again.
+MODEL_RUNS := $(SWEEPS)/runs/model
+model-params: $(SWEEPS)/model-params.stamp
+$(SWEEPS)/model-params.stamp:
+	$(MAKE) all
+	@mkdir -p $(SWEEPS)
+	signoff sim signoff/nyacap.toml model --corner tt,ss_cold,ff_hot -j 1 --out $(MODEL_RUNS) > $(SWEEPS)/model.sim.txt 2>&1; \
+	  echo "model bench exit $$?" >> $(SWEEPS)/model.sim.txt; cat $(SWEEPS)/model.sim.txt
+	@# a corner whose block decks failed has no model_params.txt: the targets below report it as not measured
+	touch $@
+
+# The tone at -2 dBFS of the loop's range with the model at the three corners' parameters (noise off: SQNR;
+# noise on: SNDR), and the model's overload at 6 g then 2 g with the tt parameters.
+tone-2dbfs: model-params
+	$(PYTHON) -m nyameas.sweep_model tone --params-dir $(MODEL_RUNS) --workdir $(SWEEPS)/runs/tone > $(SWEEPS)/tone_2dbfs.txt; \
+	rc=$$?; cat $(SWEEPS)/tone_2dbfs.txt; exit $$rc
+overload-model: model-params
+	$(PYTHON) -m nyameas.sweep_model overload --params $(MODEL_RUNS)/spec/model/tt/model_params.txt \
+	  --workdir $(SWEEPS)/runs/overload_model > $(SWEEPS)/overload_model.txt; rc=$$?; cat $(SWEEPS)/overload_model.txt; exit $$rc
+
+# Leakage into SM: the static run at ff_hot (125 C), +2 g, without and with 0.39 nA into SM (the analysis's 1 %FS).
+leak: all
+	@mkdir -p $(SWEEPS)
+	$(SWEEP_SIM) sweep_leak --corner ff_hot --samples 0 --at accel_g=2 --at i_leak=0,0.39n -j 2 --out $(SWEEPS)/runs/leak \
+	  > $(SWEEPS)/leak.sim.txt 2>&1; rc=$$?; \
+	$(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/leak sweep_leak --figures $(STATIC_FIG) --signed > $(SWEEPS)/leak.txt; trc=$$?; \
+	cat $(SWEEPS)/leak.txt; test $$rc -eq 0 -a $$trc -eq 0
+
+# Reference source impedance: the static run at tt, +-2 g, with 50 ohm (the CI decks') and 400 ohm on VRP, VRN,
+# VFP and VFN (review R12's case: about 1 mV off d, 0.4 %FS expected).
+refimp: all
+	@mkdir -p $(SWEEPS)
+	$(SWEEP_SIM) sweep_c320 --corner tt --samples 0 --at accel_g=-2,2 --at r_ref=50,400 -j 2 --out $(SWEEPS)/runs/refimp \
+	  > $(SWEEPS)/refimp.sim.txt 2>&1; rc=$$?; \
+	$(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/refimp sweep_c320 --figures $(STATIC_FIG) --signed > $(SWEEPS)/refimp.txt; trc=$$?; \
+	cat $(SWEEPS)/refimp.txt; test $$rc -eq 0 -a $$trc -eq 0
+
+# Supply current and power of each block in the whole circuit at tt, 50 us from reset (the power bench's run),
+# from the deck that benches/sweep_power_blocks.py generates out of spice/nyacap.sp and the fixture.
+PB_BLOCKS  := xbias xseq xclk xq xi1 xi2 xfe
+power-blocks: all
+	@mkdir -p $(SWEEPS)
+	$(PYTHON) benches/sweep_power_blocks.py --out $(SWEEPS)/power_blocks.sp
+	$(SWEEP_SIM) power_blocks --corner tt --samples 0 -j 1 --out $(SWEEPS)/runs/power_blocks > $(SWEEPS)/power_blocks.sim.txt 2>&1; rc=$$?; \
+	$(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/power_blocks power_blocks \
+	  --figures $(subst $(space),$(comma),$(foreach b,$(PB_BLOCKS),p_$(b)_uw)),p_vrp_uw,p_vrn_uw,p_vfp_uw,p_vfn_uw,p_vcm_uw,i_vrp,i_vrn,i_vfp,i_vfn,i_blocks_ua,i_supply_ua \
+	  > $(SWEEPS)/power_blocks.txt; trc=$$?; cat $(SWEEPS)/power_blocks.txt; test $$rc -eq 0 -a $$trc -eq 0
+
+# The gain array's unit and bits at the three corners (the MIM spread that moves G, R1).
+gain-spread: all
+	@mkdir -p $(SWEEPS)
+	$(SWEEP_SIM) sweep_gainarray --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out $(SWEEPS)/runs/gainarray > $(SWEEPS)/gainarray.sim.txt 2>&1; rc=$$?; \
+	$(PYTHON) -m nyameas.sweep_table $(SWEEPS)/runs/gainarray sweep_gainarray --figures c_b0_ff,c_b1_ff,c_b2_ff,unit_ratio \
+	  > $(SWEEPS)/gainarray.txt; trc=$$?; cat $(SWEEPS)/gainarray.txt; test $$rc -eq 0 -a $$trc -eq 0
+
+# The datasheet's plots (PNG in doc/, each from its generator in doc/plots/): OTA1's loop gain from the int1_ac
+# bench (int1 extracted) at tt; the model's 4 g spectrum and static transfer with the tt parameters of
+# model-params. STATIC_RUNS: static run folders (with post.log) whose transistor points join the transfer plot.
+STATIC_RUNS ?=
+plots: all
+	$(SWEEP_SIM) plot_loop_gain --corner tt --samples 0 -j 1 --out $(SWEEPS)/runs/loop_gain > $(SWEEPS)/loop_gain.sim.txt 2>&1 \
+	  || { cat $(SWEEPS)/loop_gain.sim.txt; exit 1; }
+	$(PYTHON) doc/plots/plot_loop_gain.py --run-dir $(SWEEPS)/runs/loop_gain/spec/plot_loop_gain/tt --out doc/int1_loop_gain.png
+	$(MAKE) model-params
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/plot_spectrum.py --params $(MODEL_RUNS)/spec/model/tt/model_params.txt \
+	  --workdir $(SWEEPS)/runs/plot_spectrum --out doc/spectrum_4g.png
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/plot_static.py --params $(MODEL_RUNS)/spec/model/tt/model_params.txt \
+	  --workdir $(SWEEPS)/runs/plot_static --out doc/static_transfer.png $(foreach r,$(STATIC_RUNS),--transistor $(r))
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,9 @@
 * The whole-modulator bench fixture, included by benches/static.sp, benches/power.sp and the speed and
 * kit-cell decks: supply and references through real source impedances, the 8 MHz clock and reset with
 * real edges, the gain code, the bench sensor with its pads, and the IP. accel_g and the code bits are
-* .params of the deck. The deck also includes the sequencer it runs: spice/seq.sp (event-driven, every
+* .params of the deck. The sensor's rest capacitance, the pads and an acceleration step are .params
+* below with the values every CI deck simulates (C0 320 fF, pads 0.5 pF, no step); the sweep decks
+* (benches/sweep_*.sp) set them again after this include (a later .param wins). The deck also includes the sequencer it runs: spice/seq.sp (event-driven, every
 * whole-circuit run; the deck then sets xtrtol=7, R16) or spice/seq_kit.sp (kit cells on transistors).
 .include ../spice/nyacap.sp
 
@@ -16,18 +18,20 @@
 vdd vdd_s 0 {vdd}
 rdd vdd_s vdd 0.5
 cdd vdd 0 2n
-* References, each <= 50 ohm with 1 nF decoupling (R12).
+* References, each <= 50 ohm with 1 nF decoupling (R12). r_ref: the source impedance of VRP, VRN, VFP and VFN
+* (50 ohm in every CI deck; the reference-impedance sweep sets it again after this include).
+.param r_ref = 50
 vrp vrp_s 0 1.6
-rrp vrp_s vrp 50
+rrp vrp_s vrp {r_ref}
 crp vrp 0 1n
 vrn vrn_s 0 0.2
-rrn vrn_s vrn 50
+rrn vrn_s vrn {r_ref}
 crn vrn 0 1n
 vfp vfp_s 0 1.508
-rfp vfp_s vfp 50
+rfp vfp_s vfp {r_ref}
 cfp vfp 0 1n
 vfn vfn_s 0 0.292
-rfn vfn_s vfn 50
+rfn vfn_s vfn {r_ref}
 cfn vfn 0 1n
 vcm vcm_s 0 0.9
 rcm vcm_s vcm 50
@@ -47,13 +51,18 @@ rg1 g1_s gain1 1k
 vg2 g2_s 0 {code2*vdd}
 rg2 g2_s gain2 1k
 
+* Sensor and pads: sen_c0 the rest capacitance a side, pad_c each pad; accel2_g from t_step_us on
+* (t_step_us = 0: no step, acceleration accel_g throughout). sen_c0 is written 320e-15, not 320f: numparam's
+* value of 320f differs from the model's default by one unit in the last place, and that alone changed the
+* whole-circuit run's step sequence (doc/design_notes.md, datasheet sweeps, item 1).
+.param sen_c0 = 320e-15 pad_c = 0.5p accel2_g = 0 t_step_us = 0
 * The sensor: C0 = 320 fF a side, 4.5 fF/g, started at its mechanical equilibrium (operating point).
-nsen sp sn sm xout nyacap_sensor_model accel_g={accel_g}
-.model nyacap_sensor_model nyacap_sensor
+nsen sp sn sm xout nyacap_sensor_model accel_g={accel_g} accel2_g={accel2_g} t_step_us={t_step_us}
+.model nyacap_sensor_model nyacap_sensor c0={sen_c0}
 * Pads of 0.5 pF on SM, SP, SN.
-cpsm sm 0 0.5p
-cpsp sp 0 0.5p
-cpsn sn 0 0.5p
+cpsm sm 0 {pad_c}
+cpsp sp 0 {pad_c}
+cpsn sn 0 {pad_c}
 * Load on BS: the input of a decimation filter's first flop (~5 fF).
 cbs bs 0 5f
 

@@ -1,0 +1,427 @@
+# Nyacap datasheet
+
+Capacitance-to-digital readout IP for a differential capacitive accelerometer, SKY130, 1.8 V.
+
+Every figure below says what made it: the **model** (the real-number SystemVerilog model, `model/`, fed by
+block simulations at the corner), the **schematic** (ngspice on the transistor netlists), or the
+**extracted layout** (the drawn first integrator, `layout/int1.tcl`, capacitance-only extraction; in every
+whole-circuit run int1 is extracted and the rest is schematic). Each names the run that made it. Figures
+that no run has made yet say so.
+
+## 1. What it is
+
+Nyacap turns the two sense capacitors of an accelerometer, C+ (SP to the proof mass SM) and C- (SN to SM), into
+a 1 MHz bitstream whose mean is proportional to (C+ - C-)/(C+ + C-), the mass's displacement over the rest gap.
+It is a second-order, 1-bit, discrete-time delta-sigma loop (OSR 83 for a 6 kHz band) whose only DAC is the sensor
+itself: in the feedforward phase P1 both electrodes swing by A = VRP - VRN in opposite directions, so the
+difference C+ - C- puts the signal charge A (C+ - C-) on the first integrator's input; in the feedback phase P2
+one electrode (chosen by the previous decision) steps by the small excitation d = VRP - VFP = VFN - VRN, together
+with a bank of on-chip gain capacitors Cg. The same capacitors are input and DAC, but A and d are set apart, so the
+loop gain is not stuck at 1 as in a plain ratiometric loop:
+
+    mean(y) = G (C+ - C-)/(C+ + C-),   G = (2A/d - 1) (C+ + C-)/(C+ + C- + 2 Cg),   y = 2 BS - 1
+
+With the specified references 2A/d - 1 = 29.4, and the 3-bit gain code GAIN[2:0] sets Cg (10 fF a step) so that a
+4 g peak sits near -3 dBFS of the loop's range for any sensor of 320 to 375 fF per side (section 5). The result is
+ratiometric: the supply does not enter it, and the references only through A/d. The IP has no trim; every offset
+and error below is untrimmed.
+
+Blocks: two fully differential folded-cascode integrators with switched-capacitor CMFB (the first autozeroed, the
+second bilinear, STF = 2 - z^-1, NTF = (1 - z^-1)^2), a StrongARM comparator with SR latch, a non-overlapping clock
+generator, the sequencer `nyacap_seq` (synthesised to sky130_fd_sc_hd cells), binary gain arrays and a replica
+capacitance on the second summing node.
+
+## 2. Pins
+
+| pin | direction | level | notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62-1.98 V | all analog blocks, clock generator and sequencer on one supply |
+| SM | analog in/out | 0.9 V (summing node) | proof mass; wired to the first integrator's input XP with no switch. Keep leakage low (section 8) |
+| SP, SN | analog out | 0.2 to 1.6 V swings | top and bottom electrodes; always driven by exactly one reference switch, never floating |
+| VRP, VRN | reference in | 1.6 V, 0.2 V | A = VRP - VRN = 1.4 V; source impedance <= 50 ohm with >= 1 nF decoupling (section 9); VRP <= VDD |
+| VFP, VFN | reference in | 1.508 V, 0.292 V | d = VRP - VFP = VFN - VRN = 92 mV; same impedance as above |
+| VCM | reference in | 0.9 V | common mode of both integrators and of the summing nodes; <= 50 ohm, decoupled |
+| IBIAS | current in | 10 uA into the pin | sunk by a diode-connected NMOS to VSS (pin ~ one Vgs above VSS); no self-biased block, so no start-up circuit |
+| CLK | digital in | 0 / VDD, 8 MHz | 8 slots of 125 ns make one 1 MHz sample |
+| RST_N | digital in | 0 / VDD, active low | asserted asynchronously, released on a CLK edge; both integrators held reset, BS = 0 while low |
+| GAIN[2:0] | digital in, static | 0 / VDD | gain code (section 5); set before RST_N rises |
+| BS | digital out | 0 / VDD | bitstream, 1 bit per sample, valid from slot 4 of a sample to slot 4 of the next |
+
+## 3. Operating conditions
+
+| quantity | range | notes |
+|---|---|---|
+| supply VDD | 1.62 to 1.98 V | corners run: 1.62 V (ss, -40 C), 1.8 V (tt, 27 C), 1.98 V (ff, 125 C) |
+| temperature | -40 to 125 C | |
+| CLK | 8 MHz, 0 / VDD | sample rate 1 MHz, band 6 kHz (OSR 83) |
+| references VRP, VRN, VFP, VFN, VCM | values of section 2, <= 50 ohm each, decoupled with >= 1 nF | the benches use 50 ohm and 1 nF; section 9 gives the bound |
+| IBIAS | 10 uA | |
+| sensor | C0 = 320 to 375 fF per side at rest, 4.5 fF/g differential, pads up to 0.7 pF on SM, SP, SN | the replica on the second summing node is sized for C0 = 320 fF and 0.5 pF pads; section 6 gives the range swept |
+
+## 4. Reference levels and switch types (what the 0.9 V common mode sets)
+
+The summing nodes sit at VCM = 0.9 V. The electrode and gain-array references lie near the rails, so each is
+switched by a single transistor of the polarity that is fully on there, driven by the clock generator's 0 / VDD
+gates (netlists: `spice/frontend.sp`, `cells/int1.sch`, `cells/cmfb_sc.sch`, `spice/int2.sp`):
+
+| switch | connects | device | gate drive (on) | |Vgs| on, at VDD = 1.62 V |
+|---|---|---|---|---|
+| SP to VRP (P1, D, P2 v=0) | SP - VRP 1.6 V | PMOS pfet_01v8, 2/0.15 um (2 fingers) | gate 0 V | Vsg = 1.60 V |
+| SP to VFP (P2 v=1) | SP - VFP 1.508 V | PMOS pfet_01v8, 2/0.15 | gate 0 V | Vsg = 1.51 V |
+| SP to VRN (AZ) | SP - VRN 0.2 V | NMOS nfet_01v8, 1/0.15 | gate VDD | Vgs = 1.42 V |
+| SN to VRP (AZ) | SN - VRP 1.6 V | PMOS pfet_01v8, 2/0.15 | gate 0 V | Vsg = 1.60 V |
+| SN to VRN (P1, D, P2 v=1) | SN - VRN 0.2 V | NMOS nfet_01v8, 1/0.15 | gate VDD | Vgs = 1.42 V |
+| SN to VFN (P2 v=0) | SN - VFN 0.292 V | NMOS nfet_01v8, 1/0.15 | gate VDD | Vgs = 1.33 V |
+| gain array CgP bits to VRP / VFP | GPi - VRP, VFP | PMOS pfet_01v8 0.5/0.15 (two in series to VFP, gated by F1B and the code) | gate 0 V | Vsg = 1.60 / 1.51 V |
+| gain array CgN bits to VRN / VFN | GNi - VRN, VFN | NMOS nfet_01v8 0.5/0.15 (two in series to VFN) | gate VDD | Vgs = 1.42 / 1.33 V |
+
+Off, a PMOS gate sits at VDD: Vsg = VRP - VDD = -20 mV at 1.62 V, so the PMOS switches are off down to the lowest
+supply only if **VRP <= VDD**; an NMOS gate at 0 V has Vgs <= -0.2 V.
+
+**Do the reference-sampling switches need a level shifter? No.** Every reference switch is a single device of
+the polarity that is fully on at its reference, driven by the clock generator's 0 / VDD gates; at the lowest
+supply (1.62 V) the least gate drive is Vgs = 1.33 V (NMOS to VFN) and the PMOS switches see Vsg >= 1.51 V.
+The front end's check (frontend_check, schematic, in the crossing-corner runs of doc/design_notes.md) reads the
+electrodes' 0.1 % settling at 8-20 ns after their edges, and 100 ns after the P2 edge they are within 68-176 ppm of
+the 92 mV step in every case run but one (1413 ppm at ff, 1.62 V, 125 C, an open item in signoff/pending). No transmission gate and no level shifter are used on the
+reference switches.
+
+Switches at the 0.9 V common mode are transmission gates or single PMOS devices, all LVT, driven from the same
+0 / VDD gates (no level shifter either):
+
+| switch | device |
+|---|---|
+| first-integrator autozero (OTA1 outputs to the opposite inputs) | transmission gate, LVT: nfet_01v8_lvt 4/0.15 with pfet_01v8_lvt 6/0.35, half-size dummies on the summing node |
+| Cf1 output-side switches | transmission gate, LVT: nfet_01v8_lvt 2/0.15 with pfet_01v8_lvt 4/0.35 |
+| bleed capacitors (R13) to VCM and to XP / XN | PMOS LVT pfet_01v8_lvt 1/0.35 |
+| second-integrator sampling (Cs2 to OTA1's outputs) | transmission gate, LVT (nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 2/0.35) |
+| Cs2 bottom plates to VCM, int2 integration switches | PMOS LVT pfet_01v8_lvt 2/0.35 (Vsg = 0.9 V) |
+| int2 reset, SC CMFB switches | transmission gates (nfet_01v8_lvt 0.5-1/0.15 with pfet_01v8_lvt 1/0.35) and PMOS LVT to VCM |
+
+## 5. Gain code
+
+From the architecture's formula (A = 1.4 V, d = 92 mV, 10 fF a code step), the code that puts a 4 g peak nearest
+-3 dBFS of the loop's range, its G and the level of a 4 g peak. Made by `python3 doc/gain_table.py` (arithmetic,
+not a simulation):
+
+K = 2A/d - 1 = 29.43 (A = 1.4 V, d = 92 mV), LSB = 10 fF
+
+| C0 (fF) | code GAIN[2:0] | Cg (fF) | G | 4 g peak (dBFS) |
+|---|---|---|---|---|
+| 320 | 5 (101) | 50 | 25.5 | -2.9 |
+| 325 | 5 (101) | 50 | 25.5 | -3.0 |
+| 330 | 4 (100) | 40 | 26.3 | -2.9 |
+| 335 | 4 (100) | 40 | 26.3 | -3.0 |
+| 340 | 3 (011) | 30 | 27.0 | -2.9 |
+| 345 | 3 (011) | 30 | 27.1 | -3.0 |
+| 350 | 2 (010) | 20 | 27.8 | -2.9 |
+| 355 | 2 (010) | 20 | 27.9 | -3.0 |
+| 360 | 1 (001) | 10 | 28.6 | -2.9 |
+| 365 | 1 (001) | 10 | 28.6 | -3.0 |
+| 370 | 0 (000) | 0 | 29.4 | -2.9 |
+| 375 | 0 (000) | 0 | 29.4 | -3.0 |
+
+The gain arrays stay on the summing node whatever the code (the code only chooses which bottom plates are driven),
+so the summing node's capacitance, and the first integrator's feedback factor, do not move with the code.
+
+### Gain spread at the capacitor corners
+
+G depends on the on-chip gain capacitors (kit MIM, sky130_fd_pr__cap_mim_m3_1) against the off-chip sensor, so it
+moves with the MIM corner. The gain array's unit and bits were measured at each corner with a short AC deck on
+`cap_bin3` (`benches/sweep_gainarray.sp`, `make gain-spread`; schematic, the kit's MIM model at cap nominal, high
+(ss_cold) and low (ff_hot)):
+
+| corner (MIM) | unit (bit 0) | bit 1 | bit 2 | unit / 10 fF |
+|---|---|---|---|---|
+| tt (nominal) | 9.99 fF | 19.98 fF | 39.96 fF | 0.999 |
+| ss_cold (cap high) | 12.11 fF | 24.21 fF | 48.43 fF | 1.211 |
+| ff_hot (cap low) | 8.15 fF | 16.30 fF | 32.61 fF | 0.815 |
+
+The unit moves by +21 % and -18.5 % (area and edge spread together on a 2.085 um square); the bits track it
+(one model, so no mismatch between bits is in these figures). Run 2026-12-22, `make gain-spread`, three AC runs
+of about a second.
+
+G of each code in use with that unit (`python3 doc/gain_table.py --units ...`), and the static error the change
+makes at 2 g against the nominal G that the static rows use:
+
+| C0 (fF) | code | G nominal | G tt (9.99 fF unit) | G ss_cold (12.11 fF unit) | G ff_hot (8.15 fF unit) | error at 2 g, worst (%FS) |
+|---|---|---|---|---|---|---|
+| 320 | 5 | 25.46 | 25.46 (+0.01 %) | 24.75 (-2.77 %) | 26.11 (+2.56 %) | 0.99 |
+| 325 | 5 | 25.51 | 25.51 (+0.01 %) | 24.81 (-2.74 %) | 26.15 (+2.53 %) | 0.97 |
+| 330 | 4 | 26.25 | 26.26 (+0.01 %) | 25.67 (-2.23 %) | 26.79 (+2.04 %) | 0.80 |
+| 335 | 4 | 26.30 | 26.30 (+0.01 %) | 25.72 (-2.20 %) | 26.82 (+2.01 %) | 0.78 |
+| 340 | 3 | 27.05 | 27.05 (+0.01 %) | 26.59 (-1.68 %) | 27.46 (+1.52 %) | 0.60 |
+| 345 | 3 | 27.08 | 27.08 (+0.01 %) | 26.63 (-1.66 %) | 27.49 (+1.50 %) | 0.59 |
+| 350 | 2 | 27.84 | 27.85 (+0.01 %) | 27.53 (-1.13 %) | 28.12 (+1.01 %) | 0.40 |
+| 355 | 2 | 27.86 | 27.87 (+0.01 %) | 27.55 (-1.11 %) | 28.14 (+1.00 %) | 0.39 |
+| 360 | 1 | 28.64 | 28.64 (+0.00 %) | 28.48 (-0.57 %) | 28.78 (+0.50 %) | 0.20 |
+| 365 | 1 | 28.65 | 28.65 (+0.00 %) | 28.49 (-0.56 %) | 28.79 (+0.50 %) | 0.20 |
+| 370 | 0 | 29.43 | 29.43 (+0.00 %) | 29.43 (+0.00 %) | 29.43 (+0.00 %) | 0.00 |
+| 375 | 0 | 29.43 | 29.43 (+0.00 %) | 29.43 (+0.00 %) | 29.43 (+0.00 %) | 0.00 |
+
+**G spread: -2.8 % to +2.6 % for code 5 (C0 = 320-325 fF), shrinking with the code to 0 for code 0 (C0 >= 370 fF,
+no gain capacitor driven).** At 2 g that is at most 0.99 %FS of static error, inside the 1.0 %FS that the static
+budget gives it (architecture section 6), and it scales with the signal: at a 4 g peak, 2.8 % of G is 0.25 dB of
+level. The static rows of the sign-off use the nominal G, so this spread is part of their measured error at
+ss_cold and ff_hot (the last CI run's 0.90 / 0.92 %FS at ss_cold, where G is 2.8 % low).
+
+## 6. Sensors and pads across the range (transistors)
+
+The static +-2 g run of the whole modulator (benches/static.sp's deck and estimator: 400 samples from reset and
+mechanical equilibrium, sinc^2-weighted mean over samples 41-400 against G x/d0 over the same samples) at the two
+ends of the sensor range, each with its own gain code, and with pads of 0.3 and 0.7 pF on SM, SP and SN. The
+replica on XN stays at its nominal (C0 = 320 fF, 0.5 pF pads), which is the point: a sensor and pad away from it
+turn the summing nodes' common-mode charge into a differential one (review R4). Transistors at tt (int1 extracted,
+the rest schematic), no mismatch; `make sensors` (8 runs, two at a time, 442-502 s of one core each; run
+2026-12-22 in the run folder `sweeps/runs/c320`, `c375`). err_signed_pct = 100 (mean_y - G mean_ratio):
+
+| C0, code | pad | -2 g error (%FS) | +2 g error (%FS) | offset (mean of the two) | gain error (half the difference) | summing-node common mode, min-max (V) |
+|---|---|---|---|---|---|---|
+| 320 fF, 5 | 0.3 pF | -1.13 | -1.16 | -1.15 | -0.01 | 0.844-0.924 |
+| 320 fF, 5 | 0.7 pF | +0.28 | +0.21 | +0.25 | -0.04 | 0.856-0.922 |
+| 375 fF, 0 | 0.3 pF | -0.92 | -1.00 | -0.96 | -0.04 | 0.837-0.924 |
+| 375 fF, 0 | 0.7 pF | +0.57 | +0.42 | +0.50 | -0.08 | 0.851-0.921 |
+
+All eight are within the 3 %FS of the static rows (worst 1.16 %FS, C0 = 320 fF with 0.3 pF pads, +2 g). The pad
+sets an offset of opposite signs at its two ends (-1.15 %FS at 0.3 pF, +0.25 to +0.50 %FS at 0.7 pF), the common-mode
+conversion of the replica's mismatch (R4), while the gain follows the code within 0.1 %FS at 2 g. For
+comparison the CI deck (C0 = 320 fF, 0.5 pF pads) gave 0.29 / 0.48 %FS at -2 / +2 g in the last clean-clone CI
+run (README). The full table, with the measured gain and x/d0 at time 0 (-0.01422 and -0.01215 at -2 g: the sensor's
+C0 of 320 and 375 fF reached the deck), is `make sensors`'s output (build/sweeps/sensors.txt).
+
+## 7. Overload and recovery
+
+`make overload` on transistors (benches/sweep_overload.sp: the CI sensor and fixture, C0 = 320 fF, code 5, 0.5 pF
+pads, tt; int1 extracted, the rest schematic): 6 g from reset and mechanical equilibrium, then a 0.5 us ramp to
+2 g at 300.5 us, 703.6 us in all; nyameas/sweep_overload.py reads the bitstream as the static bench does. Run
+2026-12-22, 777 s of one core, 1,221,489 iterations, no slot error:
+
+| figure | transistors (tt) | model (tt parameters, `make overload-model`) |
+|---|---|---|
+| input at 6 g, G x/d0 (samples 41-300) | 1.075 of full scale | 0.976 |
+| bitstream mean at 6 g | 1.000 (every bit 1: the loop is overloaded) | 0.915 |
+| x1 peak, differential (first integrator) | 1.28 V (outputs 0.26 to 1.54 V) | - |
+| x2 peak, differential (second integrator) | 1.80 V | - |
+| samples after the step until every later 100-sample running mean (triangular weights) is within 3 %FS of G x/d0 | **67** | 68 |
+| error at 2 g, sinc^2 mean over the last 360 samples | 0.54 %FS | 1.36 %FS |
+
+At 6 g the input is beyond the loop's range and the bitstream saturates at all ones. x1 stays below OTA1's
+differential swing of 1.55 V (the model's DC block deck at tt), so the first integrator does not clip, though its
+outputs come within 0.26 V of each rail; x2 reaches 1.80 V, beyond OTA2's 1.55 V, so the second integrator
+saturates. After the step to 2 g the loop is back within 3 %FS in 67 samples (67 us), and its static error at
+2 g afterwards, 0.54 %FS, is of the size of the static rows' (0.48 %FS at +2 g in the last CI run). The model's
+input at 6 g is lower than the transistors' (0.976 against 1.075: its sensor starts at rest, the circuit's at
+its 6 g equilibrium), so the model is not overloaded there to the same degree; it agrees on the recovery time.
+
+## 8. Leakage on SM
+
+A leakage current I into SM (the summing node XP) is integrated by the first integrator whenever XP is its virtual
+ground: slots 1-7 of each sample, 875 ns (in the autozero slot 0 OTA1 itself holds XP and supplies it). Charge
+balance per sample, with the feedback charges of architecture section 2, gives
+
+    mean(y) = (2 Q_FF + d (C- - C+)) / (d Ctot) + 2 Q_leak / (d Ctot),   Ctot = C+ + C- + 2 Cg,   Q_leak = I x 875 ns
+
+so 1 %FS of static error is Q_leak = 0.005 d Ctot:
+
+| sensor | Ctot | Q_leak for 1 %FS | I for 1 %FS (875 ns a sample) | I for 1 %FS (whole 1 us, bound) |
+|---|---|---|---|---|
+| C0 = 320 fF, code 5 | 740 fF | 0.340 fC | 0.39 nA | 0.34 nA |
+| C0 = 375 fF, code 0 | 750 fF | 0.345 fC | 0.39 nA | 0.35 nA |
+
+It is an offset (the same at every acceleration), independent of temperature as a bound; what grows with
+temperature is the leakage itself (junctions of the pad's protection and of the sensor at 125 C). Only the
+difference between the leakage on SM and that on the replica node XN counts, since the first integrator is
+differential; an external leak on SM is all difference. **Bound: at most 0.35 nA net into or out of SM at 125 C
+for 1 %FS** (0.1 nA keeps it within the 0.3 %FS that the static budget leaves for leakage and window together).
+
+**Checked on transistors** (`make leak`: benches/sweep_leak.sp, the static deck with a bench current source into
+SM; ff_hot, 1.98 V, 125 C, +2 g, C0 = 320 fF, code 5; int1 extracted, the rest schematic; run 2026-12-22, 2 runs
+side by side, 505-517 s):
+
+| current into SM | static error at +2 g, with its sign |
+|---|---|
+| 0 | +0.800 %FS (the last CI run's function_corners figure at ff_hot, +2 g, to the digit) |
+| 0.39 nA | +1.808 %FS |
+
+The 0.39 nA moves the mean by +1.008 %FS, as the analysis gives for 1 %FS (a current into SM raises the mean).
+The IP's own junctions on XP are in both runs.
+
+## 9. Reference impedance
+
+The references deliver charge to the electrodes and gain arrays each sample. A source impedance R with the
+decoupling C_dec moves a reference in two ways:
+
+1. DC: the average current I through R shifts the reference by I R. What matters is d = VRP - VFP (and
+   VFN - VRN), 92 mV: with K = 2A/d - 1, dK/K = (2A/d)/(2A/d - 1) x (dA/A - dd/d), so a d that is smaller by dd
+   makes G larger by about dd/d; A, 1.4 V, is 15 times less sensitive. The static error at 2 g (G x/d0 ~ 0.36) is
+   0.36 x dG/G of full scale.
+2. Dynamic: each P1 edge draws (C_pad + C0) x 1.4 V ~ 1.2 pC from VRP and from VRN, a droop of 1.2 pC / C_dec
+   (1.2 mV on 1 nF) that recovers with tau = R C_dec. What the loop integrates over a sample ends at the end of P2,
+   875 ns after that edge, so the droop left then, 1.2 mV x exp(-875 ns / (R C_dec)), takes a further part of d.
+
+The average currents come from the power-by-block run (section 11): VRP delivers 2.30 uA, VRN sinks 2.30 uA,
+VFP and VFN carry 41 and 38 nA. So d loses R x 2.26 uA on each side and A loses 2 R x 2.30 uA; with 1 nF of
+decoupling (arithmetic from the measured currents):
+
+| R (each reference) | d smaller by (DC + droop left) | A smaller by | G larger by | static error at 2 g |
+|---|---|---|---|---|
+| 50 ohm (the benches) | 0.113 mV | 0.23 mV | 0.11 % | 0.04 %FS |
+| 100 ohm | 0.226 mV | 0.46 mV | 0.22 % | 0.08 %FS |
+| 150 ohm | 0.342 mV | 0.69 mV | 0.34 % | 0.12 %FS |
+| 200 ohm | 0.466 mV | 0.92 mV | 0.46 % | 0.16 %FS |
+| 300 ohm | 0.741 mV | 1.38 mV | 0.74 % | 0.26 %FS |
+| 400 ohm | 1.035 mV | 1.84 mV | 1.04 % | 0.37 %FS |
+
+The error is a gain error: at a 4 g peak, 0.74 % of G (300 ohm) is 0.06 dB.
+**Bound: each of VRP, VRN, VFP, VFN at most 200 ohm with at least 1 nF decoupling for 0.2 %FS at 2 g (the static
+budget's share); the benches use 50 ohm.** What matters is the impedance seen at the IP's pins, including any
+routing, and VRP and VFP (VRN and VFN) should come from sources that track each other, since d is their
+difference.
+
+**Checked on transistors** (`make refimp`: the static deck at tt, C0 = 320 fF, code 5, with all four references
+at 50 and at 400 ohm, 1 nF each; int1 extracted, the rest schematic; run 2026-12-22, 4 runs two at a time,
+441-461 s each):
+
+| R | error at -2 g | error at +2 g | gain error at 2 g (half the difference) |
+|---|---|---|---|
+| 50 ohm | -0.304 %FS | -0.480 %FS (the last CI run's function_tt figure at +2 g, 0.48) | |
+| 400 ohm | -0.371 %FS | -0.419 %FS | |
+| change | -0.067 | +0.061 | **+0.064 %FS** (G 0.18 % larger) |
+
+The run agrees with the analysis in sign (G grows) but the change is a sixth of the 0.37 %FS that the table gives
+at 400 ohm; why the analysis overestimates it is not established. The 200 ohm bound above rests on the analysis
+and is therefore conservative; it was not relaxed on the strength of one run.
+
+## 10. Dynamic performance (model)
+
+**4 g peak (the specification's point).** The model bench (`signoff sim signoff/nyacap.toml model --corner C`,
+run 2026-12-22 in `sweeps/runs/model` by `make model-params`: block decks on the extracted int1 and schematic
+cells, then 65,536 samples of a 9-cycle tone, 137.33 Hz, after 4,096, Hann window, 6 kHz band, noise on, seed 1;
+71 s for the three corners):
+
+| corner | SNDR | THD | limit | |
+|---|---|---|---|---|
+| tt | 54.55 dB | -64.98 dBc | SNDR >= 54 dB, THD <= -56 dBc | met |
+| ss_cold | 48.89 dB | -59.61 dBc | | SNDR **missed** by 5.1 dB (THD met) |
+| ff_hot | not measured | not measured | | the model bench's quantizer deck decides against its input at ff_hot, so no parameters |
+
+The noise in the model is an estimate from .noise at fixed switch states (ngspice has no periodic noise analysis)
+plus kT/C; at ss_cold its OTA1 part is counted with its 1/f noise below the autozero's corner, which the autozero
+removes, so that figure is pessimistic (doc/design_notes.md, real-number model, item 2). The stretch row (60 dB)
+is not met at any corner. See `doc/spectrum_4g.png`.
+
+**Tone at -2 dBFS of the loop's range (overload margin).** `make tone-2dbfs` (nyameas/sweep_model.py): the peak
+acceleration that puts G x/d0 at -2 dBFS with the corner's own G (its gain-array unit from the block decks), the
+same tone and window, with the model's noise off (quantization together with the model's circuit non-idealities:
+leak, settling, swing, comparator offset) and on; the budget asks >= 75 dB and <= -66 dBc with noise off
+(architecture section 6). Run 2026-12-22, 75 s for the two corners that have parameters:
+
+| corner | G | peak | SNDR, noise off | THD, noise off | SNDR, noise on | THD, noise on |
+|---|---|---|---|---|---|---|
+| tt | 25.46 | 4.44 g | 76.5 dB (meets 75) | -89.1 dBc (meets -66) | 55.4 dB | -65.8 dBc |
+| ss_cold | 24.75 | 4.56 g | **74.7 dB (misses 75 by 0.3 dB)** | -87.3 dBc (meets -66) | 50.1 dB | -60.8 dBc |
+| ff_hot | not measured | | | | | |
+
+At -2 dBFS the loop is stable at both corners and its distortion stays below -87 dBc; the noise-off figure at
+ss_cold falls 0.3 dB short of the 75 dB budget; its cause is not established (the block decks give the integrators'
+swing as 1.31 V at ss_cold against 1.55 V at tt, one candidate not yet tested). With noise on, THD reads the noise floor in its 27 bins, so it is no distortion figure.
+
+## 11. Power by block (transistors)
+
+The whole circuit at tt (1.8 V, 27 C), 0 g, 50 us from reset, each average over 5-50 us (the power bench's run),
+with ngspice's `.probe` current on each block's VDD pin (`make power-blocks`: benches/sweep_power_blocks.py writes
+the deck from spice/nyacap.sp, flattened one level, since `.probe` reaches only the deck's top level). Transistors,
+int1 extracted, the rest schematic; run 2026-12-22, 51 s of one core:
+
+| block | supply current | power |
+|---|---|---|
+| first integrator int1 (OTA1, its CMFB, Cf1 and switches) | 98.4 uA | 177.1 uW |
+| second integrator int2 (OTA2, its CMFB) | 98.3 uA | 177.0 uW |
+| IBIAS (10 uA from the supply into the pin) | 10.0 uA | 18.0 uW |
+| clock generator | 0.98 uA | 1.76 uW |
+| sequencer (kit-cell boundary buffers; its event-driven core draws nothing in this run) | 0.14 uA | 0.26 uW |
+| quantizer (StrongARM, latch) | 0.12 uA | 0.21 uW |
+| bias block (its VDD pin; the 10 uA enters through IBIAS) | 0 | 0 |
+| front end (gain-code inverters, static) | < 0.001 uA | 0.001 uW |
+| VRP (2.30 uA delivered) | | 3.68 uW |
+| VRN (2.30 uA sunk) | | 0.46 uW |
+| VFP, VFN, VCM | 41 nA, 38 nA, 2 nA | 0.07 uW |
+| **total** | 208 uA from VDD | **378 uW** |
+
+The blocks' sum, 198 uA, and IBIAS's 10 uA make the supply pin's 208 uA. The total agrees with the power row of
+the last clean-clone CI run (0.378 mW, README). Not in this figure: the sequencer's logic core (event-driven in
+every whole-circuit run; on kit cells it adds its switching power), and the decimation filter (not part of the IP).
+
+## 12. Plots
+
+- OTA1's loop gain in its heaviest-loaded phase (AZ), with P1 and P2: `doc/int1_loop_gain.png` (`make plots`).
+- Output spectrum at a 4 g peak: `doc/spectrum_4g.png` (model; `make plots`).
+- Static transfer, bitstream mean against acceleration: `doc/static_transfer.png` (model, with transistor points
+  where given; `make plots`).
+- Layout of the drawn first integrator: [doc/int1_layout.png](int1_layout.png).
+
+Each PNG is generated by its script in `doc/plots/` (its header says what it reads); `make plots` runs them.
+The committed plots come from the run of 2026-12-22 (run folder `sweeps/runs/`): the loop gain from the int1_ac
+bench with the extracted int1 at tt (AZ: unity-gain frequency 31.3 MHz, phase margin 76.3 deg; P1 83.1 deg, P2
+82.4 deg, as the int1_ac row prints); the spectrum and the static transfer from the model with the tt parameters
+of the model bench (SNDR 54.55 dB, THD -64.98 dBc at 4 g; static error of the model, noise off, within 0.08 %FS
+of G x/d0 over -4..4 g). The transfer plot's transistor points are the two 50 ohm runs of `make refimp` (the CI deck at +-2 g, tt:
+-0.30 and -0.48 %FS), plotted by `make plots STATIC_RUNS="..."`.
+
+![OTA1 loop gain](int1_loop_gain.png)
+![Spectrum at 4 g (model)](spectrum_4g.png)
+![Static transfer](static_transfer.png)
+![First integrator layout](int1_layout.png)
+
+## 13. Rows at every corner
+
+The table below is made by `python3 doc/rows_table.py --run "LABEL" --config signoff/nyacap.toml` from
+signoff's `values.csv` of a run (by default `build/signoff/nyacap/spec/values.csv` and
+`build/signoff/int1/spec/values.csv` after `make test`, with their limits files) and the limits files.
+
+**To be filled from the final CI run.** Until then it holds the generator's output from the run named in its first
+line, which is **not a CI run**: the block benches of the nyacap configuration at the three corners. The model's
+rows are not in it (that run's ff_hot corner gave no value, so signoff wrote none; section 10 has the tt and
+ss_cold figures), nor the whole-circuit rows (static, power; the paragraph after the table has the last CI run's figures).
+
+<!-- rows table: generated by doc/rows_table.py; replace with its output on the final CI run's values.csv -->
+Rows at every corner, from signoff sim signoff/nyacap.toml int1_ac int1_step int2_ac cm_ac --corner tt,ss_cold,ff_hot (2026-12-22, run folder sweeps/runs/blocks, 94 s; not a CI run; block rows of the nyacap configuration only).
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| nyacap:function_tt | <= 3 %FS | not run | - | - | - |
+| nyacap:function_corners | <= 3 %FS | not run | not run | not run | - |
+| nyacap:static_mismatch | <= 3 %FS | not run | not run | not run | - |
+| nyacap:power_tt | <= 1.3 mW | not run | - | - | - |
+| nyacap:int1_pm | >= 60 deg | 76.27 (meets, worst of 3) | 67.23 (meets, worst of 3) | 77.5 (meets, worst of 3) | schematic |
+| nyacap:int1_settle | <= 400 ns | 55.5 (meets, worst of 3) | 50.36 (meets, worst of 3) | 64.25 (meets, worst of 3) | schematic |
+| nyacap:int2_pm | >= 45 deg | 70.9 (meets, worst of 2) | 69.03 (meets, worst of 2) | 69.96 (meets, worst of 2) | schematic |
+| nyacap:cm_pm | >= 45 deg | 69.48 (meets, worst of 4) | 73.58 (meets, worst of 4) | 71.08 (meets, worst of 4) | schematic |
+| nyacap:sndr | >= 54 dB | not run | not run | not run | - |
+| nyacap:thd | <= -56 dBc | not run | not run | not run | - |
+| nyacap:sndr_stretch | >= 60 dB (stretch) | not run | not run | not run | - |
+| nyacap:model_agreement | <= 2 %FS | not run | not run | not run | - |
+| nyacap:logic_bench | <= 0 count | not run | - | - | - |
+| nyacap:logic_reset | <= 0 count | not run | - | - | - |
+| nyacap:logic_routed | <= 0 count | not run | - | - | - |
+| nyacap:logic_setup | >= 0 ns | not run | - | - | - |
+| nyacap:logic_hold | >= 0 ns | not run | - | - | - |
+
+Source: signoff's netlist column. Simulated from the extracted layout in every bench that instantiates them: int1 (signoff/nyacap.toml); every other cell from its schematic.
+<!-- end of rows table -->
+
+The last clean-clone CI run on record (README, 2026-12-22, commit "Review of the drawn-integrator change"; its
+values.csv is not on this machine, so the generator was not run on it) gave: power 0.378 mW at tt; static error
+at +-2 g tt 0.29 / 0.48, ss_cold 0.90 / 0.92, ff_hot 0.51 / 0.80 %FS, worst with mismatch 1.90 %FS (ff_hot);
+OTA1 phase margin worst 67.2 deg (ss_cold, AZ; extracted int1); int1 settling <= 64 ns; int2 PM >= 69.0 deg;
+common-mode PM >= 69.5 deg (all transistors, int1 extracted, the rest schematic).
+
+## 14. Open items that a user should know
+
+- The model's SNDR at 4 g is met at tt but not at ss_cold in the model's present noise estimate, and the model
+  is not measured at ff_hot (the quantizer's block deck decides against its input there); see section 10 and
+  signoff/pending.
+- The quantizer's resolution after a full-scale sample at ss_cold, the reset level of XP at the corners, and
+  SN's P2 step at the crossing corner ff, 1.62 V, 125 C stand in signoff/pending.
+- The static rows use the nominal G of the code; the gain spread of section 5 and the common-mode conversion of
+  section 6 (pads and sensor away from the replica's nominal) add to them untrimmed.
