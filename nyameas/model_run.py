@@ -83,6 +83,9 @@ def run_model(params, out_path, *, accel_g=None, tone_g=None, tone_hz=None, step
         raise ModelRunError(f"bad samples {samples} or skip {skip}")
     if (tone_g is None) != (tone_hz is None) or (step_g is None) != (step_us is None):
         raise ModelRunError("tone_g and tone_hz, step_g and step_us go in pairs")
+    # vvp runs in workdir: every path it is given is absolute, so a relative workdir or out_path serves too
+    workdir = os.path.abspath(workdir)
+    out_path = os.path.abspath(out_path)
     os.makedirs(workdir, exist_ok=True)
     params_path = os.path.join(workdir, "model_params.txt")
     write_params(params, params_path)
