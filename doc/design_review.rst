@@ -33,8 +33,9 @@ names its run: "CI run" is the clean-clone run of
        under 15 %; the static rows use the nominal G of the code (25.457)
      - ``function_corners`` runs the capacitor corners (ss_cold: cap high, ff_hot: cap low) against the
        nominal G (``nyameas.static_post --code 5``, tested in ``tests/test_bitstream.py``)
-     - partly: the gain spread at the capacitor corners is not yet stated in a datasheet (pending
-       ``datasheet``)
+     - covered: the gain-array unit at the capacitor corners (``make gain-spread``: 9.99 / 12.11 / 8.15 fF at
+       cap nominal / high / low) gives G -2.8 / +2.6 % for code 5, at most 0.99 %FS at 2 g, stated in
+       ``doc/datasheet.md`` section 5
    * - R2
      - Bilinear stage wired with opposite signs
      - y = x2 - 2 s: a loop-filter root outside the unit circle
@@ -44,8 +45,9 @@ names its run: "CI run" is the clean-clone run of
        +1.003 / +0.998 / +1.001 at tt / ss_cold / ff_hot (first build); the planted fault
        ``cd2_uncrossed`` does not fail ``function_tt`` (0.57 / 0.84 %FS with it, CI run of
        2026-12-21): a listed miss, release only
-     - partly: no signoff row catches the planted fault yet (pending ``fault_circuit``; the model's
-       SNDR will)
+     - covered: the second entry ``cd2_uncrossed_model`` (same patch, aimed at ``sndr``) runs in CI: the
+       model takes a_d = -2.0 from the sign check and its SNDR falls to 39.1 / 39.0 / 39.5 dB (hand runs;
+       the CI run in the README); the first entry stays a listed miss on function_tt (``fault_circuit``)
    * - R3
      - An electrode "held" in P2 floats
      - ~2 % feedback gain error from injection onto a floating SP
@@ -61,8 +63,10 @@ names its run: "CI run" is the clean-clone run of
      - medium
      - small transmission-gate AZ switches with half-size complementary dummies (``cells/int1.sch``);
        replica at the nominal sensor (``cells/replica.sch``)
-     - the C0 320 / 375 fF and pad 0.3 / 0.7 pF sweep is not built
-     - open (pending ``sweeps``)
+     - ``make sensors``: the static +-2 g run at tt for C0 320 fF (code 5) and 375 fF (code 0) with pads of
+       0.3 and 0.7 pF, replica at its nominal (``doc/datasheet.md`` section 6)
+     - covered: all eight within 3 %FS, worst 1.16 %FS (320 fF, 0.3 pF); the pad sets an offset of -1.15
+       to +0.50 %FS, the common-mode conversion this finding foresaw
    * - R5
      - Comparator races the feedback switches
      - the previous bit steers the electrode for the first ns of P2
@@ -70,8 +74,9 @@ names its run: "CI run" is the clean-clone run of
      - decision in slot 4 (STB), P2 drives set only once DONE (clkgen's F1 / F0 latches)
      - ``benches/digital_check.sp``: decide_ns 0.516 / 1.139 / 0.355 ns at tt / ss_cold / ff_hot
        (clkgen with AZ_N and RUN, kit-cell sequencer)
-     - partly: f_wrong 0 at tt and ff_hot, but 1 at ss_cold and at the crossing ss_cold_clow (a +2 mV
-       decision after a -1 V sample; 0 in a hand run at reltol 1e-4): pending ``quantizer_ss_cold``
+     - covered: the wrong +2 mV decision at ss_cold (f_wrong 1) was the bench's 0.25 ns largest step
+       stepping over the StrongARM's regeneration; with 20 ps (now the bench's) f_wrong is 0 at ss_cold
+       (``doc/design_notes.md``, event-driven sequencer, item 6)
    * - R6
      - CI time unbudgeted
      - 10-20 min per 400-sample run, 37 runs: 50-100 min
@@ -101,14 +106,17 @@ names its run: "CI run" is the clean-clone run of
      - medium
      - sinc^2-weighted mean over samples 41-400 of the bitstream and of the sensor's own x/d0
      - ``nyameas/bitstream.py`` with ``tests/test_bitstream.py``; the static bench's post step
-     - partly: the model side is not built (pending ``model``, ``agree``)
+     - covered: the ``agree`` bench runs the transistors and the model through this one estimator
+       (``nyameas/agree.py``, ``tests/test_agree.py``): row ``model_agreement``, figures in the README
    * - R10
      - Noise budgeted at 27 C with an ideal switch
      - SNR 57-58 dB at 398 K; the stretch misses by 2-3 dB
      - medium
      - budget at 398 K; the noise estimate from .noise belongs to the model
-     - none yet
-     - open (pending ``model``)
+     - the ``model`` bench: OTA1's noise from .noise in AZ and P2 weighted by the autozero's double sampling,
+       kT/C of every sampling event at the corner's temperature (ff_hot: 398 K)
+     - covered: SNDR 55.56 / 55.68 / 54.26 dB at tt / ss_cold / ff_hot (hand runs; the CI run in the
+       README); the 60 dB stretch is not met, as this finding foresaw
    * - R11
      - Synchronous reset at power-up
      - flops metastable in the operating point
@@ -117,16 +125,18 @@ names its run: "CI run" is the clean-clone run of
        (``rtl/nyacap_seq.sv``); benches start with RST_N low for 0.5 us
      - the static bench prints the sequencer's outputs, XP, both CMC nodes and x/d0 at time 0
        (tt: az_n and run 6 nV, i.e. reset; ``doc/design_notes.md``, event-driven sequencer, item 4)
-     - partly: the sequencer's own bench and Icarus reset test are not built (pending ``seq``); in reset
-       XP sits at OTA1's unregulated output common mode, 0.67-1.47 V over the corners (pending
-       ``reset_level``)
+     - partly: the sequencer's bench (``seq``: reset asserted mid-sample and released, on the RTL and the
+       gate netlist) and the Icarus reset test pass (rows logic_bench, logic_reset); in reset XP sits at
+       OTA1's unregulated output common mode, 0.67-1.47 V over the corners (pending ``reset_level``)
    * - R12
      - Reference source impedance sets the gain
      - 400 ohm gives 1.1 % of G
      - low
      - bench references 50 ohm with 1 nF decoupling (``benches/modulator_bench.sp``)
      - every whole-circuit run; the power bench prints the reference currents
-     - partly: the datasheet bound is not written (pending ``datasheet``)
+     - covered: ``doc/datasheet.md`` section 9 bounds each reference at 200 ohm with 1 nF for 0.2 %FS
+       (analysis from the measured reference currents); ``make refimp`` at 400 ohm moved the gain by
+       +0.064 %FS, a sixth of the analysis's 0.37 %FS, so the bound is conservative
    * - R13
      - Cf1's common mode has no return path in the autozero scheme
      - ~0.25 V input common-mode walk over 400 samples

@@ -823,7 +823,8 @@ at most two at a time:
    fixed 0.9 V. Fix: {vdd/2}.
 5. The model bench exits 1 at ff_hot (the quantizer's block deck, real-number model item 1), so the first
    model-params target stopped every target after it. Fix: a corner without parameters is printed as not
-   measured and makes the target fail at its end, after the other corners.
+   measured and makes the target fail at its end, after the other corners. (The quantizer deck itself was
+   mended afterwards, real-number model item 5; every corner now has parameters.)
 6. The rows table first keyed rows by name alone; int1_pm is a row of both limits files, so the int1
    configuration's figures would have been mixed into the nyacap row. Fix: rows are CONFIG:ROW, each values file
    read with its own limits file. signoff's netlist column says "schematic" for every figure of the kind-models
@@ -839,3 +840,15 @@ at most two at a time:
    larger) and left out A's share; corrected before the run. The run (refimp) then gave the analysis's sign but a
    sixth of its size at 400 ohm (0.064 against 0.37 %FS at 2 g). Cause of the difference not established; the
    datasheet keeps the analysis's 200 ohm bound as a conservative one.
+
+Model-based sweeps rerun on the final model (block decks with the 10 ps comparator deck and the double-sampled
+OTA1 noise), `make tone-2dbfs overload-model plots` in the main tree, 2026-12-22:
+
+10. The first `make tone-2dbfs` there failed at every corner ("cannot open .../noise_off/model_params.txt"):
+    nyameas.model_run ran vvp inside the work folder and handed it paths relative to the project root. Fix:
+    model_run makes the work folder and the output path absolute (tests/test_model_run.py runs the model from a
+    relative folder; it failed before the fix).
+11. Results: model bench sndr 55.56 / 55.68 / 54.26 dB, thd -67.00 / -67.13 / -65.75 dBc at tt / ss_cold /
+    ff_hot; at -2 dBFS, noise off, SQNR 77.0 / 74.7 / 73.8 dB (the 75 dB budget of architecture section 6 missed
+    at ss_cold and ff_hot: pending 'sqnr_2dbfs', cause not found), THD -89.1 / -87.3 / -90.8 dBc; noise on, SNDR
+    56.5 / 56.8 / 55.0 dB. Overload in the model (tt): recovery in 68 samples, 1.36 %FS at 2 g afterwards.
