@@ -47,7 +47,7 @@ names its run: "CI run" is the clean-clone run of
        2026-12-21): a listed miss, release only
      - covered: the second entry ``cd2_uncrossed_model`` (same patch, aimed at ``sndr``) runs in CI: the
        model takes a_d = -2.0 from the sign check and its SNDR falls to 39.1 / 39.0 / 39.5 dB (hand runs;
-       the CI run in the README); the first entry stays a listed miss on function_tt (``fault_circuit``)
+       caught in the CI run named in the README, 39.03-39.45 dB); the first entry stays a listed miss on function_tt (``fault_circuit``)
    * - R3
      - An electrode "held" in P2 floats
      - ~2 % feedback gain error from injection onto a floating SP
@@ -83,8 +83,9 @@ names its run: "CI run" is the clean-clone run of
      - medium
      - 8 MHz clock and 8 slots; saved nodes only; the sequencer event-driven (R14)
      - ``make speed`` (26 us side by side); the CI run's wall time (README)
-     - covered for the 60 min: the clean-clone CI run named in the README (extracted int1) took 31 min 42 s on 8
-       cores, 400-sample runs 399-540 s each eight at a time (the two runs before, on another machine: 72 min
+     - covered for the 60 min: the clean-clone CI run named in the README (extracted int1, with the model,
+       agree, seq and flow benches) took 45 min 48 s on 8 cores, 400-sample runs 445-635 s each eight at a
+       time (31 min 42 s before those benches) (the two runs before, on another machine: 72 min
        53 s and 71 min 12 s, 18-21 min a run); the 2.5x of R14 stays open (pending ``run_time``)
    * - R7
      - Heaviest-loaded phase is AZ, not P1
@@ -115,8 +116,8 @@ names its run: "CI run" is the clean-clone run of
      - budget at 398 K; the noise estimate from .noise belongs to the model
      - the ``model`` bench: OTA1's noise from .noise in AZ and P2 weighted by the autozero's double sampling,
        kT/C of every sampling event at the corner's temperature (ff_hot: 398 K)
-     - covered: SNDR 55.56 / 55.68 / 54.26 dB at tt / ss_cold / ff_hot (hand runs; the CI run in the
-       README); the 60 dB stretch is not met, as this finding foresaw
+     - covered: SNDR 55.56 / 55.68 / 54.26 dB at tt / ss_cold / ff_hot, the same in hand runs and in the CI
+       run named in the README; the 60 dB stretch is not met, as this finding foresaw
    * - R11
      - Synchronous reset at power-up
      - flops metastable in the operating point

@@ -32,51 +32,70 @@ the other input; the second integrator is bilinear, so the loop needs no second 
 One sample is 8 slots of the 8 MHz CLK: slot 0 autozero (AZ), slots 1-3 feedforward (P1), slot 4
 decision, slots 5-7 feedback (P2).
 
+## Datasheet
+
+[doc/datasheet.md](doc/datasheet.md): pins, operating conditions, reference levels and switch types (no level
+shifter), gain code for each sensor from 320 to 375 fF, gain spread at the capacitor corners, the bounds on
+leakage at SM and on reference impedance, power by block, the sweeps (sensors and pads, overload and recovery,
+the -2 dBFS tone), and every row at every corner from the CI run below.
+
+![Spectrum at 4 g (model)](doc/spectrum_4g.png)
+
 ## Results (latest CI run)
 
-From the clean-clone run of `.ci/run` on 2026-12-22 on commit "Review of the drawn-integrator change" (signoff 1.6c, `make test`: `signoff run` on signoff/int1.toml, then on signoff/nyacap.toml): **SIGNOFF PASS**
-for int1 and **SIGNOFF OPEN** for nyacap, exit 0, **31 min 42 s** (1,902 s) on 8 cores. The first integrator is drawn:
-every figure marked *extracted* simulates int1's extracted layout (capacitance only), with the rest of the circuit
-(int2, quantizer, clkgen, gain arrays, front end, sequencer cells) from the schematic; nothing else is drawn, and the
-model does not exist yet. The whole-circuit runs use the event-driven sequencer (spice/seq.sp). Every one of the 30
-static runs measured 400 samples with no slot error; each took 399-540 s of one core, eight at a time.
+From the clean-clone run of `.ci/run` on 2026-12-23 on commit 9b3dd47 ("model_run: vvp runs in the work folder
+...", signoff 1.6c, `make test`: unit tests, then `signoff run` on signoff/int1.toml and on signoff/nyacap.toml):
+**SIGNOFF PASS** for int1 and **SIGNOFF PASS** for nyacap, exit 0, **45 min 48 s** (2,748 s) on 8 cores. Every
+figure marked *extracted* simulates int1's extracted layout (capacitance only) with the rest of the circuit from
+the schematic; *model* is the real-number model (model/nyacap_model.sv) with the corner's parameters from block
+decks on the extracted int1 and the other cells' schematics, its noise an estimate from .noise and kT/C (ngspice
+has no periodic noise analysis). Every one of the 30 static runs measured 400 samples with no slot error; each
+took 445-635 s of one core, eight at a time; the agree bench's six whole-circuit runs 533-605 s.
 
 signoff/int1.toml (the drawn integrator alone): DRC zero errors in KLayout's and Magic's rules, LVS match, area
-16,439 um2, 835 fF of extracted wiring; the planted layout fault `cf1_bridge_missing` was caught by LVS.
+16,439 um2; the planted layout fault `cf1_bridge_missing` was caught by LVS.
 
-| row | figure | limit | result (clean-clone CI run, 2026-12-22) | netlist | status |
+| row | figure | limit | result (clean-clone CI run, 2026-12-23) | netlist | status |
 |---|---|---|---|---|---|
 | int1_pm (int1.toml) | int1_ac.pm_deg on int1 alone, AZ / P1 / P2 | >= 60 deg | tt 75.9 / 82.5 / 81.7, ss_cold 66.3 / 77.6 / 76.5, ff_hot 77.2 / 83.3 / 82.6 | extracted int1; int2's input network as kit devices | met |
 | int1_pm (nyacap.toml) | int1_ac.pm_deg, AZ / P1 / P2, int2 as the load | >= 60 deg | tt 76.3 / 83.1 / 82.4, ss_cold 67.2 / 78.3 / 77.4, ff_hot 77.5 / 83.8 / 83.2 | extracted int1, schematic int2 | met |
 | int1_settle | int1_step.settle_ns, AZ return / P1 / P2 | <= 400 ns | tt 22 / 56 / 54, ss_cold 18 / 50 / 47, ff_hot 25 / 64 / 62 | extracted int1, schematic int2 | met |
-| function_tt | static.err_fs_pct, +-2 g, tt | <= 3 %FS | 0.29 (-2 g), 0.48 (+2 g) | extracted int1, rest schematic | met |
-| function_corners | static.err_fs_pct, +-2 g, every corner | <= 3 %FS | tt 0.29 / 0.48, ss_cold 0.90 / 0.92, ff_hot 0.51 / 0.80 | extracted int1, rest schematic | met |
+| function_tt | static.err_fs_pct, +-2 g, tt | <= 3 %FS | 0.30 (-2 g), 0.48 (+2 g) | extracted int1, rest schematic | met |
+| function_corners | static.err_fs_pct, +-2 g, every corner | <= 3 %FS | tt 0.30 / 0.48, ss_cold 0.90 / 0.92, ff_hot 0.51 / 0.80 | extracted int1, rest schematic | met |
 | static_mismatch | static.err_fs_pct, 4 fixed-seed samples a corner, +-2 g | <= 3 %FS | worst: tt 1.80, ss_cold 1.77, ff_hot 1.90 (all 24 runs measured) | extracted int1, rest schematic | met |
 | power_tt | power.power_mw, tt, every supply and reference pin | <= 1.3 mW | 0.378 | extracted int1, rest schematic | met |
 | int2_pm | int2_ac.pm_deg, P1 / P2 | >= 45 deg | tt 70.9 / 75.9, ss_cold 69.0 / 76.7, ff_hot 70.0 / 74.1 | schematic | met |
 | cm_pm | cm_ac.pm_deg, OTA1 AZ / OTA2 AZ / OTA1 IN / OTA2 IN | >= 45 deg | tt 93.1 / 76.6 / 89.6 / 69.5, ss_cold 114.6 / 78.0 / 102.6 / 73.6, ff_hot 91.5 / 77.1 / 87.9 / 71.1 | extracted int1, schematic int2 | met |
-| sndr, thd, sndr_stretch, model_agreement | model, agree | | not built | | pending |
-| logic_bench, logic_reset, logic_routed, logic_setup, logic_hold | seq, flow | | not built | | pending |
+| sndr | model.sndr_db, 4 g peak, 137.33 Hz, 65,536 samples, Hann, 6 kHz | >= 54 dB | tt 55.56, ss_cold 55.68, ff_hot 54.26 | model | met |
+| thd | model.thd_dbc, same point | <= -56 dBc | tt -67.00, ss_cold -67.13, ff_hot -65.75 | model | met |
+| sndr_stretch | model.sndr_db | >= 60 dB (stretch, gates nothing) | 55.56 / 55.68 / 54.26 | model | missed |
+| model_agreement | agree.agree_fs_pct, worse of -2 / +2 g, noise off | <= 2 %FS | tt 0.56 (0.56 / 0.34), ss_cold 0.29 (0.29 / 0.28), ff_hot 0.10 (0.10 / 0.01) | model against extracted int1, rest schematic | met |
+| logic_bench | seq.failures, RTL and gate netlist around the model | 0 | 0 | RTL, gate netlist | met |
+| logic_reset | seq.unknown_outputs, Icarus | 0 | 0 | RTL, gate netlist | met |
+| logic_routed | flow.route_violations, ORFS sky130hd | 0 | 0 | routed layout | met |
+| logic_setup | flow.setup_slack_ns, slow and fast, 5 % derate | >= 0 ns | 9.17 (slow 9.50, fast 9.17) | routed layout, extracted RC | met |
+| logic_hold | flow.hold_slack_ns, slow and fast, 5 % derate | >= 0 ns | 0.21 (slow 0.69, fast 0.21) | routed layout, extracted RC | met |
 
 signoff's own report marks the nyacap rows "schematic", since int2 and the other blocks in the same decks are not
-drawn; the column above says which part is extracted. OTA1's DC gain (int1_ac.a0_db, no locked row; >= 66 dB is the
-architecture's target): 79.2 / 79.3 / 77.5 dB at tt / ss_cold / ff_hot (extracted int1).
+drawn; the column above says which part is extracted. function_tt at -2 g reads 0.304 %FS here against 0.29 in the
+CI run before (the fixture and the bench sensor gained parameters for the datasheet's sweeps, with their defaults
+unchanged; every other figure of the table that both runs have repeats the earlier run's as its README gave
+it); what moved that one run is not established.
 
-Planted faults: `cf1_bridge_missing` (signoff/int1.toml: one Cf1 unit left off XP and FP in the layout script) and
-`cmfb2_on_vbn` (OTA2's CMC and VBN pins swapped in int2, a common-mode loop of the wrong sign) run in CI and were
-caught in that run (by LVS, 3 s; by cm_pm, 16 s). `cd2_uncrossed` (Cd2 without cross-coupling, R2) stays a listed
-miss on function_tt, release only (`make fault-check`).
+Planted faults, all caught in that run: `cf1_bridge_missing` (int1.toml: one Cf1 unit left off XP and FP in the
+layout script) by LVS; `cmfb2_on_vbn` (OTA2's CMC and VBN pins swapped in int2) by cm_pm (-109 deg at ss_cold);
+`cd2_uncrossed_model` (Cd2 without cross-coupling, R2; the model takes int2's direct-path sign from the sign
+check) by sndr (39.03-39.45 dB); `seq_p2_in_decision` (P2 decoded from the decision slot) by logic_bench (1,608
+failures). The first entry of the Cd2 fault, `cd2_uncrossed` on function_tt, stays a listed miss, release only
+(`make fault-check`).
 
-Run time: the CI run above took 31 min 42 s (two earlier clean-clone runs on the same machine, on the
-commits before, 29 min and 30 min 13 s, with the same figures but int1_pm's AZ margin at tt, 76.25 deg there). The run before the integrator was drawn took 71 min 12 s on the machine
-of that run (15-20 min a static run there, eight at a time); the drop comes from the machine, not from the design,
-whose change since then made each whole-circuit iteration 1.25x dearer (extracted against schematic int1, side by
-side on one machine, doc/design_notes.md, drawn first integrator, item 8). `make speed` (26 us of the static
-deck side by side): the event-driven deck takes 44,743 iterations against 49,272 for the same deck with the kit-cell
-sequencer, 1.73-2.10x less CPU in three pairs; the 2.5x asked is not met after three recorded attempts
-('run_time' in signoff/pending; doc/design_notes.md, event-driven sequencer, item 11). Crossing corners (`make
-crossings`, schematic int1, before the layout): every block bench meets its row at ff_hot_lv, ss_cold_clow and
-ff_hot_chigh; two open findings are listed in signoff/pending (doc/design_notes.md, Crossings).
+Run time: the CI run above took 45 min 48 s (the run before the model, seq, flow and agree benches, 31 min 42 s on
+the same machine kind). `make speed` (26 us of the static deck side by side): the event-driven deck takes 44,743
+iterations against 49,272 for the same deck with the kit-cell sequencer, 1.73-2.10x less CPU in three pairs; the
+2.5x asked is not met after three recorded attempts ('run_time' in signoff/pending; doc/design_notes.md,
+event-driven sequencer, item 11). Crossing corners (`make crossings`, schematic int1, before the layout): every
+block bench meets its row at ff_hot_lv, ss_cold_clow and ff_hot_chigh; open findings are listed in
+signoff/pending.
 
 ## Set-up on a fresh machine
 
@@ -85,9 +104,9 @@ Two commands do all of it, from the project's root:
     bash .ci/run          # installs what is used, builds everything, passes the tests (make test)
     make static           # the main job: static +-2 g run of the whole modulator at tt (~7 min here)
 
-`make static` runs the two 400-sample runs side by side, one core each; each took about 7 minutes of one core
-on the machine of the CI run named above (413 and 423 s with two other ngspice runs beside them; 399-540 s in
-that CI run, eight at a time; 15-20 min on the machine of the previous CI run, doc/design_notes.md). It prints, for each of -2 g and +2 g, the sinc^2-weighted bitstream mean (`mean_y`), the
+`make static` runs the two 400-sample runs side by side, one core each; each takes about 7-10 minutes of one core
+on the machine of the CI run named above (511 s for +2 g beside five other runs; 445-635 s in that CI run,
+eight at a time; 15-20 min on the machine of an earlier CI run, doc/design_notes.md). It prints, for each of -2 g and +2 g, the sinc^2-weighted bitstream mean (`mean_y`), the
 sensor's own ratio x/d0 over the same samples (`mean_ratio`), the measured gain and `err_fs_pct`, the
 distance of the mean from the gain-scaled ratio in % of loop full scale.
 
@@ -122,17 +141,29 @@ Every bench that instantiates int1 simulates its extracted netlist (capacitance 
   through kit cells on transistors; every whole-circuit run uses it) and `seq_kit.sp` (the same netlist
   as kit cells on transistors, for the clock-generator bench and the kit-cell checks).
 - `layout/` the drawn first integrator `int1.tcl` (Magic Tcl) and the script of its plot.
-- `rtl/` the sequencer `nyacap_seq.sv`, its Yosys script and its one-vector wrapper for d_cosim.
-- `benches/` ngspice decks, the OpenVAF sensor `nyacap_sensor.va`, and `crossings.toml` (crossing corners,
-  not a sign-off configuration).
-- `nyameas/` the project's measurements (bitstream mean, settling, run-time comparison), with tests in `tests/`.
+- `rtl/` the sequencer `nyacap_seq.sv`, its Yosys script and its one-vector wrapper for d_cosim; `rtl/tb/` its
+  self-checking bench around the model and its reset test (bench `seq`).
+- `model/` the real-number model `nyacap_model.sv` (one sample a step, the sense capacitors as input and DAC, the
+  sensor's mechanics, leak, settling, swing, int2's coefficients, comparator offset, noise) and its Icarus bench.
+- `flow/` the sequencer through the kit's stock OpenROAD flow (sky130hd), timed at the slow and fast corners with
+  a 5 % derate (bench `flow`).
+- `benches/` ngspice decks, the OpenVAF sensor `nyacap_sensor.va`, `crossings.toml` (crossing corners) and
+  `sweeps.toml` (the datasheet's sweeps), neither a sign-off configuration.
+- `nyameas/` the project's measurements and bench scripts (bitstream mean, settling, spectrum, the model's block
+  parameters and runs, the agreement of model and transistors, the flow's report, the sweeps), with tests in
+  `tests/`.
 - `signoff/` the two configurations (`nyacap.toml`, the whole IP; `int1.toml`, the drawn first integrator), the locked
   limits (unchanged copies) and `pending`.
 - `tests/faults/` the planted faults (patches applied to a copy by signoff).
-- `doc/` design notes (`design_notes.md`: each failure, its cause and fix) and the review table
+- `doc/` the datasheet (`datasheet.md`) with its plots and their generators (`doc/plots/`, `rows_table.py`,
+  `gain_table.py`), design notes (`design_notes.md`: each failure, its cause and fix) and the review table
   (`design_review.rst`).
 
-Make targets besides the two above: `make layout` (the first integrator's GDS), `make speed` (26 us of the static deck with the event-driven and the
-kit-cell sequencer side by side, with ngspice's rusage counts), `make seq-kit CORNER=tt SEED=1` (one whole
-static run with the kit-cell sequencer at a mismatch seed), `make crossings` (the block benches at the
-crossing corners), `make fault-check` (the release-only planted fault).
+Make targets besides the two above: `make layout` (the first integrator's GDS), `make model` (the model bench at
+tt), `make seq` and `make flow` (the sequencer's bench and flow by hand), `make speed` (26 us of the static deck
+with the event-driven and the kit-cell sequencer side by side, with ngspice's rusage counts), `make seq-kit
+CORNER=tt SEED=1` (one whole static run with the kit-cell sequencer at a mismatch seed), `make crossings` (the
+block benches at the crossing corners), `make fault-check` (the release-only planted fault), and the datasheet's
+sweeps and plots, outside CI with their results in the datasheet: `make sensors` (C0 320 / 375 fF with pads 0.3 /
+0.7 pF), `make overload` and `make overload-model` (6 g, then 2 g), `make tone-2dbfs`, `make leak`, `make refimp`,
+`make power-blocks`, `make gain-spread`, `make plots`.

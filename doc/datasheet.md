@@ -163,7 +163,7 @@ makes at 2 g against the nominal G that the static rows use:
 no gain capacitor driven).** At 2 g that is at most 0.99 %FS of static error, inside the 1.0 %FS that the static
 budget gives it (architecture section 6), and it scales with the signal: at a 4 g peak, 2.8 % of G is 0.25 dB of
 level. The static rows of the sign-off use the nominal G, so this spread is part of their measured error at
-ss_cold and ff_hot (the last CI run's 0.90 / 0.92 %FS at ss_cold, where G is 2.8 % low).
+ss_cold and ff_hot (0.90 / 0.92 %FS at ss_cold, where G is 2.8 % low, in the CI run of section 13).
 
 ## 6. Sensors and pads across the range (transistors)
 
@@ -185,8 +185,8 @@ the rest schematic), no mismatch; `make sensors` (8 runs, two at a time, 442-502
 All eight are within the 3 %FS of the static rows (worst 1.16 %FS, C0 = 320 fF with 0.3 pF pads, +2 g). The pad
 sets an offset of opposite signs at its two ends (-1.15 %FS at 0.3 pF, +0.25 to +0.50 %FS at 0.7 pF), the common-mode
 conversion of the replica's mismatch (R4), while the gain follows the code within 0.1 %FS at 2 g. For
-comparison the CI deck (C0 = 320 fF, 0.5 pF pads) gave 0.29 / 0.48 %FS at -2 / +2 g in the last clean-clone CI
-run (README). The full table, with the measured gain and x/d0 at time 0 (-0.01422 and -0.01215 at -2 g: the sensor's
+comparison the CI deck (C0 = 320 fF, 0.5 pF pads) gave 0.30 / 0.48 %FS at -2 / +2 g in the CI run of
+section 13. The full table, with the measured gain and x/d0 at time 0 (-0.01422 and -0.01215 at -2 g: the sensor's
 C0 of 320 and 375 fF reached the deck), is `make sensors`'s output (build/sweeps/sensors.txt).
 
 ## 7. Overload and recovery
@@ -209,7 +209,7 @@ At 6 g the input is beyond the loop's range and the bitstream saturates at all o
 differential swing of 1.55 V (the model's DC block deck at tt), so the first integrator does not clip, though its
 outputs come within 0.26 V of each rail; x2 reaches 1.80 V, beyond OTA2's 1.55 V, so the second integrator
 saturates. After the step to 2 g the loop is back within 3 %FS in 67 samples (67 us), and its static error at
-2 g afterwards, 0.54 %FS, is of the size of the static rows' (0.48 %FS at +2 g in the last CI run). The model's
+2 g afterwards, 0.54 %FS, is of the size of the static rows' (0.48 %FS at +2 g in the CI run of section 13). The model's
 input at 6 g is lower than the transistors' (0.976 against 1.075: its sensor starts at rest, the circuit's at
 its 6 g equilibrium), so the model is not overloaded there to the same degree; it agrees on the recovery time.
 
@@ -240,7 +240,7 @@ side by side, 505-517 s):
 
 | current into SM | static error at +2 g, with its sign |
 |---|---|
-| 0 | +0.800 %FS (the last CI run's function_corners figure at ff_hot, +2 g, to the digit) |
+| 0 | +0.800 %FS (the CI run's function_corners figure at ff_hot, +2 g, to the digit: section 13) |
 | 0.39 nA | +1.808 %FS |
 
 The 0.39 nA moves the mean by +1.008 %FS, as the analysis gives for 1 %FS (a current into SM raises the mean).
@@ -284,7 +284,7 @@ at 50 and at 400 ohm, 1 nF each; int1 extracted, the rest schematic; run 2026-12
 
 | R | error at -2 g | error at +2 g | gain error at 2 g (half the difference) |
 |---|---|---|---|
-| 50 ohm | -0.304 %FS | -0.480 %FS (the last CI run's function_tt figure at +2 g, 0.48) | |
+| 50 ohm | -0.304 %FS | -0.480 %FS (the CI run's function_tt figures, 0.304 and 0.480: section 13) | |
 | 400 ohm | -0.371 %FS | -0.419 %FS | |
 | change | -0.067 | +0.061 | **+0.064 %FS** (G 0.18 % larger) |
 
@@ -351,7 +351,7 @@ int1 extracted, the rest schematic; run 2026-12-22, 51 s of one core:
 | **total** | 208 uA from VDD | **378 uW** |
 
 The blocks' sum, 198 uA, and IBIAS's 10 uA make the supply pin's 208 uA. The total agrees with the power row of
-the last clean-clone CI run (0.378 mW, README). Not in this figure: the sequencer's logic core (event-driven in
+the CI run of section 13 (0.378 mW). Not in this figure: the sequencer's logic core (event-driven in
 every whole-circuit run; on kit cells it adds its switching power), and the decimation filter (not part of the IP).
 
 ## 12. Plots
@@ -367,8 +367,10 @@ The committed plots come from the run of 2026-12-22 (run folder `sweeps/runs/`):
 bench with the extracted int1 at tt (AZ: unity-gain frequency 31.3 MHz, phase margin 76.3 deg; P1 83.1 deg, P2
 82.4 deg, as the int1_ac row prints); the spectrum and the static transfer from the model with the tt parameters
 of the model bench of section 10 (SNDR 55.56 dB, THD -67.00 dBc at 4 g; static error of the model, noise off,
-within 0.08 %FS of G x/d0 over -4..4 g). The transfer plot's transistor points are the two 50 ohm runs of `make refimp` (the CI deck at +-2 g, tt:
--0.30 and -0.48 %FS), plotted by `make plots STATIC_RUNS="..."`.
+within 0.08 %FS of G x/d0 over -4..4 g). The transfer plot's transistor points are the CI run's two function_tt runs (section 13: the CI deck at +-2 g,
+tt), plotted by `make plots STATIC_RUNS="..."`; the plot's own error axis takes G from the tt gain-array unit of
+the model's block decks (9.9904 fF), so it reads -0.30 / -0.49 %FS where the row, with the nominal G, reads
+0.30 / 0.48.
 
 ![OTA1 loop gain](int1_loop_gain.png)
 ![Spectrum at 4 g (model)](spectrum_4g.png)
@@ -377,46 +379,51 @@ within 0.08 %FS of G x/d0 over -4..4 g). The transfer plot's transistor points a
 
 ## 13. Rows at every corner
 
-The table below is made by `python3 doc/rows_table.py --run "LABEL" --config signoff/nyacap.toml` from
-signoff's `values.csv` of a run (by default `build/signoff/nyacap/spec/values.csv` and
-`build/signoff/int1/spec/values.csv` after `make test`, with their limits files) and the limits files.
+Every row of the specification (the locked limits of both configurations) at every corner, from the clean-clone
+run of `.ci/run` (`make test`: `signoff run` on signoff/int1.toml and on signoff/nyacap.toml) on 2026-12-23,
+commit 9b3dd47: **SIGNOFF PASS** for both, 45 min 48 s on 8 cores. Made by `python3 doc/rows_table.py --run
+LABEL --values .../nyacap/spec/values.csv --limits signoff/nyacap.limits.toml --config signoff/nyacap.toml
+--values .../int1/spec/values.csv --limits signoff/int1.limits.toml --config signoff/int1.toml` on that run's
+figures; the table between the markers is its output, unedited.
 
-**To be filled from the final CI run.** Until then it holds the generator's output from the run named in its first
-line, which is **not a CI run**: the block benches of the nyacap configuration at the three corners. The model's
-rows are not in it (that run's ff_hot corner gave no value, so signoff wrote none; section 10 has the tt and
-ss_cold figures), nor the whole-circuit rows (static, power; the paragraph after the table has the last CI run's figures).
-
-<!-- rows table: generated by doc/rows_table.py; replace with its output on the final CI run's values.csv -->
-Rows at every corner, from signoff sim signoff/nyacap.toml int1_ac int1_step int2_ac cm_ac --corner tt,ss_cold,ff_hot (2026-12-22, run folder sweeps/runs/blocks, 94 s; not a CI run; block rows of the nyacap configuration only).
+<!-- rows table: generated by doc/rows_table.py on the CI run named in its first line -->
+Rows at every corner, from clean-clone CI run of 2026-12-23 (.ci/run on commit 9b3dd47, SIGNOFF PASS, 45 min 48 s).
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| nyacap:function_tt | <= 3 %FS | not run | - | - | - |
-| nyacap:function_corners | <= 3 %FS | not run | not run | not run | - |
-| nyacap:static_mismatch | <= 3 %FS | not run | not run | not run | - |
-| nyacap:power_tt | <= 1.3 mW | not run | - | - | - |
+| nyacap:function_tt | <= 3 %FS | 0.4799 (meets, worst of 2) | - | - | schematic |
+| nyacap:function_corners | <= 3 %FS | 0.4799 (meets, worst of 2) | 0.9211 (meets, worst of 2) | 0.8 (meets, worst of 2) | schematic |
+| nyacap:static_mismatch | <= 3 %FS | 1.804 (meets, worst of 8) | 1.772 (meets, worst of 8) | 1.904 (meets, worst of 8) | schematic |
+| nyacap:power_tt | <= 1.3 mW | 0.3785 (meets) | - | - | schematic |
 | nyacap:int1_pm | >= 60 deg | 76.27 (meets, worst of 3) | 67.23 (meets, worst of 3) | 77.5 (meets, worst of 3) | schematic |
 | nyacap:int1_settle | <= 400 ns | 55.5 (meets, worst of 3) | 50.36 (meets, worst of 3) | 64.25 (meets, worst of 3) | schematic |
 | nyacap:int2_pm | >= 45 deg | 70.9 (meets, worst of 2) | 69.03 (meets, worst of 2) | 69.96 (meets, worst of 2) | schematic |
 | nyacap:cm_pm | >= 45 deg | 69.48 (meets, worst of 4) | 73.58 (meets, worst of 4) | 71.08 (meets, worst of 4) | schematic |
-| nyacap:sndr | >= 54 dB | not run | not run | not run | - |
-| nyacap:thd | <= -56 dBc | not run | not run | not run | - |
-| nyacap:sndr_stretch | >= 60 dB (stretch) | not run | not run | not run | - |
-| nyacap:model_agreement | <= 2 %FS | not run | not run | not run | - |
-| nyacap:logic_bench | <= 0 count | not run | - | - | - |
-| nyacap:logic_reset | <= 0 count | not run | - | - | - |
-| nyacap:logic_routed | <= 0 count | not run | - | - | - |
-| nyacap:logic_setup | >= 0 ns | not run | - | - | - |
-| nyacap:logic_hold | >= 0 ns | not run | - | - | - |
+| nyacap:sndr | >= 54 dB | 55.56 (meets) | 55.68 (meets) | 54.26 (meets) | model |
+| nyacap:thd | <= -56 dBc | -67 (meets) | -67.13 (meets) | -65.75 (meets) | model |
+| nyacap:sndr_stretch | >= 60 dB (stretch) | 55.56 (MISSES) | 55.68 (MISSES) | 54.26 (MISSES) | model |
+| nyacap:model_agreement | <= 2 %FS | 0.5586 (meets) | 0.2947 (meets) | 0.1044 (meets) | model + transistors (schematic) |
+| nyacap:logic_bench | <= 0 count | 0 (meets) | - | - | configured |
+| nyacap:logic_reset | <= 0 count | 0 (meets) | - | - | configured |
+| nyacap:logic_routed | <= 0 count | 0 (meets) | - | - | configured |
+| nyacap:logic_setup | >= 0 ns | 9.168 (meets) | - | - | configured |
+| nyacap:logic_hold | >= 0 ns | 0.2072 (meets) | - | - | configured |
+| int1:int1_pm | >= 60 deg | 75.86 (meets, worst of 3) | 66.27 (meets, worst of 3) | 77.23 (meets, worst of 3) | layout |
 
-Source: signoff's netlist column. Simulated from the extracted layout in every bench that instantiates them: int1 (signoff/nyacap.toml); every other cell from its schematic.
+Source: signoff's netlist column. Simulated from the extracted layout in every bench that instantiates them: int1 (signoff/nyacap.toml), int1 (signoff/int1.toml); every other cell from its schematic.
 <!-- end of rows table -->
 
-The last clean-clone CI run on record (README, 2026-12-22, commit "Review of the drawn-integrator change"; its
-values.csv is not on this machine, so the generator was not run on it) gave: power 0.378 mW at tt; static error
-at +-2 g tt 0.29 / 0.48, ss_cold 0.90 / 0.92, ff_hot 0.51 / 0.80 %FS, worst with mismatch 1.90 %FS (ff_hot);
-OTA1 phase margin worst 67.2 deg (ss_cold, AZ; extracted int1); int1 settling <= 64 ns; int2 PM >= 69.0 deg;
-common-mode PM >= 69.5 deg (all transistors, int1 extracted, the rest schematic).
+What each source means: *model*, the real-number model with the corner's parameters from block runs on the
+extracted int1 and the other cells' schematics; *schematic* (signoff's word for every figure of a kind-models
+configuration), transistors with int1 extracted (capacitance only) in every bench that instantiates it and the
+rest from the schematics: static, power, int1_pm, int1_settle and cm_pm (OTA1's loop) hold the extracted int1,
+int2_pm the schematic int2; *layout*, int1 alone, extracted; *configured*, the sequencer's RTL and gate netlist
+(seq) and its routed layout timed at the slow and fast corners (flow). Per point in that run: static error at
+-2 / +2 g tt 0.30 / 0.48, ss_cold 0.90 / 0.92, ff_hot 0.51 / 0.80 %FS; model agreement at -2 / +2 g
+tt 0.56 / 0.34, ss_cold 0.29 / 0.28, ff_hot 0.10 / 0.01 %FS; flow setup / hold slack 9.50 / 0.69 ns slow,
+9.17 / 0.21 ns fast, no router violation. The planted faults of that run were caught: cmfb2_on_vbn by cm_pm
+(-109 deg at ss_cold), cd2_uncrossed_model by sndr (39.03-39.45 dB), seq_p2_in_decision by logic_bench (1608
+failures); cf1_bridge_missing (int1) by LVS.
 
 ## 14. Open items that a user should know
 
