@@ -17,13 +17,19 @@ and does not move), its change against the nominal G, and the static error that 
 """
 import argparse
 import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))   # the project's nyameas, run from anywhere
+from nyameas.bitstream import nominal_gain  # noqa: E402
 
 A, D, LSB, SENS, PEAK_G = 1.4, 0.092, 10e-15, 4.5e-15, 4.0
 K = 2 * A / D - 1
 
 
-def gain(c0, code):
-    return K * 2 * c0 / (2 * c0 + 2 * code * LSB)
+def gain(c0, code, unit=LSB):
+    """G of a code with a gain-array unit (nyameas.bitstream.nominal_gain)."""
+    return nominal_gain(code, c0, A, D, unit)
 
 
 def code_for(c0):
@@ -45,7 +51,7 @@ def spread(units):
         g0 = gain(c0, code)
         cells, worst = [], 0.0
         for u in units.values():
-            g = K * 2 * c0 / (2 * c0 + 2 * code * u * 1e-15)
+            g = gain(c0, code, u * 1e-15)
             rel = g / g0 - 1
             worst = max(worst, abs(rel) * g0 * 2 * SENS / (2 * c0) * 100)
             cells.append(f"{g:.2f} ({100 * rel:+.2f} %)")

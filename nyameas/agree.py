@@ -8,7 +8,7 @@ static bitstream mean"; architecture sections 6 and 9). At the bench's corner, f
   transistors  benches/static.sp, the whole modulator with the bench sensor, 400 samples from reset and
                mechanical equilibrium, on $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the leaf cells the bench
                lists, int1 extracted), plus the kit's standard cells that the deck instantiates (the
-               sequencer's boundary cells). The deck is read in with its includes and $ROOT set, and its
+               sequencer's boundary cells). The deck is read in by nyameas.deck.read_deck, and its
                accel_g line set to the point. Both points run at once, one ngspice process each.
   model        model/nyacap_model.sv through nyameas.model_run.run_model, with the corner's parameters from
                the block runs of nyameas.model_params.block_params, noise off, the same reset (RST_N
@@ -28,6 +28,7 @@ import sys
 from pathlib import Path
 
 from nyameas.bitstream import BitstreamError, static_figures, weighted_means
+from nyameas.deck import read_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "static.sp"
@@ -61,27 +62,6 @@ def worst_point(figures):
         if not isinstance(value, (int, float)) or value != value or value in (float("inf"), float("-inf")):
             raise AgreeError(f"point {name}: {value!r} is not a number")
     return max(figures.values())
-
-
-def read_deck(path, root=ROOT, _seen=()):
-    """The deck's text with every .include read in (a relative path counts from the including file's
-    folder) and $ROOT set to the project's root, as signoff reads a plain deck."""
-    path = Path(path)
-    if path in _seen:
-        raise AgreeError(f"{path} includes itself")
-    if not path.is_file():
-        raise AgreeError(f"no such deck file: {path}")
-    out = []
-    for line in path.read_text().splitlines():
-        line = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), line)
-        m = re.match(r"""\s*\.inc(?:lude)?\s+['"]?([^'"\s]+)""", line, re.I)
-        if m:
-            inc = Path(m[1]) if Path(m[1]).is_absolute() else path.parent / m[1]
-            out.append(f"* ---- {inc}")
-            out.extend(read_deck(inc, root, (*_seen, path)).splitlines())
-        else:
-            out.append(line)
-    return "\n".join(out) + "\n"
 
 
 def set_param(text, name, value):

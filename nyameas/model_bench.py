@@ -14,7 +14,7 @@ import sys
 import time
 
 from nyameas.model_params import BlockRunError, block_params
-from nyameas.model_run import ModelRunError, run_model
+from nyameas.model_run import ModelRunError, run_model, write_params
 from nyameas.spectrum import SpectrumError, analyze, bitstream_y
 
 FS = 1e6                 # sample rate, Hz
@@ -41,10 +41,8 @@ def main():
         figures = {}
         params = block_params(os.environ, os.path.join(workdir, "blocks"), figures=figures)
         t_blocks = time.monotonic() - t0
-        with open(os.path.join(workdir, "model_params.txt"), "w") as f:
-            f.write(f"# model parameters at corner {os.environ.get('SIGNOFF_CORNER', '?')}, from the block decks\n")
-            for name, value in params.items():
-                f.write(f"{name} {value:.10g}\n")
+        write_params(params, os.path.join(workdir, "model_params.txt"),
+                     f"model parameters at corner {os.environ.get('SIGNOFF_CORNER', '?')}, from the block decks")
         for name, value in params.items():
             if name in SCALE:
                 unit, k = SCALE[name]

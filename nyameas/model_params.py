@@ -14,8 +14,8 @@ the model's parameters (model/nyacap_model.sv) as a dict:
   benches/int1_step.sp          0.1 % settling of P1 and P2          tau1_ns, tau2_ns
 The sensor's (benches/nyacap_sensor.va) and the bench references (benches/modulator_bench.sp) are fixed values.
 
-A deck is the bench file after a title, `.include HEADER` and `.include NETLIST`, with `$ROOT` and `../spice/`
-made absolute. Any failure (ngspice exit, an 'Error' line, a figure missing or not finite) raises
+A deck is a title, `.include HEADER` and `.include NETLIST`, then the bench file as nyameas.deck.read_deck reads it
+(its includes read in, $ROOT set). Any failure (ngspice exit, an 'Error' line, a figure missing or not finite) raises
 BlockRunError. block_params(..., figures=d) also fills d with every raw figure measured.
 """
 
@@ -27,6 +27,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from nyameas.deck import DeckError, read_deck
 from nyameas.settle import SettleError, settle_time, windows
 from nyameas.settle_post import read_columns
 
@@ -63,10 +64,10 @@ class BlockRunError(RuntimeError):
 
 def compose(bench, header, netlist, out_path):
     """The run deck of benches/BENCH.sp: a title, the corner's header and netlist, the bench's lines."""
-    src = os.path.join(ROOT, "benches", bench + ".sp")
-    with open(src) as f:
-        body = f.read()
-    body = body.replace("$ROOT", ROOT).replace("../spice/", ROOT + "/spice/")
+    try:
+        body = read_deck(os.path.join(ROOT, "benches", bench + ".sp"))
+    except DeckError as error:
+        raise BlockRunError(f"{bench}: {error}")
     with open(out_path, "w") as f:
         f.write(f"* {bench} for the real-number model's parameters\n")
         f.write(f".include {header}\n.include {netlist}\n")

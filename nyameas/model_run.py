@@ -27,9 +27,10 @@ class ModelRunError(RuntimeError):
     """The model could not be run or its output is not what was asked."""
 
 
-def write_params(params, path):
+def write_params(params, path, header="nyacap_model parameters, written by nyameas.model_run"):
+    """The "name value" file that the model reads (+params=FILE), with a '#' header line."""
     with open(path, "w") as f:
-        f.write("# nyacap_model parameters, written by nyameas.model_run\n")
+        f.write(f"# {header}\n")
         for name, value in params.items():
             value = float(value)
             if not np.isfinite(value):

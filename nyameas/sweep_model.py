@@ -30,7 +30,7 @@ import sys
 
 import numpy as np
 
-from nyameas.bitstream import BitstreamError, sinc2_weights, weighted_means
+from nyameas.bitstream import BitstreamError, nominal_gain, sinc2_weights, weighted_means
 from nyameas.model_run import ModelRunError, read_params, run_model
 from nyameas.spectrum import SpectrumError, analyze, bitstream_y
 from nyameas.sweep_overload import recovery_samples
@@ -41,15 +41,15 @@ NEEDED = ("vrp", "vrn", "vfp", "c0", "code", "cg_unit", "sens")
 
 
 def loop_gain(p):
-    """Nominal loop gain G of a parameter set (architecture section 2)."""
+    """Nominal loop gain G of a parameter set (architecture section 2; nyameas.bitstream.nominal_gain with the
+    corner's gain-array unit as the LSB)."""
     missing = [k for k in NEEDED if k not in p]
     if missing:
         raise ModelRunError(f"parameters without {missing}")
-    a = p["vrp"] - p["vrn"]
-    d = p["vrp"] - p["vfp"]
-    if d <= 0 or a <= 0:
-        raise ModelRunError(f"references give A = {a}, d = {d}: both must be positive")
-    return (2 * a / d - 1) * 2 * p["c0"] / (2 * p["c0"] + 2 * p["code"] * p["cg_unit"])
+    try:
+        return nominal_gain(int(round(p["code"])), p["c0"], p["vrp"] - p["vrn"], p["vrp"] - p["vfp"], p["cg_unit"])
+    except BitstreamError as e:
+        raise ModelRunError(f"loop gain: {e}") from None
 
 
 def g_peak(p, level_dbfs):

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from nyameas import agree
+from nyameas.deck import read_deck
 
 CASES = Path(__file__).parent / "cases" / "agree_deck"
 
@@ -41,21 +42,6 @@ def test_point_names():
     assert agree.point_name(0.5) == "p0_5g"
 
 
-def test_read_deck_includes_and_root(tmp_path):
-    text = agree.read_deck(CASES / "top.sp", root=tmp_path)
-    # the relative include of sub/part.sp counts from sub/, not from top.sp's folder
-    assert "xa in 0 0 vdd vdd out sky130_fd_sc_hd__buf_1" in text
-    assert f'sim_args=["{tmp_path}/build/rtl/nyacap_seq.vvp"]' in text
-    assert "$ROOT" not in text
-    assert ".include" not in text.lower().replace("* ---- ", "")
-
-
-def test_read_deck_missing_include(tmp_path):
-    (tmp_path / "deck.sp").write_text("* title\n.include nothere.sp\n")
-    with pytest.raises(agree.AgreeError):
-        agree.read_deck(tmp_path / "deck.sp")
-
-
 def test_set_param_exactly_one():
     text = "* t\n.param accel_g = 2\nnsen a b c d m accel_g={accel_g}\n"
     out = agree.set_param(text, "accel_g", -2.0)
@@ -68,7 +54,7 @@ def test_set_param_exactly_one():
 
 
 def test_kit_cells_used_only(tmp_path):
-    text = agree.read_deck(CASES / "top.sp", root=tmp_path)
+    text = read_deck(CASES / "top.sp", root=tmp_path)
     cells = agree.kit_cells(text, CASES / "kitlib.spice")
     assert ".subckt sky130_fd_sc_hd__buf_1" in cells
     assert ".subckt sky130_fd_sc_hd__clkbuf_1" in cells
