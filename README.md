@@ -43,14 +43,14 @@ the -2 dBFS tone), and every row at every corner from the CI run below.
 
 ## Results (latest CI run)
 
-From the clean-clone run of `.ci/run` on 2026-12-23 on commit 9b3dd47 ("model_run: vvp runs in the work folder
-...", signoff 1.6c, `make test`: unit tests, then `signoff run` on signoff/int1.toml and on signoff/nyacap.toml):
-**SIGNOFF PASS** for int1 and **SIGNOFF PASS** for nyacap, exit 0, **45 min 48 s** (2,748 s) on 8 cores. Every
+From the clean-clone run of `.ci/run` on 2026-12-23 on commit 9224242 ("One deck reader and one loop-gain
+formula ...", signoff 1.6c, `make test`: unit tests, then `signoff run` on signoff/int1.toml and on signoff/nyacap.toml):
+**SIGNOFF PASS** for int1 and **SIGNOFF PASS** for nyacap, exit 0, **40 min 00 s** (2,400 s) on 8 cores. Every
 figure marked *extracted* simulates int1's extracted layout (capacitance only) with the rest of the circuit from
 the schematic; *model* is the real-number model (model/nyacap_model.sv) with the corner's parameters from block
 decks on the extracted int1 and the other cells' schematics, its noise an estimate from .noise and kT/C (ngspice
 has no periodic noise analysis). Every one of the 30 static runs measured 400 samples with no slot error; each
-took 445-635 s of one core, eight at a time; the agree bench's six whole-circuit runs 533-605 s.
+took 409-556 s of one core, eight at a time; the agree bench's six whole-circuit runs 459-554 s.
 
 signoff/int1.toml (the drawn integrator alone): DRC zero errors in KLayout's and Magic's rules, LVS match, area
 16,439 um2; the planted layout fault `cf1_bridge_missing` was caught by LVS.
@@ -89,7 +89,8 @@ check) by sndr (39.03-39.45 dB); `seq_p2_in_decision` (P2 decoded from the decis
 failures). The first entry of the Cd2 fault, `cd2_uncrossed` on function_tt, stays a listed miss, release only
 (`make fault-check`).
 
-Run time: the CI run above took 45 min 48 s (the run before the model, seq, flow and agree benches, 31 min 42 s on
+Run time: the CI run above took 40 min 00 s (45 min 48 s on the earlier commit 9b3dd47, with the same
+figures to the digit; the run before the model, seq, flow and agree benches, 31 min 42 s on
 the same machine kind). `make speed` (26 us of the static deck side by side): the event-driven deck takes 44,743
 iterations against 49,272 for the same deck with the kit-cell sequencer, 1.73-2.10x less CPU in three pairs; the
 2.5x asked is not met after three recorded attempts ('run_time' in signoff/pending; doc/design_notes.md,
@@ -105,7 +106,7 @@ Two commands do all of it, from the project's root:
     make static           # the main job: static +-2 g run of the whole modulator at tt (~7 min here)
 
 `make static` runs the two 400-sample runs side by side, one core each; each takes about 7-10 minutes of one core
-on the machine of the CI run named above (511 s for +2 g beside five other runs; 445-635 s in that CI run,
+on the machine of the CI run named above (511 s for +2 g beside five other runs; 409-556 s in that CI run,
 eight at a time; 15-20 min on the machine of an earlier CI run, doc/design_notes.md). It prints, for each of -2 g and +2 g, the sinc^2-weighted bitstream mean (`mean_y`), the
 sensor's own ratio x/d0 over the same samples (`mean_ratio`), the measured gain and `err_fs_pct`, the
 distance of the mean from the gain-scaled ratio in % of loop full scale.
