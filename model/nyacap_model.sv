@@ -10,7 +10,9 @@
 // (differential outputs of int1 and int2), x in metres.
 //
 // Parameters: read at time 0 from +params=FILE ("name value" a line, '#' comments); an unknown or
-// missing name is fatal. +noise=0|1 (default 1), +seed=N (default 1).
+// missing name is fatal. +noise=0|1 (default 1), +seed=N (default 1). +x1_0=V, +x2_0=V (default 0, the
+// circuit's reset): the integrators' state when RUN rises, for records from other start states (the
+// -2 dBFS SQNR budget is a median over start states, architecture section 6).
 `timescale 1ns/1ps
 module nyacap_model (
     input  logic AZ_N, P1, STB, P2, RUN,  // phases from nyacap_seq; all 0 in reset
@@ -44,6 +46,7 @@ module nyacap_model (
     // derived
     real kspring, bdamp, cg, eps1, eps2, leak1, leak2, q_el_rms, v_cs2_rms;
     integer noise_on, seed;
+    real x1_0, x2_0;          // start state of int1 (V) and of int2's Cs2 part (V) at the release of RUN
 
     // ---- state ----
     real x, xv;               // mass position (m) and velocity (m/s)
@@ -126,6 +129,8 @@ module nyacap_model (
         if (!$value$plusargs("params=%s", fname)) $fatal(1, "nyacap_model: no +params=FILE");
         if (!$value$plusargs("noise=%d", noise_on)) noise_on = 1;
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
+        if (!$value$plusargs("x1_0=%f", x1_0)) x1_0 = 0.0;
+        if (!$value$plusargs("x2_0=%f", x2_0)) x2_0 = 0.0;
         fd = $fopen(fname, "r");
         if (fd == 0) $fatal(1, "nyacap_model: cannot open %s", fname);
         foreach (pset[i]) pset[i] = 0;
@@ -183,14 +188,17 @@ module nyacap_model (
         equilibrium();
     end
 
-    // RUN: reset held (x1 = x2 = 0, BS = 0) while low; at its release the CMFB brings XP to VCM
+    // RUN: reset held (x1 = x2 = 0, BS = 0) while low; at its release XP is at VCM and the integrators
+    // start from x1_0, x2_0 (0 unless asked: the circuit's reset)
     always @(RUN) begin
         advance_mech();
         if (!RUN) begin
             x1 = 0.0; x2c = 0.0; y = 0.0; v = 1'b0; BS = 1'b0;
             vsp = vrn; vsn = vrp; vxp = v_xp_reset;
-        end else
+        end else begin
             vxp = vcm;
+            x1 = x1_0; x2c = x2_0;
+        end
     end
 
     // AZ (slot 0, section 2): the electrodes return (SP to VRN, SN to VRP; the arrays to VRP / VRN),

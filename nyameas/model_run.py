@@ -78,8 +78,9 @@ def read_output(path, samples, skip):
 
 
 def run_model(params, out_path, *, accel_g=None, tone_g=None, tone_hz=None, step_g=None, step_us=None,
-              samples, skip=0, noise=True, seed=1, workdir):
-    """Runs the model; returns (bits, xd0). Raises ModelRunError on any failure."""
+              samples, skip=0, noise=True, seed=1, start=None, workdir):
+    """Runs the model; returns (bits, xd0). start=(x1_0, x2_0), in volts, sets the integrators' state at the
+    release of reset (default: 0, the circuit's). Raises ModelRunError on any failure."""
     if int(samples) <= 0 or int(skip) < 0:
         raise ModelRunError(f"bad samples {samples} or skip {skip}")
     if (tone_g is None) != (tone_hz is None) or (step_g is None) != (step_us is None):
@@ -99,6 +100,11 @@ def run_model(params, out_path, *, accel_g=None, tone_g=None, tone_hz=None, step
         args += [f"+tone_g={float(tone_g)!r}", f"+tone_hz={float(tone_hz)!r}"]
     if step_g is not None:
         args += [f"+step_g={float(step_g)!r}", f"+step_us={float(step_us)!r}"]
+    if start is not None:
+        x1_0, x2_0 = (float(v) for v in start)
+        if not (np.isfinite(x1_0) and np.isfinite(x2_0)):
+            raise ModelRunError(f"start state not finite: {start}")
+        args += [f"+x1_0={x1_0!r}", f"+x2_0={x2_0!r}"]
     if os.path.exists(out_path):
         os.remove(out_path)
     proc = subprocess.run(args, capture_output=True, text=True, cwd=workdir)

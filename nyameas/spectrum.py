@@ -110,3 +110,35 @@ def bitstream_y(bits):
     if bits.size and not np.all((bits == 0) | (bits == 1)):
         raise SpectrumError("a bit is neither 0 nor 1")
     return 2.0 * bits - 1.0
+
+
+def worst_of_records(results):
+    """The worst of several records of one point (architecture section 6, R23: a record's SNDR moves with its
+    noise seed). results: a list of analyze() dicts, one a record, at least two. Returns a dict: sndr_db the
+    lowest SNDR, thd_dbc the highest (worst) THD, sndr_mean_db the mean of the SNDRs in dB, records their count.
+    Raises SpectrumError on fewer than two records or a missing or non-finite SNDR."""
+    if len(results) < 2:
+        raise SpectrumError(f"the worst of records needs two at least, got {len(results)}")
+    sndr, thd = [], []
+    for i, r in enumerate(results):
+        try:
+            s, t = float(r["sndr_db"]), float(r["thd_dbc"])
+        except (KeyError, TypeError, ValueError):
+            raise SpectrumError(f"record {i + 1}: no sndr_db or thd_dbc")
+        if not math.isfinite(s) or math.isnan(t):
+            raise SpectrumError(f"record {i + 1}: SNDR {s} or THD {t} not a number")
+        sndr.append(s)
+        thd.append(t)
+    return {"sndr_db": min(sndr), "thd_dbc": max(thd), "sndr_mean_db": sum(sndr) / len(sndr),
+            "records": len(sndr)}
+
+
+def median_db(values):
+    """The median of at least five figures in dB (the -2 dBFS SQNR over start states, architecture section 6,
+    R22). Raises SpectrumError on fewer than five or a non-finite one."""
+    v = [float(x) for x in values]
+    if len(v) < 5:
+        raise SpectrumError(f"a median over start states needs five at least, got {len(v)}")
+    if not all(math.isfinite(x) for x in v):
+        raise SpectrumError("a figure of the median is not finite")
+    return float(np.median(v))

@@ -110,3 +110,35 @@ def test_short_or_bad_sequence():
         sp.analyze(np.full(N, np.nan), FS, BAND, CYC)
     with pytest.raises(sp.SpectrumError):
         sp.analyze(tone(0.7), FS, BAND, 600)            # tone outside the band
+
+
+def test_worst_of_records_both_orders():
+    a = {"sndr_db": 57.4, "thd_dbc": -66.0}
+    b = {"sndr_db": 56.1, "thd_dbc": -68.5}
+    c = {"sndr_db": 58.0, "thd_dbc": -64.2}
+    for order in ([a, b, c], [c, b, a], [b, c, a]):
+        w = sp.worst_of_records(order)
+        assert w["sndr_db"] == 56.1          # the lowest SNDR, not the first or the last
+        assert w["thd_dbc"] == -64.2         # the highest THD is the worst, not the most negative
+        assert w["records"] == 3
+        assert abs(w["sndr_mean_db"] - (57.4 + 56.1 + 58.0) / 3) < 1e-12
+
+
+def test_worst_of_records_refuses_bad_input():
+    with pytest.raises(sp.SpectrumError):
+        sp.worst_of_records([{"sndr_db": 57.0, "thd_dbc": -66.0}])
+    with pytest.raises(sp.SpectrumError):
+        sp.worst_of_records([{"sndr_db": 57.0, "thd_dbc": -66.0}, {"thd_dbc": -66.0}])
+    with pytest.raises(sp.SpectrumError):
+        sp.worst_of_records([{"sndr_db": 57.0, "thd_dbc": -66.0}, {"sndr_db": "x", "thd_dbc": -66.0}])
+    with pytest.raises(sp.SpectrumError):
+        sp.worst_of_records([{"sndr_db": 57.0, "thd_dbc": -66.0}, {"sndr_db": float("nan"), "thd_dbc": 1}])
+
+
+def test_median_db():
+    assert sp.median_db([74.9, 77.0, 75.5, 76.2, 75.8]) == 75.8
+    assert sp.median_db([77.0, 76.2, 75.8, 75.5, 74.9, 80.0]) == (75.8 + 76.2) / 2
+    with pytest.raises(sp.SpectrumError):
+        sp.median_db([75.0, 76.0, 77.0, 78.0])
+    with pytest.raises(sp.SpectrumError):
+        sp.median_db([75.0, 76.0, 77.0, 78.0, float("inf")])

@@ -255,3 +255,15 @@ def test_loop_gain_missing_or_bad_fails():
         sm.loop_gain({k: v for k, v in NOMINAL.items() if k != "cg_unit"})
     with pytest.raises(ModelRunError):
         sm.loop_gain(dict(NOMINAL, vfp=1.7))
+
+
+def test_ideal_params_keeps_signs_and_source():
+    p = dict(NOMINAL, a0=8000.0, a02=5000.0, tau1_ns=8.0, tau2_ns=7.0, swing1=1.5, swing2=1.4, a_d=1.999,
+             a_s=1.003, vos=2e-4, k1=-3e12)
+    q = sm.ideal_params(p)
+    assert (q["a_d"], q["a_s"], q["vos"]) == (2.0, 1.0, 0.0)
+    assert q["a0"] >= 1e9 and q["a02"] >= 1e9 and q["tau1_ns"] < 0.01 and q["swing1"] >= 10
+    assert q["k1"] == -3e12 and q["cg_unit"] == NOMINAL["cg_unit"]       # charge gain and sensor untouched
+    assert p["a_d"] == 1.999                                              # the corner's set is not changed
+    q = sm.ideal_params(dict(p, a_d=-1.999))                              # a wrong sign stays wrong
+    assert q["a_d"] == -2.0
