@@ -757,6 +757,46 @@ Cf1 361 fF).
    sndr 39.10 dB at tt (thd -56.32 dBc), 39.03 dB at ss_cold (-58.15 dBc), 39.45 dB at ff_hot (-57.88 dBc). Caught by spec:sndr at every
    corner (thd stays within its limit: the fault is aimed at sndr).
 
+9. One noise seed is no margin (R23). The bench's SNDR came from one record with noise seed 1. Runs of the model
+   bench with four records, seeds 1-4, on the tree of the CI run of 2026-12-23 (int1 extracted, the other cells'
+   schematics; `signoff sim signoff/nyacap.toml model --corner C`, run folders /work/runs/lead/model4_tt and
+   model4_sf): tt 55.56 / 55.44 / 55.25 / 54.83 dB (mean 55.27), ss_cold 55.68 / 55.52 / 55.36 / 54.95 dB (mean 55.38),
+   ff_hot 54.26 / 54.13 / 53.90 / 53.56 dB (mean 53.97).
+   Seed 1 reproduces the CI's 55.56 dB at tt to the digit. With the worst of four records ff_hot misses the
+   locked 54 dB (53.56 dB): the row held on a favourable draw. Fix: the bench's sndr_db is the lowest of the four
+   records and thd_dbc the highest (nyameas.spectrum.worst_of_records, tested in both orders); the noise itself
+   is lowered by OTA1's redesign (section "Integrators").
+10. The -2 dBFS SQNR budget (sqnr_2dbfs, R22). One noise-off record gave 77.0 / 74.7 / 73.8 dB at tt / ss_cold /
+   ff_hot, a 3 dB spread with no cause found. A noise-off record of a 1-bit loop is deterministic, and its SQNR
+   depends on where the integrators start. The model gained a start state (+x1_0, +x2_0 at the release of
+   reset, default 0 = the circuit's reset), and `make tone-2dbfs` (nyameas.sweep_model tone) now runs each corner
+   from seven fixed start states twice: with the corner's parameters and with every circuit non-ideality off
+   (the ideal loop: no leak, complete settling, no swing limit, int2's coefficients exactly 2 and 1, no offset;
+   the same sensor, G and tone). Run on the parameters of item 9 (/work/runs/lead/tone_tt, tone_sf):
+
+   | corner | ideal, 7 states (dB) | model, 7 states (dB) | median ideal | median model |
+   |---|---|---|---|---|
+   | tt | 74.92 74.62 76.34 75.76 76.17 75.94 76.07 | 77.03 76.85 76.85 77.37 76.36 75.26 76.39 | 75.94 | 76.85 |
+   | ss_cold | 75.16 75.64 76.61 76.11 75.45 75.44 75.32 | 74.71 76.64 75.45 75.81 75.51 76.19 76.21 | 75.45 | 75.81 |
+   | ff_hot | 76.21 74.84 76.29 75.63 75.12 75.49 76.03 | 73.79 76.32 76.60 76.64 77.06 76.22 75.54 | 75.63 | 76.32 |
+
+   Cause of the 3 dB spread: the start state. The three earlier figures are each corner's record from the reset
+   state (the first of the seven model records: 77.03 / 74.71 / 73.79 dB). A single record moves by 1.7-3.3 dB
+   with the start state at one corner, the ideal loop's by 1.4-1.7 dB. Over seven states the model's medians lie
+   within 1.0 dB of each other and 0.4-0.9 dB above the ideal loop's. They are above because the model's small
+   leak and finite gain break up the ideal loop's idle patterns. The budget, the model's median no lower than
+   the ideal's less 1 dB with THD <= -66 dBc, is met at every corner (worst noise-off THD -87.2 dBc). The
+   medians need at least five states (nyameas.spectrum.median_db refuses fewer).
+11. The solver's part of a static figure. function_tt at -2 g read 0.29 %FS in one CI run and 0.304 in the
+   next with no change of circuit. The same point on the same tree (int1 extracted), run twice side by side
+   (`signoff sim` with reltol 1e-3, the sign-off setting, and with a copy of the configuration at reltol 1e-4;
+   /work/runs/lead/reltol1e-3, reltol1e-4): err_fs_pct 0.304091 and 0.367014, mean_y -0.36188 and
+   -0.36262, mean_ratio -0.014096 and -0.014100. The 1e-3 run repeats the CI's 0.304091 to the digit. The
+   run at 1e-4 took 1,502,513 iterations (863 s) against 691,141 (396 s). A static figure thus carries
+   ~0.06 %FS from the solver's tolerance, through a few decisions of the 400 that fall otherwise. The
+   sensor's ratio moves by 4e-6, so the change is in the bitstream. The 0.014 %FS between the two CI runs
+   lies inside it. The sign-off stays at 1e-3; the datasheet states the solver's part.
+
 ## Model against transistors (bench `agree`, nyameas/agree.py)
 
 Figures here are from `signoff sim signoff/nyacap.toml agree --corner C` runs (extracted int1, the other leaf
