@@ -875,7 +875,8 @@ at most two at a time:
    lies inside the data.
 8. -2 dBFS tone with noise off at ss_cold: 74.7 dB against the 75 dB budget (architecture section 6). Cause not
    established; no limit changed. Not yet tried: the same run with the tt swing, to see whether the integrators'
-   swing (1.31 V at ss_cold) is the cause.
+   swing (1.31 V at ss_cold) is the cause. Found later: the record's start state, not the swing (real-number
+   model, item 10).
 9. The reference-impedance analysis first had the sign of G's change wrong (a smaller d makes 2A/d - 1, and G,
    larger) and left out A's share; corrected before the run. The run (refimp) then gave the analysis's sign but a
    sixth of its size at 400 ohm (0.064 against 0.37 %FS at 2 g). Cause of the difference not established; the
@@ -890,5 +891,6 @@ OTA1 noise), `make tone-2dbfs overload-model plots` in the main tree, 2026-12-22
     relative folder; it failed before the fix).
 11. Results: model bench sndr 55.56 / 55.68 / 54.26 dB, thd -67.00 / -67.13 / -65.75 dBc at tt / ss_cold /
     ff_hot; at -2 dBFS, noise off, SQNR 77.0 / 74.7 / 73.8 dB (the 75 dB budget of architecture section 6 missed
-    at ss_cold and ff_hot: pending 'sqnr_2dbfs', cause not found), THD -89.1 / -87.3 / -90.8 dBc; noise on, SNDR
+    at ss_cold and ff_hot: pending 'sqnr_2dbfs', cause then not found; it is the start state, real-number model
+    item 10), THD -89.1 / -87.3 / -90.8 dBc; noise on, SNDR
     56.5 / 56.8 / 55.0 dB. Overload in the model (tt): recovery in 68 samples, 1.36 %FS at 2 g afterwards.
