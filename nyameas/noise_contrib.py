@@ -22,9 +22,12 @@ noise. The groups are given from the P2C run (the charge Cf1 keeps), the totals 
 Printed, in aC rms a sample: q_GROUP_cds_ac (double-sampled, the charge the integrator keeps), q_GROUP_az_ac and
 q_GROUP_p2_ac (either sample alone), q_GROUP_flicker_ac (the double-sampled charge of the group's 1/f generators
 alone), all with the P2C density; q_sum_ac (their sum); q_int1_ac, q_az_ac, q_p2_ac of the totals with the P2
-density (the model bench's figures); q_int1_cf1_ac, q_p2_cf1_ac with the P2C density; cf1_ff. Any failure (ngspice, a raw file missing
-or garbled, a device in one run and not the other, device densities that do not add up to the total) exits
-non-zero. Figures are an estimate from .noise at fixed switch states: ngspice has no periodic noise analysis.
+density (the model bench's figures); q_int1_cf1_ac, q_p2_cf1_ac with the P2C density; cf1_ff.
+
+Any failure exits non-zero: ngspice, a raw file missing or garbled, a device in one run and not the other, device
+densities that do not add up to the total, or an int1 without the nets FN and FP (an extraction that does not keep
+their names: run the bench on int1's schematic then). Figures are an estimate from .noise at fixed switch states:
+ngspice has no periodic noise analysis.
 """
 
 import math
@@ -203,6 +206,16 @@ def compose(header, netlist, out_path):
         f.write(CONTROL)
 
 
+def int1_has_plates(netlist_text):
+    """True if the .subckt int1 of a netlist text names the nets FN and FP (Cf1's bottom plates), which the P2C run
+    probes as xi1.fn and xi1.fp. Raises ContribError if the netlist holds no .subckt int1."""
+    m = re.search(r"^\.subckt\s+int1\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise ContribError("the netlist has no .subckt int1")
+    body = m.group(0)
+    return all(re.search(r"(^|\s)" + n + r"(\s|$)", body, re.M | re.I) for n in ("FN", "FP"))
+
+
 def main():
     workdir = os.environ.get("SIGNOFF_DIR")
     env = os.environ
@@ -210,6 +223,10 @@ def main():
         print("noise_contrib: no SIGNOFF_DIR, SIGNOFF_HEADER or SIGNOFF_NETLIST", file=sys.stderr)
         return 1
     try:
+        with open(env["SIGNOFF_NETLIST"]) as f:
+            if not int1_has_plates(f.read()):
+                raise ContribError("int1 in this netlist has no nets FN and FP (an extracted int1 without their "
+                                   "names): run the bench on int1's schematic (a configuration without its layout key)")
         folder = os.path.join(workdir, "contrib")
         os.makedirs(folder, exist_ok=True)
         deck = os.path.join(folder, "noise_contrib.cir")

@@ -110,3 +110,13 @@ def test_device_in_one_run_only_fails():
         contributions(f, az, p2, CF1, c_x=CX)
     with pytest.raises(ContribError):
         contributions(f, p2, az, CF1, c_x=CX)
+
+
+def test_plates_found_only_in_int1():
+    from nyameas.noise_contrib import int1_has_plates
+    schematic = ".subckt int1 VDD XP\nXMINP FP INE O1N VSS nfet\nXMINN FN INE O1P VSS nfet\n.ends\n"
+    extracted = ".subckt int1 VDD XP\nX1 net_1 INE O1N VSS nfet\n.ends\n.subckt cf_array XP FP XN FN VSS\n.ends\n"
+    assert int1_has_plates(schematic)
+    assert not int1_has_plates(extracted)          # FN and FP only in another subcircuit
+    with pytest.raises(ContribError):
+        int1_has_plates(".subckt ota_fc A B\n.ends\n")
