@@ -852,3 +852,179 @@ OTA1 noise), `make tone-2dbfs overload-model plots` in the main tree, 2026-12-22
     ff_hot; at -2 dBFS, noise off, SQNR 77.0 / 74.7 / 73.8 dB (the 75 dB budget of architecture section 6 missed
     at ss_cold and ff_hot: pending 'sqnr_2dbfs', cause not found), THD -89.1 / -87.3 / -90.8 dBc; noise on, SNDR
     56.5 / 56.8 / 55.0 dB. Overload in the model (tt): recovery in 68 samples, 1.36 %FS at 2 g afterwards.
+
+## OTA1's noise: contributors and the redesign for noise (cells/ota_fc.sch, cells/int1.sch; schematic)
+
+Every figure of this section is from int1's schematic: `signoff sim` on a configuration that is
+signoff/nyacap.toml without int1's layout key (plus benches/int1_alone_ac.sp as a bench), run folders under
+/work/runs/noise. "Before" is the design at e940de6 (netlists of that commit in a scratch build), "after" the
+design of this section. The extracted int1 was not run: its layout has not been redrawn. Noise figures are
+estimates from .noise at fixed switch states (ngspice has no periodic noise analysis).
+
+### Contributors (bench noise_contrib)
+
+nyameas/noise_contrib.py (bench `noise_contrib`) runs the circuit of benches/model_noise.sp with per-device .noise
+(ngspice's points-per-summary argument) in AZ (V(XP) - V(XN)) and in P2, and weights each device's pair of densities
+by the autozero's double sampling (model_params.int1_noise_charge, as the model bench weights the totals). The P2
+density is read at Cf1's bottom plates, V(FN) - V(FP): the charge Cf1 keeps is C_ser V(F) a side (item 5 below).
+Charges in aC rms a sample, both halves; "kept" is the double-sampled charge that stays in the integrator, "AZ" and
+"P2" either sample alone, "1/f" the kept charge of the 1/f generators alone. Devices of one group add in power.
+Runs: final/base_contrib_C (before), final/contrib_C (after), corner C as named.
+
+Before (e940de6), tt and ff_hot:
+
+| group | tt: kept | AZ | P2 | 1/f | ff_hot: kept | AZ | P2 | 1/f |
+|---|---|---|---|---|---|---|---|---|
+| input pair M1, M2 | 150.5 | 118.3 | 103.0 | 4.0 | 182.7 | 143.6 | 124.6 | 4.5 |
+| PMOS sources M4, M5 | 131.2 | 103.2 | 89.9 | 7.1 | 153.0 | 120.2 | 104.5 | 8.2 |
+| PMOS cascodes M6, M7 | 42.0 | 33.1 | 23.8 | 1.0 | 48.5 | 38.6 | 27.9 | 1.1 |
+| NMOS cascodes M8, M9 | 29.8 | 25.6 | 17.6 | 3.8 | 38.3 | 33.5 | 23.2 | 3.9 |
+| NMOS sinks M10, M11 | 176.5 | 137.7 | 125.5 | 86.9 | 210.4 | 164.4 | 148.0 | 93.1 |
+| tail, OTA bias, bias cell | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| CMFB (cmfb_sc) | 10.6 | 0.1 | 10.6 | 0 | 11.4 | 0.1 | 11.4 | 0 |
+| autozero switches | 26.6 | 26.6 | 0.1 | 0 | 27.9 | 27.9 | 0.2 | 0 |
+| autozero dummies | 0.6 | 0.4 | 0.4 | 0 | 0.6 | 0.4 | 0.4 | 0 |
+| Cf1 switches | 25.6 | 0.3 | 25.6 | 0 | 27.2 | 0.3 | 27.2 | 0 |
+| bleed-capacitor switches | 5.2 | 0.2 | 5.2 | 0 | 4.5 | 0 | 4.5 | 0 |
+| int2 (OTA2, its switches) | 29.1 | 24.9 | 14.4 | 3.8 | 30.6 | 26.6 | 15.2 | 3.5 |
+| all (sum of devices) | 275.8 | 216.1 | 190.6 | | 327.8 | 257.3 | 225.4 | |
+
+After:
+
+| group | tt: kept | AZ | P2 | 1/f | ff_hot: kept | AZ | P2 | 1/f |
+|---|---|---|---|---|---|---|---|---|
+| input pair M1, M2 | 99.6 | 84.6 | 58.9 | 3.0 | 122.8 | 105.0 | 71.3 | 3.3 |
+| PMOS sources M4, M5 | 58.6 | 49.8 | 34.8 | 5.3 | 71.3 | 60.9 | 41.7 | 6.1 |
+| PMOS cascodes M6, M7 | 17.0 | 15.5 | 6.0 | 0.5 | 20.5 | 18.7 | 7.4 | 0.6 |
+| NMOS cascodes M8, M9 | 13.5 | 12.9 | 4.0 | 1.7 | 18.2 | 17.6 | 5.8 | 1.9 |
+| NMOS sinks M10, M11 | 70.8 | 59.3 | 44.0 | 25.4 | 84.8 | 71.6 | 51.2 | 25.7 |
+| tail, OTA bias (M12-M21), bias cell | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| CMFB (cmfb_sc) | 2.7 | 0 | 2.7 | 0 | 2.9 | 0.1 | 2.9 | 0 |
+| autozero switches | 55.8 | 55.8 | 0.2 | 0 | 61.0 | 61.0 | 0.2 | 0 |
+| autozero dummies | 1.1 | 0.8 | 0.6 | 0 | 1.2 | 0.8 | 0.7 | 0 |
+| Cf1 switches | 40.0 | 0.2 | 40.0 | 0 | 43.5 | 0.3 | 43.5 | 0 |
+| bleed-capacitor switches | 3.7 | 0 | 3.7 | 0 | 3.1 | 0.1 | 3.1 | 0 |
+| int2 (OTA2, its switches) | 9.0 | 8.4 | 2.7 | 0.6 | 9.8 | 9.2 | 2.9 | 0.5 |
+| all (sum of devices) | 153.8 | 129.4 | 91.1 | | 184.0 | 156.0 | 107.1 | |
+
+Before, the NMOS sinks (W=8 L=1 at 20 uA, gm/Id 11-16) were the largest contributor: their thermal noise as large
+as the pair's, and a 1/f part (87-93 aC kept) that the autozero does not remove; the PMOS sources (gm/Id 10-15)
+came next. The tail, the bias devices and the CMFB's common-mode paths leave nothing differential.
+
+Beside the hand formulas of architecture section 6 (gamma = 2/3; n_f from the operating point in AZ: 2.95 / 3.01
+before, 1.80 / 1.82 after at tt / ff_hot; C_L estimated from the netlist, 0.18 / 0.16 pF before, 1.45 / 1.26 pF
+after: Cd2 100 fF, Cc 50 fF, drain and switch junctions, the new MIM at its corner; Cf1 417 / 361 fF):
+
+| term (tt / ff_hot, aC) | hand, before | measured, before | hand, after | measured, after |
+|---|---|---|---|---|
+| AZ: autozero switch, sqrt(2 kT C_X C_L/(C_X + C_L)) | 36 / 40 | 26.6 / 27.9 | 76 / 84 | 55.8 / 61.0 |
+| AZ: OTA, C_X sqrt(2 n_f gamma kT/(C_X + C_L)) | 138 / 162 | 213 / 254 | 80 / 96 | 116 / 143 |
+| P2: Cf1 switch, sqrt(2 kT C_ser C_L/(C_ser + C_L)) | 31 / 34 | 25.6 / 27.2 | 46 / 51 | 40.0 / 43.5 |
+| P2: OTA, beta C_X sqrt(2 n_f gamma kT/(C_L + C_ser)) | 58 / 63 | 188 / 223 | 24 / 26 | 82 / 98 |
+| P2: OTA with sqrt(beta) in place of beta (item 6) | 118 / 137 | 188 / 223 | 49 / 57 | 82 / 98 |
+| kept a sample (both samples, double-sampled) | 157 / 181 | 276 / 328 | 122 / 140 | 153 / 183 |
+
+The switch formulas are upper bounds and hold as such (the loop filters part of each switch's noise). The OTA
+terms measure 1.5-1.7 times the hand values before and after alike: an effective gamma n_f about 2.3 times the
+hand's (excess thermal noise of the kit's devices and the sinks' 1/f).
+
+### The changes
+
+OTA (cells/ota_fc.sch, one cell for both integrators), its noise factor n_f = 1 + gm_src/gm_pair + gm_sink/gm_pair
+from 2.9 to 1.8: the pair at twice the current (40 uA each, W=64), the PMOS sources at gm/Id 6-8 (60 uA each,
+Vov 0.22-0.28 V, as much as the PMOS stack's headroom allows at ss_cold) and the NMOS sinks at gm/Id 8-12. int1
+(cells/int1.sch): a load capacitor on each OTA1 output (kit MIM 25 x 25 um, ~1.25 pF at tt), which lowers the OTA
+part of both samples; the autozero switches four times wider, so that their pole stays well above the AZ crossover
+with the larger load. Every device changed (W, L in um):
+
+| cell | device | before | after |
+|---|---|---|---|
+| ota_fc | M1, M2 (pair, LVT) | W=32 L=1 nf=8 | W=64 L=1 nf=16 |
+| ota_fc | M3 (tail) | W=48 L=1 nf=8 | W=12 L=1 nf=2, mult=8 (8 units of the bias diode) |
+| ota_fc | M4, M5 (PMOS sources) | W=128 L=2 nf=16 | W=8 L=2 nf=2, mult=6 (6 units of M13) |
+| ota_fc | M10, M11 (NMOS sinks) | W=8 L=1 nf=2 | W=4 L=2 nf=1, mult=2 (2 units of M19) |
+| ota_fc | M12 (VBP branch) | W=6 L=1 nf=1, 5 uA | W=12 L=1 nf=2, 10 uA (one tail unit) |
+| ota_fc | M13 (PMOS diode) | W=16 L=2 nf=2, 5 uA | W=8 L=2 nf=2, 10 uA |
+| ota_fc | M15 (VCP diode) | W=0.5 L=1.2 | W=0.42 L=1.3 |
+| ota_fc | M16 (VCN branch) | W=16 L=2 nf=2 | W=4 L=2 nf=1 (5 uA) |
+| ota_fc | M18 (VBC branch) | W=16 L=2 nf=2, 5 uA | W=8 L=2 nf=2, 10 uA (one unit) |
+| ota_fc | M19 (VBC diode) | W=2 L=1 nf=1 | W=4 L=2 nf=1 (one sink unit) |
+| ota_fc | M20 (new: cascode of M13, gate VCP) | - | pfet W=15 L=1 nf=2 |
+| ota_fc | M21 (new: cascode of M12, gate VCN) | - | nfet W=6 L=1 nf=1 |
+| int1 | MAZP, MAZN (AZ switch, LVT NMOS) | W=4 L=0.15 nf=1 | W=16 L=0.15 nf=2 |
+| int1 | MAPP, MAPN (AZ switch, LVT PMOS) | W=6 L=0.35 nf=1 | W=24 L=0.35 nf=2 |
+| int1 | MDP, MDN (dummies, LVT NMOS) | W=2 L=0.15 | W=8 L=0.15 nf=1 |
+| int1 | MDPP, MDPN (dummies, LVT PMOS) | W=3 L=0.35 | W=12 L=0.35 nf=1 |
+| int1 | CLP, CLN (new: O1P, O1N to VSS) | - | cap_mim_m3_1 W=25 L=25 |
+
+Unchanged: M6-M9, M14, M17 and every other device of int1 and cmfb_sc. Supply current of one OTA 150 uA (100
+before); the bias branches are 10 (VBP), 5 (VCP), 5 (VCN) and 10 uA (VBC). Output common mode of OTA1 in AZ
+(operating point, the bench's CMFB law): 0.902 / 0.899 / 0.901 V at tt / ss_cold / ff_hot (0.895 / 0.888 / 0.899
+before).
+
+### Figures before and after (schematic)
+
+| figure | before: tt / ss_cold / ff_hot | after: tt / ss_cold / ff_hot |
+|---|---|---|
+| model: q_int1 (b_q_int1_ac, aC) | 289.7 / 291.7 / 337.2 | 149.3 / 128.4 / 179.1 |
+| model: q_az, q_p2 (aC) | 216.1, 211.9 / 184.3, 240.5 / 257.3, 239.8 | 129.4, 84.1 / 108.2, 78.2 / 156.0, 99.3 |
+| noise_contrib: q_int1 at Cf1's plates (aC) | 275.5 / 232.8 / 327.7 | 153.0 / 127.8 / 182.7 |
+| model: sndr_db, thd_dbc (seed 1 only) | 54.98, -66.54 / 55.01, -66.48 / 53.73, -65.23 | 60.22, -71.91 / 61.40, -73.10 / 58.77, -70.41 |
+| model: OTA1 A0 (b_a0_db) | 79.23 / 79.44 / 77.40 | 80.20 / 77.52 / 79.02 |
+| model: OTA1 swing (b_swing1_v) | 1.548 / 1.316 / 1.581 | 1.525 / 1.313 / 1.599 |
+| int1_ac pm_deg AZ, P1, P2 | 77.85, 83.95, 83.21 / 68.82, 79.09, 78.02 / 79.24, 84.66, 84.05 | 78.06, 85.58, 85.38 / 69.33, 79.17, 78.68 / 78.87, 86.43, 86.28 |
+| int1_ac ugf_mhz AZ, P1, P2 | 33.3, 18.6, 20.6 / 35.8, 20.6, 22.9 / 28.9, 16.0, 17.7 | 34.0, 10.8, 11.1 / 34.6, 11.6, 11.9 / 30.7, 9.3, 9.6 |
+| int1_alone_ac pm_deg AZ, P1, P2 | 77.42, 83.19, 82.32 / 67.72, 78.20, 76.97 / 78.92, 84.00, 83.27 | 77.95, 85.50, 85.30 / 69.26, 79.08, 78.59 / 78.77, 86.36, 86.21 |
+| int1_step settle_ns AZ return, P1, P2 | 21.9, 51.4, 49.2 / 14.7, 46.9, 43.5 / 24.6, 59.2, 56.8 | 23.7, 93.5, 92.3 / 19.4, 81.0, 75.2 / 27.0, 110.5, 109.2 |
+| int2_ac pm_deg P1, P2 | 70.90, 75.86 / 69.03, 76.71 / 69.96, 74.11 | 68.86, 72.71 / 62.07, 67.04 / 67.93, 71.05 |
+| cm_ac pm_deg OTA1 AZ, OTA2 AZ, OTA1 IN, OTA2 IN | 93.1, 76.6, 89.4, 69.6 / 118.1, 78.1, 105.2, 73.8 / 91.2, 77.2, 87.3, 71.2 | 92.4, 85.1, 88.3, 77.6 / 93.1, 85.9, 85.6, 78.4 / 92.7, 85.3, 88.4, 79.0 |
+| power_mw (tt) | 0.3778 | 0.5483 |
+
+Runs: final/base_B_C and final/model_C, final/B_C (bench B, corner C); before-model figures in base_model_C.
+The whole circuit after the change, static at ss_cold, +2 g, no mismatch (final/static_ss_cold_p2g, 400 samples,
+slot_errors 0): err_fs_pct 0.618 %FS (gain_meas 25.018, mean_y 0.35218, XP at time 0 0.848 V, summing nodes'
+common mode 0.828-0.914 V over the run). Crossing corners after the change (benches/crossings.toml's corners on the
+same configuration, final/cross_B_C): int1_ac 77.5-85.7 deg at ff_hot_lv, 68.3-80.4 at ss_cold_clow, 79.9-86.4 at
+ff_hot_chigh; int1_step 110.2 / 82.7 / 112.5 ns; int2_ac >= 62.7 deg; cm_ac >= 77.0 deg; the model at ff_hot_lv
+(final/model_ff_hot_lv): q_int1 180.6 aC, A0 72.7 dB, swing 1.163 V, sndr 58.83 dB.
+
+Not run: the extracted int1 (the drawn int1 no longer matches its schematic, so signoff/int1.toml's LVS will fail
+and signoff/nyacap.toml simulates the old drawn int1 beside the new OTA2 until int1 is redrawn); the static rows at
+tt and ff_hot, at -2 g and with mismatch; the worst of four noise seeds; the -2 dBFS SQNR runs.
+
+### Design failures met on the way
+
+1. With the load capacitors, OTA1's AZ margin at ss_cold fell to 46.8 deg (noise/i2, int1_ac). Cause: the
+   autozero switch (~4 kohm at ss_cold) with C_X in series with C_L puts a pole at ~60 MHz against a 30-35 MHz
+   crossover. Fix: the switch widened; 3x gave 65.8 deg (noise/i3), 4x 68.8 deg (noise/i4), 69.3 deg in the final
+   design. 5x would give 71.4 deg (noise/x5) for 25 % more channel charge.
+2. After the first resize OTA1's output common mode sat 26-54 mV below VCM at tt and ss_cold and +18 mV at ff_hot
+   (noise/i6-i8), though each current was sized to balance. Causes: (a) the sources' mirror diode M13 sat at
+   Vds 1.3 V against the sources' 0.26 V; (b) the ratios were made with nf (M3 W=96 nf=16 against M12 W=6 nf=1, M4
+   W=48 nf=12 against M13 W=4 nf=1, M10 against M19), and the kit's models take their bin and their Vth shift
+   (delvto ~ 0.035*7/w) from an instance's total W: at equal finger width and bias the current density differed by
+   2-5 % between them, and by 24 % between W=4 nf=4 and W=2 nf=2 (L=2) at tt (scratch runs, noise/scratch). With a
+   sink gm now half the old one, each uA of imbalance moves the common mode twice as far. Fix: M20 (cascode of M13
+   at M6's current density) and M21 (cascode of M12) hold the reference devices at the Vds of the devices they
+   set, and every ratio that sets the common mode is made of identical units with mult: ±4 mV at the three corners
+   (noise/i11).
+3. A PMOS unit of 2 um per finger at L=2 (W=4 nf=2) is outside the kit's bins: ngspice stops with a fatal BSIM4
+   parameter error (scratch run). The PMOS units keep 4 um fingers.
+4. P2 settling at ss_cold 158 ns, a slow tail of 0.25 % of the step over ~200 ns (noise/i11, int1_step). Not the
+   common-mode loop (the same tail with an ideal fast CMFB law in the deck), not the autozero switch, not C_L (the
+   same with the switch at its old size and with C_L removed, scratch runs). Cause: the sinks at W/L 2 (2 x W=2 L=2),
+   whose low ro gives a doublet: the P2 loop gain times f rises 0.19 dB between 0.5 and 5 MHz, where the old design
+   is flat within 0.01 dB. Fix: sinks W/L 4 (2 x W=4 L=2): 0.007 dB, 81 ns (noise/i12).
+5. Finding, left as it is: the model bench's P2 density is V(O1P) - V(O1N) times C_ser, but the charge Cf1 keeps is
+   C_ser V(F) at its bottom plates; the two differ by the Cf1 switches' own 4kTR, which lies between O1 and F. Before
+   the change the output reading over-counted it (q_int1 289.7 against 275.5 aC at tt, 291.7 against 232.8 at
+   ss_cold); with the load capacitors the outputs stay quiet and it under-counts (149.3 against 153.0 at tt, 179.1
+   against 182.7 at ff_hot). Reading F in benches/model_noise.sp needs nets that the drawn int1's extraction does
+   not name (FN, FP), so the model deck is unchanged; noise_contrib prints both (q_int1_ac, q_int1_cf1_ac).
+6. Architecture section 6's P2 OTA term, beta C_X sqrt(2 n_f gamma kT/C_eff), is low by 1/sqrt(beta) (~2x): the
+   output noise of a loop with feedback factor beta is n_f gamma kT/(beta C_eff), and the charge is C_ser = beta C_X
+   times it, so the term is sqrt(beta) C_X sqrt(2 n_f gamma kT/C_eff). Measured P2 OTA parts are 1.6-1.7 times the
+   sqrt(beta) form, the same ratio as the AZ OTA parts to their formula.
+7. M15 was weakened (W=0.42 L=1.3) to give the sources more Vds. It does at tt and ff_hot (0.33 and 0.38 V), not at
+   ss_cold: there VCP already sits at its floor (0.07 V, M14 in triode) and the sources' Vds is VDD - VCP - Vgs of
+   the PMOS cascode (1.30 V): 0.25 V. The sources' Vov was chosen for that corner.
