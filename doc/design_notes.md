@@ -909,7 +909,7 @@ After:
 
 Before, the NMOS sinks (W=8 L=1 at 20 uA, gm/Id 11-16) were the largest contributor: their thermal noise as large
 as the pair's, and a 1/f part (87-93 aC kept) that the autozero does not remove; the PMOS sources (gm/Id 10-15)
-came next. The tail, the bias devices and the CMFB's common-mode paths leave nothing differential.
+came next. The tail and the bias devices leave nothing differential; the CMFB's switches 3-11 aC in P2.
 
 Beside the hand formulas of architecture section 6 (gamma = 2/3; n_f from the operating point in AZ: 2.95 / 3.01
 before, 1.80 / 1.82 after at tt / ff_hot; C_L estimated from the netlist, 0.18 / 0.16 pF before, 1.45 / 1.26 pF
@@ -1004,7 +1004,8 @@ tt and ff_hot, at -2 g and with mismatch; the worst of four noise seeds; the -2 
    W=48 nf=12 against M13 W=4 nf=1, M10 against M19), and the kit's models take their bin and their Vth shift
    (delvto ~ 0.035*7/w) from an instance's total W: at equal finger width and bias the current density differed by
    2-5 % between them, and by 24 % between W=4 nf=4 and W=2 nf=2 (L=2) at tt (scratch runs, noise/scratch). With a
-   sink gm now half the old one, each uA of imbalance moves the common mode twice as far. Fix: M20 (cascode of M13
+   sink gm lower than before (120-145 uS at W/L 2 against 230-270 uS), each uA of imbalance moves the common
+   mode about twice as far. Fix: M20 (cascode of M13
    at M6's current density) and M21 (cascode of M12) hold the reference devices at the Vds of the devices they
    set, and every ratio that sets the common mode is made of identical units with mult: ±4 mV at the three corners
    (noise/i11).
