@@ -1005,10 +1005,9 @@ tt and ff_hot, at -2 g and with mismatch; the worst of four noise seeds; the -2 
    (delvto ~ 0.035*7/w) from an instance's total W: at equal finger width and bias the current density differed by
    2-5 % between them, and by 24 % between W=4 nf=4 and W=2 nf=2 (L=2) at tt (scratch runs, noise/scratch). With a
    sink gm lower than before (120-145 uS at W/L 2 against 230-270 uS), each uA of imbalance moves the common
-   mode about twice as far. Fix: M20 (cascode of M13
-   at M6's current density) and M21 (cascode of M12) hold the reference devices at the Vds of the devices they
-   set, and every ratio that sets the common mode is made of identical units with mult: ±4 mV at the three corners
-   (noise/i11).
+   mode about twice as far. Fix: M20 (cascode of M13 at M6's current density) and M21 (cascode of M12) hold the
+   reference devices at the Vds of the devices they set, and every ratio that sets the common mode is made of
+   identical units with mult: within 4 mV of VCM at the three corners (noise/i11).
 3. A PMOS unit of 2 um per finger at L=2 (W=4 nf=2) is outside the kit's bins: ngspice stops with a fatal BSIM4
    parameter error (scratch run). The PMOS units keep 4 um fingers.
 4. P2 settling at ss_cold 158 ns, a slow tail of 0.25 % of the step over ~200 ns (noise/i11, int1_step). Not the
