@@ -1,7 +1,8 @@
 # int1: the first integrator of Nyacap, drawn (architecture section 8).
 #   int1_cap  Cf1 (2 x 4 common-centroid MIM array with a ring of dummy units), the summing-node
 #             wiring XP/XN (met4, shielded) and FP/FN (met3 bottom plates), the two bleed capacitors.
-#   int1_act  OTA1, its CMFB and the switches (its proc stands between int1_cap and the top cell).
+#   int1_act  OTA1 (proc act::ota), its CMFB, the switches and OTA1's load capacitors (its proc stands
+#             between int1_cap and the top cell).
 #   int1      int1_cap above int1_act, the joins, one substrate tie ring, the ports; writes the GDS.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/int1.tcl
 # (from the project root; writes build/layout/int1.gds). Set ::int1_no_build to only define the procs.
@@ -198,10 +199,11 @@ proc int1_cap {} {
 
 # ---- int1_act: the active part (OTA1, CMFB, switches) -------------------------------------------
 # int1_act: the active part of Nyacap's first integrator (int1), drawn in Magic on sky130A.
-#   OTA1 (cells/ota_fc.sch), its switched-capacitor CMFB (cells/cmfb_sc.sch, switches and its four
-#   MIM caps) and int1's own switches (cells/int1.sch: autozero TGs with their half-size dummies,
-#   Cf1 connect TGs, bleed switches). The Cf1 array and the bleed caps (cell int1_cap) sit above the
-#   top edge (y = 0); XP XN FP FN BLP BLN and VSS leave that edge as labelled met2 stubs.
+#   OTA1 (cells/ota_fc.sch, drawn by proc act::ota), its switched-capacitor CMFB (cells/cmfb_sc.sch,
+#   switches and its four MIM caps) and int1's own devices (cells/int1.sch: autozero TGs with their
+#   half-size dummies, Cf1 connect TGs, bleed switches, OTA1's load capacitors CLP/CLN). The Cf1 array
+#   and the bleed caps (cell int1_cap) sit above the top edge (y = 0); XP XN FP FN BLP BLN and VSS
+#   leave that edge as labelled met2 stubs.
 #
 # Devices come from the kit's own generators (sky130::*_draw), each with its guard ring (local taps).
 # Wiring style, by hand: every row has its gate pads on one side and its source/drain stripes on the
@@ -211,8 +213,8 @@ proc int1_cap {} {
 # Axis of symmetry: x = 0, P side (XP, GP = OTA INP, O1N) on the left, N side on the right.
 #
 # Top edge (y = 0), met2 stubs 0.3 wide from y = -0.5, labelled at y = -0.1:
-#   BLP -8, FP -6, XP -4 | XN 4, FN 6, BLN 8; VSS at -45.4 and 45.4 (the VSS rails).
-# Phase lines (met2, labelled at x = -45.85): AZA AZAB INE INEB AZDB INB, AZD IN RS.
+#   BLP -8, FP -6, XP -4 | XN 4, FN 6, BLN 8; VSS at -43.9 and 43.9 (the VSS rails).
+# Phase lines (met2, labelled at x = -44.35): AZA AZAB INE INEB AZDB INB, AZD IN RS.
 # Use: the top cell below calls `int1_act`; it leaves the cell int1_act loaded
 # and unsaved (it draws int1_act and its act_* device cells afresh, in memory).
 
@@ -497,14 +499,15 @@ proc act::ota {y} {
     trk $XL $XW [dict get $cD2 VDD]
 
     # ---- Row O2: PMOS sources M4/M5 as one interdigitated row of 26 fingers (L 2, finger W 4):
-    # their 12 units (2 fingers sharing the drain) in the order ABBA BAAB ABBA (A = M4 on FA), common
-    # centroid on the axis and mirror-symmetric; shared sources between units; one dummy finger at each
+    # their 12 units (2 fingers sharing the drain) in the order BAAB ABBA BAAB (A = M4 on FA), common
+    # centroid on the axis and mirror-symmetric; M5 outermost here and M6 (FA) outermost in row O1, so
+    # that FA's and FB's tracks come out alike; shared sources between units; one dummy finger at each
     # end (gate, source and drain at VDD).
     set yO2 [expr {[last $cD2] - 3.4}]
     set cE [chan [expr {$yO2 - 3.3}] {VDD FA FB}]
     set cE2 [chan [expr {[last $cE] - 1.0}] {VCN CMCI VBC VSS}]
     dev XM4M5 pfet_01v8 4 2 26 t 0.0 $yO2
-    set order {A B B A B A A B A B B A}
+    set order {B A A B A B B A B A A B}
     for {set st 0} {$st <= 26} {incr st} {
         if {$st % 2 == 1 || $st == 0 || $st == 26} { sd XM4M5 $st [dict get $cE VDD]; continue }
         sd XM4M5 $st [dict get $cE [expr {[lindex $order [expr {$st / 2 - 1}]] eq "A" ? "FA" : "FB"}]]
