@@ -1070,3 +1070,62 @@ tt and ff_hot, at -2 g and with mismatch; the worst of four noise seeds; the -2 
 7. M15 was weakened (W=0.42 L=1.3) to give the sources more Vds. It does at tt and ff_hot (0.33 and 0.38 V), not at
    ss_cold: there VCP already sits at its floor (0.07 V, M14 in triode) and the sources' Vds is VDD - VCP - Vgs of
    the PMOS cascode (1.30 V): 0.25 V. The sources' Vov was chosen for that corner.
+
+## int1 redrawn to OTA1's new sizes (layout/int1.tcl)
+
+layout/int1.tcl redrawn to the schematics of the noise redesign (cells/ota_fc.sch, cells/int1.sch): OTA1's rows now
+in one proc, act::ota (channels and risers of its own, placed from the top of its first gate channel), so that
+int2's script can later place the same OTA; the load capacitors CLN/CLP (kit MIM 25 x 25 um) beside the input
+quad and tail rows, mirrored about the axis, bottom plates joined to the VSS rails, top plates on met4 to the foot
+of the output risers; the autozero switches at their new widths; Cf1's part (proc int1_cap) unchanged. Figures are
+from the extracted layout (capacitance only) unless marked schematic. Runs in /work/runs/layout: signoff_int1_3
+(`signoff run signoff/int1.toml`, whole), blocks_final (`signoff sim signoff/nyacap.toml int1_ac int1_step cm_ac
+--corner tt,ss_cold,ff_hot -j 2`, extracted int1 with int2's schematic).
+
+1. How the match compares parallel devices (signoff's LVS, `signoff help drawn`): parallel devices are merged and
+   their widths summed before sizes are compared (within 1 %); only m multiplies. So each unit with mult is drawn
+   as its fingers (M4/M5: 12 fingers W=4 L=2 each, M3: 16 fingers W=6, M10/M11: two single fingers W=4 L=2
+   each, M1/M2: 8 finger pairs each, 4 a quad row), and no schematic's mult or nf was changed. Every extracted
+   finger has the width of the schematic's finger, so the ratios that set OTA1's output common mode stay made of
+   identical devices (item 2 of the noise section) in the extracted netlist too.
+2. The kit's generator puts the poly contacts of an L=0.15 two-finger device on alternate sides (finger 0 at the
+   bottom, finger 1 at the top, whatever topc/botc say) and centres its diffusion (scratch generation of the
+   autozero NMOS, LVT W=8 L=0.15 nf=2): the script's device frame (all gate contacts on one side) does not hold
+   for it. Fix: each autozero NMOS (W=16 nf=2) is drawn as its two fingers, two single-finger W=8 devices side
+   by side, which the match merges; the LVT PMOS (L=0.35, nf=2) keeps both contacts on one side and is one device.
+3. DRC, first build of the redraw (`signoff run signoff/int1.toml --only drc,lvs`; LVS matched at once, 64
+   devices and 22 ports): KLayout m1.2 (4) and Magic met1.2 (24) at x = +-19.0, y = -15.7, the gate of the
+   autozero dummy PMOS (W=12, now the row's tallest device, gate on the topmost phase track AZA). Cause: the phase
+   channel kept its old distance from the row while the row's devices grew from W=6 to W=12, so the track's via1
+   sat 0.36 um below the poly contact pad and the two metal pads, both wider than the stub between them, left a
+   0.085 um notch. Fix: the phase channel 0.3 um lower.
+4. The folding nodes' wiring came out unbalanced, 49.3 fF on FN against 46.6 fF on FP (first extraction,
+   signoff_int1_1). Cause: rows O1 (M6 M7 | M7 M6) and O2 (A B B A B A A B A B B A) both put the FN devices
+   outermost, so FN's tracks were the longer ones in both channels. Fix: row O2 in the order B A A B A B B A B A A
+   B: 48.0 / 47.5 fF.
+5. The extracted int1 against the old one (both `signoff run signoff/int1.toml --only pex`; the old one built in
+   a scratch copy of 01350ac with the schematics before the resize): 171 devices (each finger one; 32 MIM: Cf1 8,
+   its dummies 16, bleed 2, CMFB 4, load 2) against 146, 322 wiring capacitors against 299, 973.5 fF of wiring
+   against 835.4 fF; area 16,335 um2 (93.05 x 175.55 um) against 16,439 um2. Nets (fF, new / old): XP 54.8 /
+   44.4, XN 54.6 / 44.3 (the wider autozero switches), GP 25.2 / 13.3, GN 25.7 / 13.4 (the pair twice as long),
+   O1P 104.2 / 35.0, O1N 104.5 / 35.0 (61 fF of it the load MIM's top plate over its own bottom plate, which Magic
+   counts besides the device, ~5 % of 1.25 pF as for Cf1's units in item 5 of the drawn-integrator section),
+   Cf1's bottom plates FP 52.9 / 51.7, FN 50.5 / 49.3; O1N-XP 6.8 / 2.0 and O1P-XN 6.8 / 2.0 fF (the autozero
+   switches' XP and O1N stripes side by side: 1.7 % in parallel with Cf1, alike on both sides), GP-GN 4.4 / 2.1.
+6. Figures of the extracted int1 (blocks_final; signoff_int1_3 for int1 alone) against the schematic (this
+   document's noise section, "after"):
+
+| figure | extracted: tt / ss_cold / ff_hot | schematic: tt / ss_cold / ff_hot |
+|---|---|---|
+| int1_pm (int1.toml, int1 alone), AZ, P1, P2 (deg) | 76.70, 85.03, 84.82 / 68.31, 78.61, 78.17 / 77.40, 85.88, 85.73 | 77.95, 85.50, 85.30 / 69.26, 79.08, 78.59 / 78.77, 86.36, 86.21 |
+| int1_ac pm_deg (int2 on transistors), AZ, P1, P2 | 76.80, 85.09, 84.90 / 68.48, 78.69, 78.25 / 77.48, 85.94, 85.79 | 78.06, 85.58, 85.38 / 69.33, 79.17, 78.68 / 78.87, 86.43, 86.28 |
+| int1_step settle_ns, AZ return, P1, P2 | 23.9, 97.8, 96.9 / 20.7, 84.0, 77.6 / 27.3, 115.0, 114.1 | 23.7, 93.5, 92.3 / 19.4, 81.0, 75.2 / 27.0, 110.5, 109.2 |
+| cm_ac pm_deg, OTA1 AZ, OTA2 AZ, OTA1 IN, OTA2 IN | 92.9, 85.0, 88.7, 77.6 / 93.6, 85.9, 86.0, 78.4 / 93.2, 85.3, 88.8, 78.9 | 92.4, 85.1, 88.3, 77.6 / 93.1, 85.9, 85.6, 78.4 / 92.7, 85.3, 88.4, 79.0 |
+
+   Every limit holds: int1_pm >= 60 deg (worst 68.3, AZ at ss_cold, which stays above 66), settling <= 400 ns
+   (worst 115.0 ns, P1 at ff_hot), cm_pm >= 45 deg (worst 77.6). The layout costs 0.5-1.4 deg of margin (most in AZ)
+   and up to 5 ns of settling. `signoff run signoff/int1.toml` ends SIGNOFF PASS (signoff_int1_3); the planted fault
+   cf1_bridge_missing (its patch moved by one line) is caught by LVS: "cap_mim_m3_1: 11 in the layout, 10 in the
+   schematic (parallel ones as one); 42 nets in the layout, 40 in the schematic".
+   Not run on the new extracted int1: the whole-circuit rows (static, power, agree), the model bench, the speed
+   bench and the crossing corners.
