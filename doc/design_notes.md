@@ -787,6 +787,11 @@ Cf1 361 fF).
    leak and finite gain break up the ideal loop's idle patterns. The budget, the model's median no lower than
    the ideal's less 1 dB with THD <= -66 dBc, is met at every corner (worst noise-off THD -87.2 dBc). The
    medians need at least five states (nyameas.spectrum.median_db refuses fewer).
+   Rerun on the redesigned OTA1 with int1 redrawn and extracted (model bench parameters of
+   /work/runs/lead/model_ext, study /work/runs/lead/tone_ext): medians ideal / model 75.83 / 76.12 dB at tt,
+   76.00 / 76.48 at ss_cold, 75.93 / 76.14 at ff_hot (model - ideal +0.30 / +0.48 / +0.22 dB). The single
+   model records spread 75.0-77.8 dB (tt), 75.8-76.8 (ss_cold), 75.5-77.4 (ff_hot). Worst noise-off THD -87.2 dBc.
+   With noise on, the worst of seeds 1-4 gives 60.71 / 62.16 / 58.96 dB at -2 dBFS. Met at every corner.
 11. The solver's part of a static figure. function_tt at -2 g read 0.29 %FS in one CI run and 0.304 in the
    next with no change of circuit. The same point on the same tree (int1 extracted), run twice side by side
    (`signoff sim` with reltol 1e-3, the sign-off setting, and with a copy of the configuration at reltol 1e-4;
