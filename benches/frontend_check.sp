@@ -5,7 +5,10 @@
 * Loads: the sensor model (accel_g) with 0.5 pF pads on SP, SN, SM; SM tied to XP, which a bench source
 * holds at VCM through 50 ohm (OTA1's summing node stand-in); references through 50 ohm with 10 nF.
 * Gain code 5. Figures (time from the switching edge until the electrode stays within 0.1 % of the
-* step of its ideal reference value; err at 100 ns in ppm of the step):
+* step of its ideal reference value; err at 100 ns in ppm of the step). The settling time is the last
+* crossing of the 0.1 % band in either direction, and the whole window when the error is outside the band
+* at the window's end: an error that falls through the band and leaves it again (a static offset above
+* 0.1 %) is not settled (doc/design_notes.md, front end, item 8).
 *   sp_settle_ns   SP, P1 step VRN -> VRP (1.4 V)      sp_p2_settle_ns  SP, P2 v=1 step VRP -> VFP (92 mV)
 *   sn_settle_ns   SN, P1 step VRP -> VRN (1.4 V)      sn_p2_settle_ns  SN, P2 v=0 step VRN -> VFN (92 mV)
 *   sp_az_settle_ns SP, AZ return VFP -> VRN (1.308 V, within slot 0's 125 ns)
@@ -80,7 +83,12 @@ Rf0 f0_s f0 100
 Vf0b f0b_s 0 pwl(0 {vdd} 1630n {vdd} 1630.5n 0 2000n 0) r=0
 Rf0b f0b_s f0b 100
 
-Xfe vdd 0 xp xn sp sn vrp vrn vfp vfn gain0 gain1 gain2 azd azdb sprpb spfpb snrn snfn f1 f1b f0 f0b frontend
+* the summing nodes' reset clamps (R19) stay off: RSB at VDD through 100 ohm; their VCM through 50 ohm
+Vrsb rsb_s 0 {vdd}
+Rrsb rsb_s rsb 100
+Rcm vcm_s vcm 50
+
+Xfe vdd 0 xp xn sp sn vrp vrn vfp vfn gain0 gain1 gain2 azd azdb sprpb spfpb snrn snfn f1 f1b f0 f0b vcm rsb frontend
 .include ../spice/frontend.sp
 
 .control
@@ -92,8 +100,10 @@ let vfp0 = 1.508
 let vfn0 = 0.292
 * P1 on SP: 1.4 V step at 127.5 ns towards VRP
 let esp1 = abs(v(sp) - vrp0)/1.4
-meas tran tsp1 when esp1=1e-3 fall=last from=127n to=620n
-let sp_settle_ns = (tsp1 - 127.25e-9)*1e9
+meas tran tsp1 when esp1=1e-3 cross=last from=127n to=620n
+meas tran esp1_end find esp1 at=620n
+let esp1_in = esp1_end lt 1e-3
+let sp_settle_ns = (esp1_in*tsp1 + (1 - esp1_in)*620e-9 - 127.25e-9)*1e9
 meas tran sp_err100 find esp1 at=227.5n
 let sp_err100_ppm = sp_err100*1e6
 * the same against the VRP pin (after the bench's 50 ohm): the switch's own residual
@@ -102,30 +112,40 @@ meas tran sp_pin_err100 find esp1p at=227.5n
 let sp_pin_err100_ppm = sp_pin_err100*1e6
 * P2 v=1 on SP: 92 mV step at 632.5 ns towards VFP
 let esp2 = abs(v(sp) - vfp0)/0.092
-meas tran tsp2 when esp2=1e-3 fall=last from=632n to=995n
-let sp_p2_settle_ns = (tsp2 - 632.25e-9)*1e9
+meas tran tsp2 when esp2=1e-3 cross=last from=632n to=995n
+meas tran esp2_end find esp2 at=995n
+let esp2_in = esp2_end lt 1e-3
+let sp_p2_settle_ns = (esp2_in*tsp2 + (1 - esp2_in)*995e-9 - 632.25e-9)*1e9
 meas tran sp_p2_err100 find esp2 at=732.5n
 let sp_p2_err100_ppm = sp_p2_err100*1e6
 * AZ return on SP: VFP -> VRN at 1000.5 ns
 let esp3 = abs(v(sp) - vrn0)/1.308
-meas tran tsp3 when esp3=1e-3 fall=last from=1000n to=1124n
-let sp_az_settle_ns = (tsp3 - 1000.25e-9)*1e9
+meas tran tsp3 when esp3=1e-3 cross=last from=1000n to=1124n
+meas tran esp3_end find esp3 at=1124n
+let esp3_in = esp3_end lt 1e-3
+let sp_az_settle_ns = (esp3_in*tsp3 + (1 - esp3_in)*1124e-9 - 1000.25e-9)*1e9
 * P1 on SN: 1.4 V step at 127.5 ns towards VRN
 let esn1 = abs(v(sn) - vrn0)/1.4
-meas tran tsn1 when esn1=1e-3 fall=last from=127n to=620n
-let sn_settle_ns = (tsn1 - 127.25e-9)*1e9
+meas tran tsn1 when esn1=1e-3 cross=last from=127n to=620n
+meas tran esn1_end find esn1 at=620n
+let esn1_in = esn1_end lt 1e-3
+let sn_settle_ns = (esn1_in*tsn1 + (1 - esn1_in)*620e-9 - 127.25e-9)*1e9
 meas tran sn_err100 find esn1 at=227.5n
 let sn_err100_ppm = sn_err100*1e6
 * P2 v=0 on SN: 92 mV step at 1632.5 ns towards VFN
 let esn2 = abs(v(sn) - vfn0)/0.092
-meas tran tsn2 when esn2=1e-3 fall=last from=1632n to=1995n
-let sn_p2_settle_ns = (tsn2 - 1632.25e-9)*1e9
+meas tran tsn2 when esn2=1e-3 cross=last from=1632n to=1995n
+meas tran esn2_end find esn2 at=1995n
+let esn2_in = esn2_end lt 1e-3
+let sn_p2_settle_ns = (esn2_in*tsn2 + (1 - esn2_in)*1995e-9 - 1632.25e-9)*1e9
 meas tran sn_p2_err100 find esn2 at=1732.5n
 let sn_p2_err100_ppm = sn_p2_err100*1e6
 * selected CgP bit 0 plate (VRP -> VFP at F1B fall, 631.5 ns); unselected bit 1 stays at VRP
 let egp0 = abs(v(xfe.gp0) - vfp0)/0.092
-meas tran tgp0 when egp0=1e-3 fall=last from=631n to=995n
-let gp0_p2_settle_ns = (tgp0 - 631.25e-9)*1e9
+meas tran tgp0 when egp0=1e-3 cross=last from=631n to=995n
+meas tran egp0_end find egp0 at=995n
+let egp0_in = egp0_end lt 1e-3
+let gp0_p2_settle_ns = (egp0_in*tgp0 + (1 - egp0_in)*995e-9 - 631.25e-9)*1e9
 meas tran gp1a find v(xfe.gp1) at=620n
 meas tran gp1b find v(xfe.gp1) at=990n
 let gp1_stays_uv = abs(gp1b - gp1a)*1e6

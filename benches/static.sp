@@ -8,8 +8,9 @@
 * sample 400.
 * Also printed (recorded, not judged), as name = number:
 *   at time 0, the operating point (R15: the start is reset and mechanical equilibrium):
-*     az_n_t0_v, run_t0_v (sequencer outputs, 0 in reset), xp_t0_v (XP = SM), cmc1_t0_v, cmc2_t0_v
-*     (the CMC nodes of int1 and int2), xd0_t0 (the sensor's x/d0)
+*     az_n_t0_v, run_t0_v (sequencer outputs, 0 in reset), xp_t0_v (XP = SM: VCM within +-30 mV, held there
+*     in reset by the frontend's clamps and the CMFBs, R19), cmc1_t0_v, cmc2_t0_v (the CMC nodes of int1 and
+*     int2, held at their VBC in reset), xd0_t0 (the sensor's x/d0, its equilibrium with the mass at VCM)
 *   xcm_min_v, xcm_max_v: the summing nodes' common mode (V(XP) + V(XN))/2, least and most over the
 *     whole run (R13: Cf1's common mode must not walk)
 .param accel_g = 2

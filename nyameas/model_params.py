@@ -38,8 +38,9 @@ KB = 1.380649e-23
 FIXED = {"c0": 320e-15, "d0": 2.5e-6, "mass": 2e-8, "sens": 4.5e-15, "q_mech": 0.7, "cpad": 0.5e-12,
          "vrp": 1.6, "vrn": 0.2, "vfp": 1.508, "vfn": 0.292, "vcm": 0.9,
          "code": 5}
-# XP rests at VCM once RUN is high; in reset its level is not regulated (signoff/pending 'reset_level'): the
-# model starts from VCM.
+# XP's level in reset, from which the model's sensor starts: VCM, the circuit's own reset level (the frontend's
+# reset clamps and both CMFBs hold XP, XN and OTA1's outputs at VCM while RUN is low, R19; the static bench
+# prints xp_t0_v within a few mV of it at every corner and mismatch sample).
 V_XP_RESET = 0.9
 # int2's capacitors (spice/int2.sp): Cs2 one 50 fF unit, Cf2 two; Cs2/Cf2 is the k = 0.5 that sign_check's units
 # are divided by.

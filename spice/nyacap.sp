@@ -24,8 +24,8 @@ xq VDD VSS O2P O2N CKC Q QB DONE quantizer
 xi1 VDD VSS SM XN SM XN O1P O1N VCM VBN CMC1 CMC1 VBC1 AZA AZAB INE INEB AZD AZDB IN INB RS int1
 * Second (bilinear) integrator.
 xi2 VDD VSS O1P O1N O2P O2N VCM VBN S1 S1B S1E S1EB S2 S2B RS RSB AZD AZDB IN INB int2
-* Electrode and gain-array reference switches, gain arrays, replica.
-xfe VDD VSS SM XN SP SN VRP VRN VFP VFN GAIN0 GAIN1 GAIN2 AZD AZDB SPRPB SPFPB SNRN SNFN F1 F1B F0 F0B frontend
+* Electrode and gain-array reference switches, gain arrays, replica, the summing nodes' reset clamps (R19).
+xfe VDD VSS SM XN SP SN VRP VRN VFP VFN GAIN0 GAIN1 GAIN2 AZD AZDB SPRPB SPFPB SNRN SNFN F1 F1B F0 F0B VCM RSB frontend
 * Estimated wire loads of the top-level routes (clock and phase lines across the block, ~100 um each).
 cw_az AZ_N VSS 5f
 cw_p1 P1 VSS 5f
