@@ -7,6 +7,8 @@
 *   nonoverlap_ns  min gap between AZD and IN, both edges, each taken at 10 % of VDD (switch off)
 *   aza_lead_ns    AZ end: AZA down to 10 % before AZD leaves 90 %
 *   ine_lead_ns    AZ start: INE down to 10 % before IN leaves 90 %
+*   (INE and IN are both held high in reset and fall once when RUN rises, R19: the k-th AZ start after reset
+*   is their fall k + 1)
 *   s1e_lead_ns    P1 end: S1E down to 10 % before S1 leaves 90 %
 *   elec_gap_ns    AZ end: AZD down to 10 % before SPRPB leaves 90 %; AZDB up to 90 % before SNRN leaves 10 %
 *   decide_ns      max time from CKC up (50 %) to DONE up (50 %)
@@ -79,14 +81,14 @@ while k <= 5
   let kk = k + 1
   meas tran t_azdf when v(AZD)=$&lo fall=$&k
   meas tran t_inr when v(IN)=$&lo rise=$&k
-  meas tran t_inf when v(IN)=$&lo fall=$&k
+  meas tran t_inf when v(IN)=$&lo fall=$&kk
   meas tran t_azdr when v(AZD)=$&lo rise=$&k
   let m_nov = min(m_nov, min(t_inr - t_azdf, t_azdr - t_inf))
   meas tran t_azaf when v(AZA)=$&lo fall=$&k
   meas tran t_azdf9 when v(AZD)=$&hi fall=$&k
   let m_aza = min(m_aza, t_azdf9 - t_azaf)
   meas tran t_inef when v(INE)=$&lo fall=$&kk
-  meas tran t_inf9 when v(IN)=$&hi fall=$&k
+  meas tran t_inf9 when v(IN)=$&hi fall=$&kk
   let m_ine = min(m_ine, t_inf9 - t_inef)
   meas tran t_s1ef when v(S1E)=$&lo fall=$&k
   meas tran t_s1f9 when v(S1)=$&hi fall=$&k

@@ -16,7 +16,8 @@
 * at 1.62 V (Vgs ~ 0). At ff, 1.62 V, 125 C a 2/0.15 PMOS so biased leaks 87 nA into an electrode at VFN
 * (Vds 1.3 V), which the on VFN NMOS (1.6 kohm there) turns into a 136 uV offset of SN, 0.15 % of the
 * 92 mV feedback step (frontend_check at ff_hot_lv). At L = 0.3 the same PMOS leaks 4.6 pA (short-channel
-* roll-off and DIBL gone); W doubled keeps its on-resistance (2.2 kohm at 10 mV, as 2/0.15's 2.1-2.7 kohm).
+* roll-off and DIBL gone); W doubled keeps its on-resistance (1.96-2.21 kohm with 10 mV across, 2/0.15's
+* 2.08-2.71 kohm, tt to ff_hot_lv).
 * So every PMOS to VRP (electrodes and gain arrays) has L = 0.3. The PMOS to VFP are off by
 * VDD - VFP >= 112 mV and keep L = 0.15.
 * A switch that opens leaves its channel charge on an electrode that the next switch then drives to its
