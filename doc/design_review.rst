@@ -126,9 +126,10 @@ names its run: "CI run" is the clean-clone run of
        (``rtl/nyacap_seq.sv``); benches start with RST_N low for 0.5 us
      - the static bench prints the sequencer's outputs, XP, both CMC nodes and x/d0 at time 0
        (tt: az_n and run 6 nV, i.e. reset; ``doc/design_notes.md``, event-driven sequencer, item 4)
-     - partly: the sequencer's bench (``seq``: reset asserted mid-sample and released, on the RTL and the
-       gate netlist) and the Icarus reset test pass (rows logic_bench, logic_reset); in reset XP sits at
-       OTA1's unregulated output common mode, 0.67-1.47 V over the corners (pending ``reset_level``)
+     - covered: the sequencer's bench (``seq``: reset asserted mid-sample and released, on the RTL and the
+       gate netlist) and the Icarus reset test pass (rows logic_bench, logic_reset); in reset the frontend's
+       clamps and both CMFBs hold XP, XN and OTA1's outputs at VCM (R19): within 17.5 mV of 0.9 V at every
+       corner and mismatch sample (bench ``reset_check``, int1 extracted, 2026-12-23; 0.57-1.47 V before)
    * - R12
      - Reference source impedance sets the gain
      - 400 ohm gives 1.1 % of G
@@ -144,9 +145,10 @@ names its run: "CI run" is the clean-clone run of
      - high
      - 40 fF bleed capacitors on XP and XN, to VCM in AZD, on the node in IN (``cells/int1.sch``)
      - the static bench prints the summing nodes' common-mode range over the 400 samples (xcm_min_v,
-       xcm_max_v): 0.851-0.923 V at tt, 0.668-0.913 V at ss_cold, where it starts from XP's reset level
-       (event-driven sequencer, item 4)
-     - covered: no walk over the run; the low end at ss_cold is the reset level (R11 row)
+       xcm_max_v): 0.851-0.923 V at tt, 0.668-0.913 V at ss_cold, where it started from XP's reset level
+       (event-driven sequencer, item 4); with the start from VCM (R19), 0.858-0.914 V at ss_cold, +2 g
+       (2026-12-23, design notes, start from VCM, item 5)
+     - covered: no walk over the run
    * - R14
      - The kit-cell sequencer dominates every whole-circuit run
      - 278 transistors, 3/4 of device evaluation, 20-24 min per run, CI 117 of 120 min

@@ -108,7 +108,7 @@ XMN2S NN2 GAIN2 VFN VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.
 XREP XN VSS replica
 
 * --- reset clamps: XP and XN to VCM while RSB is low (reset only); drain on the summing node, the middle diffusion
-XMRSP XP RSB VCM VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1 ; XP to VCM in reset: ~3 kohm at ss_cold
+XMRSP XP RSB VCM VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1 ; XP to VCM in reset: 3.3 kohm at ss_cold
 XMRSN XN RSB VCM VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1 ; XN the same (XP/XN balance)
 
 * --- estimated wire loads

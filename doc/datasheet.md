@@ -43,7 +43,7 @@ capacitance on the second summing node.
 | VCM | reference in | 0.9 V | common mode of both integrators and of the summing nodes; <= 50 ohm, decoupled |
 | IBIAS | current in | 10 uA into the pin | sunk by a diode-connected NMOS to VSS (pin ~ one Vgs above VSS); no self-biased block, so no start-up circuit |
 | CLK | digital in | 0 / VDD, 8 MHz | 8 slots of 125 ns make one 1 MHz sample |
-| RST_N | digital in | 0 / VDD, active low | asserted asynchronously, released on a CLK edge; both integrators held reset, BS = 0 while low |
+| RST_N | digital in | 0 / VDD, active low | asserted asynchronously, released on a CLK edge; both integrators held reset, SM (XP), XN and OTA1's outputs held at VCM (within 18 mV at every corner and mismatch sample run), BS = 0 while low |
 | GAIN[2:0] | digital in, static | 0 / VDD | gain code (section 5); set before RST_N rises |
 | BS | digital out | 0 / VDD | bitstream, 1 bit per sample, valid from slot 4 of a sample to slot 4 of the next |
 
@@ -66,24 +66,29 @@ gates (netlists: `spice/frontend.sp`, `cells/int1.sch`, `cells/cmfb_sc.sch`, `sp
 
 | switch | connects | device | gate drive (on) | |Vgs| on, at VDD = 1.62 V |
 |---|---|---|---|---|
-| SP to VRP (P1, D, P2 v=0) | SP - VRP 1.6 V | PMOS pfet_01v8, 2/0.15 um (2 fingers) | gate 0 V | Vsg = 1.60 V |
+| SP to VRP (P1, D, P2 v=0) | SP - VRP 1.6 V | PMOS pfet_01v8, 4/0.3 um (2 fingers) | gate 0 V | Vsg = 1.60 V |
 | SP to VFP (P2 v=1) | SP - VFP 1.508 V | PMOS pfet_01v8, 2/0.15 | gate 0 V | Vsg = 1.51 V |
 | SP to VRN (AZ) | SP - VRN 0.2 V | NMOS nfet_01v8, 1/0.15 | gate VDD | Vgs = 1.42 V |
-| SN to VRP (AZ) | SN - VRP 1.6 V | PMOS pfet_01v8, 2/0.15 | gate 0 V | Vsg = 1.60 V |
+| SN to VRP (AZ) | SN - VRP 1.6 V | PMOS pfet_01v8, 4/0.3 (2 fingers) | gate 0 V | Vsg = 1.60 V |
 | SN to VRN (P1, D, P2 v=1) | SN - VRN 0.2 V | NMOS nfet_01v8, 1/0.15 | gate VDD | Vgs = 1.42 V |
 | SN to VFN (P2 v=0) | SN - VFN 0.292 V | NMOS nfet_01v8, 1/0.15 | gate VDD | Vgs = 1.33 V |
-| gain array CgP bits to VRP / VFP | GPi - VRP, VFP | PMOS pfet_01v8 0.5/0.15 (two in series to VFP, gated by F1B and the code) | gate 0 V | Vsg = 1.60 / 1.51 V |
+| gain array CgP bits to VRP / VFP | GPi - VRP, VFP | PMOS pfet_01v8 1/0.3 to VRP, 0.5/0.15 to VFP (two in series, gated by F1B and the code) | gate 0 V | Vsg = 1.60 / 1.51 V |
 | gain array CgN bits to VRN / VFN | GNi - VRN, VFN | NMOS nfet_01v8 0.5/0.15 (two in series to VFN) | gate VDD | Vgs = 1.42 / 1.33 V |
 
 Off, a PMOS gate sits at VDD: Vsg = VRP - VDD = -20 mV at 1.62 V, so the PMOS switches are off down to the lowest
-supply only if **VRP <= VDD**; an NMOS gate at 0 V has Vgs <= -0.2 V.
+supply only if **VRP <= VDD**; an NMOS gate at 0 V has Vgs <= -0.2 V. With only 20 mV, a short-channel PMOS leaks:
+at ff, 1.62 V, 125 C a 2/0.15 device leaks 87 nA into an electrode at VFN, which the VFN switch turned into a
+136 uV offset of SN (0.15 % of the 92 mV feedback step). Every PMOS to VRP therefore has L = 0.3 um, which leaks
+4.6 pA there, with W doubled for the same on-resistance; the PMOS to VFP are off by VDD - VFP >= 112 mV and keep
+L = 0.15 um (doc/design_notes.md, start from VCM and the front end, item 8).
 
 **Do the reference-sampling switches need a level shifter? No.** Every reference switch is a single device of
 the polarity that is fully on at its reference, driven by the clock generator's 0 / VDD gates; at the lowest
 supply (1.62 V) the least gate drive is Vgs = 1.33 V (NMOS to VFN) and the PMOS switches see Vsg >= 1.51 V.
-The front end's check (frontend_check, schematic, in the crossing-corner runs of doc/design_notes.md) reads the
-electrodes' 0.1 % settling at 8-20 ns after their edges, and 100 ns after the P2 edge they are within 68-176 ppm of
-the 92 mV step in every case run but one (1413 ppm at ff, 1.62 V, 125 C, an open item in signoff/pending). No transmission gate and no level shifter are used on the
+The front end's check (frontend_check, schematic; runs of 2026-12-23 at tt, ss_cold, ff_hot and the three crossing
+corners) reads the electrodes' 0.1 % settling at 6.9-18.1 ns after their edges, and 100 ns after each edge they
+are within 68-80 ppm of the step, the bench reference's own recovery, at every corner, ff, 1.62 V, 125 C included
+(before the VRP switches' L = 0.3: 1413 ppm there). No transmission gate and no level shifter are used on the
 reference switches.
 
 Switches at the 0.9 V common mode are transmission gates or single PMOS devices, all LVT, driven from the same
@@ -97,6 +102,7 @@ Switches at the 0.9 V common mode are transmission gates or single PMOS devices,
 | second-integrator sampling (Cs2 to OTA1's outputs) | transmission gate, LVT (nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 2/0.35) |
 | Cs2 bottom plates to VCM, int2 integration switches | PMOS LVT pfet_01v8_lvt 2/0.35 (Vsg = 0.9 V) |
 | int2 reset, SC CMFB switches | transmission gates (nfet_01v8_lvt 0.5-1/0.15 with pfet_01v8_lvt 1/0.35) and PMOS LVT to VCM |
+| reset clamps, XP and XN to VCM while RST_N holds the IP in reset | PMOS LVT pfet_01v8_lvt 8/0.35, 2 fingers, the summing node on the middle diffusion |
 
 ## 5. Gain code
 
@@ -245,6 +251,13 @@ side by side, 505-517 s):
 
 The 0.39 nA moves the mean by +1.008 %FS, as the analysis gives for 1 %FS (a current into SM raises the mean).
 The IP's own junctions on XP are in both runs.
+
+Repeated on 2026-12-23 with the summing nodes' reset clamps and the VRP switches at L = 0.3 (same deck and corner,
+one run at a time): +0.977 and +2.024 %FS, a shift of 1.047 %FS. The IP's own leakage on SM at ff_hot, with int1
+extracted and the front end at P1's phase levels and XP, XN and OTA1's outputs held at 0.9 V: 129 pA out of SM and
+the same out of XN (the junctions of int1's autozero switches and their dummies, alike on both nodes, so they do
+not count); the reset clamp adds 2.1 pA into SM, 1.1 pA of it the simulator's gmin (doc/design_notes.md, start
+from VCM and the front end, item 4).
 
 ## 9. Reference impedance
 
@@ -430,7 +443,5 @@ failures); cf1_bridge_missing (int1) by LVS.
 - The model's SNDR at 4 g meets 54 dB at every corner with 0.26 dB of margin at ff_hot; the 60 dB stretch is
   not met. The noise-off SQNR at -2 dBFS misses the architecture's 75 dB budget at ss_cold and ff_hot
   (section 10).
-- The reset level of XP at the corners and SN's P2 step at the crossing corner ff, 1.62 V, 125 C stand in
-  signoff/pending.
 - The static rows use the nominal G of the code; the gain spread of section 5 and the common-mode conversion of
   section 6 (pads and sensor away from the replica's nominal) add to them untrimmed.

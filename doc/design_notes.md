@@ -852,3 +852,109 @@ OTA1 noise), `make tone-2dbfs overload-model plots` in the main tree, 2026-12-22
     ff_hot; at -2 dBFS, noise off, SQNR 77.0 / 74.7 / 73.8 dB (the 75 dB budget of architecture section 6 missed
     at ss_cold and ff_hot: pending 'sqnr_2dbfs', cause not found), THD -89.1 / -87.3 / -90.8 dBc; noise on, SNDR
     56.5 / 56.8 / 55.0 dB. Overload in the model (tt): recovery in 68 samples, 1.36 %FS at 2 g afterwards.
+
+## Start from VCM (R19) and the front end at ff, 1.62 V, 125 C (frontend_ff_lv)
+
+Runs of 2026-12-23 on this machine, one thread each, at most two at a time; outputs in run folders `reset/NAME`
+(not committed). "Extracted" is signoff/nyacap.toml (int1's extracted layout, the rest schematic); "schematic" is
+the same with int1 from its schematic. int1 itself is unchanged: every device added lies in clkgen and the
+frontend, so nothing here needs int1 redrawn.
+
+The change. (a) clkgen holds IN high and INB low while RUN is low (IN = NAND(INBI, RUN), INB = NOR(INI, RST);
+four devices added: series NMOS 1.3/0.15 gated by RUN and PMOS 0.42/0.15 on IN, series PMOS 2.6/0.15 gated by
+RST and NMOS 0.42/0.15 on INB; the IN driver's NMOS and the INB driver's PMOS doubled for their series pairs).
+With AZD, also high in reset, both SC CMFBs then close PA and PI at once: Cs joins each OTA output to VCM and CMC
+to VBC (the CMFB acting in reset), and int1's bleed switches join XP and XN to VCM. (b) spice/frontend.sp gains
+ports VCM and RSB and two reset clamps, XP and XN to VCM, LVT PMOS 8/0.35 in two fingers with the summing node on
+the middle diffusion, gate RSB (XMRSP, XMRSN). The new bench `reset_check` (signoff/nyacap.toml, no row; 0.45 us
+of the static deck, a few seconds) prints the time-0 levels and dev_max_mv, the largest distance of XP, XN, O1P
+or O1N from 0.9 V over the reset interval.
+
+Time-0 levels (XP = XN = O1P = O1N within 2 mV before the change; after it, XP / O1N, which differ most):
+
+| corner | before, extracted (reset/base_op, base_op_mc) | before, schematic (reset/base_op_sch, _mc) | after, extracted: XP / worst of O1P, O1N; dev_max_mv (reset/final_op, final_op_mc) | after, schematic: dev_max_mv (reset/final_op_sch, _mc) |
+|---|---|---|---|---|
+| tt | 0.885 V | 0.887 V | 0.8999 / 0.8999 V; 0.24 | 0.31 |
+| tt, samples 1-4 | 0.597, 0.757, 0.644, 0.819 V | 1.514, 1.169, 0.878, 0.906 V | 0.8980-0.9012 / 0.8973-0.9016 V; 0.46-2.83 | 0.92-2.94 |
+| ss_cold | 0.687 V | 0.673 V | 0.8960 / 0.8913 V; 8.96 | 11.41 |
+| ss_cold, samples 1-4 | 0.622, 0.670, 0.646, 0.680 V | 0.868, 0.711, 0.674, 0.675 V | 0.8923-0.8983 / 0.8827-0.8965 V; 4.17-17.52 | 8.07-12.63 |
+| ff_hot | 1.278 V | 1.469 V | 0.9010 / 0.9012 V; 1.34 | 1.94 |
+| ff_hot, samples 1-4 | 0.574, 1.061, 0.707, 1.177 V | 1.733, 1.658, 1.444, 1.504 V | 0.8996-0.9019 / 0.8995-0.9023 V; 0.48-2.47 | 1.83-3.95 |
+
+Worst after: 17.5 mV (ss_cold, sample 3, O1N 0.8827 V; XP 0.8923 V) against +-30 mV. xd0_t0 is 0.01408-0.01414 at
+every corner and sample (0.0120-0.0196 before). After release (reset/rel_base, rel_new: 4 us at tt and ss_cold) the
+summing nodes' common mode stays within 0.867-0.918 V (0.683-0.914 V before, at ss_cold climbing from 0.68 V over
+the first microseconds); CMC1 moves by under 5 mV at release: the SC CMFB starts where it settles. RUN rises at
+0.636 us and AZA falls at 0.761 us, so the clamps and the CMFBs' reset path open a slot before AZ ends.
+
+1. OTA1's common-mode imbalance in reset, with O1P and O1N forced to VCM by bench sources (reset/imb, imb_mc,
+   extracted): 0.04 uA a side at tt, 1.36 uA at ss_cold (0.49-2.84 uA over the samples, into the outputs, the OTA
+   pulling down), -0.66 uA at ff_hot (-1.33..+0.45 uA). The output's own resistance is megohms, which is why
+   0.1-1 uA moved the reset level by hundreds of millivolts. Whatever holds the nodes must carry up to ~3 uA a side
+   with a few millivolts of drop.
+2. First fix, clkgen alone (the CMFB acting in reset, item (a)): tt 0.8995 V, ff_hot 0.906 V, but ss_cold 0.865 V
+   (XP) and 0.862 V (O1), samples down to 0.829 V (O1N, -71 mV) (reset/a_op, a_op_mc). Cause: the CMFB path, Cs's
+   transmission gate (0.5/0.15 with 1/0.35) in series with a 1/0.35 LVT PMOS to VCM, and the bleed path (two
+   1/0.35 LVT PMOS), are ~27 kohm a side at ss_cold, where an LVT device at 0.9 V has little overdrive. Fix:
+   the frontend's clamps added (item (b)). The clamps alone, without (a), left O1P at 0.866 V (-34 mV) at ss_cold
+   sample 1 (reset/c_noA_mc, clkgen from the commit before): the imbalance current crosses the autozero switch
+   (~4 kohm at ss_cold, cells/int1.sch) between XP and O1; both are kept.
+3. Where the clamp goes. Clamps on O1P and O1N would add nothing to SM and keep the imbalance current out of the
+   autozero switch (TG 4/0.15 + 6/0.35 there: -5 mV at ss_cold in a scratch run), but they belong in int1, which
+   has no RSB port (a PMOS or TG clamp needs one) and is drawn; an LVT NMOS alone on RS needed W = 16 for -8 mV
+   (reset/clampn_try). On the summing nodes, in the frontend, they cost leakage on SM and put their charge on XP
+   at release; both were measured small: the release comes while OTA1 still holds XP in AZ, and the leakage is
+   item 4. PMOS alone, since an LVT NMOS's drain junction leaks into the substrate at 125 C (24 pA for 2/0.15,
+   reset/leak_dev); W = 8 for margin at ss_cold (W = 4: O1N -22 mV at the worst sample, W = 8: -17 mV,
+   reset/clampxp_try); two fingers put W = 4's junction on the node.
+4. Leakage on SM at 125 C (reset/smleak: int1 extracted and the frontend at P1's static phase levels, XP, XN and
+   OTA1's outputs held at 0.9 V by bench sources, x1 = 0 and 0.3 V): the IP draws 131.0 pA out of SM at ff_hot
+   before and 129.0 pA after, the same on XN (mostly the junctions of the autozero switches' and dummies' NMOS, alike on both nodes); the clamp adds
+   +2.1 pA (into SM), 1.1 pA of it ngspice's gmin across the junction; +1.7 pA at 1.62 V (ff_hot_lv). The clamp
+   alone, 8/0.35 in two fingers: 2.06 pA (reset/leak_dev2). 40 pA was allowed. `make leak` (its two runs at ff_hot
+   +2 g, run one at a time, reset/leak): +0.977 %FS without and +2.024 %FS with 0.39 nA into SM, a shift of
+   1.047 %FS (before: +0.800 and +1.808, 1.008 %FS, datasheet section 8).
+5. Whole static run at ss_cold, +2 g (`signoff sim signoff/nyacap.toml static --corner ss_cold --samples 0
+   --at accel_g=2`, extracted, reset/static_ss_p2): err_fs_pct 0.842 (the last CI run: 0.92), gain_meas 24.86,
+   xp_t0_v 0.89602, xd0_t0 0.01410, xcm 0.858-0.914 V, 400 samples, no slot error. At ff_hot +2 g (the leak run
+   without current): 0.977 %FS (0.80 in the last CI run). Not run: tt, -2 g, the mismatch samples over 400 samples.
+6. The ff_hot +2 g figure moved from 0.790 %FS (clamps and clkgen, the VRP switches of before: reset/static_ff_oldL)
+   to 0.977 with the VRP switches at L = 0.3 (item 8). The bitstreams part at sample 20; over samples 221-400 all
+   runs hold 123 ones of 180, over 41-220 the earlier one holds one fewer. A run with C0 changed by 3e-7
+   (reset/static_ff_perturb) parts at sample 21 with 116 bits different and reads 0.988. frontend_check reads the
+   electrodes' levels unchanged to 10 ppm (item 8), so the charges per sample are the same; the one bit is the
+   estimator's granularity on a different trajectory. Not shown: the same at -2 g and at the other corners.
+7. digital_check after the clkgen change, first run at tt: ine_lead_ns -1000.88 (11.20 before). Cause: IN now falls
+   once at reset release, so the bench's k-th fall of IN was the (k-1)-th AZ start, paired with INE's k+1-th fall
+   a sample later; nonoverlap_ns likewise paired AZD's rises with the wrong IN falls and measured only the AZ-end
+   gaps. Fix: the bench counts IN's falls from k + 1, as INE's (INE is held high in reset too). Also seen: the
+   bench takes ~15 min a corner with its 20 ps step and stops at signoff/nyacap.toml's 10 minutes; these runs
+   used a scratch configuration with 45. Result (reset/dig, kit-cell sequencer, tt / ss_cold / ff_hot, ns):
+   nonoverlap 6.654 / 8.756 / 6.085 (>= 3 at ff_hot), aza_lead 11.274 / 16.662 / 8.384, ine_lead 11.330 / 16.714 /
+   8.453, s1e_lead 3.014 / 4.496 / 2.303, elec_gap 6.424 / 8.319 / 5.927, decide 0.609 / 1.166 / 0.439, bbm 1.296 /
+   1.655 / 1.192, f_wrong 0 at all three (item 6 of the event-driven sequencer had 6.472 / 8.570 / 5.865 for
+   nonoverlap with the clkgen of then).
+
+8. frontend_ff_lv. frontend_check at ff_hot_lv (reset/fe_base, schematic): sn_p2_err100_ppm 1412.9, sn_p2_settle_ns
+   7.874, sp_p2_err100_ppm 244.0, sn_err100_ppm 175.3, gp0_p2_settle_ns 9.13. The waveform (reset/fe_wave) shows
+   SN entering the 0.1 % band 7.9 ns after the P2 edge (-1244 ppm at 7.75 ns) and out of it again by 17.75 ns
+   (+1392 ppm), then sitting 135.6 uV above the VFN pin to the end of P2; the error seen against 0.292 V grows by 60 ppm more as
+   the bench's VFN pin recovers. Two faults:
+   - the read-out: `meas ... when err=1e-3 fall=last` took the last falling crossing, so an error that falls
+     through the band and leaves it again read as settled. Fix: the last crossing either way, and the whole window
+     when the error ends outside the band. With the old circuit it then reads sn_p2_settle_ns 362.75, the window
+     (reset/fe_oldcirc_newread);
+   - the circuit: the PMOS switches to VRP have their gate at VDD when off, only VDD - VRP = 20 mV above their
+     source at 1.62 V. At ff, 125 C a 2/0.15 pfet_01v8 so biased leaks 87 nA into an electrode at VFN (Vds 1.3 V)
+     (reset/pleak); the on VFN NMOS, 1.58 kohm there (reset/ron), makes 136 uV of it: the measured offset. At
+     1.98 V the same device leaks 92 pA. L = 0.3 leaks 4.6 pA (L = 0.5: 0.35 pA; the HVT device at L = 0.15:
+     365 pA); W doubled keeps the on-resistance (1.96-2.21 kohm against 2.08-2.71 kohm, 10 mV across, over tt, ss_cold,
+     ff_hot and ff_hot_lv). Fix: every PMOS to VRP
+     at L = 0.3: electrodes 4/0.3 in two fingers (XMSPRP, XMSNRP), gain arrays 1/0.3 (XMP0R..XMP2U). The PMOS to
+     VFP are off by VDD - VFP >= 112 mV and stay at L = 0.15.
+   After (reset/fe_new_x, fe_new; schematic): at ff_hot_lv sn_p2_err100_ppm 70.7, sp_p2 76.0, sn_err100 69.2,
+   sp_err100 79.5, sn_p2_settle_ns 9.11, sp_p2_settle_ns 13.13, gp0_p2_settle_ns 1.24; at ss_cold_clow, ff_hot_chigh,
+   tt, ss_cold and ff_hot every err100 figure 68-77 ppm (the bench reference's recovery; 69-80 ppm at ff_hot_lv)
+   and every electrode settling time 6.9-18.1 ns. sp_pin_err100_ppm at ff_hot_lv stays 10.0 (10.6 before; 0.2-0.3 elsewhere): SP 14 uV off the VRP
+   pin, left as it is. The larger gates add ~8 fF to SPRPB and AZDB and ~6 fF to F1 against digital_check's
+   50 fF per output.
