@@ -2,8 +2,8 @@ Nyacap design review table
 ==========================
 
 Each finding of the design reviews of Nyacap ("Nyacap design review of the architecture": R1-R13 on the
-first draft of the architecture, R14-R18 on the changes after the first build), its failing case as
-the review gave it, its severity here, the fix in the circuit or the reason for none, the test or run
+first draft of the architecture, R14-R18 on the changes after the first build, R19-R26 on the plan beyond
+the specification), its failing case as the review gave it, its severity here, the fix in the circuit or the reason for none, the test or run
 that covers it, and its status. Severity: *high* breaks a binding row or the loop itself; *medium*
 spends a large share of a budget; *low* costs margin or time only.
 
@@ -128,8 +128,9 @@ names its run: "CI run" is the clean-clone run of
        (tt: az_n and run 6 nV, i.e. reset; ``doc/design_notes.md``, event-driven sequencer, item 4)
      - covered: the sequencer's bench (``seq``: reset asserted mid-sample and released, on the RTL and the
        gate netlist) and the Icarus reset test pass (rows logic_bench, logic_reset); in reset the frontend's
-       clamps and both CMFBs hold XP, XN and OTA1's outputs at VCM (R19): within 17.5 mV of 0.9 V at every
-       corner and mismatch sample (bench ``reset_check``, int1 extracted, 2026-12-23; 0.57-1.47 V before)
+       clamps and both CMFBs hold XP, XN and OTA1's outputs at VCM (R19): within 6.6 mV of 0.9 V at every
+       corner and mismatch sample with OTA1 redesigned (bench ``reset_check``, int1 extracted, 2026-12-23;
+       17.5 mV with the earlier OTA1; 0.57-1.47 V before the fix)
    * - R12
      - Reference source impedance sets the gain
      - 400 ohm gives 1.1 % of G
@@ -197,3 +198,78 @@ names its run: "CI run" is the clean-clone run of
        of 404 of the bench clock's 3,232 rising ramps, so the whole 0.2 ns edge falls in one step and the
        kit flops may take a wrong slot); seed 1: 20 slot errors before, 0 with a time-point marker at
        the ramp ends; seed 2: 0. Not run at ss_cold or ff_hot
+   * - R19
+     - The start from reset depends on the corner
+     - in reset CMC held at VBC: XP at 0.67 V (ss_cold) to 1.47 V (ff_hot), so the mass starts from a
+       corner-dependent electrostatic equilibrium
+     - medium
+     - while RUN is low clkgen holds IN high with AZD, so both SC CMFBs join their OTA outputs to VCM, and
+       two LVT PMOS clamps in the frontend (W 8, L 0.35, gate RSB) tie XP and XN to VCM; OTA1's outputs
+       follow through the autozero switches (``cells/clkgen.sch``, ``spice/frontend.sp``)
+     - bench ``reset_check`` (levels over the reset interval, every corner and 4 mismatch samples; a project
+       check, no row); every static run of CI prints xp_t0_v; ``make leak`` at ff_hot for the clamp's leakage
+     - covered: largest distance from VCM 2.4 / 6.6 / 2.0 mV at tt / ss_cold / ff_hot over 4 samples each
+       (run of 2026-12-23 on the merged tree, int1 extracted); added leakage on SM at 125 C 2.1 pA (design
+       notes, start from VCM); xp_t0_v in the CI run: README results
+   * - R20
+     - The noise formula left out the switches inside OTA1's loops, both halves and beta
+     - +1 pF a side was to reach 57 dB; with the switch terms q_int1 only falls to ~240 aC
+     - high
+     - contributors found device by device first (bench ``noise_contrib``); then OTA1's noise factor 2.9 to
+       1.8, a 1.25 pF MIM load on each output, the autozero switches four times wider (AZ margin at ss_cold
+       68.5 deg extracted)
+     - bench ``noise_contrib`` (schematic; tables in the design notes and the datasheet); the model bench
+       prints q_int1 at every corner in CI
+     - covered: q_int1 144 / 124 / 172 aC at tt / ss_cold / ff_hot (model bench, int1 extracted; <= 200 aC
+       asked), 290 / 292 / 337 aC before; measured switch terms below their formulas (upper bounds), the
+       OTA terms 1.5-1.7x the hand values (design notes, OTA1's noise)
+   * - R21
+     - The noise estimate rests on .noise at fixed switch states
+     - no periodic noise analysis; the AZ and P2 samples' correlation is a derivation
+     - medium
+     - a transient check: OTA1's input density and the switches' 4kTR injected as seeded trrandom sources
+     - bench ``noise_check`` (``make noise-check``; a project check, no row)
+     - @R21STATUS@
+   * - R22
+     - The SQNR budget sat above the ideal loop itself, and one record cannot test it
+     - 75 dB at -2 dBFS against an ideal loop of 74.3-77.0 dB that spreads with its start state
+     - medium
+     - the model gained a start state (+x1_0, +x2_0); the budget is the model's median noise-off SQNR over
+       seven start states no lower than the ideal loop's median over the same states less 1 dB
+     - ``make tone-2dbfs`` (nyameas.sweep_model tone; median_db refuses fewer than five states)
+     - covered: medians ideal / model 75.83 / 76.12, 76.00 / 76.48, 75.93 / 76.14 dB at tt / ss_cold / ff_hot
+       (int1 extracted, 2026-12-23); the earlier 3 dB corner spread was each corner's reset-state record
+       (design notes, real-number model, item 10)
+   * - R23
+     - The headline row holds on one noise seed
+     - SNDR at ff_hot over seeds 1-20: 53.44-54.50 dB; the CI's 54.26 dB was seed 1
+     - high
+     - the model bench's sndr_db is the lowest of four records with fixed seeds 1-4, thd_dbc the highest;
+       the design aims at 57 dB on that figure
+     - the model bench in CI (row sndr); nyameas.spectrum.worst_of_records tested in both orders
+     - covered: 53.56 dB at ff_hot with the earlier OTA1 (the row would have failed); after the redesign
+       59.78 / 60.98 / 58.40 dB worst of four at tt / ss_cold / ff_hot (int1 extracted; CI figures in the
+       README)
+   * - R24
+     - The 60 dB stretch is below this scheme's noise floor
+     - switch floor ~133 aC from the formulas; 60 dB needs <= ~131 aC
+     - low (a stretch row)
+     - none in this scheme yet; the path is the AZ return edge integrated too (architecture section 10)
+     - the stretch row sndr_stretch is printed by CI; ``signoff/pending`` key ``sndr_stretch``
+     - open: met at ss_cold (60.98 dB), missed at tt (59.78) and ff_hot (58.40); the measured switch terms
+       (61 and 44 aC at ff_hot, schematic) sit below the formula floor, so the floor is lower than R24's
+       estimate, but the OTA still leaves 150 aC at ff_hot
+   * - R25
+     - The self-test was dismissed against the loop's range
+     - 16-33 mg against 0.7 mg rms of in-band noise over 10 ms
+     - low
+     - kept as a later mode (architecture section 10): stimulus in the uncounted half of the AZ slot
+     - none yet: the mode belongs to later work
+     - open (a later mode, not built)
+   * - R26
+     - Power-down current cannot be read with an ideal IBIAS source
+     - the current keeps flowing, or returns through a junction and fakes a pass
+     - medium
+     - kept as a later mode (architecture section 10): IBIAS gated by PD at the host, the IP opens its diode
+     - none yet: the mode belongs to later work
+     - open (a later mode, not built)
