@@ -346,26 +346,30 @@ reads the noise floor in its harmonic bins, so it is no distortion figure.
 The whole circuit at tt (1.8 V, 27 C), 0 g, 50 us from reset, each average over 5-50 us (the power bench's run),
 with ngspice's `.probe` current on each block's VDD pin (`make power-blocks`: benches/sweep_power_blocks.py writes
 the deck from spice/nyacap.sp, flattened one level, since `.probe` reaches only the deck's top level). Transistors,
-int1 extracted, the rest schematic; run 2026-12-22, 51 s of one core:
+int1 extracted, the rest schematic; run 2026-12-23 after OTA1's redesign for noise (build/sweeps/runs/power_blocks,
+58 s of one core):
 
 | block | supply current | power |
 |---|---|---|
-| first integrator int1 (OTA1, its CMFB, Cf1 and switches) | 98.4 uA | 177.1 uW |
-| second integrator int2 (OTA2, its CMFB) | 98.3 uA | 177.0 uW |
+| first integrator int1 (OTA1, its CMFB, Cf1 and switches) | 145.8 uA | 262.4 uW |
+| second integrator int2 (OTA2, the same OTA cell, its CMFB) | 145.6 uA | 262.1 uW |
 | IBIAS (10 uA from the supply into the pin) | 10.0 uA | 18.0 uW |
-| clock generator | 0.98 uA | 1.76 uW |
+| clock generator | 1.20 uA | 2.16 uW |
 | sequencer (kit-cell boundary buffers; its event-driven core draws nothing in this run) | 0.14 uA | 0.26 uW |
-| quantizer (StrongARM, latch) | 0.12 uA | 0.21 uW |
+| quantizer (StrongARM, latch) | 0.06 uA | 0.11 uW |
 | bias block (its VDD pin; the 10 uA enters through IBIAS) | 0 | 0 |
-| front end (gain-code inverters, static) | < 0.001 uA | 0.001 uW |
-| VRP (2.30 uA delivered) | | 3.68 uW |
+| front end (gain-code inverters, reset clamps, static) | < 0.001 uA | < 0.001 uW |
+| VRP (2.30 uA delivered) | | 3.69 uW |
 | VRN (2.30 uA sunk) | | 0.46 uW |
-| VFP, VFN, VCM | 41 nA, 38 nA, 2 nA | 0.07 uW |
-| **total** | 208 uA from VDD | **378 uW** |
+| VFP, VFN, VCM | 41 nA, 41 nA, 1 nA | 0.08 uW |
+| **total** | 303 uA from VDD | **549 uW** |
 
-The blocks' sum, 198 uA, and IBIAS's 10 uA make the supply pin's 208 uA. The total agrees with the power row of
-the CI run of section 13 (0.378 mW). Not in this figure: the sequencer's logic core (event-driven in
-every whole-circuit run; on kit cells it adds its switching power), and the decimation filter (not part of the IP).
+The blocks' sum, 293 uA, and IBIAS's 10 uA make the supply pin's 303 uA; the total agrees with the power row's
+0.548 mW (section 13). The redesign for noise raised each OTA from 100 to 150 uA (the input pair at 40 uA a side):
+378 uW before. Both integrators use the one OTA cell; OTA2 does not need OTA1's noise, and a smaller variant of
+the same topology would save about 90 uW (not drawn). The architecture's budget is 0.8 of 1.3 mW. Not in this
+figure: the sequencer's logic core (event-driven in every whole-circuit run; on kit cells it adds its switching
+power), and the decimation filter (not part of the IP).
 
 ## 12. Plots
 
