@@ -10,6 +10,7 @@
 #   make seq        the sequencer's self-checking bench around the model and its reset test (Icarus)
 #   make flow       the sequencer through the stock OpenROAD flow (sky130hd), timed at slow and fast
 #   make model      the model bench at tt: block decks, then the real-number model's 65,536-sample tone (not CI)
+#   make noise-check the transient check of OTA1's noise estimate at tt (R21; ~50 min on two cores, not CI)
 #   make sensors, overload, tone-2dbfs, power-blocks, gain-spread, plots: the datasheet's sweeps and
 #                   plots (benches/sweeps.toml, doc/plots/; not a sign-off; results in doc/datasheet.md)
 SHELL      := bash
@@ -33,7 +34,7 @@ SEQ_V      := $(BUILD)/rtl/nyacap_seq.v
 SEQ_VVP    := $(BUILD)/rtl/nyacap_seq.vvp
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists layout osdi rtl model-build model static speed seq-kit seq flow test unit pending signoff fault-check crossings clean \
+.PHONY: all netlists layout osdi rtl model-build model noise-check static speed seq-kit seq flow test unit pending signoff fault-check crossings clean \
         sensors overload overload-model model-params leak refimp tone-2dbfs power-blocks gain-spread plots
 all: netlists layout osdi rtl model-build
 
@@ -110,6 +111,14 @@ flow:
 
 static: all
 	signoff sim signoff/nyacap.toml static --corner tt --samples 0
+
+# The transient check of OTA1's noise estimate (R21, bench noise_check, nyameas/noise_check.py): int1 extracted with
+# the real phase sequence, OTA1's and the loop switches' densities injected as seeded sources, 256 samples, against
+# the model's formula fed the same densities. No locked row names the bench, so `signoff run` leaves it out; its
+# result is recorded in doc/design_notes.md. Two ngspice processes at once (seeds 1 and 2, then a short noiseless run).
+NOISE_DIR  := $(BUILD)/noise_check
+noise-check: all
+	signoff sim signoff/nyacap.toml noise_check --corner tt --out $(NOISE_DIR)
 
 # Run time (R16): 26 us of the static deck with the event-driven sequencer (bench speed) and of the same
 # deck with the kit-cell sequencer (bench speed_kit), run at the same time by one signoff sim on two
