@@ -36,7 +36,10 @@ cbs BS 0 5f
 set num_threads=1
 * One XSPICE device sets trtol to 1 for the whole circuit; restore ngspice's 7 (R16).
 set xtrtol=7
+* The seed of every trrandom source. The corner's header sets `.option seed`, which outweighs `set rndseed`
+* alone (two runs at rndseed 1 and 2 gave the same charges to the last digit): setseed applies it.
 set rndseed=1
+setseed $rndseed
 save v(xi1.fp) v(xi1.fn) v(xp) v(xn) v(aza)
 tran 5n $&nc_tstop 0 1n
 rusage all

@@ -172,15 +172,22 @@ def device_groups(mosfets):
 
 # ---- the fixed-state runs ------------------------------------------------------------------------------------
 
-def read_noise_table(path):
-    """{vector: array} of a wrdata file of one .noise run (header of names, frequency first). Raises
-    NoiseCheckError on a missing, short or garbled file, non-rising frequencies or a negative or non-finite value."""
+def load_named(path):
+    """(names, data) of a wrdata file with a header line of vector names (wr_vecnames, wr_singlescale). Raises
+    NoiseCheckError on a missing or unreadable file."""
     try:
         with open(path) as f:
             names = f.readline().split()
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise NoiseCheckError(f"{path}: {error}")
+    return names, data
+
+
+def read_noise_table(path):
+    """{vector: array} of a wrdata file of one .noise run (header of names, frequency first). Raises
+    NoiseCheckError on a missing, short or garbled file, non-rising frequencies or a negative or non-finite value."""
+    names, data = load_named(path)
     if not names or names[0] != "frequency" or data.shape[1] != len(names) or data.shape[0] < 3:
         raise NoiseCheckError(f"{path}: {len(names)} names for data of shape {data.shape}")
     if not (np.all(np.isfinite(data)) and np.all(np.diff(data[:, 0]) > 0) and np.all(data >= 0)):
@@ -264,12 +271,7 @@ def resampled(f, sources, f_new):
 
 def read_tran(path):
     """(time, x1c, aza) from noise_check_tran.txt. Raises NoiseCheckError on a missing, garbled or short file."""
-    try:
-        with open(path) as f:
-            names = f.readline().split()
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise NoiseCheckError(f"{path}: {error}")
+    names, data = load_named(path)
     if names[:3] != ["time", "x1c", "aza"] or data.shape[1] < 3 or data.shape[0] < 10:
         raise NoiseCheckError(f"{path}: expected columns time x1c aza, got {names} and shape {data.shape}")
     if not (np.all(np.isfinite(data)) and np.all(np.diff(data[:, 0]) > 0)):

@@ -184,7 +184,7 @@ def test_decks_take_the_parameters_once():
     assert ".param sig_ota = 0.00045 sig_azp = 0 sig_azn = 0 sig_cfp = 0 sig_cfn = 0" in body
     assert ".param nc_ts = 1e-09 nc_td = 3.7e-10" in body
     body = nc.set_line(body, r"^set rndseed=\d+$", "set rndseed=7")
-    assert "set rndseed=7" in body and "set rndseed=1\n" not in body
+    assert "set rndseed=7\nsetseed $rndseed\n" in body and "set rndseed=1\n" not in body
     ac = read_deck(ROOT / "benches" / "noise_check_ac.sp")
     assert nc.set_line(ac, r"^set nc_vecs = .*$", "set nc_vecs = ( a b )").count("set nc_vecs = ( a b )") == 1
     with pytest.raises(nc.NoiseCheckError, match="0 lines"):
