@@ -126,19 +126,10 @@ command prints.
 `layout/int1.tcl` (Magic Tcl, kit devices from the kit's generators, wires drawn by the script; `make layout`
 writes build/layout/int1.gds): Cf1 at the top as the 2 x 4 common-centroid array (A B B A / B A A B, 100 fF
 units) in a ring of dummy units, its summing-node wires on met4 between VSS shields; below it int1's switches
-at the array's edge (each autozero switch as its two fingers beside its half-size dummies, mirrored about the
-axis), then the CMFB's switches with its capacitors beside OTA1's output tracks, then OTA1 on the axis, drawn by
-one proc (`act::ota`) that another cell can place: PMOS cascodes M6/M7 as a common-centroid group with the bias
-units and cascodes M13/M20/M16 and M18/M15 on either side; the PMOS sources M4/M5 as 12 units in one
-interdigitated row (B A A B A B B A B A A B) with end dummies; NMOS cascodes and sinks in one matched row
-(M10 M11 M8 M9 | M9 M8 M11 M10) with M21, M17 and M19 at its ends; the input pair as a cross-coupled quad of two
-rows (A B B A A B B A over B A A B B A A B) with end dummies; the tail row M3 with its mirrors M12 and M14.
-OTA1's load capacitors CLN and CLP (kit MIM 25 x 25 um) sit beside the input pair and tail rows, mirrored about
-the axis, their bottom plates joined to the VSS rails and their top plates wired on met4 to the output risers.
-Phase lines enter from the left; one substrate tie ring. 93.1 x 175.6 um, 16,335 um2 (`signoff run
-signoff/int1.toml`: DRC clean in KLayout's and Magic's rules, LVS match). The plot is written from the GDS by
-`$PYTHON_EXE layout/int1_png.py` after `make layout`. Every bench that instantiates int1 simulates its extracted
-netlist (capacitance only).
+at the array's edge, the CMFB's switches and capacitors beside OTA1's outputs, OTA1 on the axis (the input
+pair a cross-coupled quad with end dummies, sources, cascodes and sinks in matched rows); phase lines enter
+from the left; one substrate tie ring. 16,439 um2. The plot is written by `layout/int1_png.py` from the GDS.
+Every bench that instantiates int1 simulates its extracted netlist (capacitance only).
 
 ## Layout of the repository
 
