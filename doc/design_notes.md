@@ -1240,3 +1240,41 @@ the first microseconds); CMC1 moves by under 5 mV at release: the SC CMFB starts
    and every electrode settling time 6.9-18.1 ns. sp_pin_err100_ppm at ff_hot_lv stays 10.0 (10.6 before; 0.2-0.3 elsewhere): SP 14 uV off the VRP
    pin, left as it is. The larger gates add ~8 fF to SPRPB and AZDB and ~6 fF to F1 against digital_check's
    50 fF per output.
+
+## Redesign for noise reverted: the static mean moved at tt
+
+The redesign for noise (section "OTA1's noise" above) and int1 redrawn to it (section "int1 redrawn") met their own
+figures, but the clean-clone CI run on da894ce (2026-12-23, int1 extracted, with the start from VCM merged)
+failed the static rows at tt: function_tt 3.68 / 3.96 %FS at +2 / -2 g, static_mismatch 3.09-4.06 %FS at tt,
+ff_hot -2 g 3.09 %FS, model_agreement 4.21 / 1.46 / 2.42 %FS at tt / ss_cold / ff_hot. Every other row met (int1
+SIGNOFF PASS; model sndr 59.78 / 60.98 / 58.40 dB worst of four seeds). The figures are a shift of the bitstream
+mean, not of the gain: mean_y 0.3210 at +2 g and -0.3983 at -2 g against +-0.358 expected, an offset of about
+-3.9 %FS at tt, -1.9 %FS at ff_hot and -0.6 %FS at ss_cold: about 1.3 fC a sample into the first integrator.
+The noise redesign's own whole-circuit check had run at ss_cold, +2 g only (0.618 %FS), where the shift is least.
+
+1. Bisect (static at tt, +2 g, one run each side by side, 2026-12-23, run folders /work/runs/lead/bis_X):
+
+   | variant | netlist of int1 | err_fs_pct | mean_y |
+   |---|---|---|---|
+   | the CI's tree (da894ce) | extracted | 3.68 | 0.3210 |
+   | its frontend and top level before the start from VCM (A) | extracted | 3.49 | 0.3227 |
+   | its clkgen before the start from VCM (B) | extracted | 3.62 | 0.3217 |
+   | its VRP switches back at L = 0.15 (C) | extracted | 3.46 | 0.3230 |
+   | the CI's tree (D) | schematic | 2.29 | 0.3347 |
+   | the redesign alone, before the start from VCM (E, 01350ac) | schematic | 2.13 | 0.3365 |
+   | before the redesign (CI run of 9224242) | extracted | 0.48 | 0.3529 |
+
+   The start from VCM and the frontend's L = 0.3 switches move the figure by 0.2 %FS at most (about three times
+   the solver's part, real-number model item 11); the redesign brings 1.7 %FS on the schematic and its
+   extraction 1.4 %FS more. Cause not yet established. The likeliest, not yet shown: the autozero switches,
+   four times wider, inject four times the charge when AZ opens (a transmission gate whose NMOS and PMOS channel
+   charges differ by about 3:1, with half-size dummies), and the part of it common to XP and XN turns
+   differential through the summing nodes' unequal capacitances (R4); the extraction adds 4.8 fF more coupling
+   from each output to the opposite summing node through the interleaved wider switch. Runs with the old
+   autozero sizes and without the load capacitors (F, H) were started to test it.
+2. Decision: OTA1, int1, its layout and the layout fault's patch go back to the design of the last landed CI run
+   (e940de6), and the model bench back to one record with seed 1, so that a row once met stays met. The redesign
+   stays in the history (commits 04004e7, 22377e7 and cb65b78-99053ad) for its mend. The reset (start from VCM),
+   the frontend's VRP switches, the model's start state and the -2 dBFS study, the benches noise_contrib and
+   noise_check, and their tests stay. With the design restored, the four-seed spread (item 9 of the real-number
+   model) and q_int1 (273 / 271 / 317 aC) stand as open items in signoff/pending.
