@@ -128,9 +128,8 @@ names its run: "CI run" is the clean-clone run of
        (tt: az_n and run 6 nV, i.e. reset; ``doc/design_notes.md``, event-driven sequencer, item 4)
      - covered: the sequencer's bench (``seq``: reset asserted mid-sample and released, on the RTL and the
        gate netlist) and the Icarus reset test pass (rows logic_bench, logic_reset); in reset the frontend's
-       clamps and both CMFBs hold XP, XN and OTA1's outputs at VCM (R19): within 6.6 mV of 0.9 V at every
-       corner and mismatch sample with OTA1 redesigned (bench ``reset_check``, int1 extracted, 2026-12-23;
-       17.5 mV with the earlier OTA1; 0.57-1.47 V before the fix)
+       clamps and both CMFBs hold XP, XN and OTA1's outputs at VCM (R19): within 17.5 mV of 0.9 V at every
+       corner and mismatch sample (bench ``reset_check``, int1 extracted, 2026-12-23; 0.57-1.47 V before)
    * - R12
      - Reference source impedance sets the gain
      - 400 ohm gives 1.1 % of G
@@ -208,9 +207,9 @@ names its run: "CI run" is the clean-clone run of
        follow through the autozero switches (``cells/clkgen.sch``, ``spice/frontend.sp``)
      - bench ``reset_check`` (levels over the reset interval, every corner and 4 mismatch samples; a project
        check, no row); every static run of CI prints xp_t0_v; ``make leak`` at ff_hot for the clamp's leakage
-     - covered: largest distance from VCM 2.4 / 6.6 / 2.0 mV at tt / ss_cold / ff_hot over 4 samples each
-       (run of 2026-12-23 on the merged tree, int1 extracted); added leakage on SM at 125 C 2.1 pA (design
-       notes, start from VCM); xp_t0_v in the CI run: README results
+     - covered: largest distance from VCM 2.8 / 17.5 / 2.5 mV at tt / ss_cold / ff_hot over 4 samples
+       each (run of 2026-12-23, int1 extracted; 2.4 / 6.6 / 2.0 mV with the reverted OTA1 redesign); added
+       leakage on SM at 125 C 2.1 pA (design notes, start from VCM); xp_t0_v in every static run of CI
    * - R20
      - The noise formula left out the switches inside OTA1's loops, both halves and beta
      - +1 pF a side was to reach 57 dB; with the switch terms q_int1 only falls to ~240 aC
@@ -220,16 +219,18 @@ names its run: "CI run" is the clean-clone run of
        68.5 deg extracted)
      - bench ``noise_contrib`` (schematic; tables in the design notes and the datasheet); the model bench
        prints q_int1 at every corner in CI
-     - covered: q_int1 144 / 124 / 172 aC at tt / ss_cold / ff_hot (model bench, int1 extracted; <= 200 aC
-       asked), 290 / 292 / 337 aC before; measured switch terms below their formulas (upper bounds), the
-       OTA terms 1.5-1.7x the hand values (design notes, OTA1's noise)
+     - open: the contributors are found (the NMOS sinks and the input pair lead; design notes, OTA1's
+       noise). The redesign met q_int1 144 / 124 / 172 aC (<= 200 asked; int1 redrawn and extracted) but
+       moved the static mean by -3.9 %FS at tt in the clean-clone CI run on da894ce and is reverted; with
+       the present OTA1 q_int1 is 273 / 271 / 317 aC (pending ``noise_q_int1``)
    * - R21
      - The noise estimate rests on .noise at fixed switch states
      - no periodic noise analysis; the AZ and P2 samples' correlation is a derivation
      - medium
      - a transient check: OTA1's input density and the switches' 4kTR injected as seeded trrandom sources
      - bench ``noise_check`` (``make noise-check``; a project check, no row)
-     - @R21STATUS@
+     - covered at tt on the present int1 (extracted): q_tran 256.5 aC (two seeds, 512 samples) against
+       q_formula 228.0 aC, ratio 1.125, inside the 25 % asked (run of 2026-12-23, datasheet section 10)
    * - R22
      - The SQNR budget sat above the ideal loop itself, and one record cannot test it
      - 75 dB at -2 dBFS against an ideal loop of 74.3-77.0 dB that spreads with its start state
@@ -237,28 +238,30 @@ names its run: "CI run" is the clean-clone run of
      - the model gained a start state (+x1_0, +x2_0); the budget is the model's median noise-off SQNR over
        seven start states no lower than the ideal loop's median over the same states less 1 dB
      - ``make tone-2dbfs`` (nyameas.sweep_model tone; median_db refuses fewer than five states)
-     - covered: medians ideal / model 75.83 / 76.12, 76.00 / 76.48, 75.93 / 76.14 dB at tt / ss_cold / ff_hot
-       (int1 extracted, 2026-12-23); the earlier 3 dB corner spread was each corner's reset-state record
-       (design notes, real-number model, item 10)
+     - covered: medians ideal / model 75.94 / 76.85, 75.45 / 75.81, 75.63 / 76.32 dB at tt / ss_cold /
+       ff_hot (present design, int1 extracted, 2026-12-23; with the reverted redesign 75.83 / 76.12, 76.00 /
+       76.48, 75.93 / 76.14); the earlier 3 dB corner spread was each corner's reset-state record (design
+       notes, real-number model, item 10)
    * - R23
      - The headline row holds on one noise seed
      - SNDR at ff_hot over seeds 1-20: 53.44-54.50 dB; the CI's 54.26 dB was seed 1
      - high
-     - the model bench's sndr_db is the lowest of four records with fixed seeds 1-4, thd_dbc the highest;
-       the design aims at 57 dB on that figure
-     - the model bench in CI (row sndr); nyameas.spectrum.worst_of_records tested in both orders
-     - covered: 53.56 dB at ff_hot with the earlier OTA1 (the row would have failed); after the redesign
-       59.78 / 60.98 / 58.40 dB worst of four at tt / ss_cold / ff_hot (int1 extracted; CI figures in the
-       README)
+     - the model bench's sndr_db to be the lowest of four records with fixed seeds 1-4, once OTA1's noise
+       allows it; the design aims at 57 dB on that figure
+     - four-seed runs of the model bench (design notes, real-number model, item 9); the -2 dBFS study takes
+       the worst of four (nyameas.spectrum.worst_of_records, tested in both orders)
+     - open: with the present OTA1 the worst of four reads 54.83 / 54.95 / 53.56 dB (ff_hot misses 54); the
+       bench keeps seed 1's record until the reverted redesign (59.78 / 60.98 / 58.40 dB) is mended
+       (pending ``sndr_seeds``)
    * - R24
      - The 60 dB stretch is below this scheme's noise floor
      - switch floor ~133 aC from the formulas; 60 dB needs <= ~131 aC
      - low (a stretch row)
      - none in this scheme yet; the path is the AZ return edge integrated too (architecture section 10)
      - the stretch row sndr_stretch is printed by CI; ``signoff/pending`` key ``sndr_stretch``
-     - open: met at ss_cold (60.98 dB), missed at tt (59.78) and ff_hot (58.40); the measured switch terms
-       (61 and 44 aC at ff_hot, schematic) sit below the formula floor, so the floor is lower than R24's
-       estimate, but the OTA still leaves 150 aC at ff_hot
+     - open: 55.56 / 55.68 / 54.26 dB with the present OTA1; the reverted redesign reached 60.98 dB at
+       ss_cold and 59.78 / 58.40 dB at tt / ff_hot; the measured switch terms (61 and 44 aC at ff_hot,
+       schematic) sit below the formula floor, but the OTA still leaves ~150 aC at ff_hot
    * - R25
      - The self-test was dismissed against the loop's range
      - 16-33 mg against 0.7 mg rms of in-band noise over 10 ms

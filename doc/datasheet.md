@@ -43,7 +43,7 @@ capacitance on the second summing node.
 | VCM | reference in | 0.9 V | common mode of both integrators and of the summing nodes; <= 50 ohm, decoupled |
 | IBIAS | current in | 10 uA into the pin | sunk by a diode-connected NMOS to VSS (pin ~ one Vgs above VSS); no self-biased block, so no start-up circuit |
 | CLK | digital in | 0 / VDD, 8 MHz | 8 slots of 125 ns make one 1 MHz sample |
-| RST_N | digital in | 0 / VDD, active low | asserted asynchronously, released on a CLK edge; both integrators held reset, SM (XP), XN and OTA1's outputs held at VCM (within 7 mV at every corner and mismatch sample run: bench reset_check, 2026-12-23), BS = 0 while low |
+| RST_N | digital in | 0 / VDD, active low | asserted asynchronously, released on a CLK edge; both integrators held reset, SM (XP), XN and OTA1's outputs held at VCM (within 18 mV at every corner and mismatch sample run: bench reset_check, 2026-12-23), BS = 0 while low |
 | GAIN[2:0] | digital in, static | 0 / VDD | gain code (section 5); set before RST_N rises |
 | BS | digital out | 0 / VDD | bitstream, 1 bit per sample, valid from slot 4 of a sample to slot 4 of the next |
 
@@ -307,100 +307,80 @@ and is therefore conservative; it was not relaxed on the strength of one run.
 
 ## 10. Dynamic performance (model)
 
-**4 g peak (the specification's point).** The model bench (`signoff sim signoff/nyacap.toml model --corner C`):
-block decks on the extracted int1 and the schematic cells at the corner, then 65,536 samples of a 9-cycle tone,
-137.33 Hz, after 4,096, Hann window, 6 kHz band, noise on, four records with the fixed noise seeds 1-4 (a record's
-SNDR moves by +-0.3 dB with its seed, so one record is no margin). The row's SNDR is the lowest of the four and its
-THD the highest. Runs of 2026-12-23 on the tree of the CI run named in section 13 (run folder
-/work/runs/lead/model_ext, about 70 s a corner); the CI run's own figures are in section 13.
+**4 g peak (the specification's point).** The model bench (`signoff sim signoff/nyacap.toml model --corner C`,
+run 2026-12-22 by `make model-params` in the run folder `build/sweeps/runs/model`, on the tree of the CI run named
+in section 13: block decks on the extracted int1 and the schematic cells, then 65,536 samples of a 9-cycle tone,
+137.33 Hz, after 4,096, Hann window, 6 kHz band, noise on, seed 1; 59-61 s a corner, 37-39 s of it block decks):
 
-**Noise (model, extracted int1).** ngspice has no periodic noise analysis and its devices are silent in a
-transient, so the model's noise is an estimate from .noise at fixed switch states, and says so. OTA1 and the
-switches inside its loops leave one correlated charge a sample in Cf1 (q_int1): the summing nodes' noise at the end
-of P2 less the autozero's sample, from the AZ and P2 spectra weighted by the double-sampling transfer
-(nyameas.model_params.int1_noise_charge). kT/C of the electrode switches (65 aC at ff_hot) and of Cs2 is added. The
-model bench runs four records with the fixed noise seeds 1-4; its SNDR is the lowest of them.
+| corner | SNDR | THD | limit | |
+|---|---|---|---|---|
+| tt | 55.56 dB | -67.00 dBc | SNDR >= 54 dB, THD <= -56 dBc | met |
+| ss_cold | 55.68 dB | -67.13 dBc | | met |
+| ff_hot | 54.26 dB | -65.75 dBc | | met (0.26 dB of margin) |
 
-| corner | q_int1, aC (AZ sample / P2 sample) | SNDR, seeds 1 / 2 / 3 / 4 (dB) | mean (dB) | worst: row sndr | margin over 54 dB | THD, worst of 4 (row thd) |
-|---|---|---|---|---|---|---|
-| tt | 144.0 (125.8 / 79.8) | 60.57 / 60.58 / 60.29 / 59.78 | 60.30 | **59.78 dB** | 5.8 dB | -71.67 dBc |
-| ss_cold | 124.4 (105.5 / 75.0) | 61.83 / 61.71 / 61.60 / 60.98 | 61.53 | **60.98 dB** | 7.0 dB | -72.87 dBc |
-| ff_hot | 172.0 (151.3 / 93.2) | 58.89 / 59.07 / 58.74 / 58.40 | 58.78 | **58.40 dB** | 4.4 dB | -70.18 dBc |
+The stretch row (60 dB) is not met at any corner; the architecture's budget already placed thermal noise near
+57 dB at 398 K. The noise in the model is an estimate from .noise at fixed switch states (ngspice has no periodic
+noise analysis) plus kT/C of each sampling event: OTA1's noise is one charge a sample, its AZ and P2 spectra
+weighted by the autozero's double sampling (273 / 271 / 317 aC at tt / ss_cold / ff_hot), and it dominates the
+in-band noise. See `doc/spectrum_4g.png` (tt). The CI run's figures are in section 13.
 
-Contributors (bench `noise_contrib` on int1's schematic: per-device .noise in AZ and P2, each device weighted by
-the double sampling; charge kept a sample, aC rms, both halves; design notes, "OTA1's noise"):
+**Four noise seeds (R23).** The same bench on the same tree with four records, seeds 1-4 (runs of 2026-12-23,
+design notes, real-number model, item 9): 55.56 / 55.44 / 55.25 / 54.83 dB at tt, 55.68 / 55.52 / 55.36 / 54.95 dB at
+ss_cold, 54.26 / 54.13 / 53.90 / 53.56 dB at ff_hot. The worst record misses 54 dB at ff_hot: the row's 0.26 dB is a
+favourable draw, not a margin. A redesign of OTA1 for noise reached 59.78 / 60.98 / 58.40 dB on the worst of four
+(q_int1 144 / 124 / 172 aC) but moved the static mean at tt, and is reverted until mended (signoff/pending
+`noise_q_int1`, `sndr_seeds`).
 
-| group | tt | ff_hot | before the redesign, tt / ff_hot |
-|---|---|---|---|
-| input pair M1, M2 | 99.6 | 122.8 | 150.5 / 182.7 |
-| NMOS sinks M10, M11 | 70.8 | 84.8 | 176.5 / 210.4 |
-| autozero switches | 55.8 | 61.0 | 26.6 / 27.9 |
-| PMOS sources M4, M5 | 58.6 | 71.3 | 131.2 / 153.0 |
-| Cf1 switches | 40.0 | 43.5 | 25.6 / 27.2 |
-| PMOS and NMOS cascodes | 17.0, 13.5 | 20.5, 18.2 | 42.0, 29.8 / 48.5, 38.3 |
-| int2, CMFB, bleed switches | 9.0, 2.7, 3.7 | 9.8, 2.9, 3.1 | 29.1, 10.6, 5.2 / 30.6, 11.4, 4.5 |
-| all | 153.8 | 184.0 | 275.8 / 327.8 |
-
-The redesign lowered the folded cascode's noise factor n_f from 2.9 to 1.8 (pair at 40 uA a side, PMOS sources and
-NMOS sinks at low gm/Id), put a 1.25 pF MIM load on each OTA1 output, and widened the autozero switches four times so
-that the AZ margin at ss_cold stays above 66 deg (68.5 deg extracted). The switches' own terms rose with the load,
-as section 6 of the architecture foresaw; the OTA's fell by more.
-
-Transient check of the estimate (bench `noise_check`, `make noise-check`, R21): @NCHECK@
-
-
-The binding row (54 dB) holds by 4.4 dB at ff_hot, the worst corner, and the architecture's 57 dB design target
-(worst of four seeds) by 1.4 dB. The stretch row (60 dB) is met at ss_cold and missed at tt (59.78 dB) and ff_hot
-(58.40 dB); it stands in signoff/pending with its analysis. See `doc/spectrum_4g.png` (tt).
+**Transient check of the noise estimate (R21).** Bench `noise_check` (`make noise-check`): int1 extracted with the
+static deck's real phase sequence and zero input, OTA1's input-referred density and the autozero and Cf1 switches'
+4kTR injected as seeded trrandom sources sized from .noise (1 ns step), 512 samples at tt, two seeds. Run of
+2026-12-23 on this int1 (run folder /work/runs/ncheck/nc_tt2, about 48 min of two cores): q_tran_ac 256.5 aC (269.7
+and 242.6 aC for the two seeds, 3.1 % standard error), q_formula_ac 228.0 aC (int1_noise_charge fed the same
+densities through the fixed-state transfer functions), ratio 1.125 (1.076 against the formula on a finer grid).
+The transient and the estimate agree within 13 %, inside the 25 % asked; the estimate reads low by that much.
 
 **Tone at -2 dBFS of the loop's range (overload margin).** `make tone-2dbfs` (nyameas/sweep_model.py): the peak
 acceleration that puts G x/d0 at -2 dBFS with the corner's own G (its gain-array unit from the block decks), the
 same tone and window. A noise-off record of a 1-bit loop is deterministic and its SQNR depends on where the
-integrators start (1.4-3 dB over start states at one corner), so each corner runs from seven fixed start states,
-with the corner's parameters (quantization with the circuit's leak, settling, swing and offset) and with every
-circuit non-ideality off (the ideal loop, same sensor and G). The budget (architecture section 6): the model's
-median SQNR no lower than the ideal loop's less 1 dB, THD <= -66 dBc. Run 2026-12-23 on the parameters above
-(/work/runs/lead/tone_ext):
+integrators start, so each corner runs from seven fixed start states, with the corner's parameters and with every
+circuit non-ideality off (the ideal loop, the same sensor and G). The budget (architecture section 6): the model's
+median SQNR no lower than the ideal loop's less 1 dB, THD <= -66 dBc. Run 2026-12-23 on the model bench's
+parameters of this tree (design notes, real-number model, item 10):
 
 | corner | G | peak | SQNR ideal, median | SQNR model, median | model - ideal | THD noise off, worst | SNDR noise on, worst of 4 seeds | budget |
 |---|---|---|---|---|---|---|---|---|
-| tt | 25.46 | 4.44 g | 75.83 dB | 76.12 dB | +0.30 dB | -89.0 dBc | 60.71 dB | met |
-| ss_cold | 24.75 | 4.56 g | 76.00 dB | 76.48 dB | +0.48 dB | -87.2 dBc | 62.16 dB | met |
-| ff_hot | 26.11 | 4.33 g | 75.93 dB | 76.14 dB | +0.22 dB | -90.9 dBc | 58.96 dB | met |
+| tt | 25.46 | 4.44 g | 75.94 dB | 76.85 dB | +0.91 dB | -89.1 dBc | 55.75 dB | met |
+| ss_cold | 24.75 | 4.56 g | 75.45 dB | 75.81 dB | +0.36 dB | -87.2 dBc | 56.03 dB | met |
+| ff_hot | 26.11 | 4.33 g | 75.63 dB | 76.32 dB | +0.68 dB | -90.8 dBc | 54.25 dB | met |
 
-Single noise-off records of the model spread 75.0-77.8 dB (tt), 75.8-76.8 (ss_cold) and 75.5-77.4 dB (ff_hot): the
-77.0 / 74.7 / 73.8 dB of an earlier single record were each corner's reset-state record, not a loss of the circuit
-(design notes, real-number model, item 10).
+The model's single noise-off records spread 75.3-77.4 dB (tt), 74.7-76.6 (ss_cold) and 73.8-77.1 dB (ff_hot); the
+77.0 / 74.7 / 73.8 dB of an earlier single record were each corner's reset-state record, not a loss of the circuit.
 
 ## 11. Power by block (transistors)
 
 The whole circuit at tt (1.8 V, 27 C), 0 g, 50 us from reset, each average over 5-50 us (the power bench's run),
 with ngspice's `.probe` current on each block's VDD pin (`make power-blocks`: benches/sweep_power_blocks.py writes
 the deck from spice/nyacap.sp, flattened one level, since `.probe` reaches only the deck's top level). Transistors,
-int1 extracted, the rest schematic; run 2026-12-23 after OTA1's redesign for noise (build/sweeps/runs/power_blocks,
-58 s of one core):
+int1 extracted, the rest schematic; run 2026-12-22, 51 s of one core:
 
 | block | supply current | power |
 |---|---|---|
-| first integrator int1 (OTA1, its CMFB, Cf1 and switches) | 145.8 uA | 262.4 uW |
-| second integrator int2 (OTA2, the same OTA cell, its CMFB) | 145.6 uA | 262.1 uW |
+| first integrator int1 (OTA1, its CMFB, Cf1 and switches) | 98.4 uA | 177.1 uW |
+| second integrator int2 (OTA2, its CMFB) | 98.3 uA | 177.0 uW |
 | IBIAS (10 uA from the supply into the pin) | 10.0 uA | 18.0 uW |
-| clock generator | 1.20 uA | 2.16 uW |
+| clock generator | 0.98 uA | 1.76 uW |
 | sequencer (kit-cell boundary buffers; its event-driven core draws nothing in this run) | 0.14 uA | 0.26 uW |
-| quantizer (StrongARM, latch) | 0.06 uA | 0.11 uW |
+| quantizer (StrongARM, latch) | 0.12 uA | 0.21 uW |
 | bias block (its VDD pin; the 10 uA enters through IBIAS) | 0 | 0 |
-| front end (gain-code inverters, reset clamps, static) | < 0.001 uA | < 0.001 uW |
-| VRP (2.30 uA delivered) | | 3.69 uW |
+| front end (gain-code inverters, static) | < 0.001 uA | 0.001 uW |
+| VRP (2.30 uA delivered) | | 3.68 uW |
 | VRN (2.30 uA sunk) | | 0.46 uW |
-| VFP, VFN, VCM | 41 nA, 41 nA, 1 nA | 0.08 uW |
-| **total** | 303 uA from VDD | **549 uW** |
+| VFP, VFN, VCM | 41 nA, 38 nA, 2 nA | 0.07 uW |
+| **total** | 208 uA from VDD | **378 uW** |
 
-The blocks' sum, 293 uA, and IBIAS's 10 uA make the supply pin's 303 uA; the total agrees with the power row's
-0.548 mW (section 13). The redesign for noise raised each OTA from 100 to 150 uA (the input pair at 40 uA a side):
-378 uW before. Both integrators use the one OTA cell; OTA2 does not need OTA1's noise, and a smaller variant of
-the same topology would save about 90 uW (not drawn). The architecture's budget is 0.8 of 1.3 mW. Not in this
-figure: the sequencer's logic core (event-driven in every whole-circuit run; on kit cells it adds its switching
-power), and the decimation filter (not part of the IP).
+The blocks' sum, 198 uA, and IBIAS's 10 uA make the supply pin's 208 uA. The total agrees with the power row of
+the CI run of section 13 (0.378 mW). Not in this figure: the sequencer's logic core (event-driven in
+every whole-circuit run; on kit cells it adds its switching power), and the decimation filter (not part of the IP).
 
 ## 12. Plots
 
@@ -475,14 +455,13 @@ failures); cf1_bridge_missing (int1) by LVS.
 
 ## 14. Open items that a user should know
 
-- The model's SNDR at 4 g meets 54 dB at every corner by 4.4 dB or more on the worst of four noise seeds
-  (section 10); the 60 dB stretch is met at ss_cold only. Its noise is an estimate from .noise, checked once in a
-  transient (section 10, noise).
-- The solver's part of a static figure: the static run at tt, -2 g on the tree of the CI run of 2026-12-23 before
-  OTA1's redesign read err_fs_pct 0.304 %FS at the sign-off's reltol 1e-3 and 0.367 %FS at reltol 1e-4 (the same
-  circuit, two runs side by side; mean_y -0.36188 against -0.36262, the sensor's ratio equal to 4e-6). A static
-  figure thus carries about 0.06 %FS from the solver's tolerance, through a few of the 400 decisions; read the
-  rows of section 13 to that resolution (design notes, real-number model, item 11).
+- The model's SNDR at 4 g meets 54 dB at every corner on the bench's record (seed 1), by 0.26 dB at ff_hot; the
+  worst of four seeds misses it there (53.56 dB), and OTA1's noise (q_int1 273-317 aC) is over the
+  architecture's 200 aC budget (section 10; signoff/pending). The 60 dB stretch is not met.
+- The solver's part of a static figure: the static run at tt, -2 g read err_fs_pct 0.304 %FS at the sign-off's
+  reltol 1e-3 and 0.367 %FS at reltol 1e-4 (the same circuit, two runs side by side on the tree of the CI run of
+  2026-12-23; mean_y -0.36188 against -0.36262, the sensor's ratio equal within 4e-6). A static figure carries
+  about 0.06 %FS from the solver's tolerance, through a few of the 400 decisions; read the rows of section 13 to
+  that resolution (design notes, real-number model, item 11).
 - The static rows use the nominal G of the code; the gain spread of section 5 and the common-mode conversion of
   section 6 (pads and sensor away from the replica's nominal) add to them untrimmed.
-- Both integrators use the one OTA cell sized for OTA1's noise; OTA2 draws 150 uA where less would do (section 11).
