@@ -164,7 +164,9 @@ Make targets besides the two above: `make layout` (the first integrator's GDS), 
 tt), `make seq` and `make flow` (the sequencer's bench and flow by hand), `make speed` (26 us of the static deck
 with the event-driven and the kit-cell sequencer side by side, with ngspice's rusage counts), `make seq-kit
 CORNER=tt SEED=1` (one whole static run with the kit-cell sequencer at a mismatch seed), `make crossings` (the
-block benches at the crossing corners), `make fault-check` (the release-only planted fault), and the datasheet's
+block benches at the crossing corners), `make fault-check` (the release-only planted fault), `make noise-check`
+(the transient check of OTA1's noise estimate at tt, R21: about 48 min of two cores; result in the datasheet, section 10),
+and the datasheet's
 sweeps and plots, outside CI with their results in the datasheet: `make sensors` (C0 320 / 375 fF with pads 0.3 /
 0.7 pF), `make overload` and `make overload-model` (6 g, then 2 g), `make tone-2dbfs`, `make leak`, `make refimp`,
 `make power-blocks`, `make gain-spread`, `make plots`.
