@@ -1270,8 +1270,15 @@ The noise redesign's own whole-circuit check had run at ss_cold, +2 g only (0.61
    four times wider, inject four times the charge when AZ opens (a transmission gate whose NMOS and PMOS channel
    charges differ by about 3:1, with half-size dummies), and the part of it common to XP and XN turns
    differential through the summing nodes' unequal capacitances (R4); the extraction adds 4.8 fF more coupling
-   from each output to the opposite summing node through the interleaved wider switch. Runs with the old
-   autozero sizes and without the load capacitors (F, H) were started to test it.
+   from each output to the opposite summing node through the interleaved wider switch. Two more runs of the same
+   point on the redesign's schematic (the CI's tree, int1 from its schematic) narrow it: with the autozero
+   switches and their dummies back at the old sizes (F) err_fs_pct is 0.49 %FS (mean_y 0.3526), and without the
+   1.25 pF load capacitors (H, each MIM 1 x 1 um) 0.24 %FS (mean_y 0.3591). The offset needs both the wide
+   autozero switch and the large output load: the charge that the wide switch releases when AZ opens splits
+   towards the heavily loaded output side differently from what the half-size dummies on the summing-node side
+   assume. Not yet shown which way it turns differential. The mend lies there (a charge-balanced autozero
+   switch, the dummies sized for the split, or less load with another way to the noise target): H alone keeps
+   n_f at 1.8 with the wide switch.
 2. Decision: OTA1, int1, its layout and the layout fault's patch go back to the design of the last landed CI run
    (e940de6), and the model bench back to one record with seed 1, so that a row once met stays met. The redesign
    stays in the history (commits 04004e7, 22377e7 and cb65b78-99053ad) for its mend. The reset (start from VCM),
