@@ -43,33 +43,34 @@ the -2 dBFS tone), and every row at every corner from the CI run below.
 
 ## Results (latest CI run)
 
-From the clean-clone run of `.ci/run` on 2026-12-23 on commit 9224242 ("One deck reader and one loop-gain
-formula ...", signoff 1.6c, `make test`: unit tests, then `signoff run` on signoff/int1.toml and on signoff/nyacap.toml):
-**SIGNOFF PASS** for int1 and **SIGNOFF PASS** for nyacap, exit 0, **40 min 00 s** (2,400 s) on 8 cores. Every
+From the clean-clone run of `.ci/run` on 2026-12-23 on commit 0b084dd ("Design notes: the bisect's last two runs
+...", signoff 1.6c, `make test`: unit tests, then `signoff run` on signoff/int1.toml and on signoff/nyacap.toml):
+**SIGNOFF PASS** for int1 and **SIGNOFF PASS** for nyacap, exit 0, **37 min 24 s** (2,244 s) on 8 cores. Every
 figure marked *extracted* simulates int1's extracted layout (capacitance only) with the rest of the circuit from
 the schematic; *model* is the real-number model (model/nyacap_model.sv) with the corner's parameters from block
 decks on the extracted int1 and the other cells' schematics, its noise an estimate from .noise and kT/C (ngspice
-has no periodic noise analysis). Every one of the 30 static runs measured 400 samples with no slot error; each
-took 409-556 s of one core, eight at a time; the agree bench's six whole-circuit runs 459-554 s.
+has no periodic noise analysis; one record, noise seed 1; over seeds 1-4 the worst record reads 53.56 dB at
+ff_hot, signoff/pending `sndr_seeds`). Every one of the 30 static runs measured 400 samples with no slot error,
+and each started from reset with XP at 0.892-0.902 V (the start from VCM, R19).
 
 signoff/int1.toml (the drawn integrator alone): DRC zero errors in KLayout's and Magic's rules, LVS match, area
 16,439 um2; the planted layout fault `cf1_bridge_missing` was caught by LVS.
 
-| row | figure | limit | result (clean-clone CI run, 2026-12-23) | netlist | status |
+| row | figure | limit | result (clean-clone CI run on 0b084dd, 2026-12-23) | netlist | status |
 |---|---|---|---|---|---|
 | int1_pm (int1.toml) | int1_ac.pm_deg on int1 alone, AZ / P1 / P2 | >= 60 deg | tt 75.9 / 82.5 / 81.7, ss_cold 66.3 / 77.6 / 76.5, ff_hot 77.2 / 83.3 / 82.6 | extracted int1; int2's input network as kit devices | met |
 | int1_pm (nyacap.toml) | int1_ac.pm_deg, AZ / P1 / P2, int2 as the load | >= 60 deg | tt 76.3 / 83.1 / 82.4, ss_cold 67.2 / 78.3 / 77.4, ff_hot 77.5 / 83.8 / 83.2 | extracted int1, schematic int2 | met |
 | int1_settle | int1_step.settle_ns, AZ return / P1 / P2 | <= 400 ns | tt 22 / 56 / 54, ss_cold 18 / 50 / 47, ff_hot 25 / 64 / 62 | extracted int1, schematic int2 | met |
-| function_tt | static.err_fs_pct, +-2 g, tt | <= 3 %FS | 0.30 (-2 g), 0.48 (+2 g) | extracted int1, rest schematic | met |
-| function_corners | static.err_fs_pct, +-2 g, every corner | <= 3 %FS | tt 0.30 / 0.48, ss_cold 0.90 / 0.92, ff_hot 0.51 / 0.80 | extracted int1, rest schematic | met |
-| static_mismatch | static.err_fs_pct, 4 fixed-seed samples a corner, +-2 g | <= 3 %FS | worst: tt 1.80, ss_cold 1.77, ff_hot 1.90 (all 24 runs measured) | extracted int1, rest schematic | met |
-| power_tt | power.power_mw, tt, every supply and reference pin | <= 1.3 mW | 0.378 | extracted int1, rest schematic | met |
+| function_tt | static.err_fs_pct, +-2 g, tt | <= 3 %FS | 0.26 (-2 g), 0.43 (+2 g) | extracted int1, rest schematic | met |
+| function_corners | static.err_fs_pct, +-2 g, every corner | <= 3 %FS | tt 0.26 / 0.43, ss_cold 0.99 / 0.84, ff_hot 0.40 / 0.98 | extracted int1, rest schematic | met |
+| static_mismatch | static.err_fs_pct, 4 fixed-seed samples a corner, +-2 g | <= 3 %FS | worst: tt 1.11, ss_cold 1.55, ff_hot 1.54 (all 24 runs measured) | extracted int1, rest schematic | met |
+| power_tt | power.power_mw, tt, every supply and reference pin | <= 1.3 mW | 0.379 | extracted int1, rest schematic | met |
 | int2_pm | int2_ac.pm_deg, P1 / P2 | >= 45 deg | tt 70.9 / 75.9, ss_cold 69.0 / 76.7, ff_hot 70.0 / 74.1 | schematic | met |
 | cm_pm | cm_ac.pm_deg, OTA1 AZ / OTA2 AZ / OTA1 IN / OTA2 IN | >= 45 deg | tt 93.1 / 76.6 / 89.6 / 69.5, ss_cold 114.6 / 78.0 / 102.6 / 73.6, ff_hot 91.5 / 77.1 / 87.9 / 71.1 | extracted int1, schematic int2 | met |
 | sndr | model.sndr_db, 4 g peak, 137.33 Hz, 65,536 samples, Hann, 6 kHz | >= 54 dB | tt 55.56, ss_cold 55.68, ff_hot 54.26 | model | met |
 | thd | model.thd_dbc, same point | <= -56 dBc | tt -67.00, ss_cold -67.13, ff_hot -65.75 | model | met |
 | sndr_stretch | model.sndr_db | >= 60 dB (stretch, gates nothing) | 55.56 / 55.68 / 54.26 | model | missed |
-| model_agreement | agree.agree_fs_pct, worse of -2 / +2 g, noise off | <= 2 %FS | tt 0.56 (0.56 / 0.34), ss_cold 0.29 (0.29 / 0.28), ff_hot 0.10 (0.10 / 0.01) | model against extracted int1, rest schematic | met |
+| model_agreement | agree.agree_fs_pct, worse of -2 / +2 g, noise off | <= 2 %FS | tt 0.51 (0.51 / 0.28), ss_cold 0.37 (0.18 / 0.37), ff_hot 0.17 (0.17 / 0.12) | model against extracted int1, rest schematic | met |
 | logic_bench | seq.failures, RTL and gate netlist around the model | 0 | 0 | RTL, gate netlist | met |
 | logic_reset | seq.unknown_outputs, Icarus | 0 | 0 | RTL, gate netlist | met |
 | logic_routed | flow.route_violations, ORFS sky130hd | 0 | 0 | routed layout | met |
@@ -77,20 +78,19 @@ signoff/int1.toml (the drawn integrator alone): DRC zero errors in KLayout's and
 | logic_hold | flow.hold_slack_ns, slow and fast, 5 % derate | >= 0 ns | 0.21 (slow 0.69, fast 0.21) | routed layout, extracted RC | met |
 
 signoff's own report marks the nyacap rows "schematic", since int2 and the other blocks in the same decks are not
-drawn; the column above says which part is extracted. function_tt at -2 g reads 0.304 %FS here against 0.29 in the
-CI run before (the fixture and the bench sensor gained parameters for the datasheet's sweeps, with their defaults
-unchanged; every other figure of the table that both runs have repeats the earlier run's as its README gave
-it); what moved that one run is not established.
+drawn; the column above says which part is extracted. Against the CI run before (9224242), the static figures
+moved with the start from VCM and the frontend's VRP switches at L = 0.3 (the circuit's only changes); the rest
+repeat it. A static figure carries about 0.06 %FS from the solver's tolerance (reltol 1e-3 against 1e-4 side by
+side: 0.304 and 0.367 %FS at tt, -2 g; doc/datasheet.md, section 14).
 
-Planted faults, all caught in that run: `cf1_bridge_missing` (int1.toml: one Cf1 unit left off XP and FP in the
+Planted faults, all caught in that run (the figures after each name are the earlier run's): `cf1_bridge_missing` (int1.toml: one Cf1 unit left off XP and FP in the
 layout script) by LVS; `cmfb2_on_vbn` (OTA2's CMC and VBN pins swapped in int2) by cm_pm (-109 deg at ss_cold);
 `cd2_uncrossed_model` (Cd2 without cross-coupling, R2; the model takes int2's direct-path sign from the sign
 check) by sndr (39.03-39.45 dB); `seq_p2_in_decision` (P2 decoded from the decision slot) by logic_bench (1,608
 failures). The first entry of the Cd2 fault, `cd2_uncrossed` on function_tt, stays a listed miss, release only
 (`make fault-check`).
 
-Run time: the CI run above took 40 min 00 s (45 min 48 s on the earlier commit 9b3dd47, with the same
-figures to the digit; the run before the model, seq, flow and agree benches, 31 min 42 s on
+Run time: the CI run above took 37 min 24 s (40 min 00 s on 9224242, 45 min 48 s on the earlier commit 9b3dd47; the run before the model, seq, flow and agree benches, 31 min 42 s on
 the same machine kind). `make speed` (26 us of the static deck side by side): the event-driven deck takes 44,743
 iterations against 49,272 for the same deck with the kit-cell sequencer, 1.73-2.10x less CPU in three pairs; the
 2.5x asked is not met after three recorded attempts ('run_time' in signoff/pending; doc/design_notes.md,
