@@ -84,8 +84,8 @@ names its run: "CI run" is the clean-clone run of
      - 8 MHz clock and 8 slots; saved nodes only; the sequencer event-driven (R14)
      - ``make speed`` (26 us side by side); the CI run's wall time (README)
      - covered for the 60 min: the clean-clone CI run named in the README (extracted int1, with the model,
-       agree, seq and flow benches) took 40 min 00 s on 8 cores, 400-sample runs 409-556 s each eight at a
-       time (31 min 42 s before those benches) (the two runs before, on another machine: 72 min
+       agree, seq and flow benches) took 37 min 24 s on 8 cores (40 min 00 s in the run before, 400-sample
+       runs 409-556 s each eight at a time; 31 min 42 s before those benches) (the two runs before, on another machine: 72 min
        53 s and 71 min 12 s, 18-21 min a run); the 2.5x of R14 stays open (pending ``run_time``)
    * - R7
      - Heaviest-loaded phase is AZ, not P1
