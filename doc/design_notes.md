@@ -1285,3 +1285,27 @@ The noise redesign's own whole-circuit check had run at ss_cold, +2 g only (0.61
    the frontend's VRP switches, the model's start state and the -2 dBFS study, the benches noise_contrib and
    noise_check, and their tests stay. With the design restored, the four-seed spread (item 9 of the real-number
    model) and q_int1 (273 / 271 / 317 aC) stand as open items in signoff/pending.
+
+### Second attempt at the mend (schematic, 2026-12-23, run folders /work/runs/mend)
+
+Measured in a 40 us cut of the static deck at tt, -2 g (int1's schematic, waveforms of XP, XN, O1P, O1N at
+each AZA fall): with the 1.25 pF loads the wide autozero switch leaves a constant -0.79 mV between XP and XN
+when it opens (sd 0.02 mV over 35 samples, about 1 fC a sample: the static offset), against -0.006 mV without
+the loads and -0.09 mV with the first build's switch and the loads. The dummies are not the cause: resized to
+null the common-mode step (+4.0 to +0.6 mV) they leave the differential step at -0.74 to -0.79 mV; nor the
+replica: +-10 % on XN moves it by 0.09 mV.
+
+1. The loads as a differential capacitor (two crossed MIMs, 12.5 x 12.5 um, between O1P and O1N): static tt
+   +2 g 3.40 %FS (2.29 with the loads to VSS). Not adopted.
+2. The autozero opened in two steps: the wide switch on AZA, a small one (the first build's size, with the
+   half-size dummies) in parallel on AZD, so that OTA1's loop takes up the wide switch's charge through the
+   small one. The step at the AZ end falls to +0.01 to +0.02 mV at tt and ff_hot. Static, schematic: tt +2 g
+   0.26, tt -2 g 1.11, ss_cold +2 g 0.10, ff_hot +-2 g 1.90 / 1.96 %FS (the landed design: 0.89 at ff_hot +2 g
+   on the same bench); int1_pm at ss_cold 71.2 deg; int1 redrawn with the four small switches: DRC and LVS
+   clean. At ff_hot +2 g a bisect on the schematic gives: the new OTA with the first build's int1 1.04, the
+   same int1 with its switch moved to AZD 1.69, the wide single-step switch without loads 0.67, the two-step
+   switch without loads 2.38 %FS: sampling on AZD costs ~0.65 %FS at ff_hot, where AZD's lag D1 is shortest
+   and its fall also opens the CMFB's and the front end's switches. Not adopted: the ff_hot figure leaves too
+   little of the 3 %FS limit for mismatch and extraction, and of the 2 %FS of model_agreement.
+3. Next (third attempt): the small switch on a local copy of AZA delayed inside int1, away from AZD's edge;
+   then the static rows at every corner and both signs, extracted with mismatch, before the CI run.
