@@ -222,7 +222,10 @@ names its run: "CI run" is the clean-clone run of
      - open: the contributors are found (the NMOS sinks and the input pair lead; design notes, OTA1's
        noise). The redesign met q_int1 144 / 124 / 172 aC (<= 200 asked; int1 redrawn and extracted) but
        moved the static mean by -3.9 %FS at tt in the clean-clone CI run on da894ce and is reverted; with
-       the present OTA1 q_int1 is 273 / 271 / 317 aC (pending ``noise_q_int1``)
+       the present OTA1 q_int1 is 273 / 271 / 317 aC (pending ``noise_q_int1``). Second attempt (schematic):
+       the offset is a -0.79 mV XP-XN step when the wide switch opens into the loads; opening it in two steps
+       through a small switch on AZD mends tt but leaves 1.9-2.0 %FS at ff_hot; not adopted (design notes,
+       second attempt at the mend)
    * - R21
      - The noise estimate rests on .noise at fixed switch states
      - no periodic noise analysis; the AZ and P2 samples' correlation is a derivation
