@@ -224,7 +224,7 @@ names its run: "CI run" is the clean-clone run of
        moved the static mean by -3.9 %FS at tt in the clean-clone CI run on da894ce and is reverted; with
        the present OTA1 q_int1 is 273 / 271 / 317 aC (pending ``noise_q_int1``). Second attempt (schematic):
        the offset is a -0.79 mV XP-XN step when the wide switch opens into the loads; opening it in two steps
-       through a small switch on AZD mends tt but leaves 1.9-2.0 %FS at ff_hot; not adopted (design notes,
+       through a small switch on AZD gives 0.26 / 1.11 %FS at tt +2 / -2 g and 1.9-2.0 %FS at ff_hot; not adopted (design notes,
        second attempt at the mend)
    * - R21
      - The noise estimate rests on .noise at fixed switch states

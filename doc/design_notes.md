@@ -1299,13 +1299,15 @@ replica: +-10 % on XN moves it by 0.09 mV.
    +2 g 3.40 %FS (2.29 with the loads to VSS). Not adopted.
 2. The autozero opened in two steps: the wide switch on AZA, a small one (the first build's size, with the
    half-size dummies) in parallel on AZD, so that OTA1's loop takes up the wide switch's charge through the
-   small one. The step at the AZ end falls to +0.01 to +0.02 mV at tt and ff_hot. Static, schematic: tt +2 g
-   0.26, tt -2 g 1.11, ss_cold +2 g 0.10, ff_hot +-2 g 1.90 / 1.96 %FS (the landed design: 0.89 at ff_hot +2 g
+   small one. The step at the AZ end falls to +0.005 to +0.02 mV at tt and ff_hot. Static, schematic: tt +2 g
+   0.26, tt -2 g 1.11, ss_cold +2 g 0.10, ff_hot -2 / +2 g 1.90 / 1.96 %FS (the landed design: 0.89 at ff_hot +2 g
    on the same bench); int1_pm at ss_cold 71.2 deg; int1 redrawn with the four small switches: DRC and LVS
    clean. At ff_hot +2 g a bisect on the schematic gives: the new OTA with the first build's int1 1.04, the
    same int1 with its switch moved to AZD 1.69, the wide single-step switch without loads 0.67, the two-step
    switch without loads 2.38 %FS: sampling on AZD costs ~0.65 %FS at ff_hot, where AZD's lag D1 is shortest
    and its fall also opens the CMFB's and the front end's switches. Not adopted: the ff_hot figure leaves too
-   little of the 3 %FS limit for mismatch and extraction, and of the 2 %FS of model_agreement.
+   little of the 3 %FS limit for mismatch and extraction, and of the 2 %FS of model_agreement; tt -2 g
+   (1.11) is also worse than the landed design. Its schematic and layout are not in the project's history;
+   no extracted or mismatch run of it was made.
 3. Next (third attempt): the small switch on a local copy of AZA delayed inside int1, away from AZD's edge;
    then the static rows at every corner and both signs, extracted with mismatch, before the CI run.
