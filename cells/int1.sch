@@ -76,9 +76,11 @@ C {lab_pin.sym} -1120 -90 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {CBN 40 fF; MBRN to VCM in AZD, MBIN to XN in IN} -1240 -70 0 0 0.15 0.15 {}
 T {Autozero switches, inside OTA1's loop in AZ (R7): transmission gates, since at ss_cold (1.62 V, -40 C)
 an LVT NMOS alone at 0.9 V is below threshold (~20 kohm at W=4).
-LVT NMOS W=4 L=0.15 + LVT PMOS W=6 L=0.35: ~4 kohm at ss_cold, ~0.5 kohm at tt.} -880 -640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -440 0 0 {name=MAZP W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -660 -440 2 0 {name=MAPP W=6 L=0.35 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+LVT NMOS W=16 L=0.15 nf=2 + LVT PMOS W=24 L=0.35 nf=2: ~1 kohm at ss_cold. Four times the first size: with the
+load capacitors CLP/CLN the switch's pole (R with C_X in series with C_L) must stay well above the AZ crossover
+(35 MHz at ss_cold); AZ margin at ss_cold 65.8 deg at 3x, 69.3 deg at 4x.} -880 -640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -440 0 0 {name=MAZP W=16 L=0.15 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -660 -440 2 0 {name=MAPP W=24 L=0.35 nf=2 mult=1 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -780 -470 -780 -500 {lab=O1N}
 N -780 -500 -680 -500 {lab=O1N}
 N -680 -500 -680 -470 {lab=O1N}
@@ -92,8 +94,8 @@ C {lab_pin.sym} -640 -440 0 1 {name=l20 sig_type=std_logic lab=AZAB}
 C {lab_pin.sym} -780 -440 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -680 -440 0 0 {name=l22 sig_type=std_logic lab=VDD}
 T {AZ, P side: O1N -> XP} -800 -360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -440 0 0 {name=MAZN W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -360 -440 2 0 {name=MAPN W=6 L=0.35 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -440 0 0 {name=MAZN W=16 L=0.15 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -360 -440 2 0 {name=MAPN W=24 L=0.35 nf=2 mult=1 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -480 -470 -480 -500 {lab=O1P}
 N -480 -500 -380 -500 {lab=O1P}
 N -380 -500 -380 -470 {lab=O1P}
@@ -109,9 +111,9 @@ C {lab_pin.sym} -380 -440 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {AZ, N side: O1P -> XN} -500 -360 0 0 0.15 0.15 {}
 T {Half-size dummies on the summing nodes (drain = source, complementary gates): take back the channel charge
 that the switch gates leave on XP/XN when AZA falls (the summing-node side gets about half of it).
-LVT NMOS W=2 L=0.15 (gate AZAB) + LVT PMOS W=3 L=0.35 (gate AZA).} -880 -310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -180 0 0 {name=MDP W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -660 -180 2 0 {name=MDPP W=3 L=0.35 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+LVT NMOS W=8 L=0.15 (gate AZAB) + LVT PMOS W=12 L=0.35 (gate AZA): half of the switch, one finger each.} -880 -310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -180 0 0 {name=MDP W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -660 -180 2 0 {name=MDPP W=12 L=0.35 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -780 -210 -780 -240 {lab=XP}
 N -780 -240 -680 -240 {lab=XP}
 N -680 -240 -680 -210 {lab=XP}
@@ -127,8 +129,8 @@ C {lab_pin.sym} -640 -180 0 1 {name=l31 sig_type=std_logic lab=AZA}
 C {lab_pin.sym} -780 -180 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -680 -180 0 0 {name=l33 sig_type=std_logic lab=VDD}
 T {dummies on XP} -800 -100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -180 0 0 {name=MDN W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -360 -180 2 0 {name=MDPN W=3 L=0.35 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -180 0 0 {name=MDN W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -360 -180 2 0 {name=MDPN W=12 L=0.35 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -480 -210 -480 -240 {lab=XN}
 N -480 -240 -380 -240 {lab=XN}
 N -380 -240 -380 -210 {lab=XN}
@@ -236,3 +238,13 @@ C {lab_pin.sym} 860 240 0 0 {name=l71 sig_type=std_logic lab=AZD}
 C {lab_pin.sym} 900 280 0 0 {name=l72 sig_type=std_logic lab=AZDB}
 C {lab_pin.sym} 940 240 0 1 {name=l73 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 980 280 0 1 {name=l74 sig_type=std_logic lab=INB}
+T {OTA1 load capacitors: kit MIM W=L=25 um (~1.25 pF), one per output, matched, drawn beside the outputs.
+They lower OTA1's noise in both samples (AZ: C_X + C_L, P2: C_L + C_ser) and are paid for by the settling slack.} 1240 -640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -440 0 0 {name=CLP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -470 0 0 {name=l75 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} 1300 -410 0 0 {name=l76 sig_type=std_logic lab=VSS}
+T {CLP: O1P to VSS} 1260 -380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -440 0 0 {name=CLN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -470 0 0 {name=l77 sig_type=std_logic lab=O1N}
+C {lab_pin.sym} 1500 -410 0 0 {name=l78 sig_type=std_logic lab=VSS}
+T {CLN: O1N to VSS} 1460 -380 0 0 0.15 0.15 {}

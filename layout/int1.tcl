@@ -1,7 +1,8 @@
 # int1: the first integrator of Nyacap, drawn (architecture section 8).
 #   int1_cap  Cf1 (2 x 4 common-centroid MIM array with a ring of dummy units), the summing-node
 #             wiring XP/XN (met4, shielded) and FP/FN (met3 bottom plates), the two bleed capacitors.
-#   int1_act  OTA1, its CMFB and the switches (its proc stands between int1_cap and the top cell).
+#   int1_act  OTA1 (proc act::ota), its CMFB, the switches and OTA1's load capacitors (its proc stands
+#             between int1_cap and the top cell).
 #   int1      int1_cap above int1_act, the joins, one substrate tie ring, the ports; writes the GDS.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/int1.tcl
 # (from the project root; writes build/layout/int1.gds). Set ::int1_no_build to only define the procs.
@@ -198,10 +199,11 @@ proc int1_cap {} {
 
 # ---- int1_act: the active part (OTA1, CMFB, switches) -------------------------------------------
 # int1_act: the active part of Nyacap's first integrator (int1), drawn in Magic on sky130A.
-#   OTA1 (cells/ota_fc.sch), its switched-capacitor CMFB (cells/cmfb_sc.sch, switches and its four
-#   MIM caps) and int1's own switches (cells/int1.sch: autozero TGs with their half-size dummies,
-#   Cf1 connect TGs, bleed switches). The Cf1 array and the bleed caps (cell int1_cap) sit above the
-#   top edge (y = 0); XP XN FP FN BLP BLN and VSS leave that edge as labelled met2 stubs.
+#   OTA1 (cells/ota_fc.sch, drawn by proc act::ota), its switched-capacitor CMFB (cells/cmfb_sc.sch,
+#   switches and its four MIM caps) and int1's own devices (cells/int1.sch: autozero TGs with their
+#   half-size dummies, Cf1 connect TGs, bleed switches, OTA1's load capacitors CLP/CLN). The Cf1 array
+#   and the bleed caps (cell int1_cap) sit above the top edge (y = 0); XP XN FP FN BLP BLN and VSS
+#   leave that edge as labelled met2 stubs.
 #
 # Devices come from the kit's own generators (sky130::*_draw), each with its guard ring (local taps).
 # Wiring style, by hand: every row has its gate pads on one side and its source/drain stripes on the
@@ -211,8 +213,8 @@ proc int1_cap {} {
 # Axis of symmetry: x = 0, P side (XP, GP = OTA INP, O1N) on the left, N side on the right.
 #
 # Top edge (y = 0), met2 stubs 0.3 wide from y = -0.5, labelled at y = -0.1:
-#   BLP -8, FP -6, XP -4 | XN 4, FN 6, BLN 8; VSS at -45.4 and 45.4 (the VSS rails).
-# Phase lines (met2, labelled at x = -45.85): AZA AZAB INE INEB AZDB INB, AZD IN RS.
+#   BLP -8, FP -6, XP -4 | XN 4, FN 6, BLN 8; VSS at -43.9 and 43.9 (the VSS rails).
+# Phase lines (met2, labelled at x = -44.35): AZA AZAB INE INEB AZDB INB, AZD IN RS.
 # Use: the top cell below calls `int1_act`; it leaves the cell int1_act loaded
 # and unsaved (it draws int1_act and its act_* device cells afresh, in memory).
 
@@ -407,23 +409,26 @@ proc act::riser {x ys} {
     foreach y $ys { v2 $x $y }
 }
 
-# A row of single-finger switches, drawn on the left and mirrored on the right. rows: inst model W L
-# {stripe0 stripe1 gate} x (left side). twin: right-hand names; swap: left net -> right net. Source/drain
+# A row of switches, drawn on the left and mirrored on the right. rows: inst model W L nf
+# {a b gate} x (left side): the stripes from the outer side run a b a ..., so the mirrored device on the
+# right starts from the axis side. twin: right-hand names; swap: left net -> right net. Source/drain
 # stubs go to tracks sdch, gates to gch, rings to the supply tracks vddy/vssy; back: the PMOS of each
 # side (for their wells). Track keys are the left-side names (a left/right pair shares one height).
 proc act::swrow {rows twin swap gside y sdch gch vddy vssy} {
     set back [dict create L {} R {}]
     set unswap {}
     foreach {a b} $swap { lappend unswap $b $a }
-    foreach {inst model w l nets x} $rows {
+    foreach {inst model w l nf nets x} $rows {
         foreach side {L R} {
             if {$side eq "L"} { set i $inst; set xx $x; set nn $nets } else {
                 set i [dict get $twin $inst]; set xx [expr {-$x}]; set nn [string map $swap $nets]
-                # mirrored device: stripe 0 is now on the axis side
-                set nn [list [lindex $nn 1] [lindex $nn 0] [lindex $nn 2]]
             }
-            dev $i $model $w $l 1 $gside $xx $y
-            foreach k {0 1} { sd $i $k [dict get $sdch [string map $unswap [lindex $nn $k]]] }
+            dev $i $model $w $l $nf $gside $xx $y
+            for {set k 0} {$k <= $nf} {incr k} {
+                set j [expr {$side eq "L" ? $k : $nf - $k}]
+                sd $i $k [dict get $sdch [string map $unswap [lindex $nn [expr {$j % 2}]]]]
+            }
+            if {$nf > 1} { gstrap $i 0 [expr {$nf - 1}] }
             gt $i 0 [dict get $gch [lindex $nn 2]]
             if {[string match pfet* $model]} {
                 tie $i $vddy
@@ -434,6 +439,199 @@ proc act::swrow {rows twin swap gside y sdch gch vddy vssy} {
         }
     }
     return $back
+}
+
+# A channel of tracks from y downwards at the track pitch: {name y ...}.
+proc act::chan {y names} {
+    set d {}
+    foreach n $names { dict set d $n [g $y]; set y [expr {$y - 0.7}] }
+    return $d
+}
+proc act::last {ch} { return [lindex [dict values $ch] end] }
+
+# ---- OTA1 (cells/ota_fc.sch) ---------------------------------------------------------------------
+# Six rows on the axis x = 0 (P side left), each symmetric about it, poly contacts on top and stripes
+# down, from the gate channel of its first row (top track at y) down. Draws the OTA's own tracks and
+# risers; returns its channels (dicts of track heights, left-side names) with ybot, vss and vdd (the
+# heights of its supply tracks, for the rails of the cell that places it). Its pins: VDD, VSS (tracks
+# to the rails), INP/INN (cF2 INP/INN), OUTN/OUTP (cD and cF O1N/O1P, risers at x = -10/10), CMC (cE2
+# CMCI), VBN (cG2 VBN), VBC (riser at x = 14.5).
+proc act::ota {y} {
+    variable XL; variable XW
+    set xa [expr {$XL + 4}]; set xb [expr {$XW - 4}]
+
+    # ---- Row O1: PMOS cascodes M6/M7 at the axis, each as two halves of 2 fingers (finger W 7.5,
+    # L 1) in the order M6 M7 | M7 M6: common centroid on the axis. Outside them the VBP mirror units
+    # (W 8 L 2 nf 2, as M4/M5's units) M13 (reference, drain VBX) and M18 (VBC branch) at equal distance
+    # from the axis; M13's cascode M20 (finger W 7.5, as M6/M7) and M16 beyond M13, M15 beyond M18.
+    set cC2 [chan $y {VCP VBP VDD}]
+    set yO1 [expr {[last $cC2] - 5.4}]
+    set cD [chan [expr {$yO1 - 5.2}] {O1N O1P FA FB VDD VBP VCN VBX}]
+    set cD2 [chan [expr {[last $cD] - 1.0}] {VBP VDD}]
+    # each half: drain (output) on the middle stripe, sources (folding node) on the outer two
+    foreach {i x f o} {M6a -6.6 FA O1N M7a -2.2 FB O1P M7b 2.2 FB O1P M6b 6.6 FA O1N} {
+        dev X$i pfet_01v8 7.5 1 2 t $x $yO1
+        sd X$i 0 [dict get $cD $f]; sd X$i 2 [dict get $cD $f]; sd X$i 1 [dict get $cD $o]
+        gstrap X$i 0 1
+        gt X$i 0 [dict get $cC2 VCP]
+        tie X$i [dict get $cC2 VDD]
+    }
+    # name W L nf x gate {stripe nets}: VBP|VBC and VCN|VCP share a height (left half | right half)
+    foreach {i w l nf x g nets} {
+        M13 4   2   2 -12.0 VBP {VDD VBX VDD}   M18 4 2 2 12.0 VBP {VDD VBP VDD}
+        M20 7.5 1   2 -17.4 VCP {VBX VBP VBX}   M16 4 2 1 -21.7 VBP {VDD VCN}
+        M15 0.42 1.3 1 17.0 VCP {VDD VCN}
+    } {
+        dev X$i pfet_01v8 $w $l $nf t $x $yO1
+        foreach n $nets k {0 1 2} { if {$n ne ""} { sd X$i $k [dict get $cD $n] } }
+        if {$nf > 1} { gstrap X$i 0 [expr {$nf - 1}] }
+        gt X$i 0 [dict get $cC2 $g]
+        tie X$i [dict get $cC2 VDD]
+    }
+    well {XM16 XM20 XM13 XM6a XM7a XM7b XM6b XM18 XM15}
+    foreach n {VCP VBP} { trk $xa $xb [dict get $cC2 $n] }
+    trk $XL $XW [dict get $cC2 VDD]
+    foreach n {O1N O1P FA FB} { trk $xa $xb [dict get $cD $n] }
+    foreach n {VBP VCN} { trk $xa -0.5 [dict get $cD $n]; trk 0.5 $xb [dict get $cD $n] }
+    trk $xa -0.5 [dict get $cD VBX]
+    trk $XL $XW [dict get $cD VDD]
+    trk $xa $xb [dict get $cD2 VBP]
+    trk $XL $XW [dict get $cD2 VDD]
+
+    # ---- Row O2: PMOS sources M4/M5 as one interdigitated row of 26 fingers (L 2, finger W 4):
+    # their 12 units (2 fingers sharing the drain) in the order BAAB ABBA BAAB (A = M4 on FA), common
+    # centroid on the axis and mirror-symmetric; M5 outermost here and M6 (FA) outermost in row O1, so
+    # that FA's and FB's tracks come out alike; shared sources between units; one dummy finger at each
+    # end (gate, source and drain at VDD).
+    set yO2 [expr {[last $cD2] - 3.4}]
+    set cE [chan [expr {$yO2 - 3.3}] {VDD FA FB}]
+    set cE2 [chan [expr {[last $cE] - 1.0}] {VCN CMCI VBC VSS}]
+    dev XM4M5 pfet_01v8 4 2 26 t 0.0 $yO2
+    set order {B A A B A B B A B A A B}
+    for {set st 0} {$st <= 26} {incr st} {
+        if {$st % 2 == 1 || $st == 0 || $st == 26} { sd XM4M5 $st [dict get $cE VDD]; continue }
+        sd XM4M5 $st [dict get $cE [expr {[lindex $order [expr {$st / 2 - 1}]] eq "A" ? "FA" : "FB"}]]
+    }
+    gstrap XM4M5 1 24
+    foreach k {4 10 15 21} { gt XM4M5 $k [dict get $cD2 VBP] }
+    gt XM4M5 0 [dict get $cD2 VDD]; gt XM4M5 25 [dict get $cD2 VDD]
+    tie XM4M5 [dict get $cD2 VDD]
+    well {XM4M5}
+    foreach n {FA FB} { trk $xa $xb [dict get $cE $n] }
+    trk $XL $XW [dict get $cE VDD]
+    foreach n {VCN CMCI VBC} { trk $xa $xb [dict get $cE2 $n] }
+    trk $XL $XW [dict get $cE2 VSS]
+
+    # ---- Row O3: NMOS cascodes M8/M9 (finger W 6, L 1) and sinks M10/M11 (units W 4 L 2), each as
+    # two single-finger halves, in the order M10 M11 M8 M9 | M9 M8 M11 M10: both pairs common centroid
+    # on the axis, mirror-symmetric. Beyond them M12's cascode M21 (W 6, as M8/M9's fingers) and the
+    # weak VCN diode M17 on the left, the VBC diode M19 (one sink unit) on the right.
+    set yO3 [expr {[last $cE2] - 4.3}]
+    set cF [chan [expr {$yO3 - 4.3}] {O1N O1P SN SP VSS VCN VBP VBY}]
+    set cF2 [chan [expr {[last $cF] - 1.0}] {INP INN VSS}]
+    # name W L x {stripe0 stripe1} gate: stripe 0 outward on the left, inward on the right (mirrored)
+    foreach {i w l x nets g} {
+        M10a 4 2 -12.4 {SN VSS} CMCI   M11a 4 2 -8.2 {SP VSS} CMCI
+        M8a  6 1 -4.5 {O1N SN}  VCN    M9a  6 1 -1.5 {O1P SP} VCN
+        M9b  6 1  1.5 {SP O1P}  VCN    M8b  6 1  4.5 {SN O1N} VCN
+        M11b 4 2  8.2 {VSS SP}  CMCI   M10b 4 2 12.4 {VSS SN} CMCI
+        M21  6 1 -16.1 {VBY VBP} VCN   M17 0.42 3 -20.3 {VSS VCN} VCN
+        M19  4 2 16.6 {VSS VCN} VBC
+    } {
+        dev X$i nfet_01v8 $w $l 1 t $x $yO3
+        sd X$i 0 [dict get $cF [lindex $nets 0]]; sd X$i 1 [dict get $cF [lindex $nets 1]]
+        gt X$i 0 [dict get $cE2 $g]
+        tie X$i [dict get $cE2 VSS]
+    }
+    foreach n {O1N O1P SN SP} { trk $xa $xb [dict get $cF $n] }
+    trk $xa -0.5 [dict get $cF VCN]; trk 0.5 $xb [dict get $cF VCN]
+    foreach n {VBP VBY} { trk $xa -0.5 [dict get $cF $n] }
+    trk $XL $XW [dict get $cF VSS]
+    foreach n {INP INN} { trk $xa $xb [dict get $cF2 $n] }
+    trk $XL $XW [dict get $cF2 VSS]
+
+    # ---- Rows O4a/O4b: the input pair M1/M2 (LVT, finger W 4, L 1) as a cross-coupled quad of two
+    # rows, 8 drain-sharing finger pairs a row: ABBA ABBA over BAAB BAAB (pairs of M1 = A, M2 = B), so
+    # that each device has its centroid on the axis and midway between the rows, and each row is
+    # interdigitated. Tail on the shared sources; a dummy finger at each row end, its gate tied to its
+    # outer stripe (tail): off, a shorted dummy for LVS, and the end fingers see the same neighbours.
+    set yO4a [expr {[last $cF2] - 3.3}]
+    set cQ [chan [expr {$yO4a - 3.3}] {TAIL FA FB}]
+    set cQ2 [chan [expr {[last $cQ] - 1.0}] {INP INN VSS}]
+    set yO4b [expr {[last $cQ2] - 3.3}]
+    set cG [chan [expr {$yO4b - 3.3}] {TAIL FA FB}]
+    set cG2 [chan [expr {[last $cG] - 1.0}] {VBN VSS}]
+    foreach {i y order sdch gch} [list XM1M2a $yO4a {A B B A A B B A} $cQ $cF2 \
+                                       XM1M2b $yO4b {B A A B B A A B} $cG $cQ2] {
+        dev $i nfet_01v8_lvt 4 1 18 t 0.0 $y
+        for {set st 0} {$st <= 18} {incr st} {
+            if {$st % 2 == 1 || $st == 0 || $st == 18} { sd $i $st [dict get $sdch TAIL]; continue }
+            set pr [lindex $order [expr {$st / 2 - 1}]]
+            sd $i $st [dict get $sdch [expr {$pr eq "A" ? "FA" : "FB"}]]
+        }
+        for {set k 0} {$k < 18} {incr k} {
+            if {$k == 0 || $k == 17} {
+                set st [expr {$k == 0 ? 0 : 18}]
+                set xs [lindex [dget $i sx] $st]; set xg [lindex [dget $i fx] $k]
+                set yp [dget $i pady]
+                vw m1 $xs [expr {[dget $i yc] + 1.0}] [expr {$yp + 0.115}] 0.23
+                hw m1 $xs $xg $yp 0.23
+                continue
+            }
+            set pr [lindex $order [expr {($k - 1) / 2}]]
+            gt $i $k [dict get $gch [expr {$pr eq "A" ? "INP" : "INN"}]]
+        }
+        tie $i [dict get $gch VSS]
+    }
+    foreach c [list $cQ $cG] { foreach n {TAIL FA FB} { trk $xa $xb [dict get $c $n] } }
+    foreach n {INP INN} { trk $xa $xb [dict get $cQ2 $n] }
+    trk $XL $XW [dict get $cQ2 VSS]
+    trk $xa $xb [dict get $cG2 VBN]
+    trk $XL $XW [dict get $cG2 VSS]
+
+    # ---- Row O5: tail source M3 (8 units of W 12 nf 2, 16 fingers) on the axis; its VBN mirrors, the
+    # unit M12 (VBP branch, drain VBY under M21) and M14 (VCP branch), on either side.
+    set yO5 [expr {[last $cG2] - 4.3}]
+    set cH [chan [expr {$yO5 - 4.3}] {TAIL VSS VBY}]
+    dev XM3 nfet_01v8 6 1 16 t 0.0 $yO5
+    for {set st 0} {$st <= 16} {incr st} { sd XM3 $st [dict get $cH [expr {$st % 2 ? "TAIL" : "VSS"}]] }
+    gstrap XM3 0 15
+    gt XM3 7 [dict get $cG2 VBN]; gt XM3 8 [dict get $cG2 VBN]
+    tie XM3 [dict get $cG2 VSS]
+    foreach {i nf x nets} {M12 2 -13.5 {VSS VBY VSS} M14 1 12.8 {VBY VSS}} {
+        dev X$i nfet_01v8 6 1 $nf t $x $yO5
+        foreach n $nets k {0 1 2} { if {$n ne ""} { sd X$i $k [dict get $cH $n] } }
+        if {$nf > 1} { gstrap X$i 0 [expr {$nf - 1}] }
+        gt X$i 0 [dict get $cG2 VBN]
+        tie X$i [dict get $cG2 VSS]
+    }
+    trk $xa $xb [dict get $cH TAIL]
+    trk $XL $XW [dict get $cH VSS]
+    trk $xa -0.5 [dict get $cH VBY]; trk 0.5 $xb [dict get $cH VBY]
+    set ybot [expr {[last $cH] - 0.7}]
+
+    # ---- met3 risers between channels (one net each, left/right twins at mirrored x), each placed
+    # next to the devices it joins, to keep the output and folding-node wiring short. Split tracks
+    # carry the right-hand net under the left-hand key (cD VBP|VBC, VCN|VCP; cF VCN|VBC; cH VBY|VCP).
+    riser -10.0 [list [dict get $cD O1N] [dict get $cF O1N]]
+    riser  10.0 [list [dict get $cD O1P] [dict get $cF O1P]]
+    riser -8.6 [list [dict get $cD FA] [dict get $cE FA] [dict get $cQ FA] [dict get $cG FA]]
+    riser  8.6 [list [dict get $cD FB] [dict get $cE FB] [dict get $cQ FB] [dict get $cG FB]]
+    riser -12.0 [list [dict get $cC2 VBP] [dict get $cD VBP] [dict get $cD2 VBP] [dict get $cF VBP]]
+    riser  13.0 [list [dict get $cC2 VCP] [dict get $cD VCN] [dict get $cH VBY]]
+    riser -15.0 [list [dict get $cD VCN] [dict get $cE2 VCN] [dict get $cF VCN]]
+    riser  14.5 [list [dict get $cD VBP] [dict get $cE2 VBC] [dict get $cF VCN]]
+    riser -14.0 [list [dict get $cF VBY] [dict get $cH VBY]]
+    riser 0.0 [list [dict get $cQ TAIL] [dict get $cG TAIL] [dict get $cH TAIL]]
+    # the quad's gates: the two rows' INP (INN) tracks joined beside the quad
+    riser -5.5 [list [dict get $cF2 INP] [dict get $cQ2 INP]]
+    riser  5.5 [list [dict get $cF2 INN] [dict get $cQ2 INN]]
+
+    set vss [list [dict get $cE2 VSS] [dict get $cF VSS] [dict get $cF2 VSS] [dict get $cQ2 VSS] \
+                 [dict get $cG2 VSS] [dict get $cH VSS]]
+    set vdd [list [dict get $cC2 VDD] [dict get $cD VDD] [dict get $cD2 VDD] [dict get $cE VDD]]
+    return [dict create cC2 $cC2 cD $cD cD2 $cD2 cE $cE cE2 $cE2 cF $cF cF2 $cF2 cQ $cQ cQ2 $cQ2 \
+                cG $cG cG2 $cG2 cH $cH ybot $ybot vss $vss vdd $vdd]
 }
 
 # =================================================================================================
@@ -447,8 +645,9 @@ proc int1_act {} {
     act::fresh int1_act
     namespace eval act {
     # ---- global frame ----------------------------------------------------------------------------
-    # half width: set by the M4/M5 row (34 fingers of L = 2); rails just outside it.
-    set XW 46.0
+    # half width: set by the load capacitors CLP/CLN beside the input pair and tail rows; rails at
+    # the edges.
+    set XW 44.5
     set XL [expr {-$XW}]
     set tp 0.7                 ;# track pitch (met2 0.3 wide, 0.4 apart)
 
@@ -463,28 +662,31 @@ proc int1_act {} {
     trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cA VCM]
 
     # ---- Row SW1: int1 switches, poly contacts at the bottom (phase lines below), source/drain up.
-    # Each side from the axis outwards: the three NMOS (Cf1 connect, dummy, autozero) in one p-well
-    # group, then the five LVT PMOS in one n-well; the right side mirrors the left one, so XP and XN
-    # see the same switch layout and the same clock coupling.
-    set ySW1 -6.4
-    # name  model  W  L  nets(left: stripe0 stripe1 gate)  x (left side)
+    # Each side from the axis outwards: the NMOS (Cf1 connect, dummy, the autozero switch's two
+    # fingers) in one p-well group, then the five LVT PMOS in one n-well; the right side mirrors the
+    # left one, so XP and XN see the same switch layout and the same clock coupling. The autozero
+    # switches keep XP/XN on their middle stripes (one junction a finger pair).
+    set ySW1 -9.4
+    # name  model  W  L  nf  nets(left: outer stripe, next stripe, gate)  x (left side)
     set sw1 {
-        XMINP nfet_01v8_lvt 2 0.15 {O1N FP INE}    -1.8
-        XMDP  nfet_01v8_lvt 2 0.15 {XP XP AZAB}    -4.2
-        XMAZP nfet_01v8_lvt 4 0.15 {O1N XP AZA}    -6.6
-        XMIPP pfet_01v8_lvt 4 0.35 {O1N FP INEB}   -10.6
-        XMAPP pfet_01v8_lvt 6 0.35 {O1N XP AZAB}   -13.2
-        XMDPP pfet_01v8_lvt 3 0.35 {XP XP AZA}     -15.8
-        XMBIP pfet_01v8_lvt 1 0.35 {XP BLP INB}    -18.4
-        XMBRP pfet_01v8_lvt 1 0.35 {VCM BLP AZDB}  -21.0
+        XMINP  nfet_01v8_lvt 2  0.15 1 {O1N FP INE}    -1.8
+        XMDP   nfet_01v8_lvt 8  0.15 1 {XP XP AZAB}    -4.2
+        XMAZPa nfet_01v8_lvt 8  0.15 1 {XP O1N AZA}    -6.6
+        XMAZPb nfet_01v8_lvt 8  0.15 1 {O1N XP AZA}    -9.0
+        XMIPP  pfet_01v8_lvt 4  0.35 1 {O1N FP INEB}   -13.0
+        XMAPP  pfet_01v8_lvt 12 0.35 2 {O1N XP AZAB}   -16.0
+        XMDPP  pfet_01v8_lvt 12 0.35 1 {XP XP AZA}     -19.0
+        XMBIP  pfet_01v8_lvt 1  0.35 1 {XP BLP INB}    -21.6
+        XMBRP  pfet_01v8_lvt 1  0.35 1 {VCM BLP AZDB}  -24.2
     }
     # right-side twins: same sizes, mirrored x, P nets swapped for N nets
-    set twin {XMINP XMINN XMDP XMDN XMAZP XMAZN XMIPP XMIPN XMAPP XMAPN XMDPP XMDPN XMBIP XMBIN XMBRP XMBRN}
+    set twin {XMINP XMINN XMDP XMDN XMAZPa XMAZNa XMAZPb XMAZNb XMIPP XMIPN XMAPP XMAPN XMDPP XMDPN
+              XMBIP XMBIN XMBRP XMBRN}
     set swap {O1N O1P FP FN XP XN BLP BLN}
     # channel B, upper half: SW1 gates (from above)
-    set cB [dict create AZA -9.9 AZAB -10.6 INE -11.3 INEB -12.0 AZDB -12.7 INB -13.4 VDD1 -14.1 VSS1 -14.8]
+    set cB [chan -16.2 {AZA AZAB INE INEB AZDB INB VDD1 VSS1}]
     # channel B, lower half: SW2 gates (from below)
-    set cB2 [dict create AZD -15.8 AZDB2 -16.5 IN -17.2 INB2 -17.9 RS -18.6 VDD2 -19.3 VSS2 -20.0]
+    set cB2 [chan [expr {[last $cB] - 1.0}] {AZD AZDB2 IN INB2 RS VDD2 VSS2}]
     set pw [swrow $sw1 $twin $swap b $ySW1 $cA $cB [dict get $cB VDD1] [dict get $cB VSS1]]
     well [dict get $pw L]; well [dict get $pw R]
     foreach n {AZA AZAB INE INEB AZDB INB} { trk $XL [expr {$XW - 4}] [dict get $cB $n] 1 }
@@ -492,7 +694,7 @@ proc int1_act {} {
     foreach n {VDD1 VSS1} { trk $XL $XW [dict get $cB $n] }
     foreach n {VDD2 VSS2} { trk $XL $XW [dict get $cB2 $n] }
     # the two AZDB and INB tracks joined at the left edge (met1 across the tracks between)
-    foreach {a b xj} {AZDB AZDB2 -42.6 INB INB2 -43.2} {
+    foreach {a b xj} [list AZDB AZDB2 [expr {$XL + 3.4}] INB INB2 [expr {$XL + 2.8}]] {
         set ya [dict get $cB $a]; set yb [dict get $cB2 $b]
         vw m1 $xj $ya $yb 0.23
         v1 $xj $ya; v1 $xj $yb
@@ -501,20 +703,18 @@ proc int1_act {} {
     # ---- Row SW2: CMFB switches, poly contacts on top (phase lines above), source/drain down.
     # O1N side on the left, O1P side on the right (the CMFB senses both outputs alike); the reset
     # switch M11 (CMC to VBC) on the axis.
-    set ySW2 -22.3
+    set ySW2 [expr {[last $cB2] - 2.3}]
     set sw2 {
-        XCM_M3  nfet_01v8_lvt 0.5 0.15 {O1N TN IN}   -2.6
-        XCM_M6  nfet_01v8_lvt 0.5 0.15 {BN CMCO IN}  -5.0
-        XCM_M10 nfet_01v8_lvt 0.5 0.15 {BN VBC AZD}  -7.4
-        XCM_M4  pfet_01v8_lvt 1 0.35 {O1N TN INB2}   -11.4
-        XCM_M8  pfet_01v8_lvt 1 0.35 {VCM TN AZDB2}  -14.0
+        XCM_M3  nfet_01v8_lvt 0.5 0.15 1 {O1N TN IN}   -2.6
+        XCM_M6  nfet_01v8_lvt 0.5 0.15 1 {BN CMCO IN}  -5.0
+        XCM_M10 nfet_01v8_lvt 0.5 0.15 1 {BN VBC AZD}  -7.4
+        XCM_M4  pfet_01v8_lvt 1 0.35 1 {O1N TN INB2}   -11.4
+        XCM_M8  pfet_01v8_lvt 1 0.35 1 {VCM TN AZDB2}  -14.0
     }
     set twin2 {XCM_M3 XCM_M1 XCM_M6 XCM_M5 XCM_M10 XCM_M9 XCM_M4 XCM_M2 XCM_M8 XCM_M7}
     set swap2 {O1N O1P TN TP BN BP}
-    # channel C, upper half: SW2 source/drain (from above)
-    set cC [dict create O1N -25.0 TN -25.7 BN -26.4 CMCO -27.1 VBC -27.8 VCM -28.5]
-    # channel C, lower half: gates of the PMOS cascode/bias row (from below)
-    set cC2 [dict create VCP -29.5 VBP -30.2 VDD -30.9]
+    # channel C: SW2 source/drain (from above); OTA1's first gate channel follows below
+    set cC [chan [expr {$ySW2 - 2.7}] {O1N TN BN CMCO VBC VCM}]
     set pw [swrow $sw2 $twin2 $swap2 t $ySW2 $cC $cB2 [dict get $cB2 VDD2] [dict get $cB2 VSS2]]
     well [dict get $pw L]; well [dict get $pw R]
     # reset switch on the axis: CMC held at VBC in reset
@@ -525,8 +725,6 @@ proc int1_act {} {
     tie XCM_M11 [dict get $cB2 VSS2]
     foreach n {O1N TN BN} { trk [expr {$XL + 4}] -0.5 [dict get $cC $n]; trk 0.5 [expr {$XW - 4}] [dict get $cC $n] }
     foreach n {CMCO VBC VCM} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cC $n] }
-    foreach n {VCP VBP} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cC2 $n] }
-    trk $XL $XW [dict get $cC2 VDD]
 
     # ---- CMFB capacitors (kit MIM, 5 x 5 um): Cc (outputs to CMC) and Cs (T to B), beside the
     # outputs' tracks, O1N's pair on the left and O1P's on the right, mirrored. Bottom plate (met3)
@@ -564,182 +762,44 @@ proc int1_act {} {
     }
 
     # =============================================================================================
-    # OTA1 (ota_fc). Six rows, each symmetric about x = 0, poly contacts on top, stripes down.
-    # ---- Row O1: PMOS cascodes M6/M7 at the axis, each split into two halves of 2 fingers (finger
-    # W 7.5, L 1) in the order M6 M7 | M7 M6: common centroid on the axis. Bias PMOS outside them: M13
-    # (VBP diode) and M18 (VBC source) at equal distance from the axis, M16 and M15 outermost.
-    set yO1 -36.3
-    set cD [dict create O1N -41.5 O1P -42.2 FA -42.9 FB -43.6 VDD -44.3 VBP -45.0 VCN -45.7]
-    set cD2 [dict create VBP -46.7 VDD -47.4]
-    # each half: drain (output) on the middle stripe, sources (folding node) on the outer two
-    foreach {i x f o} {M6a -6.6 FA O1N M7a -2.2 FB O1P M7b 2.2 FB O1P M6b 6.6 FA O1N} {
-        dev X$i pfet_01v8 7.5 1 2 t $x $yO1
-        sd X$i 0 [dict get $cD $f]; sd X$i 2 [dict get $cD $f]; sd X$i 1 [dict get $cD $o]
-        gstrap X$i 0 1
-        gt X$i 0 [dict get $cC2 VCP]
-        tie X$i [dict get $cC2 VDD]
-    }
-    # VBP mirrors, finger W 8 (W 16 nf 2, L 2, as M4/M5's fingers): drain on the middle stripe
-    foreach {i x d} {M13 -12.0 VBP M16 -18.5 VCN M18 12.0 VBP} {
-        dev X$i pfet_01v8 8 2 2 t $x $yO1
-        sd X$i 0 [dict get $cD VDD]; sd X$i 2 [dict get $cD VDD]
-        sd X$i 1 [dict get $cD $d]
-        gstrap X$i 0 1
-        gt X$i 0 [dict get $cC2 VBP]
-        tie X$i [dict get $cC2 VDD]
-    }
-    # weak VCP diode
-    dev XM15 pfet_01v8 0.5 1.2 1 t 17.0 $yO1
-    sd XM15 0 [dict get $cD VDD]; sd XM15 1 [dict get $cD VCN]
-    gt XM15 0 [dict get $cC2 VCP]
-    tie XM15 [dict get $cC2 VDD]
-    well {XM16 XM13 XM6a XM7a XM7b XM6b XM18 XM15}
-    # tracks: the outputs and folding nodes full width (both halves of each cascode on them);
-    # left half / right half for VBP|VBC and VCN|VCP, which share a height
-    foreach n {O1N O1P FA FB} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cD $n] }
-    foreach n {VBP VCN} { trk [expr {$XL + 4}] -0.5 [dict get $cD $n]; trk 0.5 [expr {$XW - 4}] [dict get $cD $n] }
-    trk $XL $XW [dict get $cD VDD]
-    trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cD2 VBP]
-    trk $XL $XW [dict get $cD2 VDD]
+    # OTA1 below the CMFB, its channels' names taken into this frame (cC2 ... cH, ybot)
+    set ota [ota [expr {[last $cC] - 1.0}]]
+    dict with ota {}
 
-    # ---- Row O2: PMOS sources M4/M5 as one interdigitated row of 34 fingers (L 2, finger W 8):
-    # 16 finger pairs that share their drain, in the order ABBA ABBA ABBA ABBA (common centroid on
-    # the axis), shared sources between pairs, one dummy finger at each end (gate, source at VDD).
-    set yO2 -52.8
-    set cE [dict create VDD -58.1 FA -58.8 FB -59.5]
-    set cE2 [dict create VCN -60.5 CMCI -61.2 VBC -61.9 VSS -62.6]
-    dev XM4M5 pfet_01v8 8 2 34 t 0.0 $yO2
-    for {set st 0} {$st <= 34} {incr st} {
-        if {$st % 2 == 1 || $st == 0 || $st == 34} { sd XM4M5 $st [dict get $cE VDD]; continue }
-        set j [expr {$st / 2 - 1}]
-        sd XM4M5 $st [dict get $cE [expr {($j % 4 == 0 || $j % 4 == 3) ? "FA" : "FB"}]]
-    }
-    gstrap XM4M5 1 32
-    foreach k {4 13 20 29} { gt XM4M5 $k [dict get $cD2 VBP] }
-    gt XM4M5 0 [dict get $cD2 VDD]; gt XM4M5 33 [dict get $cD2 VDD]
-    tie XM4M5 [dict get $cD2 VDD]
-    well {XM4M5}
-    foreach n {FA FB} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cE $n] }
-    trk $XL $XW [dict get $cE VDD]
-    foreach n {VCN CMCI VBC} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cE2 $n] }
-    trk $XL $XW [dict get $cE2 VSS]
-
-    # ---- Row O3: NMOS cascodes M8/M9 (finger W 6) and sinks M10/M11 (finger W 4), each split into
-    # two single-finger halves, in the order M10 M11 M8 M9 | M9 M8 M11 M10: both pairs common centroid
-    # on the axis, mirror-symmetric. The weak VCN diode M17 and the VBC diode M19 at the ends.
-    set yO3 -66.9
-    set cF [dict create O1N -71.2 O1P -71.9 SN -72.6 SP -73.3 VSS -74.0 VCN -74.7]
-    set cF2 [dict create INP -75.7 INN -76.4 VSS -77.1]
-    # name W x {stripe0 stripe1} gate: stripe 0 outward on the left, inward on the right (mirrored)
-    foreach {i w x nets g} {
-        M10a 4 -10.5 {SN VSS} CMCI   M11a 4 -7.5 {SP VSS} CMCI
-        M8a  6 -4.5 {O1N SN}  VCN    M9a  6 -1.5 {O1P SP} VCN
-        M9b  6  1.5 {SP O1P}  VCN    M8b  6  4.5 {SN O1N} VCN
-        M11b 4  7.5 {VSS SP}  CMCI   M10b 4 10.5 {VSS SN} CMCI
-    } {
-        dev X$i nfet_01v8 $w 1 1 t $x $yO3
-        sd X$i 0 [dict get $cF [lindex $nets 0]]; sd X$i 1 [dict get $cF [lindex $nets 1]]
-        gt X$i 0 [dict get $cE2 $g]
-        tie X$i [dict get $cE2 VSS]
-    }
-    dev XM17 nfet_01v8 0.42 3 1 t -14.5 $yO3
-    sd XM17 0 [dict get $cF VCN]; sd XM17 1 [dict get $cF VSS]
-    gt XM17 0 [dict get $cE2 VCN]
-    tie XM17 [dict get $cE2 VSS]
-    dev XM19 nfet_01v8 2 1 1 t 14.0 $yO3
-    sd XM19 0 [dict get $cF VSS]; sd XM19 1 [dict get $cF VCN]
-    gt XM19 0 [dict get $cE2 VBC]
-    tie XM19 [dict get $cE2 VSS]
-    foreach n {O1N O1P SN SP} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cF $n] }
-    trk [expr {$XL + 4}] -0.5 [dict get $cF VCN]; trk 0.5 [expr {$XW - 4}] [dict get $cF VCN]
-    trk $XL $XW [dict get $cF VSS]
-    foreach n {INP INN} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cF2 $n] }
-    trk $XL $XW [dict get $cF2 VSS]
-
-    # ---- Rows O4a/O4b: the input pair M1/M2 (LVT, finger W 4, L 1) as a cross-coupled quad of two
-    # rows, 4 drain-sharing finger pairs a row: A B B A over B A A B (pairs of M1 = A, M2 = B), so
-    # that each device has its centroid on the axis and midway between the rows, and each row is
-    # interdigitated. Tail on the shared sources; a dummy finger at each row end, its gate tied to its
-    # outer stripe (tail): off, a shorted dummy for LVS, and the end fingers see the same neighbours.
-    set yO4a -80.4
-    set cQ [dict create TAIL -83.7 FA -84.4 FB -85.1]
-    set cQ2 [dict create INP -86.1 INN -86.8 VSS -87.5]
-    set yO4b -90.8
-    set cG [dict create TAIL -94.1 FA -94.8 FB -95.5]
-    set cG2 [dict create VBN -96.5 VSS -97.2]
-    foreach {i y order sdch gch} [list XM1M2a $yO4a {A B B A} $cQ $cF2 XM1M2b $yO4b {B A A B} $cG $cQ2] {
-        dev $i nfet_01v8_lvt 4 1 10 t 0.0 $y
-        for {set st 0} {$st <= 10} {incr st} {
-            if {$st % 2 == 1 || $st == 0 || $st == 10} { sd $i $st [dict get $sdch TAIL]; continue }
-            set pr [lindex $order [expr {$st / 2 - 1}]]
-            sd $i $st [dict get $sdch [expr {$pr eq "A" ? "FA" : "FB"}]]
-        }
-        for {set k 0} {$k < 10} {incr k} {
-            if {$k == 0 || $k == 9} {
-                set st [expr {$k == 0 ? 0 : 10}]
-                set xs [lindex [dget $i sx] $st]; set xg [lindex [dget $i fx] $k]
-                set yp [dget $i pady]
-                vw m1 $xs [expr {[dget $i yc] + 1.0}] [expr {$yp + 0.115}] 0.23
-                hw m1 $xs $xg $yp 0.23
-                continue
-            }
-            set pr [lindex $order [expr {($k - 1) / 2}]]
-            gt $i $k [dict get $gch [expr {$pr eq "A" ? "INP" : "INN"}]]
-        }
-        tie $i [dict get $gch VSS]
-    }
-    foreach n {TAIL FA FB} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cQ $n] }
-    foreach n {INP INN} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cQ2 $n] }
-    trk $XL $XW [dict get $cQ2 VSS]
-    foreach n {TAIL FA FB} { trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cG $n] }
-    trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cG2 VBN]
-    trk $XL $XW [dict get $cG2 VSS]
-
-    # ---- Row O5: tail source M3 (finger W 6, 8 fingers) on the axis, its VBN mirrors M12 (VBP
-    # branch) and M14 (VCP branch) at equal distance on either side.
-    set yO5 -101.5
-    set cH [dict create TAIL -105.8 VSS -106.5 VBP -107.2]
-    dev XM3 nfet_01v8 6 1 8 t 0.0 $yO5
-    for {set st 0} {$st <= 8} {incr st} { sd XM3 $st [dict get $cH [expr {$st % 2 ? "TAIL" : "VSS"}]] }
-    gstrap XM3 0 7
-    gt XM3 3 [dict get $cG2 VBN]; gt XM3 4 [dict get $cG2 VBN]
-    tie XM3 [dict get $cG2 VSS]
-    foreach {i x d s} {M12 -9.0 VBP VSS M14 9.0 VSS VBP} {
-        dev X$i nfet_01v8 6 1 1 t $x $yO5
-        sd X$i 0 [dict get $cH $d]; sd X$i 1 [dict get $cH $s]
-        gt X$i 0 [dict get $cG2 VBN]
-        tie X$i [dict get $cG2 VSS]
-    }
-    trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cH TAIL]
-    trk $XL $XW [dict get $cH VSS]
-    trk [expr {$XL + 4}] -0.5 [dict get $cH VBP]; trk 0.5 [expr {$XW - 4}] [dict get $cH VBP]
-    set ybot -107.9
-
-    # ---- met3 risers between channels (one net each, left/right twins at mirrored x), each placed
-    # next to the devices it joins, to keep the output and folding-node wiring short
-    riser -10.0 [list [dict get $cA O1N] [dict get $cC O1N] [dict get $cD O1N] [dict get $cF O1N]]
-    riser  10.0 [list [dict get $cA O1N] [dict get $cC O1N] [dict get $cD O1P] [dict get $cF O1P]]
-    riser -8.6 [list [dict get $cD FA] [dict get $cE FA] [dict get $cQ FA] [dict get $cG FA]]
-    riser  8.6 [list [dict get $cD FB] [dict get $cE FB] [dict get $cQ FB] [dict get $cG FB]]
-    riser -12.0 [list [dict get $cC2 VBP] [dict get $cD VBP] [dict get $cD2 VBP] [dict get $cH VBP]]
-    riser  13.0 [list [dict get $cC2 VCP] [dict get $cD VCN] [dict get $cH VBP]]
-    riser -15.0 [list [dict get $cD VCN] [dict get $cE2 VCN] [dict get $cF VCN]]
-    riser  14.5 [list [dict get $cC VBC] [dict get $cD VBP] [dict get $cE2 VBC] [dict get $cF VCN]]
+    # ---- joins between OTA1 and the switch rows: outputs, VBC, VCM
+    riser -10.0 [list [dict get $cA O1N] [dict get $cC O1N] [dict get $cD O1N]]
+    riser  10.0 [list [dict get $cA O1N] [dict get $cC O1N] [dict get $cD O1P]]
+    riser  14.5 [list [dict get $cC VBC] [dict get $cD VBP]]
     riser -14 [list [dict get $cA VCM] [dict get $cC VCM]]
-    riser 0.0 [list [dict get $cQ TAIL] [dict get $cG TAIL] [dict get $cH TAIL]]
-    # the quad's gates: the two rows' INP (INN) tracks joined beside the quad
-    riser -5.5 [list [dict get $cF2 INP] [dict get $cQ2 INP]]
-    riser  5.5 [list [dict get $cF2 INN] [dict get $cQ2 INN]]
 
-    # ---- supply rails (met3, both edges): VSS outside, VDD inside; every VSS/VDD track ends on them
+    # ---- OTA1's load capacitors CLN (O1N, left) and CLP (O1P, right): kit MIM 25 x 25 um beside the
+    # input pair and tail rows, mirrored about the axis, their bottom-plate contact outwards where the
+    # met3 plate joins the VSS rail. Top plate (met4) up and in to the output riser's foot (via3).
+    set cl [capcell 25 25]
+    set ycl [expr {$ybot + 13.6}]
+    foreach sg {-1 1} i {XCLN XCLP} n {O1N O1P} {
+        # generator cell: capm x -13.23..11.77, y +-12.5; met3 +-13.43 x +-12.7; top plate met4 to 11.575
+        set xc [expr {$sg * 30.23}]
+        box ${xc}um ${ycl}um ${xc}um ${ycl}um
+        getcell $cl child 0 0
+        identify $i
+        if {$sg < 0} { sideways }
+        set xr [expr {$sg * 10.0}]; set yr [dict get $cF [expr {$sg < 0 ? "O1N" : "O1P"}]]
+        set xs [expr {$sg * 18.0}]
+        v3 $xr $yr
+        hw m4 $xr $xs $yr 0.6
+        vw m4 $xs [expr {$yr + 0.3}] [expr {$ycl + 11.3}] 0.6
+    }
+
+    # ---- supply rails (met3, both edges): VSS outside, VDD inside; every VSS/VDD track ends on them.
+    # VDD stops above the load capacitors (no PMOS below row O2).
     set xs [expr {$XW - 0.6}]; set xd [expr {$XW - 1.8}]
-    set vss [list [dict get $cB VSS1] [dict get $cB2 VSS2] [dict get $cE2 VSS] [dict get $cF VSS] \
-                 [dict get $cF2 VSS] [dict get $cQ2 VSS] [dict get $cG2 VSS] [dict get $cH VSS]]
-    set vdd [list [dict get $cB VDD1] [dict get $cB2 VDD2] [dict get $cC2 VDD] [dict get $cD VDD] \
-                 [dict get $cD2 VDD] [dict get $cE VDD]]
+    set vss [concat [list [dict get $cB VSS1] [dict get $cB2 VSS2]] $vss]
+    set vdd [concat [list [dict get $cB VDD1] [dict get $cB2 VDD2]] $vdd]
+    set yvd [expr {[tcl::mathfunc::min {*}$vdd] - 0.5}]
     foreach sg {-1 1} {
         vw m3 [expr {$sg * $xs}] $ybot $yA 0.8
-        vw m3 [expr {$sg * $xd}] $ybot [expr {$yA - 1.0}] 0.8
+        vw m3 [expr {$sg * $xd}] $yvd [expr {$yA - 1.0}] 0.8
         foreach y $vss { v2 [expr {$sg * $xs}] $y }
         foreach y $vdd { v2 [expr {$sg * $xd}] $y }
     }
