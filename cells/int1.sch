@@ -75,10 +75,13 @@ C {lab_pin.sym} -1040 -180 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -1120 -90 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {CBN 40 fF; MBRN to VCM in AZD, MBIN to XN in IN} -1240 -70 0 0 0.15 0.15 {}
 T {Autozero switches, inside OTA1's loop in AZ (R7): transmission gates, since at ss_cold (1.62 V, -40 C)
-an LVT NMOS alone at 0.9 V is below threshold (~20 kohm at W=4).
-LVT NMOS W=16 L=0.15 nf=2 + LVT PMOS W=24 L=0.35 nf=2: ~1 kohm at ss_cold. Four times the first size: with the
-load capacitors CLP/CLN the switch's pole (R with C_X in series with C_L) must stay well above the AZ crossover
-(35 MHz at ss_cold); AZ margin at ss_cold 65.8 deg at 3x, 69.3 deg at 4x.} -880 -640 0 0 0.15 0.15 {}
+an LVT NMOS alone at 0.9 V is below threshold (~20 kohm at W=4). The autozero opens in two steps.
+Wide switch (this pair, gate AZA): LVT NMOS W=16 L=0.15 nf=2 + LVT PMOS W=24 L=0.35 nf=2, ~1 kohm at ss_cold.
+Four times the first size: with the load capacitors CLP/CLN the switch's pole (R with C_X in series with C_L)
+must stay well above the AZ crossover (35 MHz at ss_cold); AZ margin at ss_cold 65.8 deg at 3x, 69.3 deg at 4x.
+Opening alone into the loads it left a -0.79 mV step between XP and XN (~1 fC a sample, -3.9 %FS of static
+offset at tt extracted); the small switch below stays closed after it and lets OTA1 take that step back.
+No dummies on the wide switch: its charge is taken back through the small switch.}} -880 -640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -440 0 0 {name=MAZP W=16 L=0.15 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -660 -440 2 0 {name=MAPP W=24 L=0.35 nf=2 mult=1 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -780 -470 -780 -500 {lab=O1N}
@@ -109,43 +112,79 @@ C {lab_pin.sym} -340 -440 0 1 {name=l26 sig_type=std_logic lab=AZAB}
 C {lab_pin.sym} -480 -440 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -380 -440 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {AZ, N side: O1P -> XN} -500 -360 0 0 0.15 0.15 {}
-T {Half-size dummies on the summing nodes (drain = source, complementary gates): take back the channel charge
-that the switch gates leave on XP/XN when AZA falls (the summing-node side gets about half of it).
-LVT NMOS W=8 L=0.15 (gate AZAB) + LVT PMOS W=12 L=0.35 (gate AZA): half of the switch, one finger each.} -880 -310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -180 0 0 {name=MDP W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -660 -180 2 0 {name=MDPP W=12 L=0.35 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N -780 -210 -780 -240 {lab=XP}
-N -780 -240 -680 -240 {lab=XP}
-N -680 -240 -680 -210 {lab=XP}
-N -780 -150 -780 -120 {lab=XP}
-N -780 -120 -680 -120 {lab=XP}
-N -680 -120 -680 -150 {lab=XP}
-N -680 -240 -600 -240 {lab=XP}
-N -600 -240 -600 -120 {lab=XP}
-N -600 -120 -680 -120 {lab=XP}
-C {lab_pin.sym} -780 -240 0 0 {name=l29 sig_type=std_logic lab=XP}
-C {lab_pin.sym} -820 -180 0 0 {name=l30 sig_type=std_logic lab=AZAB}
-C {lab_pin.sym} -640 -180 0 1 {name=l31 sig_type=std_logic lab=AZA}
-C {lab_pin.sym} -780 -180 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -680 -180 0 0 {name=l33 sig_type=std_logic lab=VDD}
-T {dummies on XP} -800 -100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -180 0 0 {name=MDN W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -360 -180 2 0 {name=MDPN W=12 L=0.35 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N -480 -210 -480 -240 {lab=XN}
-N -480 -240 -380 -240 {lab=XN}
-N -380 -240 -380 -210 {lab=XN}
-N -480 -150 -480 -120 {lab=XN}
-N -480 -120 -380 -120 {lab=XN}
-N -380 -120 -380 -150 {lab=XN}
-N -380 -240 -300 -240 {lab=XN}
-N -300 -240 -300 -120 {lab=XN}
-N -300 -120 -380 -120 {lab=XN}
-C {lab_pin.sym} -480 -240 0 0 {name=l34 sig_type=std_logic lab=XN}
-C {lab_pin.sym} -520 -180 0 0 {name=l35 sig_type=std_logic lab=AZAB}
-C {lab_pin.sym} -340 -180 0 1 {name=l36 sig_type=std_logic lab=AZA}
-C {lab_pin.sym} -480 -180 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -380 -180 0 0 {name=l38 sig_type=std_logic lab=VDD}
-T {dummies on XN} -500 -100 0 0 0.15 0.15 {}
+T {Second autozero step (small switch, gate AZAL): the first build's switch, LVT NMOS W=4 L=0.15 + LVT PMOS W=6 L=0.35
+(~4 kohm at ss_cold), in parallel with the wide one. AZAL is AZA delayed inside int1 (chain below): 7.6 ns at tt,
+~6 ns at ff_hot, ~12 ns at ss_cold, always before AZD (11.6 / 8.5 / 17.3 ns after AZA), so the summing nodes
+float before the front end's and the CMFB's switches move. By AZAL the wide switch's step between XP and XN
+has settled to -0.07 mV at tt (as with the first build's single switch). No dummies: with them (half size)
+the static offset read +0.5 to +1.6 %FS over the corners on the schematic, without them 0.0 to +0.9 %FS,
+as the first build's design.}} -880 -310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -180 0 0 {name=MSZP W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -780 -210 0 1 {name=l101 sig_type=std_logic lab=O1N}
+C {lab_pin.sym} -820 -180 0 0 {name=l102 sig_type=std_logic lab=AZAL}
+C {lab_pin.sym} -780 -150 0 1 {name=l103 sig_type=std_logic lab=XP}
+C {lab_pin.sym} -780 -180 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -180 0 0 {name=MSPP W=6 L=0.35 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -680 -210 0 1 {name=l105 sig_type=std_logic lab=O1N}
+C {lab_pin.sym} -720 -180 0 0 {name=l106 sig_type=std_logic lab=AZALB}
+C {lab_pin.sym} -680 -150 0 1 {name=l107 sig_type=std_logic lab=XP}
+C {lab_pin.sym} -680 -180 0 1 {name=l108 sig_type=std_logic lab=VDD}
+T {small switch, P side: O1N -> XP} -800 -110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -20 0 0 {name=MSZN W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -780 -50 0 1 {name=l117 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} -820 -20 0 0 {name=l118 sig_type=std_logic lab=AZAL}
+C {lab_pin.sym} -780 10 0 1 {name=l119 sig_type=std_logic lab=XN}
+C {lab_pin.sym} -780 -20 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -20 0 0 {name=MSPN W=6 L=0.35 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -680 -50 0 1 {name=l121 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} -720 -20 0 0 {name=l122 sig_type=std_logic lab=AZALB}
+C {lab_pin.sym} -680 10 0 1 {name=l123 sig_type=std_logic lab=XN}
+C {lab_pin.sym} -680 -20 0 1 {name=l124 sig_type=std_logic lab=VDD}
+T {small switch, N side: O1P -> XN} -800 50 0 0 0.15 0.15 {}
+T {AZAL chain: AZA -> two long-channel inverters (W=0.42 L=3, each loading the next; clkgen's D1 is the same pair
+at L=4, so the chain tracks D1 over the corners and ends ~2 ns before AZD at ff_hot, where D1 is shortest) -> two
+restoring inverters (NMOS 0.65 / PMOS 1.3 at L=0.15) giving AZALB and AZAL. At L=2 the lag was 3.6 ns at tt
+and the wide switch's step was not yet taken back (static offset +0.9 %FS at tt with dummies).}} -880 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -800 220 0 0 {name=MLP1 W=0.42 L=3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -780 190 0 1 {name=l133 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -820 220 0 0 {name=l134 sig_type=std_logic lab=AZA}
+C {lab_pin.sym} -780 250 0 1 {name=l135 sig_type=std_logic lab=AZL1}
+C {lab_pin.sym} -780 220 0 1 {name=l136 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -800 320 0 0 {name=MLN1 W=0.42 L=3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -780 290 0 1 {name=l137 sig_type=std_logic lab=AZL1}
+C {lab_pin.sym} -820 320 0 0 {name=l138 sig_type=std_logic lab=AZA}
+C {lab_pin.sym} -780 350 0 1 {name=l139 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -780 320 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -640 220 0 0 {name=MLP2 W=0.42 L=3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -620 190 0 1 {name=l141 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -660 220 0 0 {name=l142 sig_type=std_logic lab=AZL1}
+C {lab_pin.sym} -620 250 0 1 {name=l143 sig_type=std_logic lab=AZL2}
+C {lab_pin.sym} -620 220 0 1 {name=l144 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -640 320 0 0 {name=MLN2 W=0.42 L=3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -620 290 0 1 {name=l145 sig_type=std_logic lab=AZL2}
+C {lab_pin.sym} -660 320 0 0 {name=l146 sig_type=std_logic lab=AZL1}
+C {lab_pin.sym} -620 350 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -620 320 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -480 220 0 0 {name=MLP3 W=1.3 L=0.15 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0.223077 nrs=0.223077 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -460 190 0 1 {name=l149 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -500 220 0 0 {name=l150 sig_type=std_logic lab=AZL2}
+C {lab_pin.sym} -460 250 0 1 {name=l151 sig_type=std_logic lab=AZALB}
+C {lab_pin.sym} -460 220 0 1 {name=l152 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -480 320 0 0 {name=MLN3 W=0.65 L=0.15 nf=1 mult=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446154 nrs=0.446154 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -460 290 0 1 {name=l153 sig_type=std_logic lab=AZALB}
+C {lab_pin.sym} -500 320 0 0 {name=l154 sig_type=std_logic lab=AZL2}
+C {lab_pin.sym} -460 350 0 1 {name=l155 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -460 320 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -320 220 0 0 {name=MLP4 W=1.3 L=0.15 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0.223077 nrs=0.223077 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -300 190 0 1 {name=l157 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -340 220 0 0 {name=l158 sig_type=std_logic lab=AZALB}
+C {lab_pin.sym} -300 250 0 1 {name=l159 sig_type=std_logic lab=AZAL}
+C {lab_pin.sym} -300 220 0 1 {name=l160 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -320 320 0 0 {name=MLN4 W=0.65 L=0.15 nf=1 mult=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446154 nrs=0.446154 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -300 290 0 1 {name=l161 sig_type=std_logic lab=AZAL}
+C {lab_pin.sym} -340 320 0 0 {name=l162 sig_type=std_logic lab=AZALB}
+C {lab_pin.sym} -300 350 0 1 {name=l163 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -300 320 0 1 {name=l164 sig_type=std_logic lab=VSS}
 T {Cf1: 4 x 100 fF kit MIM units a side,
 2 x 4 common centroid (cf_array).
 Top plates on the summing nodes XP, XN;
