@@ -114,7 +114,7 @@ C {lab_pin.sym} -380 -440 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {AZ, N side: O1P -> XN} -500 -360 0 0 0.15 0.15 {}
 T {Second autozero step (small switch, gate AZAL): the first build's switch, LVT NMOS W=4 L=0.15 + LVT PMOS W=6 L=0.35
 (~4 kohm at ss_cold), in parallel with the wide one. AZAL is AZA delayed inside int1 (chain below): 7.6 ns at tt,
-~6 ns at ff_hot, ~12 ns at ss_cold, always before AZD (11.6 / 8.5 / 17.3 ns after AZA), so the summing nodes
+5.8 ns at ff_hot, 11.2 ns at ss_cold, always before AZD (11.2 / 8.6 / 16.0 ns after AZA), so the summing nodes
 float before the front end's and the CMFB's switches move. By AZAL the wide switch's step between XP and XN
 has settled to -0.07 mV at tt (as with the first build's single switch). No dummies: with them (half size)
 the static offset read +0.5 to +1.6 %FS over the corners on the schematic, without them 0.0 to +0.9 %FS,
@@ -142,7 +142,7 @@ C {lab_pin.sym} -680 10 0 1 {name=l123 sig_type=std_logic lab=XN}
 C {lab_pin.sym} -680 -20 0 1 {name=l124 sig_type=std_logic lab=VDD}
 T {small switch, N side: O1P -> XN} -800 50 0 0 0.15 0.15 {}
 T {AZAL chain: AZA -> two long-channel inverters (W=0.42 L=3, each loading the next; clkgen's D1 is the same pair
-at L=4, so the chain tracks D1 over the corners and ends ~2 ns before AZD at ff_hot, where D1 is shortest) -> two
+at L=4, so the chain tracks D1 over the corners and ends 2.8 ns before AZD at ff_hot, where D1 is shortest) -> two
 restoring inverters (NMOS 0.65 / PMOS 1.3 at L=0.15) giving AZALB and AZAL. At L=2 the lag was 3.6 ns at tt
 and the wide switch's step was not yet taken back (static offset +0.9 %FS at tt with dummies).}} -880 120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -800 220 0 0 {name=MLP1 W=0.42 L=3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
