@@ -21,10 +21,13 @@ extracted, SIGNOFF_TEMP, SIGNOFF_VDD), in SIGNOFF_DIR:
        switches the channel noise of each autozero and Cf1 transmission gate (its two transistors, found in int1's
                 netlist by gate and channel nets), referred to a current across it: 4kT/R, flat.
      The devices are found in int1's netlist (extracted or schematic, flattened), so the densities follow the netlist.
+     The autozero opens in two steps (the wide switch on AZA, then the small one on AZAL, 6-11 ns later): its
+     source is the two in parallel, as in the AZ state of the .noise run, on AZA's on-ness; the few ns in which
+     the small switch alone is on (its larger 4kT/R, through a loop of lower bandwidth) are not injected.
      Also the summing nodes' loads C_XP, C_XN (the front end, sensor and pads; 1 MHz AC current).
   2. benches/model_caps.sp: Cf1 (one half), as the model takes it.
   3. benches/noise_check_tran.sp with the sources sized for those densities (trrandom, Gaussian, a new value every
-     TS = 1 ns, sigma = sqrt(S / (2 TS)); each switch's source times its on-ness), SKIP + N + 1 samples, once for
+     TS = 1 ns, sigma = sqrt(S / (2 TS)); each switch's source times its on-ness: the autozero's, AZA's), SKIP + N + 1 samples, once for
      each seed (two runs at a time); then with every source at zero (the numerical floor, FLOOR_N samples).
   4. From each transient: Cf1's stored voltage x1c = (V(FN) - V(XN)) - (V(FP) - V(XP)), read BEFORE_NS before each
      falling edge of AZA (Cf1 floats at its output side all through AZ, so x1c holds what P2 left); the charge a
@@ -72,6 +75,7 @@ TD = 0.37e-9             # trrandom's start: its 1 ns grid clear of the clock's 
 BEFORE_NS = 10.0         # x1c is read this long before AZA falls
 INT1 = "xi1"             # int1's instance in benches/noise_check_fixture.sp
 PHASES = {"aza", "azab", "ine", "ineb", "azd", "azdb", "in", "inb", "rs"}
+DELAYED_AZ = {"azal", "azalb", "azl1", "azl2"}   # int1's own copy of AZA and its chain
 RUNS = ("az_ota", "az_azp", "az_azn", "p2_ota", "p2_cfp", "p2_cfn")
 SIGMAS = ("sig_ota", "sig_azp", "sig_azn", "sig_cfp", "sig_cfn")
 
@@ -149,24 +153,28 @@ def int1_mosfets(text, top="int1", instance=INT1):
 
 def device_groups(mosfets):
     """The groups of int1's transistors whose noise is injected: {'ota': [...], 'azp', 'azn', 'cfp', 'cfn'} of noise
-    names. OTA1: every transistor whose gate is not a phase line. Autozero switch, XP side: gate AZA or AZAB, channel
-    O1N-XP (azn: O1P-XN); Cf1 switch: gate INE or INEB, channel FP-O1N (cfn: FN-O1P). Raises NoiseCheckError if a
-    group is empty or a switch is not two transistors."""
+    names. A switch is found by its channel: autozero, XP side, channel O1N-XP (azn: O1P-XN), one transmission gate
+    or two in parallel (the wide one on AZA and the small one on int1's delayed copy AZAL, which opens last); Cf1
+    switch, channel FP-O1N (cfn: FN-O1P), one transmission gate. Nothing of OTA1 touches XP, XN, FP or FN (its gates
+    are the ports GP, GN). OTA1: every other transistor whose gate is not a phase line or int1's own delayed
+    autozero line (AZAL, AZALB and the chain's AZL1, AZL2; where the extraction leaves those unnamed, the chain's
+    devices fall in this group, and their noise, which reaches the summing nodes only through the switches'
+    gates, adds nothing that .noise can see). Raises NoiseCheckError if a group is empty or has the wrong count."""
     groups = {"ota": [], "azp": [], "azn": [], "cfp": [], "cfn": []}
-    channels = {"azp": ({"aza", "azab"}, {"o1n", "xp"}), "azn": ({"aza", "azab"}, {"o1p", "xn"}),
-                "cfp": ({"ine", "ineb"}, {"fp", "o1n"}), "cfn": ({"ine", "ineb"}, {"fn", "o1p"})}
+    channels = {"azp": {"o1n", "xp"}, "azn": {"o1p", "xn"}, "cfp": {"fp", "o1n"}, "cfn": {"fn", "o1p"}}
+    counts = {"azp": (2, 4), "azn": (2, 4), "cfp": (2,), "cfn": (2,)}
     for name, _model, d, g, s in mosfets:
-        if g not in PHASES:
+        key = next((k for k, chan in channels.items() if {d, s} == chan), None)
+        if key is not None:
+            groups[key].append(name)
+        elif g not in PHASES and g not in DELAYED_AZ:
             groups["ota"].append(name)
-            continue
-        for key, (gates, chan) in channels.items():
-            if g in gates and {d, s} == chan:
-                groups[key].append(name)
     if not groups["ota"]:
         raise NoiseCheckError("int1 has no transistor outside its switches (OTA1 not found)")
     for key in channels:
-        if len(groups[key]) != 2:
-            raise NoiseCheckError(f"switch {key}: {len(groups[key])} transistors found, a transmission gate is 2")
+        if len(groups[key]) not in counts[key]:
+            raise NoiseCheckError(f"switch {key}: {len(groups[key])} transistors found, "
+                                  f"a transmission gate is 2 (autozero: one or two in parallel)")
     return groups
 
 

@@ -52,8 +52,9 @@ GROUPS = [
     ("sinks", r"^xi1\.xota\.xm1[01]$"),
     ("otabias", r"^xi1\.xota\.xm(1[2-9]|2[0-9])$"),
     ("cmfb", r"^xi1\.xcm\."),
-    ("azswitch", r"^xi1\.xma[zp][pn]$"),
+    ("azswitch", r"^xi1\.xm[as][zp][pn]$"),     # the wide switch (AZA) and the small one (AZAL), in parallel in AZ
     ("azdummy", r"^xi1\.xmd"),
+    ("azchain", r"^xi1\.xml[pn][1-4]$"),        # the chain that makes AZAL from AZA
     ("cf1switch", r"^xi1\.xmi[np][pn]$"),
     ("bleed", r"^xi1\.xmb"),
     ("biascell", r"^xb\."),

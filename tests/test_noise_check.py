@@ -38,6 +38,25 @@ def test_groups_of_a_small_int1():
     assert nets["m.xi1.xcm.xm1.msky130_fd_pr__nfet_01v8_lvt"][2:] == ("o1p", "in", "xcm.tp")
 
 
+def test_groups_of_a_two_step_autozero():
+    groups = nc.device_groups(nc.int1_mosfets((CASES / "noise_check_int1_two_step.spice").read_text()))
+    # both transmission gates of each side's autozero, the wide one on AZA and the small one on AZAL
+    assert sorted(groups["azp"]) == ["m.xi1.xmapp.msky130_fd_pr__pfet_01v8_lvt",
+                                     "m.xi1.xmazp.msky130_fd_pr__nfet_01v8_lvt",
+                                     "m.xi1.xmspp.msky130_fd_pr__pfet_01v8_lvt",
+                                     "m.xi1.xmszp.msky130_fd_pr__nfet_01v8_lvt"]
+    assert len(groups["azn"]) == 4 and len(groups["cfp"]) == 2
+    # the delay chain is neither a switch nor OTA1: OTA1 is still its two input devices
+    assert sorted(groups["ota"]) == ["m.xi1.xota.xm1.msky130_fd_pr__nfet_01v8_lvt",
+                                     "m.xi1.xota.xm2.msky130_fd_pr__nfet_01v8_lvt"]
+
+
+def test_three_autozero_devices_fail():
+    text = (CASES / "noise_check_int1_two_step.spice").read_text().replace("XMSPP XP AZALB O1N", "XMSPP XP AZALB O1X")
+    with pytest.raises(nc.NoiseCheckError, match="azp: 3"):
+        nc.device_groups(nc.int1_mosfets(text))
+
+
 def test_missing_cf1_switch_fails():
     text = (CASES / "noise_check_int1.spice").read_text().replace("XMINP FP INE O1N", "XMINP FX INE O1N")
     with pytest.raises(nc.NoiseCheckError, match="cfp"):
