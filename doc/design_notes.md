@@ -1311,3 +1311,51 @@ replica: +-10 % on XN moves it by 0.09 mV.
    no extracted or mismatch run of it was made.
 3. Next (third attempt): the small switch on a local copy of AZA delayed inside int1, away from AZD's edge;
    then the static rows at every corner and both signs, extracted with mismatch, before the CI run.
+
+### Third attempt at the mend: the small switch on a delayed copy of AZA inside int1 (2026-12-23, run folders /work/runs/m3)
+
+The small switch of the second attempt (the first build's transmission gate, in parallel with the wide one) now
+opens on AZAL, a copy of AZA delayed inside int1 by four inverters (two long-channel ones, W = 0.42, each loading
+the next, then two restoring ones that give AZALB and AZAL), so that it opens after the wide switch and before
+AZD, whose fall also moves the front end's and the CMFB's switches. The wide switch keeps no dummies: its charge
+goes back through the small switch.
+
+1. Lags of AZAL and AZD after AZA (0.9 V crossings, 40 us cuts of the static deck at -2 g, int1's schematic):
+
+   | chain | tt | ss_cold | ff_hot |
+   |---|---|---|---|
+   | AZAL, long stages at L = 2 (timing deck, VDD/2 crossings) | 3.6 ns | 5.2 ns | 2.9 ns |
+   | AZAL, long stages at L = 3 (the design) | 7.6 ns | 11.2 ns | 5.8 ns |
+   | AZD (clkgen's D1, two stages at L = 4) | 11.2 ns | 16.0 ns | 8.6 ns |
+
+2. Static bench, schematic, signed error mean_y - G mean_ratio in %FS at -2 / +2 g (one run each, static deck as
+   signoff runs it with `--schematic`; the landed design run the same way from the main tree):
+
+   | int1 | tt | ss_cold | ff_hot |
+   |---|---|---|---|
+   | landed design (first build's OTA1 and switch, no loads) | +0.59 / -0.38 | +1.71 / -1.06 | +0.82 / +1.02 |
+   | chain at L = 2, small switch with half-size dummies | +1.66 / +0.22 | +2.26 / -0.36 | +1.60 / +1.74 |
+   | chain at L = 2, no dummies | +1.14 / -0.11 | | |
+   | chain at L = 2, full-size dummies | +2.10 / +0.09 | | |
+   | chain at L = 3, half-size dummies | +1.12 / -0.20 | +2.83 / +0.41 | +1.51 / +1.71 |
+   | chain at L = 3, no dummies (the design) | +0.53 / -0.53 | +2.09 / -0.32 | +0.73 / +0.96 |
+
+   Written as offset (mean of the two) and gain term (half their difference), the design reads offset 0.00 / +0.89
+   / +0.84 %FS and gain term -0.53 / -1.20 / +0.12 at tt / ss_cold / ff_hot, against +0.10 / +0.32 / +0.92 and
+   -0.48 / -1.38 / +0.10 for the landed design: the redesign's -3.9 %FS offset is gone on the schematic, and
+   what is left is the landed design's own pattern; ss_cold -2 g reads 2.09 against 1.71.
+3. Waveforms (XP - XN about each AZA fall, relative to 10 ns before it, 39 samples of a 40 us cut at -2 g): with
+   the chain at L = 2 the step was not yet taken back when the small switch opened (3.3 ns); at L = 3 it is
+   -0.05 / -0.02 mV (previous bit 0 / 1) just before AZD at tt, as the landed design's -0.06 / -0.08 mV;
+   at ff_hot -0.01 / +0.01 mV, at ss_cold 0.00 mV. The dummies move the common-mode step, and with it the
+   offset through the summing nodes' unequal loads: half-size ones made it worse at every corner.
+4. For the 6-11 ns in which the small switch alone closes OTA1's loop, its margin is lower: int1_ac's AZ loop at
+   ss_cold on the schematic reads 71.2 deg with both switches (the row int1_pm) and 47.6 deg at 30.9 MHz with the
+   wide switch taken out of the netlist (hand run, /work/runs/m3/ac_ss_small). It is stable, and item 3 shows the
+   step settled by AZD; int1_pm stays measured in the state where both switches are closed, which is the state
+   of nearly all of the AZ slot.
+5. Model bench on the schematic (`signoff sim signoff/nyacap.toml model --schematic`, one corner each): q_int1
+   148.4 / 128.1 / 177.8 aC at tt / ss_cold / ff_hot; SNDR worst of seeds 1-4 59.46 / 60.80 / 58.08 dB (mean 60.02
+   / 61.21 / 58.55); thd -71.45 / -72.67 / -69.93 dBc. The model's noise decks see the AZ state with both
+   switches closed; the small switch's own 4kT/R in its last few ns alone is not in q_int1 (nor in noise_check's
+   injected sources, whose autozero source follows AZA).
