@@ -200,8 +200,9 @@ proc int1_cap {} {
 # ---- int1_act: the active part (OTA1, CMFB, switches) -------------------------------------------
 # int1_act: the active part of Nyacap's first integrator (int1), drawn in Magic on sky130A.
 #   OTA1 (cells/ota_fc.sch, drawn by proc act::ota), its switched-capacitor CMFB (cells/cmfb_sc.sch,
-#   switches and its four MIM caps) and int1's own devices (cells/int1.sch: autozero TGs with their
-#   half-size dummies, Cf1 connect TGs, bleed switches, OTA1's load capacitors CLP/CLN). The Cf1 array
+#   switches and its four MIM caps) and int1's own devices (cells/int1.sch: the wide autozero TGs and
+#   the small ones in parallel, the AZAL delay chain, Cf1 connect TGs, bleed switches, OTA1's load
+#   capacitors CLP/CLN). The Cf1 array
 #   and the bleed caps (cell int1_cap) sit above the top edge (y = 0); XP XN FP FN BLP BLN and VSS
 #   leave that edge as labelled met2 stubs.
 #
@@ -214,7 +215,8 @@ proc int1_cap {} {
 #
 # Top edge (y = 0), met2 stubs 0.3 wide from y = -0.5, labelled at y = -0.1:
 #   BLP -8, FP -6, XP -4 | XN 4, FN 6, BLN 8; VSS at -43.9 and 43.9 (the VSS rails).
-# Phase lines (met2, labelled at x = -44.35): AZA AZAB INE INEB AZDB INB, AZD IN RS.
+# Phase lines (met2, labelled at x = -44.35): AZA AZAB INE INEB AZDB INB, AZD IN RS; AZAL AZALB
+# (int1's own, from the delay chain at the left end of row SW1) below them, labelled but not ports.
 # Use: the top cell below calls `int1_act`; it leaves the cell int1_act loaded
 # and unsaved (it draws int1_act and its act_* device cells afresh, in memory).
 
@@ -414,19 +416,28 @@ proc act::riser {x ys} {
 # right starts from the axis side. twin: right-hand names; swap: left net -> right net. Source/drain
 # stubs go to tracks sdch, gates to gch, rings to the supply tracks vddy/vssy; back: the PMOS of each
 # side (for their wells). Track keys are the left-side names (a left/right pair shares one height).
-proc act::swrow {rows twin swap gside y sdch gch vddy vssy} {
+# joins: {inst neighbour net} (left-side names): inst's stripe on net gets no stub to its track but a
+# met1 jog just outside inst's ring to the nearest stripe of the neighbour on the same net, so that
+# no stub of that net runs beside inst's other stripe up to the channel.
+proc act::swrow {rows twin swap gside y sdch gch vddy vssy {joins {}}} {
     set back [dict create L {} R {}]
     set unswap {}
     foreach {a b} $swap { lappend unswap $b $a }
+    set skip {}
+    foreach {i b n} $joins { lappend skip "$i $n" "[dict get $twin $i] [string map $swap $n]" }
     foreach {inst model w l nf nets x} $rows {
         foreach side {L R} {
             if {$side eq "L"} { set i $inst; set xx $x; set nn $nets } else {
                 set i [dict get $twin $inst]; set xx [expr {-$x}]; set nn [string map $swap $nets]
             }
             dev $i $model $w $l $nf $gside $xx $y
+            set sn($i) {}
             for {set k 0} {$k <= $nf} {incr k} {
                 set j [expr {$side eq "L" ? $k : $nf - $k}]
-                sd $i $k [dict get $sdch [string map $unswap [lindex $nn [expr {$j % 2}]]]]
+                set n [lindex $nn [expr {$j % 2}]]
+                lappend sn($i) $n
+                if {[lsearch -exact $skip "$i $n"] >= 0} continue
+                sd $i $k [dict get $sdch [string map $unswap $n]]
             }
             if {$nf > 1} { gstrap $i 0 [expr {$nf - 1}] }
             gt $i 0 [dict get $gch [lindex $nn 2]]
@@ -436,6 +447,20 @@ proc act::swrow {rows twin swap gside y sdch gch vddy vssy} {
             } else {
                 tie $i $vssy
             }
+        }
+    }
+    foreach {inst nbr net} $joins {
+        foreach i [list $inst [dict get $twin $inst]] b [list $nbr [dict get $twin $nbr]] \
+                n [list $net [string map $swap $net]] {
+            set xs [lindex [dget $i sx] [lsearch -exact $sn($i) $n]]
+            set xn {}
+            foreach m $sn($b) xb [dget $b sx] {
+                if {$m eq $n && ($xn eq {} || abs($xb - $xs) < abs($xn - $xs))} { set xn $xb }
+            }
+            set s [dget $i s]
+            set yj [expr {[dget $i y] - $s * ([dget $i ry] + 0.4)}]
+            vw m1 $xs [expr {[dget $i sdend] + $s * 0.3}] [expr {$yj - $s * 0.115}] 0.23
+            hw m1 $xs $xn $yj 0.23
         }
     }
     return $back
@@ -662,34 +687,43 @@ proc int1_act {} {
     trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cA VCM]
 
     # ---- Row SW1: int1 switches, poly contacts at the bottom (phase lines below), source/drain up.
-    # Each side from the axis outwards: the NMOS (Cf1 connect, dummy, the autozero switch's two
-    # fingers) in one p-well group, then the five LVT PMOS in one n-well; the right side mirrors the
-    # left one, so XP and XN see the same switch layout and the same clock coupling. The autozero
-    # switches keep XP/XN on their middle stripes (one junction a finger pair).
+    # Each side from the axis outwards: the NMOS (Cf1 connect, the small autozero switch, the wide
+    # one's two fingers) in one p-well group, then the five LVT PMOS in one n-well; the right side
+    # mirrors the left one, so XP and XN see the same switch layout and the same clock coupling. The
+    # wide autozero switches keep XP/XN on their middle stripes (one junction a finger pair). The small
+    # switches (XMSZP/XMSPP on AZAL/AZALB, open ~8 ns after the wide ones and set the final sample) take
+    # the places of the wide switch's old dummies, XP on the outer stripe (towards its own half, away
+    # from the axis and the other half's XN) and O1N inwards, facing XMINP's and XMAPP's O1N stripes.
     set ySW1 -9.4
     # name  model  W  L  nf  nets(left: outer stripe, next stripe, gate)  x (left side)
     set sw1 {
         XMINP  nfet_01v8_lvt 2  0.15 1 {O1N FP INE}    -1.8
-        XMDP   nfet_01v8_lvt 8  0.15 1 {XP XP AZAB}    -4.2
+        XMSZP  nfet_01v8_lvt 4  0.15 1 {XP O1N AZAL}   -4.2
         XMAZPa nfet_01v8_lvt 8  0.15 1 {XP O1N AZA}    -6.6
         XMAZPb nfet_01v8_lvt 8  0.15 1 {O1N XP AZA}    -9.0
         XMIPP  pfet_01v8_lvt 4  0.35 1 {O1N FP INEB}   -13.0
         XMAPP  pfet_01v8_lvt 12 0.35 2 {O1N XP AZAB}   -16.0
-        XMDPP  pfet_01v8_lvt 12 0.35 1 {XP XP AZA}     -19.0
+        XMSPP  pfet_01v8_lvt 6  0.35 1 {XP O1N AZALB}  -19.0
         XMBIP  pfet_01v8_lvt 1  0.35 1 {XP BLP INB}    -21.6
         XMBRP  pfet_01v8_lvt 1  0.35 1 {VCM BLP AZDB}  -24.2
     }
     # right-side twins: same sizes, mirrored x, P nets swapped for N nets
-    set twin {XMINP XMINN XMDP XMDN XMAZPa XMAZNa XMAZPb XMAZNb XMIPP XMIPN XMAPP XMAPN XMDPP XMDPN
+    set twin {XMINP XMINN XMSZP XMSZN XMAZPa XMAZNa XMAZPb XMAZNb XMIPP XMIPN XMAPP XMAPN XMSPP XMSPN
               XMBIP XMBIN XMBRP XMBRN}
     set swap {O1N O1P FP FN XP XN BLP BLN}
     # channel B, upper half: SW1 gates (from above)
-    set cB [chan -16.2 {AZA AZAB INE INEB AZDB INB VDD1 VSS1}]
+    # (AZAL and AZALB lowest: their stubs run from the poly contacts away from row SW1, and their
+    # tracks are as far from XP/XN in channel A as the channel allows)
+    set cB [chan -16.2 {AZA AZAB INE INEB AZDB INB AZAL AZALB VDD1 VSS1}]
     # channel B, lower half: SW2 gates (from below)
     set cB2 [chan [expr {[last $cB] - 1.0}] {AZD AZDB2 IN INB2 RS VDD2 VSS2}]
-    set pw [swrow $sw1 $twin $swap b $ySW1 $cA $cB [dict get $cB VDD1] [dict get $cB VSS1]]
+    # the small switches' O1N stripes join their inner neighbours' O1N stripes just above the row, so
+    # that no O1N stub runs beside their XP stubs up to channel A (0.4 fF less from O1N to XP a side)
+    set j1 {XMSZP XMINP O1N XMSPP XMAPP O1N}
+    set pw [swrow $sw1 $twin $swap b $ySW1 $cA $cB [dict get $cB VDD1] [dict get $cB VSS1] $j1]
     well [dict get $pw L]; well [dict get $pw R]
     foreach n {AZA AZAB INE INEB AZDB INB} { trk $XL [expr {$XW - 4}] [dict get $cB $n] 1 }
+    foreach n {AZAL AZALB} { trk $XL [expr {$XW - 4}] [dict get $cB $n] }
     foreach n {AZD AZDB2 IN INB2 RS} { trk $XL [expr {$XW - 4}] [dict get $cB2 $n] 1 }
     foreach n {VDD1 VSS1} { trk $XL $XW [dict get $cB $n] }
     foreach n {VDD2 VSS2} { trk $XL $XW [dict get $cB2 $n] }
@@ -699,6 +733,77 @@ proc int1_act {} {
         vw m1 $xj $ya $yb 0.23
         v1 $xj $ya; v1 $xj $yb
     }
+
+    # ---- The AZAL chain (XMLP1..4, XMLN1..4): AZA -> AZL1 -> AZL2 through two inverters at L = 3 (the
+    # lag), then AZALB and AZAL through two restoring ones. It sits at the left end of row SW1, beyond
+    # the bleed switches and next to where AZA enters, so that row SW1 keeps its places and its mirror
+    # symmetry, and its slow edges stay 4 um or more from the nearest XP wire (the bleed switch's) and
+    # further from O1N's, on the side of neither half's switches. Four columns, one inverter
+    # each, in signal order from the left: PMOS above (poly contact down), NMOS below (poly contact up),
+    # the two gates joined by met1 across the middle; sources and rings to local VDD/VSS tracks that end
+    # on the rails; each output on a met3 riser in the gap to its right, which feeds the next gate in
+    # the middle (met2) and, for AZALB and AZAL, runs down to its track in channel B. AZA comes up from
+    # its track on a riser over the first column. One n-well over the four PMOS, 1.5 um or more from
+    # row SW1's n-well; the NMOS rings sit in the substrate.
+    set yLP -4.0                ;# PMOS row (ring centre)
+    set yLN -7.6                ;# NMOS row
+    set yLV -1.3                ;# VDD track, on the VDD rail
+    set yLPo -2.0               ;# PMOS drains
+    set yLM -6.0                ;# the middle: each gate's input
+    set yLNo -9.3               ;# NMOS drains
+    set yLS -10.0               ;# VSS track, on the VSS rail
+    # PMOS NMOS L W(P) W(N) output x(column centre), sizes from cells/int1.sch: rings 0.7 apart (as OTA1's rows), the last ring's
+    # right edge at -27.2
+    set chain {
+        XMLP1 XMLN1 3    0.42 0.42 AZL1  -39.105
+        XMLP2 XMLN2 3    0.42 0.42 AZL2  -33.975
+        XMLP3 XMLN3 0.15 1.3  0.65 AZALB -30.27
+        XMLP4 XMLN4 0.15 1.3  0.65 AZAL  -27.99
+    }
+    set xaz -40.3               ;# AZA's riser, over the first column
+    set xin $xaz
+    foreach {ip in l wp wn out x} $chain {
+        dev $ip pfet_01v8 $wp $l 1 b $x $yLP
+        dev $in nfet_01v8 $wn $l 1 t $x $yLN
+        # gates: met1 from pad to pad; the input arrives on met2 in the middle
+        vw m1 $x [dget $in pady] [dget $ip pady] 0.23
+        v1 $x $yLM
+        hw m2 $xin $x $yLM 0.3
+        v2 $xin $yLM
+        # sources (left stripe) and rings (left corner on the source side) to the supply tracks
+        sd $ip 0 $yLV; sd $in 0 $yLS
+        set xr [expr {$x - [dget $ip rx]}]
+        set yr [expr {$yLP + [dget $ip ry]}]
+        mc $xr $yr; vw m1 $xr $yr $yLV 0.23; v1 $xr $yLV
+        set yr [expr {$yLN - [dget $in ry]}]
+        mc $xr $yr; vw m1 $xr $yr $yLS 0.23; v1 $xr $yLS
+        # drains (right stripe) to the output's riser, midway to the next ring
+        set xo [expr {$x + [dget $ip rx] + 0.35}]
+        foreach i [list $ip $in] y [list $yLPo $yLNo] {
+            sd $i 1 $y
+            hw m2 [lindex [dget $i sx] 1] $xo $y 0.3
+            v2 $xo $y
+        }
+        if {$out eq "AZALB" || $out eq "AZAL"} {
+            set yt [dict get $cB $out]
+            v2 $xo $yt
+        } else {
+            set yt $yLNo
+        }
+        vw m3 $xo [expr {$yt - 0.165}] [expr {$yLPo + 0.165}] 0.4
+        lbl $out m2 $xo $yLPo
+        # the next column's input
+        set xin $xo
+    }
+    # AZA's riser from its track up to the first gate
+    vw m3 $xaz [expr {[dict get $cB AZA] - 0.165}] [expr {$yLM + 0.165}] 0.4
+    v2 $xaz [dict get $cB AZA]
+    well {XMLP1 XMLP2 XMLP3 XMLP4}
+    # local supply tracks, from the rails (met3 at x = -43.9 VSS, -42.7 VDD) to the last column
+    v2 [expr {-($XW - 1.8)}] $yLV
+    v2 [expr {-($XW - 0.6)}] $yLS
+    trk $XL -26.0 $yLV
+    trk $XL -26.0 $yLS
 
     # ---- Row SW2: CMFB switches, poly contacts on top (phase lines above), source/drain down.
     # O1N side on the left, O1P side on the right (the CMFB senses both outputs alike); the reset
