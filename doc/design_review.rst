@@ -215,25 +215,29 @@ names its run: "CI run" is the clean-clone run of
      - +1 pF a side was to reach 57 dB; with the switch terms q_int1 only falls to ~240 aC
      - high
      - contributors found device by device first (bench ``noise_contrib``); then OTA1's noise factor 2.9 to
-       1.8, a 1.25 pF MIM load on each output, the autozero switches four times wider (AZ margin at ss_cold
-       68.5 deg extracted)
+       1.8, a 1.25 pF MIM load on each output, the autozero switches four times wider, opened in two steps
+       (a small switch on a delayed copy of AZA takes back the wide one's step)
      - bench ``noise_contrib`` (schematic; tables in the design notes and the datasheet); the model bench
        prints q_int1 at every corner in CI
-     - open: the contributors are found (the NMOS sinks and the input pair lead; design notes, OTA1's
-       noise). The redesign met q_int1 144 / 124 / 172 aC (<= 200 asked; int1 redrawn and extracted) but
-       moved the static mean by -3.9 %FS at tt in the clean-clone CI run on da894ce and is reverted; with
-       the present OTA1 q_int1 is 273 / 271 / 317 aC (pending ``noise_q_int1``). Second attempt (schematic):
-       the offset is a -0.79 mV XP-XN step when the wide switch opens into the loads; opening it in two steps
-       through a small switch on AZD gives 0.26 / 1.11 %FS at tt +2 / -2 g and 1.9-2.0 %FS at ff_hot; not adopted (design notes,
-       second attempt at the mend)
+     - partly (closed once the CI run named in the README confirms it): the contributors are found (the NMOS
+       sinks and the input pair lead; design notes, OTA1's noise). The redesign met q_int1 but moved the static
+       mean by -3.9 %FS at tt (clean-clone CI run on da894ce) and was reverted. Its mend, third attempt of three
+       (design notes, third attempt at the mend): the autozero opens in two steps, the wide switch on AZA
+       without dummies and the first build's switch in parallel on AZAL, a copy of AZA delayed inside int1
+       (7.6 / 11.2 / 5.8 ns at tt / ss_cold / ff_hot, before AZD). With int1 redrawn and extracted: static
+       -0.17 / +0.19, +1.03 / +0.01, -1.32 / +1.27 %FS at -2 / +2 g; q_int1 143 / 124 / 171 aC; int1_pm 70.0
+       deg at ss_cold (one run each, 2026-12-23). The loop through the small switch alone, for its last
+       6-11 ns, has 47.6 deg at ss_cold (schematic, hand run)
    * - R21
      - The noise estimate rests on .noise at fixed switch states
      - no periodic noise analysis; the AZ and P2 samples' correlation is a derivation
      - medium
      - a transient check: OTA1's input density and the switches' 4kTR injected as seeded trrandom sources
      - bench ``noise_check`` (``make noise-check``; a project check, no row)
-     - covered at tt on the present int1 (extracted): q_tran 256.5 aC (two seeds, 512 samples) against
-       q_formula 228.0 aC, ratio 1.125, inside the 25 % asked (run of 2026-12-23, datasheet section 10)
+     - partly: at tt on the first build's OTA1 and int1 (extracted): q_tran 256.5 aC (two seeds, 512
+       samples) against q_formula 228.0 aC, ratio 1.125, inside the 25 % asked (run of 2026-12-23, datasheet
+       section 10); not rerun on the redesign with the two-step autozero, whose small switch alone (its last
+       6-11 ns) the injected sources leave out
    * - R22
      - The SQNR budget sat above the ideal loop itself, and one record cannot test it
      - 75 dB at -2 dBFS against an ideal loop of 74.3-77.0 dB that spreads with its start state
@@ -253,18 +257,19 @@ names its run: "CI run" is the clean-clone run of
        allows it; the design aims at 57 dB on that figure
      - four-seed runs of the model bench (design notes, real-number model, item 9); the -2 dBFS study takes
        the worst of four (nyameas.spectrum.worst_of_records, tested in both orders)
-     - open: with the present OTA1 the worst of four reads 54.83 / 54.95 / 53.56 dB (ff_hot misses 54); the
-       bench keeps seed 1's record until the reverted redesign (59.78 / 60.98 / 58.40 dB) is mended
-       (pending ``sndr_seeds``)
+     - partly (closed once the CI run named in the README confirms it): the model bench's sndr_db is the worst of
+       four records with seeds 1-4; with the redesign and its two-step autozero, int1 extracted: 59.87 /
+       60.82 / 58.24 dB at tt / ss_cold / ff_hot (one run a corner, 2026-12-23; design notes, third attempt
+       at the mend, item 8)
    * - R24
      - The 60 dB stretch is below this scheme's noise floor
      - switch floor ~133 aC from the formulas; 60 dB needs <= ~131 aC
      - low (a stretch row)
      - none in this scheme yet; the path is the AZ return edge integrated too (architecture section 10)
      - the stretch row sndr_stretch is printed by CI; ``signoff/pending`` key ``sndr_stretch``
-     - open: 55.56 / 55.68 / 54.26 dB with the present OTA1; the reverted redesign reached 60.98 dB at
-       ss_cold and 59.78 / 58.40 dB at tt / ff_hot; the measured switch terms (61 and 44 aC at ff_hot,
-       schematic) sit below the formula floor, but the OTA still leaves ~150 aC at ff_hot
+     - open: the worst of four seeds reads 59.87 / 60.82 / 58.24 dB at tt / ss_cold / ff_hot (q_int1 143 /
+       124 / 171 aC, int1 extracted); the measured switch terms (61 and 44 aC at ff_hot, schematic) sit below
+       the formula floor, but OTA1 still leaves the rest at ff_hot
    * - R25
      - The self-test was dismissed against the loop's range
      - 16-33 mg against 0.7 mg rms of in-band noise over 10 ms

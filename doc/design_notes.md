@@ -1370,3 +1370,9 @@ goes back through the small switch.
 7. Static bench with int1 extracted (one run each, no mismatch, /work/runs/m3/x_*), signed error at -2 / +2 g:
    tt -0.17 / +0.19, ss_cold +1.03 / +0.01, ff_hot -1.32 / +1.27 %FS (the last CI run of the landed design:
    0.26 / 0.43, 0.99 / 0.84, 0.40 / 0.98 unsigned). ff_hot carries a gain term of +1.3 %FS and no offset.
+8. Model bench with int1 extracted (one run a corner, /work/runs/m3/mx_*): q_int1 143.2 / 124.2 / 171.0 aC at tt /
+   ss_cold / ff_hot (<= 200 asked); SNDR on seeds 1-4 60.27 / 60.56 / 60.19 / 59.87 dB at tt, 61.61 / 61.97 /
+   61.15 / 60.82 at ss_cold, 59.12 / 59.19 / 58.83 / 58.24 at ff_hot: worst 59.87 / 60.82 / 58.24 dB (>= 57 asked);
+   thd worst of four -71.70 / -72.88 / -70.23 dBc. agree (int1 extracted): 0.44 %FS at tt (0.44 / 0.32 at -2 / +2
+   g), 0.72 at ff_hot (0.72 / 0.42). The third attempt is adopted; the clean-clone CI run named in the README is
+   its sign-off.
