@@ -153,16 +153,16 @@ def int1_mosfets(text, top="int1", instance=INT1):
 
 def device_groups(mosfets):
     """The groups of int1's transistors whose noise is injected: {'ota': [...], 'azp', 'azn', 'cfp', 'cfn'} of noise
-    names. A switch is found by its channel: autozero, XP side, channel O1N-XP (azn: O1P-XN), one transmission gate
-    or two in parallel (the wide one on AZA and the small one on int1's delayed copy AZAL, which opens last); Cf1
-    switch, channel FP-O1N (cfn: FN-O1P), one transmission gate. Nothing of OTA1 touches XP, XN, FP or FN (its gates
+    names. A switch is found by its channel: autozero, XP side, channel O1N-XP (azn: O1P-XN), the wide transmission
+    gate on AZA and the small one on int1's delayed copy AZAL, which opens last, in parallel; Cf1 switch, channel
+    FP-O1N (cfn: FN-O1P). An extracted netlist gives each finger a device of its own, so a group is any number of
+    NMOS and PMOS, with at least one of each. Nothing of OTA1 touches XP, XN, FP or FN (its gates
     are the ports GP, GN). OTA1: every other transistor whose gate is not a phase line or int1's own delayed
     autozero line (AZAL, AZALB and the chain's AZL1, AZL2; where the extraction leaves those unnamed, the chain's
     devices fall in this group, and their noise, which reaches the summing nodes only through the switches'
-    gates, adds nothing that .noise can see). Raises NoiseCheckError if a group is empty or has the wrong count."""
+    gates, adds nothing that .noise can see). Raises NoiseCheckError if a group is empty or lacks its NMOS or its PMOS."""
     groups = {"ota": [], "azp": [], "azn": [], "cfp": [], "cfn": []}
     channels = {"azp": {"o1n", "xp"}, "azn": {"o1p", "xn"}, "cfp": {"fp", "o1n"}, "cfn": {"fn", "o1p"}}
-    counts = {"azp": (2, 4), "azn": (2, 4), "cfp": (2,), "cfn": (2,)}
     for name, _model, d, g, s in mosfets:
         key = next((k for k, chan in channels.items() if {d, s} == chan), None)
         if key is not None:
@@ -171,10 +171,12 @@ def device_groups(mosfets):
             groups["ota"].append(name)
     if not groups["ota"]:
         raise NoiseCheckError("int1 has no transistor outside its switches (OTA1 not found)")
+    models = {name: model for name, model, *_ in mosfets}
     for key in channels:
-        if len(groups[key]) not in counts[key]:
-            raise NoiseCheckError(f"switch {key}: {len(groups[key])} transistors found, "
-                                  f"a transmission gate is 2 (autozero: one or two in parallel)")
+        kinds = {"nfet" in models[n] for n in groups[key]} if groups[key] else set()
+        if kinds != {True, False}:
+            raise NoiseCheckError(f"switch {key}: {len(groups[key])} transistors found, a transmission gate needs "
+                                  f"an NMOS and a PMOS")
     return groups
 
 

@@ -51,10 +51,22 @@ def test_groups_of_a_two_step_autozero():
                                      "m.xi1.xota.xm2.msky130_fd_pr__nfet_01v8_lvt"]
 
 
-def test_three_autozero_devices_fail():
-    text = (CASES / "noise_check_int1_two_step.spice").read_text().replace("XMSPP XP AZALB O1N", "XMSPP XP AZALB O1X")
-    with pytest.raises(nc.NoiseCheckError, match="azp: 3"):
+def test_autozero_without_its_pmos_fails():
+    # both PMOS of the XP side's autozero moved off its channel: three NMOS fingers' worth is no transmission gate
+    text = (CASES / "noise_check_int1_two_step.spice").read_text()
+    text = text.replace("XMSPP XP AZALB O1N", "XMSPP XP AZALB O1X").replace("XMAPP O1N AZAB XP", "XMAPP O1X AZAB XP")
+    with pytest.raises(nc.NoiseCheckError, match="azp: 2 transistors found"):
         nc.device_groups(nc.int1_mosfets(text))
+
+
+def test_fingers_of_an_extracted_switch_are_one_group():
+    # an extraction writes each finger of the nf=2 wide switch as a device of its own
+    text = (CASES / "noise_check_int1_two_step.spice").read_text().replace(
+        "XMAPP O1N AZAB XP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 m=1",
+        "XMAPP O1N AZAB XP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 m=1\n"
+        "XMAPP2 XP AZAB O1N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 m=1")
+    groups = nc.device_groups(nc.int1_mosfets(text))
+    assert len(groups["azp"]) == 5 and len(groups["azn"]) == 4
 
 
 def test_missing_cf1_switch_fails():
