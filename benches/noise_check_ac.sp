@@ -43,7 +43,7 @@ BH1 0 CMC1 I = 1m*(v(VBC1) + (v(O1P)+v(O1N))/2 - v(VCM) - v(CMC1))
 BH2 0 CMC2 I = 1m*(v(VBC2) + (v(O2P)+v(O2N))/2 - v(VCM) - v(CMC2))
 
 * The summing nodes' loads alone.
-XLM VDD 0 LXP LXN nc_load
+XLM VDD 0 LXP LXN VCM nc_load
 VLXP LXP 0 dc 0.9 ac 0
 VLXN LXN 0 dc 0.9 ac 0
 

@@ -58,8 +58,8 @@ cw_o2p O2P 0 3f
 cw_o2n O2N 0 3f
 
 * Summing-node loads.
-XL VDD 0 XP XN nc_load
-.subckt nc_load VDD VSS XP XN
+XL VDD 0 XP XN VCM nc_load
+.subckt nc_load VDD VSS XP XN VCM
 .param c0 = 320e-15 cpad = 0.5p
 * references, each 50 ohm with 1 nF decoupling (R12)
 vrp vrp_s VSS 1.6
@@ -76,7 +76,7 @@ rfn vfn_s VFN 50
 cfn VFN VSS 1n
 * front end, phase pins in the autozero state through 1 kohm: AZD on (SP to VRN), AZDB low (SN to VRP), SPRPB and
 * SPFPB high, SNRN and SNFN low (those switches open), F1 low / F1B high (CgP at VRP), F0 low / F0B high (CgN at
-* VRN); gain code 5.
+* VRN); gain code 5; RSB high (the reset clamps on XP and XN off, as after reset).
 vhi HI VSS {vdd}
 rg0 HI G0 1k
 rg1 VSS G1 1k
@@ -91,7 +91,9 @@ rf1 VSS F1F 1k
 rf1b HI F1BF 1k
 rf0 VSS F0F 1k
 rf0b HI F0BF 1k
-XFE VDD VSS XP XN SP SN VRP VRN VFP VFN G0 G1 G2 AZDF AZDBF SPRPBF SPFPBF SNRNF SNFNF F1F F1BF F0F F0BF frontend
+rrsb HI RSBF 1k
+XFE VDD VSS XP XN SP SN VRP VRN VFP VFN G0 G1 G2 AZDF AZDBF SPRPBF SPFPBF SNRNF SNFNF F1F F1BF F0F F0BF VCM RSBF
++ frontend
 * sensor at rest and pads
 csp SP XP {c0}
 csn SN XP {c0}
