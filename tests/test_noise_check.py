@@ -38,6 +38,37 @@ def test_groups_of_a_small_int1():
     assert nets["m.xi1.xcm.xm1.msky130_fd_pr__nfet_01v8_lvt"][2:] == ("o1p", "in", "xcm.tp")
 
 
+def test_groups_of_a_two_step_autozero():
+    groups = nc.device_groups(nc.int1_mosfets((CASES / "noise_check_int1_two_step.spice").read_text()))
+    # both transmission gates of each side's autozero, the wide one on AZA and the small one on AZAL
+    assert sorted(groups["azp"]) == ["m.xi1.xmapp.msky130_fd_pr__pfet_01v8_lvt",
+                                     "m.xi1.xmazp.msky130_fd_pr__nfet_01v8_lvt",
+                                     "m.xi1.xmspp.msky130_fd_pr__pfet_01v8_lvt",
+                                     "m.xi1.xmszp.msky130_fd_pr__nfet_01v8_lvt"]
+    assert len(groups["azn"]) == 4 and len(groups["cfp"]) == 2
+    # the delay chain is neither a switch nor OTA1: OTA1 is still its two input devices
+    assert sorted(groups["ota"]) == ["m.xi1.xota.xm1.msky130_fd_pr__nfet_01v8_lvt",
+                                     "m.xi1.xota.xm2.msky130_fd_pr__nfet_01v8_lvt"]
+
+
+def test_autozero_without_its_pmos_fails():
+    # both PMOS of the XP side's autozero moved off its channel: three NMOS fingers' worth is no transmission gate
+    text = (CASES / "noise_check_int1_two_step.spice").read_text()
+    text = text.replace("XMSPP XP AZALB O1N", "XMSPP XP AZALB O1X").replace("XMAPP O1N AZAB XP", "XMAPP O1X AZAB XP")
+    with pytest.raises(nc.NoiseCheckError, match="azp: 2 transistors found"):
+        nc.device_groups(nc.int1_mosfets(text))
+
+
+def test_fingers_of_an_extracted_switch_are_one_group():
+    # an extraction writes each finger of the nf=2 wide switch as a device of its own
+    text = (CASES / "noise_check_int1_two_step.spice").read_text().replace(
+        "XMAPP O1N AZAB XP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 m=1",
+        "XMAPP O1N AZAB XP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 m=1\n"
+        "XMAPP2 XP AZAB O1N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 m=1")
+    groups = nc.device_groups(nc.int1_mosfets(text))
+    assert len(groups["azp"]) == 5 and len(groups["azn"]) == 4
+
+
 def test_missing_cf1_switch_fails():
     text = (CASES / "noise_check_int1.spice").read_text().replace("XMINP FP INE O1N", "XMINP FX INE O1N")
     with pytest.raises(nc.NoiseCheckError, match="cfp"):
