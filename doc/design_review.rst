@@ -83,10 +83,11 @@ names its run: "CI run" is the clean-clone run of
      - medium
      - 8 MHz clock and 8 slots; saved nodes only; the sequencer event-driven (R14)
      - ``make speed`` (26 us side by side); the CI run's wall time (README)
-     - covered for the 60 min: the clean-clone CI run named in the README (extracted int1, with the model,
-       agree, seq and flow benches) took 37 min 24 s on 8 cores (40 min 00 s in the run before, 400-sample
-       runs 409-556 s each eight at a time; 31 min 42 s before those benches) (the two runs before, on another machine: 72 min
-       53 s and 71 min 12 s, 18-21 min a run); the 2.5x of R14 stays open (pending ``run_time``)
+     - open: the clean-clone CI run named in the README (the redesign for noise with its two-step autozero,
+       extracted int1, with the model, agree, seq and flow benches) took 77 min 43 s on 8 cores with a 2-core
+       noise_check beside it, over the 60 min; no unloaded run of that tree was made. With the first build's
+       OTA1 the run on 0b084dd took 37 min 24 s (40 min 00 s on 9224242; 31 min 42 s before those benches).
+       The 2.5x of R14 stays open too (pending ``run_time``)
    * - R7
      - Heaviest-loaded phase is AZ, not P1
      - a transmission gate of ~50 kohm inside the AZ loop: PM 20-25 deg
@@ -219,7 +220,8 @@ names its run: "CI run" is the clean-clone run of
        (a small switch on a delayed copy of AZA takes back the wide one's step)
      - bench ``noise_contrib`` (schematic; tables in the design notes and the datasheet); the model bench
        prints q_int1 at every corner in CI
-     - partly (closed once the CI run named in the README confirms it): the contributors are found (the NMOS
+     - covered (clean-clone CI run on cf3dda7, README): q_int1 143.2 / 124.2 / 171.0 aC at tt / ss_cold /
+       ff_hot, int1 extracted; every row met before still met. The contributors are found (the NMOS
        sinks and the input pair lead; design notes, OTA1's noise). The redesign met q_int1 but moved the static
        mean by -3.9 %FS at tt (clean-clone CI run on da894ce) and was reverted. Its mend, third attempt of three
        (design notes, third attempt at the mend): the autozero opens in two steps, the wide switch on AZA
@@ -236,8 +238,9 @@ names its run: "CI run" is the clean-clone run of
      - bench ``noise_check`` (``make noise-check``; a project check, no row)
      - partly: at tt on the first build's OTA1 and int1 (extracted): q_tran 256.5 aC (two seeds, 512
        samples) against q_formula 228.0 aC, ratio 1.125, inside the 25 % asked (run of 2026-12-23, datasheet
-       section 10); not rerun on the redesign with the two-step autozero, whose small switch alone (its last
-       6-11 ns) the injected sources leave out
+       section 10). On the redesign with the two-step autozero the bench stopped at its 90-minute limit in
+       the transients (2026-12-23, beside the CI run); no figure yet (pending ``noise_check``); its injected
+       sources also leave out the small switch alone (its last 6-11 ns)
    * - R22
      - The SQNR budget sat above the ideal loop itself, and one record cannot test it
      - 75 dB at -2 dBFS against an ideal loop of 74.3-77.0 dB that spreads with its start state
@@ -257,7 +260,7 @@ names its run: "CI run" is the clean-clone run of
        allows it; the design aims at 57 dB on that figure
      - four-seed runs of the model bench (design notes, real-number model, item 9); the -2 dBFS study takes
        the worst of four (nyameas.spectrum.worst_of_records, tested in both orders)
-     - partly (closed once the CI run named in the README confirms it): the model bench's sndr_db is the worst of
+     - covered (clean-clone CI run on cf3dda7, README): the model bench's sndr_db is the worst of
        four records with seeds 1-4; with the redesign and its two-step autozero, int1 extracted: 59.87 /
        60.82 / 58.24 dB at tt / ss_cold / ff_hot (one run a corner, 2026-12-23; design notes, third attempt
        at the mend, item 8)

@@ -43,34 +43,36 @@ the -2 dBFS tone), and every row at every corner from the CI run below.
 
 ## Results (latest CI run)
 
-From the clean-clone run of `.ci/run` on 2026-12-23 on commit 0b084dd ("Design notes: the bisect's last two runs
-...", signoff 1.6c, `make test`: unit tests, then `signoff run` on signoff/int1.toml and on signoff/nyacap.toml):
-**SIGNOFF PASS** for int1 and **SIGNOFF PASS** for nyacap, exit 0, **37 min 24 s** (2,244 s) on 8 cores. Every
-figure marked *extracted* simulates int1's extracted layout (capacitance only) with the rest of the circuit from
-the schematic; *model* is the real-number model (model/nyacap_model.sv) with the corner's parameters from block
-decks on the extracted int1 and the other cells' schematics, its noise an estimate from .noise and kT/C (ngspice
-has no periodic noise analysis; one record, noise seed 1; over seeds 1-4 the worst record reads 53.56 dB at
-ff_hot, signoff/pending `sndr_seeds`). Every one of the 30 static runs measured 400 samples with no slot error,
-and each started from reset with XP at 0.892-0.902 V (the start from VCM, R19).
+From the clean-clone run of `.ci/run` on 2026-12-23 on commit cf3dda7 ("Merge the redesign for noise with its
+mend ...", signoff 1.6c, `make test`: unit tests, then `signoff run` on signoff/int1.toml and on signoff/nyacap.toml):
+**SIGNOFF PASS** for int1 and **SIGNOFF PASS** for nyacap, exit 0, **77 min 43 s** (4,663 s) on 8 cores, over the
+60 minutes asked (signoff/pending `run_time`): a 2-core noise_check ran beside it the whole time, and the
+redesigned OTA1's extracted int1 makes each static run slower. Every figure marked *extracted* simulates int1's
+extracted layout (capacitance only) with the rest of the circuit from the schematic; *model* is the real-number
+model (model/nyacap_model.sv) with the corner's parameters from block decks on the extracted int1 and the other
+cells' schematics, its noise an estimate from .noise and kT/C (ngspice has no periodic noise analysis); sndr is
+the worst of four records with the fixed noise seeds 1-4 and thd the highest. Every one of the 30 static runs
+measured 400 samples with no slot error, and each started from reset with XP at 0.899-0.902 V (the start from
+VCM, R19).
 
 signoff/int1.toml (the drawn integrator alone): DRC zero errors in KLayout's and Magic's rules, LVS match, area
-16,439 um2; the planted layout fault `cf1_bridge_missing` was caught by LVS.
+16,465 um2; the planted layout fault `cf1_bridge_missing` was caught by LVS.
 
-| row | figure | limit | result (clean-clone CI run on 0b084dd, 2026-12-23) | netlist | status |
+| row | figure | limit | result (clean-clone CI run on cf3dda7, 2026-12-23) | netlist | status |
 |---|---|---|---|---|---|
-| int1_pm (int1.toml) | int1_ac.pm_deg on int1 alone, AZ / P1 / P2 | >= 60 deg | tt 75.9 / 82.5 / 81.7, ss_cold 66.3 / 77.6 / 76.5, ff_hot 77.2 / 83.3 / 82.6 | extracted int1; int2's input network as kit devices | met |
-| int1_pm (nyacap.toml) | int1_ac.pm_deg, AZ / P1 / P2, int2 as the load | >= 60 deg | tt 76.3 / 83.1 / 82.4, ss_cold 67.2 / 78.3 / 77.4, ff_hot 77.5 / 83.8 / 83.2 | extracted int1, schematic int2 | met |
-| int1_settle | int1_step.settle_ns, AZ return / P1 / P2 | <= 400 ns | tt 22 / 56 / 54, ss_cold 18 / 50 / 47, ff_hot 25 / 64 / 62 | extracted int1, schematic int2 | met |
-| function_tt | static.err_fs_pct, +-2 g, tt | <= 3 %FS | 0.26 (-2 g), 0.43 (+2 g) | extracted int1, rest schematic | met |
-| function_corners | static.err_fs_pct, +-2 g, every corner | <= 3 %FS | tt 0.26 / 0.43, ss_cold 0.99 / 0.84, ff_hot 0.40 / 0.98 | extracted int1, rest schematic | met |
-| static_mismatch | static.err_fs_pct, 4 fixed-seed samples a corner, +-2 g | <= 3 %FS | worst: tt 1.11, ss_cold 1.55, ff_hot 1.54 (all 24 runs measured) | extracted int1, rest schematic | met |
-| power_tt | power.power_mw, tt, every supply and reference pin | <= 1.3 mW | 0.379 | extracted int1, rest schematic | met |
-| int2_pm | int2_ac.pm_deg, P1 / P2 | >= 45 deg | tt 70.9 / 75.9, ss_cold 69.0 / 76.7, ff_hot 70.0 / 74.1 | schematic | met |
-| cm_pm | cm_ac.pm_deg, OTA1 AZ / OTA2 AZ / OTA1 IN / OTA2 IN | >= 45 deg | tt 93.1 / 76.6 / 89.6 / 69.5, ss_cold 114.6 / 78.0 / 102.6 / 73.6, ff_hot 91.5 / 77.1 / 87.9 / 71.1 | extracted int1, schematic int2 | met |
-| sndr | model.sndr_db, 4 g peak, 137.33 Hz, 65,536 samples, Hann, 6 kHz | >= 54 dB | tt 55.56, ss_cold 55.68, ff_hot 54.26 | model | met |
-| thd | model.thd_dbc, same point | <= -56 dBc | tt -67.00, ss_cold -67.13, ff_hot -65.75 | model | met |
-| sndr_stretch | model.sndr_db | >= 60 dB (stretch, gates nothing) | 55.56 / 55.68 / 54.26 | model | missed |
-| model_agreement | agree.agree_fs_pct, worse of -2 / +2 g, noise off | <= 2 %FS | tt 0.51 (0.51 / 0.28), ss_cold 0.37 (0.18 / 0.37), ff_hot 0.17 (0.17 / 0.12) | model against extracted int1, rest schematic | met |
+| int1_pm (int1.toml) | int1_ac.pm_deg on int1 alone, worst of AZ / P1 / P2 | >= 60 deg | tt 76.95, ss_cold 70.03, ff_hot 77.55 (AZ the worst at each) | extracted int1; int2's input network as kit devices | met |
+| int1_pm (nyacap.toml) | int1_ac.pm_deg, worst of AZ / P1 / P2, int2 as the load | >= 60 deg | tt 77.05, ss_cold 70.18, ff_hot 77.63 | extracted int1, schematic int2 | met |
+| int1_settle | int1_step.settle_ns, AZ return / P1 / P2 | <= 400 ns | tt 25 / 99 / 94, ss_cold 19 / 69 / 73, ff_hot 28 / 117 / 110 | extracted int1, schematic int2 | met |
+| function_tt | static.err_fs_pct, +-2 g, tt | <= 3 %FS | 0.17 (-2 g), 0.19 (+2 g) | extracted int1, rest schematic | met |
+| function_corners | static.err_fs_pct, +-2 g, every corner | <= 3 %FS | tt 0.17 / 0.19, ss_cold 1.03 / 0.01, ff_hot 1.32 / 1.27 | extracted int1, rest schematic | met |
+| static_mismatch | static.err_fs_pct, 4 fixed-seed samples a corner, +-2 g | <= 3 %FS | worst: tt 1.02, ss_cold 1.36, ff_hot 1.83 (all 24 runs measured) | extracted int1, rest schematic | met |
+| power_tt | power.power_mw, tt, every supply and reference pin | <= 1.3 mW | 0.550 | extracted int1, rest schematic | met |
+| int2_pm | int2_ac.pm_deg, worst of P1 / P2 | >= 45 deg | tt 68.9, ss_cold 62.1, ff_hot 67.9 | schematic | met |
+| cm_pm | cm_ac.pm_deg, worst of OTA1 AZ / OTA2 AZ / OTA1 IN / OTA2 IN | >= 45 deg | tt 77.6, ss_cold 78.4, ff_hot 79.0 | extracted int1, schematic int2 | met |
+| sndr | model.sndr_db, 4 g peak, 137.33 Hz, 65,536 samples, Hann, 6 kHz, worst of seeds 1-4 | >= 54 dB | tt 59.87, ss_cold 60.82, ff_hot 58.24 | model | met |
+| thd | model.thd_dbc, same point, highest of the four | <= -56 dBc | tt -71.70, ss_cold -72.88, ff_hot -70.23 | model | met |
+| sndr_stretch | model.sndr_db | >= 60 dB (stretch, gates nothing) | 59.87 / 60.82 / 58.24 | model | missed at tt and ff_hot |
+| model_agreement | agree.agree_fs_pct, worse of -2 / +2 g, noise off | <= 2 %FS | tt 0.44 (0.44 / 0.32), ss_cold 1.23 (0.14 / 1.23), ff_hot 0.72 (0.72 / 0.42) | model against extracted int1, rest schematic | met |
 | logic_bench | seq.failures, RTL and gate netlist around the model | 0 | 0 | RTL, gate netlist | met |
 | logic_reset | seq.unknown_outputs, Icarus | 0 | 0 | RTL, gate netlist | met |
 | logic_routed | flow.route_violations, ORFS sky130hd | 0 | 0 | routed layout | met |
@@ -90,8 +92,9 @@ check) by sndr (39.03-39.45 dB); `seq_p2_in_decision` (P2 decoded from the decis
 failures). The first entry of the Cd2 fault, `cd2_uncrossed` on function_tt, stays a listed miss, release only
 (`make fault-check`).
 
-Run time: the CI run above took 37 min 24 s (40 min 00 s on 9224242, 45 min 48 s on the earlier commit 9b3dd47; the run before the model, seq, flow and agree benches, 31 min 42 s on
-the same machine kind). `make speed` (26 us of the static deck side by side): the event-driven deck takes 44,743
+Run time: the CI run above took 77 min 43 s with a 2-core noise_check beside it, over the 60 minutes asked; the
+first build's OTA1 took 37 min 24 s on 0b084dd (40 min 00 s on 9224242, 45 min 48 s on 9b3dd47; 31 min 42 s before
+the model, seq, flow and agree benches). An unloaded run of the redesigned tree was not made. `make speed` (26 us of the static deck side by side): the event-driven deck takes 44,743
 iterations against 49,272 for the same deck with the kit-cell sequencer, 1.73-2.10x less CPU in three pairs; the
 2.5x asked is not met after three recorded attempts ('run_time' in signoff/pending; doc/design_notes.md,
 event-driven sequencer, item 11). Crossing corners (`make crossings`, schematic int1, before the layout): every
@@ -128,7 +131,8 @@ writes build/layout/int1.gds): Cf1 at the top as the 2 x 4 common-centroid array
 units) in a ring of dummy units, its summing-node wires on met4 between VSS shields; below it int1's switches
 at the array's edge, the CMFB's switches and capacitors beside OTA1's outputs, OTA1 on the axis (the input
 pair a cross-coupled quad with end dummies, sources, cascodes and sinks in matched rows); phase lines enter
-from the left; one substrate tie ring. 16,439 um2. The plot is written by `layout/int1_png.py` from the GDS.
+from the left, with int1's own AZAL chain (the autozero's delayed second step) at the left end of the switch
+row; one substrate tie ring. 16,465 um2. The plot is written by `layout/int1_png.py` from the GDS.
 Every bench that instantiates int1 simulates its extracted netlist (capacitance only).
 
 ## Layout of the repository

@@ -308,28 +308,27 @@ and is therefore conservative; it was not relaxed on the strength of one run.
 ## 10. Dynamic performance (model)
 
 **4 g peak (the specification's point).** The model bench (`signoff sim signoff/nyacap.toml model --corner C`,
-run 2026-12-22 by `make model-params` in the run folder `build/sweeps/runs/model`, on the tree of the CI run named
-in section 13: block decks on the extracted int1 and the schematic cells, then 65,536 samples of a 9-cycle tone,
-137.33 Hz, after 4,096, Hann window, 6 kHz band, noise on, seed 1; 59-61 s a corner, 37-39 s of it block decks):
+one run a corner on 2026-12-23, run folders /work/runs/m3/mx_C, on the tree of the CI run named in section 13, whose
+sndr and thd rows it repeats: block decks on the extracted int1 and the schematic cells, then 65,536 samples of a
+9-cycle tone, 137.33 Hz, after 4,096, Hann window, 6 kHz band, noise on, four records with the fixed noise seeds
+1-4). The row's figure is the lowest SNDR of the four records and the highest THD (R23):
 
-| corner | SNDR | THD | limit | |
-|---|---|---|---|---|
-| tt | 55.56 dB | -67.00 dBc | SNDR >= 54 dB, THD <= -56 dBc | met |
-| ss_cold | 55.68 dB | -67.13 dBc | | met |
-| ff_hot | 54.26 dB | -65.75 dBc | | met (0.26 dB of margin) |
+| corner | SNDR, worst of 4 | seeds 1 / 2 / 3 / 4 | mean | THD, worst of 4 | limit | |
+|---|---|---|---|---|---|---|
+| tt | 59.87 dB | 60.27 / 60.56 / 60.19 / 59.87 dB | 60.22 dB | -71.70 dBc | SNDR >= 54 dB, THD <= -56 dBc | met |
+| ss_cold | 60.82 dB | 61.61 / 61.97 / 61.15 / 60.82 dB | 61.39 dB | -72.88 dBc | | met |
+| ff_hot | 58.24 dB | 59.12 / 59.19 / 58.83 / 58.24 dB | 58.85 dB | -70.23 dBc | | met (4.24 dB of margin) |
 
-The stretch row (60 dB) is not met at any corner; the architecture's budget already placed thermal noise near
-57 dB at 398 K. The noise in the model is an estimate from .noise at fixed switch states (ngspice has no periodic
-noise analysis) plus kT/C of each sampling event: OTA1's noise is one charge a sample, its AZ and P2 spectra
-weighted by the autozero's double sampling (273 / 271 / 317 aC at tt / ss_cold / ff_hot), and it dominates the
-in-band noise. See `doc/spectrum_4g.png` (tt). The CI run's figures are in section 13.
-
-**Four noise seeds (R23).** The same bench on the same tree with four records, seeds 1-4 (runs of 2026-12-23,
-design notes, real-number model, item 9): 55.56 / 55.44 / 55.25 / 54.83 dB at tt, 55.68 / 55.52 / 55.36 / 54.95 dB at
-ss_cold, 54.26 / 54.13 / 53.90 / 53.56 dB at ff_hot. The worst record misses 54 dB at ff_hot: the row's 0.26 dB is a
-favourable draw, not a margin. A redesign of OTA1 for noise reached 59.78 / 60.98 / 58.40 dB on the worst of four
-(q_int1 144 / 124 / 172 aC) but moved the static mean at tt, and is reverted until mended (signoff/pending
-`noise_q_int1`, `sndr_seeds`).
+The architecture's aim of 57 dB on the worst of four seeds is met at every corner; the stretch row (60 dB) only at
+ss_cold. The noise in the model is an estimate from .noise at fixed switch states (ngspice has no periodic noise
+analysis) plus kT/C of each sampling event: OTA1's noise is one charge a sample, its AZ and P2 spectra weighted by
+the autozero's double sampling, q_int1 = 143.2 / 124.2 / 171.0 aC at tt / ss_cold / ff_hot (the architecture's
+budget is 200 aC). It comes from the redesign of OTA1 for noise (its noise factor 2.9 to 1.8, a 1.25 pF MIM load on
+each output, the autozero switches four times wider and opened in two steps; design notes, OTA1's noise and the
+third attempt at the mend). With the first build's OTA1 the same bench read 273 / 271 / 317 aC and 54.83 / 54.95 /
+53.56 dB on the worst of four. The noise decks see the AZ state with both autozero switches closed: the small
+switch's own 4kT/R in the last 6-11 ns of AZ, when it alone is closed, is not in q_int1. See `doc/spectrum_4g.png`
+(tt; drawn from an earlier design's parameters, not regenerated). The CI run's figures are in section 13.
 
 **Transient check of the noise estimate (R21).** Bench `noise_check` (`make noise-check`): int1 extracted with the
 static deck's real phase sequence and zero input, OTA1's input-referred density and the autozero and Cf1 switches'
@@ -338,6 +337,9 @@ static deck's real phase sequence and zero input, OTA1's input-referred density 
 and 242.6 aC for the two seeds, 3.1 % standard error), q_formula_ac 228.0 aC (int1_noise_charge fed the same
 densities through the fixed-state transfer functions), ratio 1.125 (1.076 against the formula on a finer grid).
 The transient and the estimate agree within 13 %, inside the 25 % asked; the estimate reads low by that much.
+That run was made on the first build's OTA1 and int1. On the redesign with the two-step autozero the same
+bench (int1 extracted, 2026-12-23) ran its .noise part and stopped at its 90-minute limit in the transients,
+beside the CI run: no transient figure of this design yet (signoff/pending `noise_check`).
 
 **Tone at -2 dBFS of the loop's range (overload margin).** `make tone-2dbfs` (nyameas/sweep_model.py): the peak
 acceleration that puts G x/d0 at -2 dBFS with the corner's own G (its gain-array unit from the block decks), the
@@ -345,7 +347,9 @@ same tone and window. A noise-off record of a 1-bit loop is deterministic and it
 integrators start, so each corner runs from seven fixed start states, with the corner's parameters and with every
 circuit non-ideality off (the ideal loop, the same sensor and G). The budget (architecture section 6): the model's
 median SQNR no lower than the ideal loop's less 1 dB, THD <= -66 dBc. Run 2026-12-23 on the model bench's
-parameters of this tree (design notes, real-number model, item 10):
+parameters of the first build's OTA1 (design notes, real-number model, item 10); not rerun on the redesign
+with the two-step autozero (the redesign before its mend read medians ideal / model 75.83 / 76.12, 76.00 / 76.48,
+75.93 / 76.14 dB, review row R22):
 
 | corner | G | peak | SQNR ideal, median | SQNR model, median | model - ideal | THD noise off, worst | SNDR noise on, worst of 4 seeds | budget |
 |---|---|---|---|---|---|---|---|---|
@@ -361,26 +365,27 @@ The model's single noise-off records spread 75.3-77.4 dB (tt), 74.7-76.6 (ss_col
 The whole circuit at tt (1.8 V, 27 C), 0 g, 50 us from reset, each average over 5-50 us (the power bench's run),
 with ngspice's `.probe` current on each block's VDD pin (`make power-blocks`: benches/sweep_power_blocks.py writes
 the deck from spice/nyacap.sp, flattened one level, since `.probe` reaches only the deck's top level). Transistors,
-int1 extracted, the rest schematic; run 2026-12-22, 51 s of one core:
+int1 extracted, the rest schematic; run 2026-12-23 on the tree of the CI run of section 13, about 4 min of one core:
 
 | block | supply current | power |
 |---|---|---|
-| first integrator int1 (OTA1, its CMFB, Cf1 and switches) | 98.4 uA | 177.1 uW |
-| second integrator int2 (OTA2, its CMFB) | 98.3 uA | 177.0 uW |
+| first integrator int1 (OTA1, its CMFB, Cf1, switches and the AZAL chain) | 145.9 uA | 262.7 uW |
+| second integrator int2 (OTA2, its CMFB; the same ota_fc as OTA1) | 145.6 uA | 262.0 uW |
 | IBIAS (10 uA from the supply into the pin) | 10.0 uA | 18.0 uW |
-| clock generator | 0.98 uA | 1.76 uW |
+| clock generator | 1.13 uA | 2.04 uW |
 | sequencer (kit-cell boundary buffers; its event-driven core draws nothing in this run) | 0.14 uA | 0.26 uW |
-| quantizer (StrongARM, latch) | 0.12 uA | 0.21 uW |
+| quantizer (StrongARM, latch) | 0.06 uA | 0.11 uW |
 | bias block (its VDD pin; the 10 uA enters through IBIAS) | 0 | 0 |
-| front end (gain-code inverters, static) | < 0.001 uA | 0.001 uW |
-| VRP (2.30 uA delivered) | | 3.68 uW |
+| front end (gain-code inverters, static) | < 0.001 uA | < 0.001 uW |
+| VRP (2.31 uA delivered) | | 3.69 uW |
 | VRN (2.30 uA sunk) | | 0.46 uW |
-| VFP, VFN, VCM | 41 nA, 38 nA, 2 nA | 0.07 uW |
-| **total** | 208 uA from VDD | **378 uW** |
+| VFP, VFN, VCM | 43 nA, 39 nA, - | 0.09 uW |
+| **total** | 303 uA from VDD | **549 uW** |
 
-The blocks' sum, 198 uA, and IBIAS's 10 uA make the supply pin's 208 uA. The total agrees with the power row of
-the CI run of section 13 (0.378 mW). Not in this figure: the sequencer's logic core (event-driven in
-every whole-circuit run; on kit cells it adds its switching power), and the decimation filter (not part of the IP).
+The blocks' sum, 293 uA, and IBIAS's 10 uA make the supply pin's 303 uA. The two integrators share one OTA design
+(ota_fc), so the redesign for noise, which doubled OTA1's currents (section 10), doubled OTA2's too: 378 uW before
+it. Not in this figure: the sequencer's logic core (event-driven in every whole-circuit run; on kit cells it adds
+its switching power), and the decimation filter (not part of the IP).
 
 ## 12. Plots
 
@@ -409,34 +414,34 @@ the model's block decks (9.9904 fF), so it reads -0.30 / -0.49 %FS where the row
 
 Every row of the specification (the locked limits of both configurations) at every corner, from the clean-clone
 run of `.ci/run` (`make test`: `signoff run` on signoff/int1.toml and on signoff/nyacap.toml) on 2026-12-23,
-commit 0b084dd: **SIGNOFF PASS** for both, 37 min 24 s on 8 cores. Made by `python3 doc/rows_table.py --run
+commit cf3dda7: **SIGNOFF PASS** for both, 77 min 43 s on 8 cores (a 2-core noise_check ran beside it). Made by `python3 doc/rows_table.py --run
 LABEL --values .../nyacap/spec/values.csv --limits signoff/nyacap.limits.toml --config signoff/nyacap.toml
 --values .../int1/spec/values.csv --limits signoff/int1.limits.toml --config signoff/int1.toml` on that run's
 figures; the table between the markers is its output, unedited.
 
 <!-- rows table: generated by doc/rows_table.py on the CI run named in its first line -->
-Rows at every corner, from clean-clone CI run of 2026-12-23 (.ci/run on commit 0b084dd, SIGNOFF PASS, 37 min 24 s).
+Rows at every corner, from clean-clone CI run of 2026-12-23 (.ci/run on commit cf3dda7, SIGNOFF PASS, 77 min 43 s).
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| nyacap:function_tt | <= 3 %FS | 0.4273 (meets, worst of 2) | - | - | schematic |
-| nyacap:function_corners | <= 3 %FS | 0.4273 (meets, worst of 2) | 0.987 (meets, worst of 2) | 0.9769 (meets, worst of 2) | schematic |
-| nyacap:static_mismatch | <= 3 %FS | 1.11 (meets, worst of 8) | 1.548 (meets, worst of 8) | 1.538 (meets, worst of 8) | schematic |
-| nyacap:power_tt | <= 1.3 mW | 0.3785 (meets) | - | - | schematic |
-| nyacap:int1_pm | >= 60 deg | 76.27 (meets, worst of 3) | 67.23 (meets, worst of 3) | 77.5 (meets, worst of 3) | schematic |
-| nyacap:int1_settle | <= 400 ns | 55.5 (meets, worst of 3) | 50.36 (meets, worst of 3) | 64.25 (meets, worst of 3) | schematic |
-| nyacap:int2_pm | >= 45 deg | 70.9 (meets, worst of 2) | 69.03 (meets, worst of 2) | 69.96 (meets, worst of 2) | schematic |
-| nyacap:cm_pm | >= 45 deg | 69.48 (meets, worst of 4) | 73.58 (meets, worst of 4) | 71.08 (meets, worst of 4) | schematic |
-| nyacap:sndr | >= 54 dB | 55.56 (meets) | 55.68 (meets) | 54.26 (meets) | model |
-| nyacap:thd | <= -56 dBc | -67 (meets) | -67.13 (meets) | -65.75 (meets) | model |
-| nyacap:sndr_stretch | >= 60 dB (stretch) | 55.56 (MISSES) | 55.68 (MISSES) | 54.26 (MISSES) | model |
-| nyacap:model_agreement | <= 2 %FS | 0.5095 (meets) | 0.3745 (meets) | 0.1719 (meets) | model + transistors (schematic) |
+| nyacap:function_tt | <= 3 %FS | 0.1858 (meets, worst of 2) | - | - | schematic |
+| nyacap:function_corners | <= 3 %FS | 0.1858 (meets, worst of 2) | 1.029 (meets, worst of 2) | 1.319 (meets, worst of 2) | schematic |
+| nyacap:static_mismatch | <= 3 %FS | 1.015 (meets, worst of 8) | 1.363 (meets, worst of 8) | 1.826 (meets, worst of 8) | schematic |
+| nyacap:power_tt | <= 1.3 mW | 0.5495 (meets) | - | - | schematic |
+| nyacap:int1_pm | >= 60 deg | 77.05 (meets, worst of 3) | 70.18 (meets, worst of 3) | 77.63 (meets, worst of 3) | schematic |
+| nyacap:int1_settle | <= 400 ns | 99.41 (meets, worst of 3) | 73.04 (meets, worst of 3) | 116.5 (meets, worst of 3) | schematic |
+| nyacap:int2_pm | >= 45 deg | 68.86 (meets, worst of 2) | 62.07 (meets, worst of 2) | 67.93 (meets, worst of 2) | schematic |
+| nyacap:cm_pm | >= 45 deg | 77.61 (meets, worst of 4) | 78.39 (meets, worst of 4) | 78.95 (meets, worst of 4) | schematic |
+| nyacap:sndr | >= 54 dB | 59.87 (meets) | 60.82 (meets) | 58.24 (meets) | model |
+| nyacap:thd | <= -56 dBc | -71.7 (meets) | -72.88 (meets) | -70.23 (meets) | model |
+| nyacap:sndr_stretch | >= 60 dB (stretch) | 59.87 (MISSES) | 60.82 (meets) | 58.24 (MISSES) | model |
+| nyacap:model_agreement | <= 2 %FS | 0.442 (meets) | 1.228 (meets) | 0.7244 (meets) | model + transistors (schematic) |
 | nyacap:logic_bench | <= 0 count | 0 (meets) | - | - | configured |
 | nyacap:logic_reset | <= 0 count | 0 (meets) | - | - | configured |
 | nyacap:logic_routed | <= 0 count | 0 (meets) | - | - | configured |
 | nyacap:logic_setup | >= 0 ns | 9.168 (meets) | - | - | configured |
 | nyacap:logic_hold | >= 0 ns | 0.2072 (meets) | - | - | configured |
-| int1:int1_pm | >= 60 deg | 75.86 (meets, worst of 3) | 66.27 (meets, worst of 3) | 77.23 (meets, worst of 3) | layout |
+| int1:int1_pm | >= 60 deg | 76.95 (meets, worst of 3) | 70.03 (meets, worst of 3) | 77.55 (meets, worst of 3) | layout |
 
 Source: signoff's netlist column. Simulated from the extracted layout in every bench that instantiates them: int1 (signoff/nyacap.toml), int1 (signoff/int1.toml); every other cell from its schematic.
 <!-- end of rows table -->
@@ -447,17 +452,20 @@ configuration), transistors with int1 extracted (capacitance only) in every benc
 rest from the schematics: static, power, int1_pm, int1_settle and cm_pm (OTA1's loop) hold the extracted int1,
 int2_pm the schematic int2; *layout*, int1 alone, extracted; *configured*, the sequencer's RTL and gate netlist
 (seq) and its routed layout timed at the slow and fast corners (flow). Per point in that run: static error at
--2 / +2 g tt 0.30 / 0.48, ss_cold 0.90 / 0.92, ff_hot 0.51 / 0.80 %FS; model agreement at -2 / +2 g
-tt 0.56 / 0.34, ss_cold 0.29 / 0.28, ff_hot 0.10 / 0.01 %FS; flow setup / hold slack 9.50 / 0.69 ns slow,
-9.17 / 0.21 ns fast, no router violation. The planted faults of that run were caught: cmfb2_on_vbn by cm_pm
-(-109 deg at ss_cold), cd2_uncrossed_model by sndr (39.03-39.45 dB), seq_p2_in_decision by logic_bench (1608
-failures); cf1_bridge_missing (int1) by LVS.
+-2 / +2 g tt 0.17 / 0.19, ss_cold 1.03 / 0.01, ff_hot 1.32 / 1.27 %FS; model agreement at -2 / +2 g tt 0.44 /
+0.32, ss_cold 0.14 / 1.23, ff_hot 0.72 / 0.42 %FS; flow setup / hold slack 9.17 / 0.21 ns, the worse of its slow and fast corners, no
+router violation. The planted faults of that run were caught (signoff's faults check: 3 of 3, and int1's
+cf1_bridge_missing by LVS).
 
 ## 14. Open items that a user should know
 
-- The model's SNDR at 4 g meets 54 dB at every corner on the bench's record (seed 1), by 0.26 dB at ff_hot; the
-  worst of four seeds misses it there (53.56 dB), and OTA1's noise (q_int1 273-317 aC) is over the
-  architecture's 200 aC budget (section 10; signoff/pending). The 60 dB stretch is not met.
+- The model's SNDR at 4 g meets 54 dB at every corner on the worst of four noise seeds, by 4.24 dB at ff_hot, and
+  OTA1's noise (q_int1 124-171 aC) is within the architecture's 200 aC budget (section 10). The 60 dB stretch is met
+  at ss_cold only (59.87 / 58.24 dB at tt / ff_hot; signoff/pending `sndr_stretch`).
+- The autozero opens in two steps; in the last 6-11 ns of AZ the small switch alone closes OTA1's loop, with 47.6 deg
+  of margin at ss_cold (schematic, hand run; 70.0 deg with both switches, the int1_pm row). The step it takes back
+  settles before AZD at every corner (design notes, third attempt at the mend).
+- Only int1 is drawn; every other cell is simulated from its schematic (signoff/pending `leaf_layouts`).
 - The solver's part of a static figure: the static run at tt, -2 g read err_fs_pct 0.304 %FS at the sign-off's
   reltol 1e-3 and 0.367 %FS at reltol 1e-4 (the same circuit, two runs side by side on the tree of the CI run of
   2026-12-23; mean_y -0.36188 against -0.36262, the sensor's ratio equal within 4e-6). A static figure carries

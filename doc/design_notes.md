@@ -1376,3 +1376,11 @@ goes back through the small switch.
    thd worst of four -71.70 / -72.88 / -70.23 dBc. agree (int1 extracted): 0.44 %FS at tt (0.44 / 0.32 at -2 / +2
    g), 0.72 at ff_hot (0.72 / 0.42). The third attempt is adopted; the clean-clone CI run named in the README is
    its sign-off.
+9. The clean-clone CI run on cf3dda7 (2026-12-23; README): SIGNOFF PASS for int1 and nyacap, every row met, the
+   figures of items 6-8 repeated; static_mismatch worst 1.02 / 1.36 / 1.83 %FS at tt / ss_cold / ff_hot,
+   model_agreement 0.44 / 1.23 / 0.72 %FS, power_tt 0.550 mW (OTA2 shares ota_fc, so its currents doubled too),
+   int1_settle up to 117 ns (ff_hot, P1), int2_pm 62.1 deg at ss_cold. It took 77 min 43 s, with a 2-core
+   noise_check beside it, over the 60 minutes asked (pending run_time). That noise_check (tt, int1 extracted)
+   stopped at its 90-minute limit in the transients: no transient figure yet for this design (pending
+   noise_check). Before it could run, its fixture had to follow the front end's VCM and RSB ports, added with
+   the start from VCM: ngspice had refused the deck since that merge.
