@@ -1366,7 +1366,7 @@ goes back through the small switch.
    devices and 22 ports match, fault caught); int1_pm extracted AZ / P1 / P2 76.95 / 84.87 / 84.67 deg at tt,
    70.03 / 78.38 / 77.91 at ss_cold, 77.55 / 85.74 / 85.58 at ff_hot. Extraction: 179 devices (171 before),
    O1N-XP and O1P-XN coupling 7.90 fF each (6.81 before; matched within 0.005 fF), none from an output to the
-   other half's summing node; 16,465 um2 (16,335 before: two more tracks).
+   other half's summing node; 16,465 um2 (16,335 for the redesign's drawing before it: two more tracks).
 7. Static bench with int1 extracted (one run each, no mismatch, /work/runs/m3/x_*), signed error at -2 / +2 g:
    tt -0.17 / +0.19, ss_cold +1.03 / +0.01, ff_hot -1.32 / +1.27 %FS (the last CI run of the landed design:
    0.26 / 0.43, 0.99 / 0.84, 0.40 / 0.98 unsigned). ff_hot carries a gain term of +1.3 %FS and no offset.
