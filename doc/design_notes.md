@@ -1366,7 +1366,7 @@ goes back through the small switch.
    devices and 22 ports match, fault caught); int1_pm extracted AZ / P1 / P2 76.95 / 84.87 / 84.67 deg at tt,
    70.03 / 78.38 / 77.91 at ss_cold, 77.55 / 85.74 / 85.58 at ff_hot. Extraction: 179 devices (171 before),
    O1N-XP and O1P-XN coupling 7.90 fF each (6.81 before; matched within 0.005 fF), none from an output to the
-   other half's summing node; 16,465 um2 (16,335 before: two more tracks).
+   other half's summing node; 16,465 um2 (16,335 for the redesign's drawing before it: two more tracks).
 7. Static bench with int1 extracted (one run each, no mismatch, /work/runs/m3/x_*), signed error at -2 / +2 g:
    tt -0.17 / +0.19, ss_cold +1.03 / +0.01, ff_hot -1.32 / +1.27 %FS (the last CI run of the landed design:
    0.26 / 0.43, 0.99 / 0.84, 0.40 / 0.98 unsigned). ff_hot carries a gain term of +1.3 %FS and no offset.
@@ -1376,3 +1376,11 @@ goes back through the small switch.
    thd worst of four -71.70 / -72.88 / -70.23 dBc. agree (int1 extracted): 0.44 %FS at tt (0.44 / 0.32 at -2 / +2
    g), 0.72 at ff_hot (0.72 / 0.42). The third attempt is adopted; the clean-clone CI run named in the README is
    its sign-off.
+9. The clean-clone CI run on cf3dda7 (2026-12-23; README): SIGNOFF PASS for int1 and nyacap, every row met, the
+   figures of items 6-8 repeated; static_mismatch worst 1.02 / 1.36 / 1.83 %FS at tt / ss_cold / ff_hot,
+   model_agreement 0.44 / 1.23 / 0.72 %FS, power_tt 0.550 mW (OTA2 shares ota_fc, so its currents doubled too),
+   int1_settle up to 117 ns (ff_hot, P1), int2_pm 62.1 deg at ss_cold. It took 77 min 43 s, with a 2-core
+   noise_check beside it, over the 60 minutes asked (pending run_time). That noise_check (tt, int1 extracted)
+   stopped at its 90-minute limit in the transients: no transient figure yet for this design (pending
+   noise_check). Before it could run, its fixture had to follow the front end's VCM and RSB ports, added with
+   the start from VCM: ngspice had refused the deck since that merge.
