@@ -18,8 +18,8 @@ extracted, SIGNOFF_TEMP, SIGNOFF_VDD), in SIGNOFF_DIR:
        OTA1     the input-referred density of OTA1's own devices (int1's transistors whose gate is not a phase
                 line), AZ state, at its least value within the band where |H| is within 3 dB of its largest
                 (the thermal floor: the 1/f part, which the autozero removes, is not injected);
-       switches the channel noise of each autozero and Cf1 transmission gate (its two transistors, found in int1's
-                netlist by gate and channel nets), referred to a current across it: 4kT/R, flat.
+       switches the channel noise of each autozero and Cf1 transmission gate (its NMOS and PMOS, found in int1's
+                netlist by their channel's nets), referred to a current across it: 4kT/R, flat.
      The devices are found in int1's netlist (extracted or schematic, flattened), so the densities follow the netlist.
      The autozero opens in two steps (the wide switch on AZA, then the small one on AZAL, 6-11 ns later): its
      source is the two in parallel, as in the AZ state of the .noise run, on AZA's on-ness; the few ns in which
@@ -159,8 +159,8 @@ def device_groups(mosfets):
     NMOS and PMOS, with at least one of each. Nothing of OTA1 touches XP, XN, FP or FN (its gates
     are the ports GP, GN). OTA1: every other transistor whose gate is not a phase line or int1's own delayed
     autozero line (AZAL, AZALB and the chain's AZL1, AZL2; where the extraction leaves those unnamed, the chain's
-    devices fall in this group, and their noise, which reaches the summing nodes only through the switches'
-    gates, adds nothing that .noise can see). Raises NoiseCheckError if a group is empty or lacks its NMOS or its PMOS."""
+    devices fall in this group; their noise reaches the summing nodes only through the switches' gates, a
+    negligible share: noise_contrib's azchain group reads below 1e-12 aC at tt on the schematic). Raises NoiseCheckError if a group is empty or lacks its NMOS or its PMOS."""
     groups = {"ota": [], "azp": [], "azn": [], "cfp": [], "cfn": []}
     channels = {"azp": {"o1n", "xp"}, "azn": {"o1p", "xn"}, "cfp": {"fp", "o1n"}, "cfn": {"fn", "o1p"}}
     for name, _model, d, g, s in mosfets:
