@@ -81,7 +81,7 @@ Four times the first size: with the load capacitors CLP/CLN the switch's pole (R
 must stay well above the AZ crossover (35 MHz at ss_cold); AZ margin at ss_cold 65.8 deg at 3x, 69.3 deg at 4x.
 Opening alone into the loads it left a -0.79 mV step between XP and XN (~1 fC a sample, -3.9 %FS of static
 offset at tt extracted); the small switch below stays closed after it and lets OTA1 take that step back.
-No dummies on the wide switch: its charge is taken back through the small switch.}} -880 -640 0 0 0.15 0.15 {}
+No dummies on the wide switch: its charge is taken back through the small switch.} -880 -640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -440 0 0 {name=MAZP W=16 L=0.15 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -660 -440 2 0 {name=MAPP W=24 L=0.35 nf=2 mult=1 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -780 -470 -780 -500 {lab=O1N}
@@ -116,9 +116,9 @@ T {Second autozero step (small switch, gate AZAL): the first build's switch, LVT
 (~4 kohm at ss_cold), in parallel with the wide one. AZAL is AZA delayed inside int1 (chain below): 7.6 ns at tt,
 5.8 ns at ff_hot, 11.2 ns at ss_cold, always before AZD (11.2 / 8.6 / 16.0 ns after AZA), so the summing nodes
 float before the front end's and the CMFB's switches move. By AZAL the wide switch's step between XP and XN
-has settled to -0.07 mV at tt (as with the first build's single switch). No dummies: with them (half size)
+has settled to -0.05 mV at tt (the first build's single switch: -0.06 mV). No dummies: with them (half size)
 the static offset read +0.5 to +1.6 %FS over the corners on the schematic, without them 0.0 to +0.9 %FS,
-as the first build's design.}} -880 -310 0 0 0.15 0.15 {}
+as the first build's design.} -880 -310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -180 0 0 {name=MSZP W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -780 -210 0 1 {name=l101 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} -820 -180 0 0 {name=l102 sig_type=std_logic lab=AZAL}
@@ -144,7 +144,7 @@ T {small switch, N side: O1P -> XN} -800 50 0 0 0.15 0.15 {}
 T {AZAL chain: AZA -> two long-channel inverters (W=0.42 L=3, each loading the next; clkgen's D1 is the same pair
 at L=4, so the chain tracks D1 over the corners and ends 2.8 ns before AZD at ff_hot, where D1 is shortest) -> two
 restoring inverters (NMOS 0.65 / PMOS 1.3 at L=0.15) giving AZALB and AZAL. At L=2 the lag was 3.6 ns at tt
-and the wide switch's step was not yet taken back (static offset +0.9 %FS at tt with dummies).}} -880 120 0 0 0.15 0.15 {}
+and the wide switch's step was not yet taken back (static offset +0.9 %FS at tt with dummies).} -880 120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -800 220 0 0 {name=MLP1 W=0.42 L=3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 190 0 1 {name=l133 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -820 220 0 0 {name=l134 sig_type=std_logic lab=AZA}
