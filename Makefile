@@ -170,7 +170,7 @@ fault-check: all
 # outside signoff/, so CI does not run them. Slow and cold at 1.62 V is the locked ss_cold.
 # Three ngspice runs at a time. The table of every printed figure: $(BUILD)/crossings.table.txt.
 CROSS_CORNERS := ff_hot_lv,ss_cold_clow,ff_hot_chigh
-CROSS_BENCHES := int1_ac int1_step int2_ac cm_ac sign_check digital_check frontend_check
+CROSS_BENCHES := int1_ac int1_step int2_ac cm_ac startup sign_check digital_check frontend_check
 crossings: all
 	@mkdir -p $(BUILD)
 	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) -j 3 --out $(BUILD)/crossings \

@@ -11,7 +11,9 @@ Sized for OTA1's noise (architecture section 6): sources and sinks at low gm/Id 
 n_f = 1 + gm_src/gm_pair + gm_sink/gm_pair is ~1.8 (2.9 before); OTA1's load capacitors are in int1.
 Each current ratio that sets the output common mode is made of identical units (same W, L, nf) and mult: the kit's models take
 their bin and Vth shift from an instance's total W, so a ratio made with nf was 2-5 % off at the corners (common mode +45 mV).
-Long L on the current sources: the gain target (>= 66 dB at 125 C) sets them.} -700 -760 0 0 0.3 0.3 {}
+Long L on the current sources: the gain target (>= 66 dB at 125 C) sets them.
+Start-up: every bias node follows from VBN in one direction, VBN -> VCP -> VCN -> VBP -> VBC, with no loop among them,
+so the bias has one operating point, the biased one, and needs no start-up circuit (bench startup: from 0 V).} -700 -760 0 0 0.3 0.3 {}
 C {iopin.sym} -700 -420 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -700 -380 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -700 -340 0 0 {name=p3 lab=INP}
@@ -116,7 +118,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 -30 0 1 {name=M11 W=4 L=2 nf=1 mult=2 ad=1.16
 N 580 0 580 30 {lab=VSS}
 C {lab_pin.sym} 620 -30 0 1 {name=l30 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 580 -30 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {Bias: branches of 10 (VBP), 5 (VCP), 5 (VCN) and 10 uA (VBC) from VBN.} 1000 -560 0 0 0.2 0.2 {}
+T {Bias: branches of 10 (VBP), 5 (VCP), 5 (VCN, from VCP) and 10 uA (VBC) from VBN.} 1000 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -360 0 0 {name=M13 W=8 L=2 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1020 -420 1020 -390 {lab=VDD}
 C {lab_pin.sym} 1020 -330 0 1 {name=l48 sig_type=std_logic lab=VBX}
@@ -153,14 +155,17 @@ C {lab_pin.sym} 1230 -30 0 0 {name=l38 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1270 -30 0 1 {name=l39 sig_type=std_logic lab=VSS}
 T {M14: 5 uA from VBN into
 the PMOS cascode-bias diode} 1210 80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -360 0 0 {name=M16 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -360 0 0 {name=M16 W=0.42 L=1.3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1520 -420 1520 -390 {lab=VDD}
 N 1520 -330 1520 -90 {lab=VCN}
-C {lab_pin.sym} 1480 -360 0 0 {name=l40 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1480 -360 0 0 {name=l40 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1520 -360 0 1 {name=l41 sig_type=std_logic lab=VDD}
-T {M16: 5 uA (half of M13; VCN is no
-ratio that matters) into the NMOS
-cascode-bias diode} 1460 -510 0 0 0.15 0.15 {}
+T {M16: a copy of M15 on VCP into the NMOS
+cascode-bias diode: 5 uA at tt, ~3 uA at ss_cold
+(VCP at its floor, M16 in triode; VCN is no ratio
+that matters: 1.09-1.14 V). Gate on VCP, not VBP:
+VCN then waits on nothing but VBN, so the VBP
+loop (M21's gate) has no zero-current state} 1460 -510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -30 0 0 {name=M17 W=0.42 L=3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1520 -90 1520 -60 {lab=VCN}
 N 1480 -30 1460 -30 {lab=VCN}

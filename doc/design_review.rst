@@ -287,3 +287,10 @@ names its run: "CI run" is the clean-clone run of
      - kept as a later mode (architecture section 10): IBIAS gated by PD at the host, the IP opens its diode
      - none yet: the mode belongs to later work
      - open (a later mode, not built)
+   * - P1
+     - ota_fc's bias loop had a zero-current state
+     - 100 ns ramp: 0.005-0.54 of the operating current
+     - high
+     - M16 gated from VCP: no bias loop left
+     - row ``startup``, fault ``ota_bias_loop``
+     - covered: 1.00 at every corner, int1 extracted (hand runs)

@@ -488,7 +488,8 @@ proc act::ota {y} {
     # ---- Row O1: PMOS cascodes M6/M7 at the axis, each as two halves of 2 fingers (finger W 7.5,
     # L 1) in the order M6 M7 | M7 M6: common centroid on the axis. Outside them the VBP mirror units
     # (W 8 L 2 nf 2, as M4/M5's units) M13 (reference, drain VBX) and M18 (VBC branch) at equal distance
-    # from the axis; M13's cascode M20 (finger W 7.5, as M6/M7) and M16 beyond M13, M15 beyond M18.
+    # from the axis; M13's cascode M20 (finger W 7.5, as M6/M7) and M16 beyond M13, M15 beyond M18:
+    # M16 is M15's copy on VCP and its mirror image about the axis.
     set cC2 [chan $y {VCP VBP VDD}]
     set yO1 [expr {[last $cC2] - 5.4}]
     set cD [chan [expr {$yO1 - 5.2}] {O1N O1P FA FB VDD VBP VCN VBX}]
@@ -504,7 +505,7 @@ proc act::ota {y} {
     # name W L nf x gate {stripe nets}: VBP|VBC and VCN|VCP share a height (left half | right half)
     foreach {i w l nf x g nets} {
         M13 4   2   2 -12.0 VBP {VDD VBX VDD}   M18 4 2 2 12.0 VBP {VDD VBP VDD}
-        M20 7.5 1   2 -17.4 VCP {VBX VBP VBX}   M16 4 2 1 -21.7 VBP {VDD VCN}
+        M20 7.5 1   2 -17.4 VCP {VBX VBP VBX}   M16 0.42 1.3 1 -21.7 VCP {VDD VCN}
         M15 0.42 1.3 1 17.0 VCP {VDD VCN}
     } {
         dev X$i pfet_01v8 $w $l $nf t $x $yO1

@@ -41,7 +41,7 @@ capacitance on the second summing node.
 | VRP, VRN | reference in | 1.6 V, 0.2 V | A = VRP - VRN = 1.4 V; source impedance <= 50 ohm with >= 1 nF decoupling (section 9); VRP <= VDD |
 | VFP, VFN | reference in | 1.508 V, 0.292 V | d = VRP - VFP = VFN - VRN = 92 mV; same impedance as above |
 | VCM | reference in | 0.9 V | common mode of both integrators and of the summing nodes; <= 50 ohm, decoupled |
-| IBIAS | current in | 10 uA into the pin | sunk by a diode-connected NMOS to VSS (pin ~ one Vgs above VSS); no self-biased block, so no start-up circuit |
+| IBIAS | current in | 10 uA into the pin | sunk by a diode-connected NMOS to VSS (pin ~ one Vgs above VSS). Every bias node of both OTAs follows from it with no loop (VBN -> VCP -> VCN -> VBP -> VBC, cells/ota_fc.sch), so the bias has no zero-current state and no start-up circuit; start-up from 0 V is shown in section 3 |
 | CLK | digital in | 0 / VDD, 8 MHz | 8 slots of 125 ns make one 1 MHz sample |
 | RST_N | digital in | 0 / VDD, active low | asserted asynchronously, released on a CLK edge; both integrators held reset, SM (XP), XN and OTA1's outputs held at VCM (within 18 mV at every corner and mismatch sample run: bench reset_check, 2026-12-23), BS = 0 while low |
 | GAIN[2:0] | digital in, static | 0 / VDD | gain code (section 5); set before RST_N rises |
@@ -56,6 +56,7 @@ capacitance on the second summing node.
 | CLK | 8 MHz, 0 / VDD | sample rate 1 MHz, band 6 kHz (OSR 83) |
 | references VRP, VRN, VFP, VFN, VCM | values of section 2, <= 50 ohm each, decoupled with >= 1 nF | the benches use 50 ohm and 1 nF; section 9 gives the bound |
 | IBIAS | 10 uA | |
+| power-on ramp | supply, VCM and IBIAS from 0 V together | start-up shown for ramps of 100 ns and of 1 ms (bench startup, every node from 0 V, the bias cell and both integrators, int1 extracted): 100 us after either ramp the supply current is 1.00 of the operating point's at tt, ss_cold and ff_hot (hand runs of `signoff sim`, 2026-12-24; 0.996 or more at the crossing corners, schematic). Other ramp times were not run; the bias has no loop, so it has no second operating point to stop in |
 | sensor | C0 = 320 to 375 fF per side at rest, 4.5 fF/g differential, pads up to 0.7 pF on SM, SP, SN | the replica on the second summing node is sized for C0 = 320 fF and 0.5 pF pads; section 6 gives the range swept |
 
 ## 4. Reference levels and switch types (what the 0.9 V common mode sets)
@@ -463,8 +464,10 @@ cf1_bridge_missing by LVS).
   OTA1's noise (q_int1 124-171 aC) is within the architecture's 200 aC budget (section 10). The 60 dB stretch is met
   at ss_cold only (59.87 / 58.24 dB at tt / ff_hot; signoff/pending `sndr_stretch`).
 - The autozero opens in two steps; in the last 6-11 ns of AZ the small switch alone closes OTA1's loop, with 47.6 deg
-  of margin at ss_cold (schematic, hand run; 70.0 deg with both switches, the int1_pm row). The step it takes back
-  settles before AZD at every corner (design notes, third attempt at the mend).
+  of margin at ss_cold (schematic, hand run), under the 60 deg of int1_pm. The row's text names every switch state
+  of the autozero, but its benches (int1_ac, int1_alone_ac) measure the autozero with both switches closed only,
+  so its printed figure (70.0 deg at ss_cold) does not cover this state (signoff/pending `int1_pm_small_switch`).
+  The step it takes back settles before AZD at every corner (design notes, third attempt at the mend).
 - Only int1 is drawn; every other cell is simulated from its schematic (signoff/pending `leaf_layouts`).
 - The solver's part of a static figure: the static run at tt, -2 g read err_fs_pct 0.304 %FS at the sign-off's
   reltol 1e-3 and 0.367 %FS at reltol 1e-4 (the same circuit, two runs side by side on the tree of the CI run of

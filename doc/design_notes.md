@@ -1384,3 +1384,48 @@ goes back through the small switch.
    stopped at its 90-minute limit in the transients: no transient figure yet for this design (pending
    noise_check). Before it could run, its fixture had to follow the front end's VCM and RSB ports, added with
    the start from VCM: ngspice had refused the deck since that merge.
+
+## Start-up from power-on: ota_fc's bias loop (cells/ota_fc.sch, bench startup; 2026-12-24, run folders /work/runs/s20)
+
+1. The OTAs did not start after power-up. Bench startup (benches/startup.sp: the bias cell and both integrators as
+   the top level connects them, every node from 0 V with `uic`, supply, VCM and IBIAS ramped together in 100 ns and
+   in 1 ms, phase lines at their reset levels; the supply current 100 us after each ramp over the operating
+   point's), int1 extracted: current_ratio 0.005 / 0.059 / 0.536 at tt / ss_cold / ff_hot (the 1 ms ramp: 0.065 /
+   0.062 / 1.00; ff_hot starts on junction leakage within the slow ramp, not within 100 us of the fast one); on the
+   schematic 0.051 at tt (i_op 301 uA, 15 uA after the 100 ns ramp). Every bench before it started from the DC
+   operating point, which finds the biased solution, and the plan had said the IP had no self-biased block.
+   Cause: VBP, the gate of the PMOS sources, of M13, M16 and M18, is pulled down only through the cascode M21, whose
+   gate VCN came from M16 (gate VBP) into the diode M17. With VBP at VDD, M16 is off, VCN sits at 0 V, M21 is off
+   and M12's 10 uA has no path: a second operating point with no current, which a ramp from 0 V reaches because
+   the large PMOS gates on VBP rise with their n-well.
+2. Fix: M16 takes its gate from VCP (made by M14 from VBN into the diode M15) and is sized as M15's copy (W 0.42,
+   L 1.3). Every bias node now follows from VBN in one direction (VBN -> VCP -> VCN -> VBP -> VBC) with no loop, so
+   the bias has one operating point and needs no start-up device or its standing current. Rejected: a start-up
+   detector (a weak PMOS on VCP, an NMOS on VCN and a switch from VBP to VBY): three devices a side and about
+   1 uA standing, for the same result. Cost: VCN is a copy of M15's current, which sits at its floor at ss_cold
+   (VCP 0.064 V, M16 in triode), so VCN spreads more over the corners. M16's size against VCN and the sinks'
+   Vds (SN), OTA2 in the startup circuit at its operating point, schematic (`op`, hand deck):
+
+   | M16 | gate | VCN tt / ss_cold / ff_hot (V) | SN tt / ss_cold / ff_hot (V) |
+   |---|---|---|---|
+   | W 4 L 2 (before) | VBP | 1.154 / 1.162 / 1.152 | 0.386 / 0.352 / 0.433 |
+   | W 0.42 L 1.3 (adopted) | VCP | 1.130 / 1.094 / 1.141 | 0.367 / 0.297 / 0.424 |
+   | W 0.55 L 1.3 | VCP | 1.193 / 1.121 / 1.227 | 0.419 / 0.319 / 0.495 |
+   | W 0.42 L 1 | VCP | 1.214 / 1.147 / 1.264 | 0.436 / 0.340 / 0.525 |
+   | W 0.42 L 0.8 | VCP | 1.283 / 1.193 / 1.363 | 0.494 / 0.378 / 0.608 |
+
+   The adopted size has the least spread; the stronger ones raise SN to 0.5-0.6 V at ff_hot, where the outputs
+   swing down to 0.65 V and the cascodes M8/M9 would leave saturation. int1_ac on the schematic (OTA1's DC gain
+   a0_db and AZ margin) moved by less than 0.2: 77.51 to 77.35 dB and 71.24 to 71.13 deg at ss_cold, 80.20 to 80.17 dB
+   at tt, 79.02 to 79.01 dB at ff_hot.
+3. Layout: M16 drawn as M15's mirror image about the axis (layout/int1.tcl, row O1: W 0.42 L 1.3, gate on the VCP
+   track). `signoff run signoff/int1.toml`: SIGNOFF PASS (DRC clean, LVS match, cf1_bridge_missing caught), int1_pm
+   70.05 deg worst (ss_cold; 70.03 before), 16,465 um2 as before.
+4. After the fix, int1 extracted: current_ratio 1.00 at tt, ss_cold and ff_hot, on both ramps (i_op 300.0 / 286.0 /
+   307.1 uA); on the schematic 0.9995 or more. At the crossings (benches/crossings.toml, schematic): 0.996 / 1.00 / 1.00 at
+   ff_hot_lv / ss_cold_clow / ff_hot_chigh. One startup run costs 1.4-1.6 s of one core (rusage of the 1 ms ramp:
+   729-862 iterations). Block benches at ss_cold, int1 extracted: int1_settle 73.19 ns (73.04 before), int2_pm
+   61.99 deg (62.07), cm_pm 78.23 deg (78.39).
+5. Planted fault ota_bias_loop (tests/faults/ota_bias_loop.patch): M16's gate back on VBP in the schematic, which
+   reaches OTA2 (OTA1 is simulated from the layout). Hand runs on a patched copy: current_ratio 0.549 / 0.539 /
+   0.553 at tt / ss_cold / ff_hot (OTA2 off, OTA1 on).
