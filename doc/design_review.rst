@@ -83,11 +83,10 @@ names its run: "CI run" is the clean-clone run of
      - medium
      - 8 MHz clock and 8 slots; saved nodes only; the sequencer event-driven (R14)
      - ``make speed`` (26 us side by side); the CI run's wall time (README)
-     - open: the clean-clone CI run named in the README (the redesign for noise with its two-step autozero,
-       extracted int1, with the model, agree, seq and flow benches) took 77 min 43 s on 8 cores with a 2-core
-       noise_check beside it, over the 60 min; no unloaded run of that tree was made. With the first build's
-       OTA1 the run on 0b084dd took 37 min 24 s (40 min 00 s on 9224242; 31 min 42 s before those benches).
-       The 2.5x of R14 stays open too (pending ``run_time``)
+     - partly: the clean-clone CI run named in the README (c28acc8: the redesign for noise with its two-step
+       autozero, extracted int1, with the model, agree, seq, flow and startup benches) took 45 min 11 s on 8
+       cores with nothing beside it, within the 60 min (77 min 43 s on cf3dda7 with a 2-core noise_check beside
+       it; 37 min 24 s on 0b084dd with the first build's OTA1). The 2.5x of R14 stays open (pending ``run_time``)
    * - R7
      - Heaviest-loaded phase is AZ, not P1
      - a transmission gate of ~50 kohm inside the AZ loop: PM 20-25 deg
@@ -293,4 +292,4 @@ names its run: "CI run" is the clean-clone run of
      - high
      - M16 gated from VCP: no bias loop left
      - row ``startup``, fault ``ota_bias_loop``
-     - covered: 1.00 at every corner, int1 extracted (hand runs)
+     - covered: 1.00 at every corner, int1 extracted (CI run)

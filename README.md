@@ -43,36 +43,35 @@ the -2 dBFS tone), and every row at every corner from the CI run below.
 
 ## Results (latest CI run)
 
-From the clean-clone run of `.ci/run` on 2026-12-23 on commit cf3dda7 ("Merge the redesign for noise with its
-mend ...", signoff 1.6c, `make test`: unit tests, then `signoff run` on signoff/int1.toml and on signoff/nyacap.toml):
-**SIGNOFF PASS** for int1 and **SIGNOFF PASS** for nyacap, exit 0, **77 min 43 s** (4,663 s) on 8 cores, over the
-60 minutes asked (signoff/pending `run_time`): a 2-core noise_check ran beside it the whole time, and the
-redesigned OTA1's extracted int1 makes each static run slower. Every figure marked *extracted* simulates int1's
-extracted layout (capacitance only) with the rest of the circuit from the schematic; *model* is the real-number
-model (model/nyacap_model.sv) with the corner's parameters from block decks on the extracted int1 and the other
-cells' schematics, its noise an estimate from .noise and kT/C (ngspice has no periodic noise analysis); sndr is
-the worst of four records with the fixed noise seeds 1-4 and thd the highest. Every one of the 30 static runs
-measured 400 samples with no slot error, and each started from reset with XP at 0.899-0.902 V (the start from
-VCM, R19).
+From the clean-clone run of `.ci/run` on 2026-12-24 on commit c28acc8 ("ota_fc: M16 (the VCN branch) gated from
+VCP ...", signoff 1.6c, `make test`: unit tests, then `signoff run` on signoff/int1.toml and on signoff/nyacap.toml,
+with an empty HOME): **SIGNOFF PASS** for int1 and **SIGNOFF PASS** for nyacap, exit 0, **45 min 11 s** (2,711 s) on
+8 cores, with nothing else running. Every figure marked *extracted* simulates int1's extracted layout (capacitance
+only) with the rest of the circuit from the schematic; *model* is the real-number model (model/nyacap_model.sv) with
+the corner's parameters from block decks on the extracted int1 and the other cells' schematics, its noise an
+estimate from .noise and kT/C (ngspice has no periodic noise analysis); sndr is the worst of four records with the
+fixed noise seeds 1-4 and thd the highest. Every one of the 30 static runs measured 400 samples with no slot error,
+and each started from reset with XP at 0.899-0.902 V (the start from VCM, R19).
 
 signoff/int1.toml (the drawn integrator alone): DRC zero errors in KLayout's and Magic's rules, LVS match, area
 16,465 um2; the planted layout fault `cf1_bridge_missing` was caught by LVS.
 
-| row | figure | limit | result (clean-clone CI run on cf3dda7, 2026-12-23) | netlist | status |
+| row | figure | limit | result (clean-clone CI run on c28acc8, 2026-12-24) | netlist | status |
 |---|---|---|---|---|---|
-| int1_pm (int1.toml) | int1_ac.pm_deg on int1 alone, worst of AZ / P1 / P2 | >= 60 deg | tt 76.95, ss_cold 70.03, ff_hot 77.55 (AZ the worst at each) | extracted int1; int2's input network as kit devices | met |
-| int1_pm (nyacap.toml) | int1_ac.pm_deg, worst of AZ / P1 / P2, int2 as the load | >= 60 deg | tt 77.05, ss_cold 70.18, ff_hot 77.63 | extracted int1, schematic int2 | met |
-| int1_settle | int1_step.settle_ns, AZ return / P1 / P2 | <= 400 ns | tt 25 / 99 / 94, ss_cold 19 / 69 / 73, ff_hot 28 / 117 / 110 | extracted int1, schematic int2 | met |
-| function_tt | static.err_fs_pct, +-2 g, tt | <= 3 %FS | 0.17 (-2 g), 0.19 (+2 g) | extracted int1, rest schematic | met |
-| function_corners | static.err_fs_pct, +-2 g, every corner | <= 3 %FS | tt 0.17 / 0.19, ss_cold 1.03 / 0.01, ff_hot 1.32 / 1.27 | extracted int1, rest schematic | met |
-| static_mismatch | static.err_fs_pct, 4 fixed-seed samples a corner, +-2 g | <= 3 %FS | worst: tt 1.02, ss_cold 1.36, ff_hot 1.83 (all 24 runs measured) | extracted int1, rest schematic | met |
-| power_tt | power.power_mw, tt, every supply and reference pin | <= 1.3 mW | 0.550 | extracted int1, rest schematic | met |
-| int2_pm | int2_ac.pm_deg, worst of P1 / P2 | >= 45 deg | tt 68.9, ss_cold 62.1, ff_hot 67.9 | schematic | met |
-| cm_pm | cm_ac.pm_deg, worst of OTA1 AZ / OTA2 AZ / OTA1 IN / OTA2 IN | >= 45 deg | tt 77.6, ss_cold 78.4, ff_hot 79.0 | extracted int1, schematic int2 | met |
-| sndr | model.sndr_db, 4 g peak, 137.33 Hz, 65,536 samples, Hann, 6 kHz, worst of seeds 1-4 | >= 54 dB | tt 59.87, ss_cold 60.82, ff_hot 58.24 | model | met |
-| thd | model.thd_dbc, same point, highest of the four | <= -56 dBc | tt -71.70, ss_cold -72.88, ff_hot -70.23 | model | met |
-| sndr_stretch | model.sndr_db | >= 60 dB (stretch, gates nothing) | 59.87 / 60.82 / 58.24 | model | missed at tt and ff_hot |
-| model_agreement | agree.agree_fs_pct, worse of -2 / +2 g, noise off | <= 2 %FS | tt 0.44 (0.44 / 0.32), ss_cold 1.23 (0.14 / 1.23), ff_hot 0.72 (0.72 / 0.42) | model against extracted int1, rest schematic | met |
+| int1_pm (int1.toml) | int1_ac.pm_deg on int1 alone, worst of AZ (both switches closed) / P1 / P2 | >= 60 deg | tt 76.91, ss_cold 70.05, ff_hot 77.53 (AZ the worst at each) | extracted int1; int2's input network as kit devices | met as measured; the autozero's last step (small switch alone) is not measured (signoff/pending `int1_pm_small_switch`) |
+| int1_pm (nyacap.toml) | int1_ac.pm_deg, worst of AZ (both switches closed) / P1 / P2, int2 as the load | >= 60 deg | tt 77.01, ss_cold 70.16, ff_hot 77.61 | extracted int1, schematic int2 | as above |
+| int1_settle | int1_step.settle_ns, AZ return / P1 / P2 | <= 400 ns | tt 25 / 100 / 94, ss_cold 19 / 68 / 73, ff_hot 28 / 116 / 110 | extracted int1, schematic int2 | met |
+| startup | startup.current_ratio, the worse of the 100 ns and 1 ms ramps from 0 V | >= 0.9 | 1.00 at tt, ss_cold and ff_hot (each ramp 1.000-1.003) | extracted int1, schematic int2 and bias | met |
+| function_tt | static.err_fs_pct, +-2 g, tt | <= 3 %FS | 0.26 (-2 g), 0.18 (+2 g) | extracted int1, rest schematic | met |
+| function_corners | static.err_fs_pct, +-2 g, every corner | <= 3 %FS | tt 0.26 / 0.18, ss_cold 1.03 / 0.03, ff_hot 1.34 / 1.22 | extracted int1, rest schematic | met |
+| static_mismatch | static.err_fs_pct, 4 fixed-seed samples a corner, +-2 g | <= 3 %FS | worst: tt 1.02, ss_cold 1.34, ff_hot 1.78 (all 24 runs measured) | extracted int1, rest schematic | met |
+| power_tt | power.power_mw, tt, every supply and reference pin | <= 1.3 mW | 0.547 | extracted int1, rest schematic | met |
+| int2_pm | int2_ac.pm_deg, worst of P1 / P2 | >= 45 deg | tt 68.8, ss_cold 62.0, ff_hot 67.9 | schematic | met |
+| cm_pm | cm_ac.pm_deg, worst of OTA1 AZ / OTA2 AZ / OTA1 IN / OTA2 IN | >= 45 deg | tt 77.3, ss_cold 78.2, ff_hot 78.8 | extracted int1, schematic int2 | met |
+| sndr | model.sndr_db, 4 g peak, 137.33 Hz, 65,536 samples, Hann, 6 kHz, worst of seeds 1-4 | >= 54 dB | tt 59.73, ss_cold 60.84, ff_hot 58.35 | model | met |
+| thd | model.thd_dbc, same point, highest of the four | <= -56 dBc | tt -71.70, ss_cold -72.91, ff_hot -70.23 | model | met |
+| sndr_stretch | model.sndr_db | >= 60 dB (stretch, gates nothing) | 59.73 / 60.84 / 58.35 | model | missed at tt and ff_hot |
+| model_agreement | agree.agree_fs_pct, worse of -2 / +2 g, noise off | <= 2 %FS | tt 0.53 (0.53 / 0.31), ss_cold 1.19 (0.14 / 1.19), ff_hot 0.74 (0.74 / 0.39) | model against extracted int1, rest schematic | met |
 | logic_bench | seq.failures, RTL and gate netlist around the model | 0 | 0 | RTL, gate netlist | met |
 | logic_reset | seq.unknown_outputs, Icarus | 0 | 0 | RTL, gate netlist | met |
 | logic_routed | flow.route_violations, ORFS sky130hd | 0 | 0 | routed layout | met |
@@ -80,26 +79,27 @@ signoff/int1.toml (the drawn integrator alone): DRC zero errors in KLayout's and
 | logic_hold | flow.hold_slack_ns, slow and fast, 5 % derate | >= 0 ns | 0.21 (slow 0.69, fast 0.21) | routed layout, extracted RC | met |
 
 signoff's own report marks the nyacap rows "schematic", since int2 and the other blocks in the same decks are not
-drawn; the column above says which part is extracted. Against the CI run before (9224242), the static figures
-moved with the start from VCM and the frontend's VRP switches at L = 0.3 (the circuit's only changes); the rest
-repeat it. A static figure carries about 0.06 %FS from the solver's tolerance (reltol 1e-3 against 1e-4 side by
-side: 0.304 and 0.367 %FS at tt, -2 g; doc/datasheet.md, section 14).
+drawn; the column above says which part is extracted. Against the CI run before (cf3dda7), the circuit's only change
+is ota_fc's M16 (the VCN branch, now gated from VCP; doc/design_notes.md, start-up from power-on); the block figures
+move by 0.3 deg or less, the function rows' worst figures by up to 0.09 %FS, model_agreement at tt by 0.09 %FS. A static figure carries about 0.06 %FS from the solver's
+tolerance (reltol 1e-3 against 1e-4 side by side: 0.304 and 0.367 %FS at tt, -2 g; doc/datasheet.md, section 14).
 
-Planted faults, all caught in that run (the figures after each name are the earlier run's): `cf1_bridge_missing` (int1.toml: one Cf1 unit left off XP and FP in the
-layout script) by LVS; `cmfb2_on_vbn` (OTA2's CMC and VBN pins swapped in int2) by cm_pm (-109 deg at ss_cold);
+Planted faults, all caught in that run: `cf1_bridge_missing` (int1.toml: one Cf1 unit left off XP and FP in the
+layout script) by LVS; `ota_bias_loop` (ota_fc's M16 back on VBP, which gives the bias its zero-current state) by
+startup (0.54-0.55); `cmfb2_on_vbn` (OTA2's CMC and VBN pins swapped in int2) by cm_pm (-100 deg at ff_hot);
 `cd2_uncrossed_model` (Cd2 without cross-coupling, R2; the model takes int2's direct-path sign from the sign
-check) by sndr (39.03-39.45 dB); `seq_p2_in_decision` (P2 decoded from the decision slot) by logic_bench (1,608
+check) by sndr (33.2-37.3 dB); `seq_p2_in_decision` (P2 decoded from the decision slot) by logic_bench (1,608
 failures). The first entry of the Cd2 fault, `cd2_uncrossed` on function_tt, stays a listed miss, release only
 (`make fault-check`).
 
-Run time: the CI run above took 77 min 43 s with a 2-core noise_check beside it, over the 60 minutes asked; the
-first build's OTA1 took 37 min 24 s on 0b084dd (40 min 00 s on 9224242, 45 min 48 s on 9b3dd47; 31 min 42 s before
-the model, seq, flow and agree benches). An unloaded run of the redesigned tree was not made. `make speed` (26 us of the static deck side by side): the event-driven deck takes 44,743
-iterations against 49,272 for the same deck with the kit-cell sequencer, 1.73-2.10x less CPU in three pairs; the
-2.5x asked is not met after three recorded attempts ('run_time' in signoff/pending; doc/design_notes.md,
-event-driven sequencer, item 11). Crossing corners (`make crossings`, schematic int1, before the layout): every
-block bench meets its row at ff_hot_lv, ss_cold_clow and ff_hot_chigh; open findings are listed in
-signoff/pending.
+Run time: the CI run above took 45 min 11 s on 8 cores with nothing beside it, within the 60 minutes asked; the CI
+run before it took 77 min 43 s with a 2-core noise_check beside it (cf3dda7), and the first build's OTA1 37 min 24 s
+on 0b084dd (31 min 42 s before the model, seq, flow and agree benches). `make speed` (26 us of the static deck side
+by side): the event-driven deck takes 44,743 iterations against 49,272 for the same deck with the kit-cell
+sequencer, 1.73-2.10x less CPU in three pairs; the 2.5x asked is not met after three recorded attempts ('run_time'
+in signoff/pending; doc/design_notes.md, event-driven sequencer, item 11). Crossing corners (`make crossings`,
+schematic int1, before the layout): every block bench meets its row at ff_hot_lv, ss_cold_clow and ff_hot_chigh;
+open findings are listed in signoff/pending.
 
 ## Set-up on a fresh machine
 

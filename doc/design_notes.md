@@ -1429,3 +1429,6 @@ goes back through the small switch.
 5. Planted fault ota_bias_loop (tests/faults/ota_bias_loop.patch): M16's gate back on VBP in the schematic, which
    reaches OTA2 (OTA1 is simulated from the layout). Hand runs on a patched copy: current_ratio 0.549 / 0.539 /
    0.553 at tt / ss_cold / ff_hot (OTA2 off, OTA1 on).
+6. The clean-clone CI run on c28acc8 (2026-12-24; README): SIGNOFF PASS for int1 and nyacap in 45 min 11 s on 8
+   cores; startup 1.00 at every corner (each ramp 1.000-1.003), ota_bias_loop caught at 0.539-0.553; the other
+   rows within 0.3 deg and 0.09 %FS of the run on cf3dda7.
