@@ -161,9 +161,9 @@ N 1520 -330 1520 -90 {lab=VCN}
 C {lab_pin.sym} 1480 -360 0 0 {name=l40 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1520 -360 0 1 {name=l41 sig_type=std_logic lab=VDD}
 T {M16: a copy of M15 on VCP into the NMOS
-cascode-bias diode: 5 uA at tt, ~3 uA at ss_cold
-(VCP at its floor, M16 in triode; VCN is no ratio
-that matters: 1.09-1.14 V). Gate on VCP, not VBP:
+cascode-bias diode: 4.6 / 3.7 / 4.9 uA at tt /
+ss_cold / ff_hot (M15's 4.7 / 3.9 / 5.0; VCN is no
+ratio that matters: 1.09-1.14 V). Gate on VCP, not VBP:
 VCN then waits on nothing but VBN, so the VBP
 loop (M21's gate) has no zero-current state} 1460 -510 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -30 0 0 {name=M17 W=0.42 L=3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

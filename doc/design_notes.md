@@ -1396,14 +1396,14 @@ goes back through the small switch.
    operating point, which finds the biased solution, and the plan had said the IP had no self-biased block.
    Cause: VBP, the gate of the PMOS sources, of M13, M16 and M18, is pulled down only through the cascode M21, whose
    gate VCN came from M16 (gate VBP) into the diode M17. With VBP at VDD, M16 is off, VCN sits at 0 V, M21 is off
-   and M12's 10 uA has no path: a second operating point with no current, which a ramp from 0 V reaches because
-   the large PMOS gates on VBP rise with their n-well.
+   and M12's 10 uA has no path: a second operating point with no current, which the ramps from 0 V reach.
 2. Fix: M16 takes its gate from VCP (made by M14 from VBN into the diode M15) and is sized as M15's copy (W 0.42,
    L 1.3). Every bias node now follows from VBN in one direction (VBN -> VCP -> VCN -> VBP -> VBC) with no loop, so
-   the bias has one operating point and needs no start-up device or its standing current. Rejected: a start-up
-   detector (a weak PMOS on VCP, an NMOS on VCN and a switch from VBP to VBY): three devices a side and about
-   1 uA standing, for the same result. Cost: VCN is a copy of M15's current, which sits at its floor at ss_cold
-   (VCP 0.064 V, M16 in triode), so VCN spreads more over the corners. M16's size against VCN and the sinks'
+   the bias has one operating point and needs no start-up device or its standing current. Not chosen, and not
+   simulated: a start-up detector (a weak PMOS on VCP, an NMOS on VCN and a switch from VBP to VBY), three more
+   devices a side and, by hand estimate, about 1 uA standing. Cost: VCN now carries a copy of M15's current
+   (M16 4.6 / 3.7 / 4.9 uA at tt / ss_cold / ff_hot, op of the same deck), which is lowest at ss_cold where VCP
+   sits at its floor (0.064 V), so VCN spreads more over the corners. M16's size against VCN and the sinks'
    Vds (SN), OTA2 in the startup circuit at its operating point, schematic (`op`, hand deck):
 
    | M16 | gate | VCN tt / ss_cold / ff_hot (V) | SN tt / ss_cold / ff_hot (V) |
