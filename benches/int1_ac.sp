@@ -1,4 +1,5 @@
-* int1_ac: loop gain of OTA1 in AZ, P1 and P2, switches frozen at the phase's DC gate levels.
+* int1_ac: loop gain of OTA1 in AZ (both autozero switches closed, and its last step with the small switch alone), P1 and
+* P2, switches frozen at the state's DC gate levels.
 * Loop broken at OTA1's input gates (ports GP/GN of the leaf cell int1, between the summing nodes XP/XN and the gates) by a
 * Tian/Middlebrook double injection: a differential series voltage (Vpp, Vpn) and a differential shunt current
 * (Ipp, Ipn), T = (Tv Ti - 1)/(Tv + Ti + 2). The probe carries no DC, so the operating point is the circuit's own.
@@ -8,7 +9,9 @@
 * rshunt 1e12 (bench option): a DC path for the nodes that only capacitors and off switches touch (Cf1's output
 * plates in AZ, Cs2's plates), 1e12 ohm x 1.33 pF = 1.3 s, far below the band measured.
 * int2 as the next stage (Cd2 permanent, Cs2 on O1 in P1), quantizer 20 fF on O2P/O2N.
-* Prints per phase (AZ, P1, P2): pm_deg, ugf_mhz; and a0_db = OTA1's DC gain (AZ loop gain at 10 Hz, feedback factor 1).
+* Prints per switch state (AZ with both autozero switches closed, AZ_small: AZ's last step with the small switch alone,
+* P1, P2): pm_deg, ugf_mhz; and a0_db = OTA1's DC gain (AZ loop gain at 10 Hz, feedback factor 1). int1_pm takes the
+* worst pm_deg of the four.
 .include ../spice/int2.sp
 .include int1_ac_loop.inc
 * second integrator as the load

@@ -2,7 +2,9 @@
 * int2 on transistors, signoff/nyacap.toml; benches/int1_alone_ac.sp, int1 alone, signoff/int1.toml): supplies
 * and bias, the frozen phase gates, int1 with its loop broken at OTA1's gates (GP/GN) by the Tian/Middlebrook
 * probes, C_X = 1.33 pF on XP and XN, int1's DC-setting elements, rshunt, and the measurement of the loop gain
-* in AZ, P1 and P2 (pm_deg, ugf_mhz, and a0_db in AZ). The deck that includes it adds the load on O1P/O1N and
+* in each switch state of the three phases (pm_deg, ugf_mhz, and a0_db in AZ): AZ with both autozero switches
+* closed, AZ's last step with the small switch alone (AZA low, AZAL high: the state in which the autozero value is
+* taken), P1 and P2. The deck that includes it adds the load on O1P/O1N and
 * any DC-setting elements of that load; the S1, S1E and S2 gates that it sets per phase drive int2's switches.
 .include ../spice/bias.sp
 VDD VDD 0 {vdd}
@@ -26,6 +28,12 @@ VS2 S2 0 0
 VS2B S2B 0 {vdd}
 VRS RS 0 0
 VRSB RSB 0 {vdd}
+* AZAL is made inside int1 from AZA by its four-inverter delay chain (AZA -> AZL1 -> AZL2 -> AZALB -> AZAL). The
+* source on the chain's internal node AZL2 holds the level that AZA gives it in every state (high in AZ, low in P1/P2)
+* and, for AZ's last step, holds it high with AZA low: the small switch alone closes OTA1's loop. It only fights
+* the second long-channel inverter (W 0.42, L 3), whose current flows into the source; both netlists of int1
+* (schematic and extracted) name the node azl2.
+VAZL2 XI1.AZL2 0 {vdd}
 * first integrator, loop broken at its gates
 XI1 VDD 0 XP XN GP GN O1P O1N VCM VBN CMC1 CMC1 VBC1 AZA AZAB INE INEB AZD AZDB IN INB RS int1
 Vpp XP GP dc 0 ac 1
@@ -74,9 +82,34 @@ echo phase AZ
 print a0_db
 print pm_deg
 print ugf_mhz
-* ---- P1: INE, IN high; AZA, AZD low; int2 samples (S1, S1E high)
+* ---- AZ, last step: the wide switch open (AZA low), the small switch alone (AZAL high) closes the loop; AZD high
 alter @VAZA[dc]=0
 alter @VAZAB[dc]=$vddx
+alter @Ipp[acmag]=0
+alter @Ipn[acmag]=0
+alter @Vpp[acmag]=1
+alter @Vpn[acmag]=1
+ac dec 20 1e3 2e9
+let tv = -(v(xp)-v(xn))/(v(gp)-v(gn))
+alter @Vpp[acmag]=0
+alter @Vpn[acmag]=0
+alter @Ipp[acmag]=1
+alter @Ipn[acmag]=1
+ac dec 20 1e3 2e9
+let ti = -(i(vpp)-i(vpn))/(i(vpp)-i(vpn)+2)
+let tv = ac3.tv
+let t = (tv*ti-1)/(tv+ti+2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf when tdb=0
+meas ac phu find tph when tdb=0
+let pm_deg = 180 + phu
+let ugf_mhz = ugf/1e6
+echo phase AZ_small
+print pm_deg
+print ugf_mhz
+* ---- P1: INE, IN high; AZA, AZD low (AZL2 with them); int2 samples (S1, S1E high)
+alter @VAZL2[dc]=0
 alter @VAZD[dc]=0
 alter @VAZDB[dc]=$vddx
 alter @VINE[dc]=$vddx
@@ -99,7 +132,7 @@ alter @Ipp[acmag]=1
 alter @Ipn[acmag]=1
 ac dec 20 1e3 2e9
 let ti = -(i(vpp)-i(vpn))/(i(vpp)-i(vpn)+2)
-let tv = ac3.tv
+let tv = ac5.tv
 let t = (tv*ti-1)/(tv+ti+2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
@@ -129,7 +162,7 @@ alter @Ipp[acmag]=1
 alter @Ipn[acmag]=1
 ac dec 20 1e3 2e9
 let ti = -(i(vpp)-i(vpn))/(i(vpp)-i(vpn)+2)
-let tv = ac5.tv
+let tv = ac7.tv
 let t = (tv*ti-1)/(tv+ti+2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)

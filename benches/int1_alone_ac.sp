@@ -5,7 +5,9 @@
 * cmfb_sc) is not drawn, so it stays out of this configuration; the int1_ac row of signoff/nyacap.toml runs the same
 * loop break with int2 on transistors and the same extracted int1. Switch and capacitor sizes as in spice/int2.sp.
 * Loads as in the modulator: C_X = 1.33 pF from XP and from XN; rshunt 1e12 as in int1_ac.
-* Prints per phase (AZ, P1, P2): pm_deg, ugf_mhz; and a0_db = OTA1's DC gain (AZ loop gain at 10 Hz, feedback factor 1).
+* Prints per switch state (AZ with both autozero switches closed, AZ_small: AZ's last step with the small switch alone,
+* P1, P2): pm_deg, ugf_mhz; and a0_db = OTA1's DC gain (AZ loop gain at 10 Hz, feedback factor 1). int1_pm takes the
+* worst pm_deg of the four.
 .include int1_ac_loop.inc
 * int2's input network as the load, its summing nodes held at VCM (OTA2's virtual ground)
 VSP2 SP2 0 0.9
