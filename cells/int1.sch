@@ -75,15 +75,15 @@ C {lab_pin.sym} -1040 -180 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -1120 -90 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {CBN 40 fF; MBRN to VCM in AZD, MBIN to XN in IN} -1240 -70 0 0 0.15 0.15 {}
 T {Autozero switches, inside OTA1's loop in AZ (R7): transmission gates, since at ss_cold (1.62 V, -40 C)
-an LVT NMOS alone at 0.9 V is below threshold (~20 kohm at W=4). The autozero opens in two steps.
-Wide switch (this pair, gate AZA): LVT NMOS W=16 L=0.15 nf=2 + LVT PMOS W=24 L=0.35 nf=2, ~1 kohm at ss_cold.
-Four times the first size: with the load capacitors CLP/CLN the switch's pole (R with C_X in series with C_L)
-must stay well above the AZ crossover (35 MHz at ss_cold); AZ margin at ss_cold 65.8 deg at 3x, 69.3 deg at 4x.
-Opening alone into the loads it left a -0.79 mV step between XP and XN (~1 fC a sample, -3.9 %FS of static
-offset at tt extracted); the small switch below stays closed after it and lets OTA1 take that step back.
-No dummies on the wide switch: its charge is taken back through the small switch.} -880 -640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -440 0 0 {name=MAZP W=16 L=0.15 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -660 -440 2 0 {name=MAPP W=24 L=0.35 nf=2 mult=1 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+an LVT NMOS alone at 0.9 V is below threshold (~44 kohm at W=4). The autozero opens in two steps.
+Wide switch (this pair, gate AZA): LVT NMOS W=8 L=0.15 + LVT PMOS W=12 L=0.35 nf=2. With the small switch below
+in parallel it sets the AZ loop's pole (R with C_X in series with the C_L loads): AZ margin at ss_cold 70.1 deg,
+extracted, as with the earlier 16/24 wide switch and 4/6 small one. Half its earlier size since the small switch
+grew: less stripe coupling from O1N to XP (8.5 fF a side, against 11.1 at 16/24), which took the static
+gain term at ff_hot from +1.64 to +1.37 %FS (extracted). Its charge when it opens goes back through the small
+switch, so it has no dummies.} -880 -640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -440 0 0 {name=MAZP W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -660 -440 2 0 {name=MAPP W=12 L=0.35 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -780 -470 -780 -500 {lab=O1N}
 N -780 -500 -680 -500 {lab=O1N}
 N -680 -500 -680 -470 {lab=O1N}
@@ -97,8 +97,8 @@ C {lab_pin.sym} -640 -440 0 1 {name=l20 sig_type=std_logic lab=AZAB}
 C {lab_pin.sym} -780 -440 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -680 -440 0 0 {name=l22 sig_type=std_logic lab=VDD}
 T {AZ, P side: O1N -> XP} -800 -360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -440 0 0 {name=MAZN W=16 L=0.15 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -360 -440 2 0 {name=MAPN W=24 L=0.35 nf=2 mult=1 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -440 0 0 {name=MAZN W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -360 -440 2 0 {name=MAPN W=12 L=0.35 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -480 -470 -480 -500 {lab=O1P}
 N -480 -500 -380 -500 {lab=O1P}
 N -380 -500 -380 -470 {lab=O1P}
@@ -112,30 +112,32 @@ C {lab_pin.sym} -340 -440 0 1 {name=l26 sig_type=std_logic lab=AZAB}
 C {lab_pin.sym} -480 -440 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -380 -440 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {AZ, N side: O1P -> XN} -500 -360 0 0 0.15 0.15 {}
-T {Second autozero step (small switch, gate AZAL): the first build's switch, LVT NMOS W=4 L=0.15 + LVT PMOS W=6 L=0.35
-(~4 kohm at ss_cold), in parallel with the wide one. AZAL is AZA delayed inside int1 (chain below): 7.6 ns at tt,
-5.8 ns at ff_hot, 11.2 ns at ss_cold, always before AZD (11.2 / 8.6 / 16.0 ns after AZA), so the summing nodes
-float before the front end's and the CMFB's switches move. By AZAL the wide switch's step between XP and XN
-has settled to -0.05 mV at tt (the first build's single switch: -0.06 mV). No dummies: with them (half size)
-the static offset read +0.5 to +1.6 %FS over the corners on the schematic, without them 0.0 to +0.9 %FS,
-as the first build's design.} -880 -310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -180 0 0 {name=MSZP W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Second autozero step (small switch, gate AZAL): LVT NMOS W=14 L=0.15 nf=2 + LVT PMOS W=18 L=0.35 nf=2, in parallel
+with the wide one. Alone it closes OTA1's loop for the last 6-12 ns of AZ, and the autozero value is taken when it opens.
+Its on-resistance with C_X in series with C_L puts a pole near the 32 MHz crossover. At ss_cold an LVT NMOS at 0.9 V
+is nearly off, so the PMOS sets that pole: W=6 (~3.9 kohm) gave 47.6 deg, W=18 gives 65.4 deg (extracted, int1_pm).
+The NMOS mostly sets the charge it leaves on opening: with PMOS W=18, NMOS W=4 gave a static offset of -1.7 %FS at
+ff_hot, W=14 +0.6 %FS (schematic, wide switch then 16/24). AZAL is AZA delayed inside int1 (chain below): 7.9 ns at tt, 6.3 ns at ff_hot,
+11.6 ns at ss_cold, always before AZD (11.2 / 8.6 / 16.0 ns after AZA), so the summing nodes float before the
+front end's and the CMFB's switches move. No dummies: with half-size ones on the first, smaller switch the static
+offset was worse at every corner.} -880 -310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -180 0 0 {name=MSZP W=14 L=0.15 nf=2 mult=1 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0.0207143 nrs=0.0207143 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -780 -210 0 1 {name=l101 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} -820 -180 0 0 {name=l102 sig_type=std_logic lab=AZAL}
 C {lab_pin.sym} -780 -150 0 1 {name=l103 sig_type=std_logic lab=XP}
 C {lab_pin.sym} -780 -180 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -180 0 0 {name=MSPP W=6 L=0.35 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -180 0 0 {name=MSPP W=18 L=0.35 nf=2 mult=1 ad=2.61 as=5.22 pd=18.58 ps=37.16 nrd=0.0161111 nrs=0.0161111 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -680 -210 0 1 {name=l105 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} -720 -180 0 0 {name=l106 sig_type=std_logic lab=AZALB}
 C {lab_pin.sym} -680 -150 0 1 {name=l107 sig_type=std_logic lab=XP}
 C {lab_pin.sym} -680 -180 0 1 {name=l108 sig_type=std_logic lab=VDD}
 T {small switch, P side: O1N -> XP} -800 -110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -20 0 0 {name=MSZN W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -20 0 0 {name=MSZN W=14 L=0.15 nf=2 mult=1 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0.0207143 nrs=0.0207143 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -780 -50 0 1 {name=l117 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} -820 -20 0 0 {name=l118 sig_type=std_logic lab=AZAL}
 C {lab_pin.sym} -780 10 0 1 {name=l119 sig_type=std_logic lab=XN}
 C {lab_pin.sym} -780 -20 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -20 0 0 {name=MSPN W=6 L=0.35 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -20 0 0 {name=MSPN W=18 L=0.35 nf=2 mult=1 ad=2.61 as=5.22 pd=18.58 ps=37.16 nrd=0.0161111 nrs=0.0161111 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -680 -50 0 1 {name=l121 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} -720 -20 0 0 {name=l122 sig_type=std_logic lab=AZALB}
 C {lab_pin.sym} -680 10 0 1 {name=l123 sig_type=std_logic lab=XN}

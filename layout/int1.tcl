@@ -419,12 +419,29 @@ proc act::riser {x ys} {
 # joins: {inst neighbour net} (left-side names): inst's stripe on net gets no stub to its track but a
 # met1 jog just outside inst's ring to the nearest stripe of the neighbour on the same net, so that
 # no stub of that net runs beside inst's other stripe up to the channel.
+# the stripe of inst on net n (stripe nets sn) nearest to x
+proc act::nearest {inst sn n x} {
+    set best {}; set kb -1; set k 0
+    foreach m $sn xs [dget $inst sx] {
+        if {$m eq $n && ($best eq {} || abs($xs - $x) < $best)} { set best [expr {abs($xs - $x)}]; set kb $k }
+        incr k
+    }
+    return $kb
+}
 proc act::swrow {rows twin swap gside y sdch gch vddy vssy {joins {}}} {
     set back [dict create L {} R {}]
     set unswap {}
     foreach {a b} $swap { lappend unswap $b $a }
-    set skip {}
-    foreach {i b n} $joins { lappend skip "$i $n" "[dict get $twin $i] [string map $swap $n]" }
+    # a joined stripe is the one of its net nearest the neighbour's centre; it gets no stub. A device
+    # may join two stripes, one to each side.
+    set xc [dict create]
+    foreach {inst model w l nf nets x} $rows {
+        dict set xc $inst $x; dict set xc [dict get $twin $inst] [expr {-$x}]
+    }
+    set jl {}
+    foreach {i b n} $joins {
+        lappend jl [list $i $b $n] [list [dict get $twin $i] [dict get $twin $b] [string map $swap $n]]
+    }
     foreach {inst model w l nf nets x} $rows {
         foreach side {L R} {
             if {$side eq "L"} { set i $inst; set xx $x; set nn $nets } else {
@@ -434,9 +451,20 @@ proc act::swrow {rows twin swap gside y sdch gch vddy vssy {joins {}}} {
             set sn($i) {}
             for {set k 0} {$k <= $nf} {incr k} {
                 set j [expr {$side eq "L" ? $k : $nf - $k}]
-                set n [lindex $nn [expr {$j % 2}]]
-                lappend sn($i) $n
-                if {[lsearch -exact $skip "$i $n"] >= 0} continue
+                lappend sn($i) [lindex $nn [expr {$j % 2}]]
+            }
+            set sj {}
+            foreach jn $jl {
+                lassign $jn ji jb jnet
+                if {$ji eq $i} {
+                    set k [nearest $i $sn($i) $jnet [dict get $xc $jb]]
+                    set js($i,$jb) $k
+                    lappend sj $k
+                }
+            }
+            for {set k 0} {$k <= $nf} {incr k} {
+                if {[lsearch -exact $sj $k] >= 0} continue
+                set n [lindex $sn($i) $k]
                 sd $i $k [dict get $sdch [string map $unswap $n]]
             }
             if {$nf > 1} { gstrap $i 0 [expr {$nf - 1}] }
@@ -449,19 +477,14 @@ proc act::swrow {rows twin swap gside y sdch gch vddy vssy {joins {}}} {
             }
         }
     }
-    foreach {inst nbr net} $joins {
-        foreach i [list $inst [dict get $twin $inst]] b [list $nbr [dict get $twin $nbr]] \
-                n [list $net [string map $swap $net]] {
-            set xs [lindex [dget $i sx] [lsearch -exact $sn($i) $n]]
-            set xn {}
-            foreach m $sn($b) xb [dget $b sx] {
-                if {$m eq $n && ($xn eq {} || abs($xb - $xs) < abs($xn - $xs))} { set xn $xb }
-            }
-            set s [dget $i s]
-            set yj [expr {[dget $i y] - $s * ([dget $i ry] + 0.4)}]
-            vw m1 $xs [expr {[dget $i sdend] + $s * 0.3}] [expr {$yj - $s * 0.115}] 0.23
-            hw m1 $xs $xn $yj 0.23
-        }
+    foreach jn $jl {
+        lassign $jn i b n
+        set xs [lindex [dget $i sx] $js($i,$b)]
+        set xn [lindex [dget $b sx] [nearest $b $sn($b) $n $xs]]
+        set s [dget $i s]
+        set yj [expr {[dget $i y] - $s * ([dget $i ry] + 0.4)}]
+        vw m1 $xs [expr {[dget $i sdend] + $s * 0.3}] [expr {$yj - $s * 0.115}] 0.23
+        hw m1 $xs $xn $yj 0.23
     }
     return $back
 }
@@ -688,28 +711,29 @@ proc int1_act {} {
     trk [expr {$XL + 4}] [expr {$XW - 4}] [dict get $cA VCM]
 
     # ---- Row SW1: int1 switches, poly contacts at the bottom (phase lines below), source/drain up.
-    # Each side from the axis outwards: the NMOS (Cf1 connect, the small autozero switch, the wide
-    # one's two fingers) in one p-well group, then the five LVT PMOS in one n-well; the right side
-    # mirrors the left one, so XP and XN see the same switch layout and the same clock coupling. The
-    # wide autozero switches keep XP/XN on their middle stripes (one junction a finger pair). The small
-    # switches (XMSZP/XMSPP on AZAL/AZALB, open ~8 ns after the wide ones and set the final sample) take
-    # the places of the wide switch's old dummies, XP on the outer stripe (towards its own half, away
-    # from the axis and the other half's XN) and O1N inwards, facing XMINP's and XMAPP's O1N stripes.
+    # Each side from the axis outwards: the NMOS (Cf1 connect, the small autozero switch's two fingers,
+    # the wide one) in one p-well group, then the five LVT PMOS in one n-well; the right side mirrors
+    # the left one, so XP and XN see the same switch layout and the same clock coupling. The autozero
+    # switches' fingers face each other with like stripes (XP to XP, O1N to O1N). The small switches
+    # (XMSZPa/b and XMSPP on AZAL/AZALB, open ~8 ns after the wide ones and set the final sample): the
+    # NMOS as two single fingers (a two-finger L = 0.15 device puts its gate strap too near its middle
+    # stripe), the PMOS as one two-finger device with O1N on both end stripes, between XMIPP and the wide
+    # switch's PMOS, so that both end stripes join their neighbours' O1N stripes above the row.
     set ySW1 -9.4
     # name  model  W  L  nf  nets(left: outer stripe, next stripe, gate)  x (left side)
     set sw1 {
         XMINP  nfet_01v8_lvt 2  0.15 1 {O1N FP INE}    -1.8
-        XMSZP  nfet_01v8_lvt 4  0.15 1 {XP O1N AZAL}   -4.2
-        XMAZPa nfet_01v8_lvt 8  0.15 1 {XP O1N AZA}    -6.6
-        XMAZPb nfet_01v8_lvt 8  0.15 1 {O1N XP AZA}    -9.0
+        XMSZPa nfet_01v8_lvt 7  0.15 1 {XP O1N AZAL}   -4.2
+        XMSZPb nfet_01v8_lvt 7  0.15 1 {O1N XP AZAL}   -6.6
+        XMAZP  nfet_01v8_lvt 8  0.15 1 {XP O1N AZA}    -9.0
         XMIPP  pfet_01v8_lvt 4  0.35 1 {O1N FP INEB}   -13.0
-        XMAPP  pfet_01v8_lvt 12 0.35 2 {O1N XP AZAB}   -16.0
-        XMSPP  pfet_01v8_lvt 6  0.35 1 {XP O1N AZALB}  -19.0
-        XMBIP  pfet_01v8_lvt 1  0.35 1 {XP BLP INB}    -21.6
-        XMBRP  pfet_01v8_lvt 1  0.35 1 {VCM BLP AZDB}  -24.2
+        XMSPP  pfet_01v8_lvt 9  0.35 2 {O1N XP AZALB}  -16.0
+        XMAPP  pfet_01v8_lvt 6  0.35 2 {O1N XP AZAB}   -19.32
+        XMBIP  pfet_01v8_lvt 1  0.35 1 {XP BLP INB}    -22.24
+        XMBRP  pfet_01v8_lvt 1  0.35 1 {VCM BLP AZDB}  -24.84
     }
     # right-side twins: same sizes, mirrored x, P nets swapped for N nets
-    set twin {XMINP XMINN XMSZP XMSZN XMAZPa XMAZNa XMAZPb XMAZNb XMIPP XMIPN XMAPP XMAPN XMSPP XMSPN
+    set twin {XMINP XMINN XMSZPa XMSZNa XMSZPb XMSZNb XMAZP XMAZN XMIPP XMIPN XMSPP XMSPN XMAPP XMAPN
               XMBIP XMBIN XMBRP XMBRN}
     set swap {O1N O1P FP FN XP XN BLP BLN}
     # channel B, upper half: SW1 gates (from above)
@@ -718,9 +742,9 @@ proc int1_act {} {
     set cB [chan -16.2 {AZA AZAB INE INEB AZDB INB AZAL AZALB VDD1 VSS1}]
     # channel B, lower half: SW2 gates (from below)
     set cB2 [chan [expr {[last $cB] - 1.0}] {AZD AZDB2 IN INB2 RS VDD2 VSS2}]
-    # the small switches' O1N stripes join their inner neighbours' O1N stripes just above the row, so
-    # that no O1N stub runs beside their XP stubs up to channel A (0.4 fF less from O1N to XP a side)
-    set j1 {XMSZP XMINP O1N XMSPP XMAPP O1N}
+    # O1N stripes of the small switches join their neighbours' O1N stripes just above the row, so that
+    # fewer O1N stubs run beside XP stubs up to channel A (O1N-XP coupling 8.5 fF a side, extracted)
+    set j1 {XMSZPa XMINP O1N XMSZPb XMAZP O1N XMSPP XMIPP O1N XMSPP XMAPP O1N}
     set pw [swrow $sw1 $twin $swap b $ySW1 $cA $cB [dict get $cB VDD1] [dict get $cB VSS1] $j1]
     well [dict get $pw L]; well [dict get $pw R]
     foreach n {AZA AZAB INE INEB AZDB INB} { trk $XL [expr {$XW - 4}] [dict get $cB $n] 1 }
@@ -744,8 +768,8 @@ proc int1_act {} {
     # the two gates joined by met1 across the middle; sources and rings to local VDD/VSS tracks that end
     # on the rails; each output on a met3 riser in the gap to its right, which feeds the next gate in
     # the middle (met2) and, for AZALB and AZAL, runs down to its track in channel B. AZA comes up from
-    # its track on a riser over the first column. One n-well over the four PMOS, 1.5 um or more from
-    # row SW1's n-well; the NMOS rings sit in the substrate.
+    # its track on a riser over the first column. One n-well over the four PMOS, 1.27 um (the rule's
+    # minimum) from row SW1's n-well; the NMOS rings sit in the substrate.
     set yLP -4.0                ;# PMOS row (ring centre)
     set yLN -7.6                ;# NMOS row
     set yLV -1.3                ;# VDD track, on the VDD rail
@@ -754,14 +778,14 @@ proc int1_act {} {
     set yLNo -9.3               ;# NMOS drains
     set yLS -10.0               ;# VSS track, on the VSS rail
     # PMOS NMOS L W(P) W(N) output x(column centre), sizes from cells/int1.sch: rings 0.7 apart (as OTA1's rows), the last ring's
-    # right edge at -27.2
+    # right edge at -27.54, the first ring's left edge at -41.66
     set chain {
-        XMLP1 XMLN1 3    0.42 0.42 AZL1  -39.105
-        XMLP2 XMLN2 3    0.42 0.42 AZL2  -33.975
-        XMLP3 XMLN3 0.15 1.3  0.65 AZALB -30.27
-        XMLP4 XMLN4 0.15 1.3  0.65 AZAL  -27.99
+        XMLP1 XMLN1 3    0.42 0.42 AZL1  -39.445
+        XMLP2 XMLN2 3    0.42 0.42 AZL2  -34.315
+        XMLP3 XMLN3 0.15 1.3  0.65 AZALB -30.61
+        XMLP4 XMLN4 0.15 1.3  0.65 AZAL  -28.33
     }
-    set xaz -40.3               ;# AZA's riser, over the first column
+    set xaz -40.64              ;# AZA's riser, over the first column
     set xin $xaz
     foreach {ip in l wp wn out x} $chain {
         dev $ip pfet_01v8 $wp $l 1 b $x $yLP
@@ -803,8 +827,8 @@ proc int1_act {} {
     # local supply tracks, from the rails (met3 at x = -43.9 VSS, -42.7 VDD) to the last column
     v2 [expr {-($XW - 1.8)}] $yLV
     v2 [expr {-($XW - 0.6)}] $yLS
-    trk $XL -26.0 $yLV
-    trk $XL -26.0 $yLS
+    trk $XL -27.1 $yLV
+    trk $XL -27.1 $yLS
 
     # ---- Row SW2: CMFB switches, poly contacts on top (phase lines above), source/drain down.
     # O1N side on the left, O1P side on the right (the CMFB senses both outputs alike); the reset
