@@ -215,20 +215,19 @@ names its run: "CI run" is the clean-clone run of
      - +1 pF a side was to reach 57 dB; with the switch terms q_int1 only falls to ~240 aC
      - high
      - contributors found device by device first (bench ``noise_contrib``); then OTA1's noise factor 2.9 to
-       1.8, a 1.25 pF MIM load on each output, the autozero switches four times wider, opened in two steps
+       1.8, a 1.25 pF MIM load on each output, wider autozero switches, opened in two steps
        (a small switch on a delayed copy of AZA takes back the wide one's step)
      - bench ``noise_contrib`` (schematic; tables in the design notes and the datasheet); the model bench
        prints q_int1 at every corner in CI
-     - covered (clean-clone CI run on cf3dda7, README): q_int1 143.2 / 124.2 / 171.0 aC at tt / ss_cold /
-       ff_hot, int1 extracted; every row met before still met. The contributors are found (the NMOS
+     - covered (CI run): q_int1 142.9 / 123.6 / 170.6 aC at tt / ss_cold / ff_hot, int1 extracted; every
+       binding row met. The contributors are found (the NMOS
        sinks and the input pair lead; design notes, OTA1's noise). The redesign met q_int1 but moved the static
        mean by -3.9 %FS at tt (clean-clone CI run on da894ce) and was reverted. Its mend, third attempt of three
        (design notes, third attempt at the mend): the autozero opens in two steps, the wide switch on AZA
-       without dummies and the first build's switch in parallel on AZAL, a copy of AZA delayed inside int1
+       without dummies and a small one in parallel on AZAL, a copy of AZA delayed inside int1
        (7.6 / 11.2 / 5.8 ns at tt / ss_cold / ff_hot, before AZD). With int1 redrawn and extracted: static
        -0.17 / +0.19, +1.03 / +0.01, -1.32 / +1.27 %FS at -2 / +2 g; q_int1 143 / 124 / 171 aC; int1_pm 70.0
-       deg at ss_cold (one run each, 2026-12-23). The loop through the small switch alone, for its last
-       6-11 ns, has 47.6 deg at ss_cold (schematic, hand run)
+       deg at ss_cold (one run each, 2026-12-23). Both switches resized since (row P2)
    * - R21
      - The noise estimate rests on .noise at fixed switch states
      - no periodic noise analysis; the AZ and P2 samples' correlation is a derivation
@@ -239,7 +238,7 @@ names its run: "CI run" is the clean-clone run of
        samples) against q_formula 228.0 aC, ratio 1.125, inside the 25 % asked (run of 2026-12-23, datasheet
        section 10). On the redesign with the two-step autozero the bench stopped at its 90-minute limit in
        the transients (2026-12-23, beside the CI run); no figure yet (pending ``noise_check``); its injected
-       sources also leave out the small switch alone (its last 6-11 ns)
+       sources also leave out the small switch alone (its last 6-12 ns)
    * - R22
      - The SQNR budget sat above the ideal loop itself, and one record cannot test it
      - 75 dB at -2 dBFS against an ideal loop of 74.3-77.0 dB that spreads with its start state
@@ -293,3 +292,10 @@ names its run: "CI run" is the clean-clone run of
      - M16 gated from VCP: no bias loop left
      - row ``startup``, fault ``ota_bias_loop``
      - covered: 1.00 at every corner, int1 extracted (CI run)
+   * - P2
+     - OTA1's margin with the small autozero switch alone was not measured
+     - 47.6 deg at ss_cold, extracted
+     - high
+     - small switch 14/0.15 + 18/0.35, wide one halved
+     - row ``int1_pm`` (state AZ_small)
+     - covered: 65.4 deg at ss_cold, extracted (CI run)

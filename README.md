@@ -43,9 +43,9 @@ the -2 dBFS tone), and every row at every corner from the CI run below.
 
 ## Results (latest CI run)
 
-From the clean-clone run of `.ci/run` on 2026-12-24 on commit c28acc8 ("ota_fc: M16 (the VCN branch) gated from
-VCP ...", signoff 1.6c, `make test`: unit tests, then `signoff run` on signoff/int1.toml and on signoff/nyacap.toml,
-with an empty HOME): **SIGNOFF PASS** for int1 and **SIGNOFF PASS** for nyacap, exit 0, **45 min 11 s** (2,711 s) on
+From the clean-clone run of `.ci/run` on 2026-12-24 on commit e6a81b5 ("int1: the small autozero switch widened
+...", signoff 1.6c, `make test`: unit tests, then `signoff run` on signoff/int1.toml and on signoff/nyacap.toml,
+with an empty HOME): **SIGNOFF PASS** for int1 and **SIGNOFF PASS** for nyacap, exit 0, **43 min 36 s** (2,616 s) on
 8 cores, with nothing else running. Every figure marked *extracted* simulates int1's extracted layout (capacitance
 only) with the rest of the circuit from the schematic; *model* is the real-number model (model/nyacap_model.sv) with
 the corner's parameters from block decks on the extracted int1 and the other cells' schematics, its noise an
@@ -56,22 +56,22 @@ and each started from reset with XP at 0.899-0.902 V (the start from VCM, R19).
 signoff/int1.toml (the drawn integrator alone): DRC zero errors in KLayout's and Magic's rules, LVS match, area
 16,465 um2; the planted layout fault `cf1_bridge_missing` was caught by LVS.
 
-| row | figure | limit | result (clean-clone CI run on c28acc8, 2026-12-24) | netlist | status |
+| row | figure | limit | result (clean-clone CI run on e6a81b5, 2026-12-24) | netlist | status |
 |---|---|---|---|---|---|
-| int1_pm (int1.toml) | int1_ac.pm_deg on int1 alone, worst of AZ (both switches closed) / P1 / P2 | >= 60 deg | tt 76.91, ss_cold 70.05, ff_hot 77.53 (AZ the worst at each) | extracted int1; int2's input network as kit devices | met as measured; the autozero's last step (small switch alone) is not measured (signoff/pending `int1_pm_small_switch`) |
-| int1_pm (nyacap.toml) | int1_ac.pm_deg, worst of AZ (both switches closed) / P1 / P2, int2 as the load | >= 60 deg | tt 77.01, ss_cold 70.16, ff_hot 77.61 | extracted int1, schematic int2 | as above |
-| int1_settle | int1_step.settle_ns, AZ return / P1 / P2 | <= 400 ns | tt 25 / 100 / 94, ss_cold 19 / 68 / 73, ff_hot 28 / 116 / 110 | extracted int1, schematic int2 | met |
-| startup | startup.current_ratio, the worse of the 100 ns and 1 ms ramps from 0 V | >= 0.9 | 1.00 at tt, ss_cold and ff_hot (each ramp 1.000-1.003) | extracted int1, schematic int2 and bias | met |
-| function_tt | static.err_fs_pct, +-2 g, tt | <= 3 %FS | 0.26 (-2 g), 0.18 (+2 g) | extracted int1, rest schematic | met |
-| function_corners | static.err_fs_pct, +-2 g, every corner | <= 3 %FS | tt 0.26 / 0.18, ss_cold 1.03 / 0.03, ff_hot 1.34 / 1.22 | extracted int1, rest schematic | met |
-| static_mismatch | static.err_fs_pct, 4 fixed-seed samples a corner, +-2 g | <= 3 %FS | worst: tt 1.02, ss_cold 1.34, ff_hot 1.78 (all 24 runs measured) | extracted int1, rest schematic | met |
+| int1_pm (int1.toml) | int1_ac.pm_deg on int1 alone, worst of AZ (both switches closed) / AZ's last step (small switch alone) / P1 / P2 | >= 60 deg | tt 76.24, ss_cold 65.38, ff_hot 77.08 (the last step the worst at each; AZ 77.02 / 70.05 / 77.59) | extracted int1; int2's input network as kit devices | met |
+| int1_pm (nyacap.toml) | int1_ac.pm_deg, the same four states, int2 as the load | >= 60 deg | tt 76.34, ss_cold 65.53, ff_hot 77.16 | extracted int1, schematic int2 | met |
+| int1_settle | int1_step.settle_ns, AZ return / P1 / P2 | <= 400 ns | tt 24 / 103 / 94, ss_cold 21 / 77 / 74, ff_hot 28 / 118 / 110 | extracted int1, schematic int2 | met |
+| startup | startup.current_ratio, the worse of the 100 ns and 1 ms ramps from 0 V | >= 0.9 | tt 0.996, ss_cold 1.000, ff_hot 0.999 | extracted int1, schematic int2 and bias | met |
+| function_tt | static.err_fs_pct, +-2 g, tt | <= 3 %FS | 0.59 (-2 g), 0.04 (+2 g) | extracted int1, rest schematic | met |
+| function_corners | static.err_fs_pct, +-2 g, every corner | <= 3 %FS | tt 0.59 / 0.04, ss_cold 0.65 / 1.41, ff_hot 1.39 / 1.35 | extracted int1, rest schematic | met |
+| static_mismatch | static.err_fs_pct, 4 fixed-seed samples a corner, +-2 g | <= 3 %FS | worst: tt 2.19, ss_cold 1.65, ff_hot 2.07 (all 24 runs measured) | extracted int1, rest schematic | met |
 | power_tt | power.power_mw, tt, every supply and reference pin | <= 1.3 mW | 0.547 | extracted int1, rest schematic | met |
 | int2_pm | int2_ac.pm_deg, worst of P1 / P2 | >= 45 deg | tt 68.8, ss_cold 62.0, ff_hot 67.9 | schematic | met |
 | cm_pm | cm_ac.pm_deg, worst of OTA1 AZ / OTA2 AZ / OTA1 IN / OTA2 IN | >= 45 deg | tt 77.3, ss_cold 78.2, ff_hot 78.8 | extracted int1, schematic int2 | met |
-| sndr | model.sndr_db, 4 g peak, 137.33 Hz, 65,536 samples, Hann, 6 kHz, worst of seeds 1-4 | >= 54 dB | tt 59.73, ss_cold 60.84, ff_hot 58.35 | model | met |
-| thd | model.thd_dbc, same point, highest of the four | <= -56 dBc | tt -71.70, ss_cold -72.91, ff_hot -70.23 | model | met |
-| sndr_stretch | model.sndr_db | >= 60 dB (stretch, gates nothing) | 59.73 / 60.84 / 58.35 | model | missed at tt and ff_hot |
-| model_agreement | agree.agree_fs_pct, worse of -2 / +2 g, noise off | <= 2 %FS | tt 0.53 (0.53 / 0.31), ss_cold 1.19 (0.14 / 1.19), ff_hot 0.74 (0.74 / 0.39) | model against extracted int1, rest schematic | met |
+| sndr | model.sndr_db, 4 g peak, 137.33 Hz, 65,536 samples, Hann, 6 kHz, worst of seeds 1-4 | >= 54 dB | tt 59.84, ss_cold 59.38, ff_hot 58.35 | model | met |
+| thd | model.thd_dbc, same point, highest of the four | <= -56 dBc | tt -71.71, ss_cold -72.84, ff_hot -70.24 | model | met |
+| sndr_stretch | model.sndr_db | >= 60 dB (stretch, gates nothing) | 59.84 / 59.38 / 58.35 | model | missed at every corner |
+| model_agreement | agree.agree_fs_pct, worse of -2 / +2 g, noise off | <= 2 %FS | tt 0.83 (0.83 / 0.12), ss_cold 1.80 (1.80 / 0.18), ff_hot 0.78 (0.78 / 0.51) | model against extracted int1, rest schematic | met |
 | logic_bench | seq.failures, RTL and gate netlist around the model | 0 | 0 | RTL, gate netlist | met |
 | logic_reset | seq.unknown_outputs, Icarus | 0 | 0 | RTL, gate netlist | met |
 | logic_routed | flow.route_violations, ORFS sky130hd | 0 | 0 | routed layout | met |
@@ -79,21 +79,23 @@ signoff/int1.toml (the drawn integrator alone): DRC zero errors in KLayout's and
 | logic_hold | flow.hold_slack_ns, slow and fast, 5 % derate | >= 0 ns | 0.21 (slow 0.69, fast 0.21) | routed layout, extracted RC | met |
 
 signoff's own report marks the nyacap rows "schematic", since int2 and the other blocks in the same decks are not
-drawn; the column above says which part is extracted. Against the CI run before (cf3dda7), the circuit's only change
-is ota_fc's M16 (the VCN branch, now gated from VCP; doc/design_notes.md, start-up from power-on); the block figures
-move by 0.3 deg or less, the function rows' worst figures by up to 0.09 %FS, model_agreement at tt by 0.09 %FS. A static figure carries about 0.06 %FS from the solver's
+drawn; the column above says which part is extracted. Against the CI run before (c28acc8), the circuit's only
+change is int1's autozero switches: the small one widened so that OTA1's loop through it alone keeps its margin,
+the wide one halved (doc/design_notes.md, OTA1's margin in the autozero's last step). The static rows hold with
+less margin (static_mismatch worst 2.19 / 1.65 / 2.07 %FS against 1.02 / 1.34 / 1.78), model_agreement at ss_cold
+rose from 1.19 to 1.80 %FS, and the model's SNDR at ss_cold fell from 60.84 to 59.38 dB with q_int1 the same
+(cause not yet found). A static figure carries about 0.06 %FS from the solver's
 tolerance (reltol 1e-3 against 1e-4 side by side: 0.304 and 0.367 %FS at tt, -2 g; doc/datasheet.md, section 14).
 
 Planted faults, all caught in that run: `cf1_bridge_missing` (int1.toml: one Cf1 unit left off XP and FP in the
 layout script) by LVS; `ota_bias_loop` (ota_fc's M16 back on VBP, which gives the bias its zero-current state) by
-startup (0.54-0.55); `cmfb2_on_vbn` (OTA2's CMC and VBN pins swapped in int2) by cm_pm (-100 deg at ff_hot);
+startup; `cmfb2_on_vbn` (OTA2's CMC and VBN pins swapped in int2) by cm_pm;
 `cd2_uncrossed_model` (Cd2 without cross-coupling, R2; the model takes int2's direct-path sign from the sign
-check) by sndr (33.2-37.3 dB); `seq_p2_in_decision` (P2 decoded from the decision slot) by logic_bench (1,608
-failures). The first entry of the Cd2 fault, `cd2_uncrossed` on function_tt, stays a listed miss, release only
+check) by sndr; `seq_p2_in_decision` (P2 decoded from the decision slot) by logic_bench. The first entry of the Cd2 fault, `cd2_uncrossed` on function_tt, stays a listed miss, release only
 (`make fault-check`).
 
-Run time: the CI run above took 45 min 11 s on 8 cores with nothing beside it, within the 60 minutes asked; the CI
-run before it took 77 min 43 s with a 2-core noise_check beside it (cf3dda7), and the first build's OTA1 37 min 24 s
+Run time: the CI run above took 43 min 36 s on 8 cores with nothing beside it, within the 60 minutes asked (45 min
+11 s on c28acc8); 77 min 43 s with a 2-core noise_check beside it (cf3dda7), and the first build's OTA1 37 min 24 s
 on 0b084dd (31 min 42 s before the model, seq, flow and agree benches). `make speed` (26 us of the static deck side
 by side): the event-driven deck takes 44,743 iterations against 49,272 for the same deck with the kit-cell
 sequencer, 1.73-2.10x less CPU in three pairs; the 2.5x asked is not met after three recorded attempts ('run_time'

@@ -97,7 +97,7 @@ Switches at the 0.9 V common mode are transmission gates or single PMOS devices,
 
 | switch | device |
 |---|---|
-| first-integrator autozero (OTA1 outputs to the opposite inputs) | transmission gate, LVT: nfet_01v8_lvt 4/0.15 with pfet_01v8_lvt 6/0.35, half-size dummies on the summing node |
+| first-integrator autozero (OTA1 outputs to the opposite inputs) | two transmission gates in parallel, LVT, no dummies: on AZA nfet_01v8_lvt 8/0.15 with pfet_01v8_lvt 12/0.35; on AZAL (AZA delayed 6-12 ns inside int1, so it opens last and alone closes OTA1's loop until then) nfet_01v8_lvt 14/0.15 with pfet_01v8_lvt 18/0.35 |
 | Cf1 output-side switches | transmission gate, LVT: nfet_01v8_lvt 2/0.15 with pfet_01v8_lvt 4/0.35 |
 | bleed capacitors (R13) to VCM and to XP / XN | PMOS LVT pfet_01v8_lvt 1/0.35 |
 | second-integrator sampling (Cs2 to OTA1's outputs) | transmission gate, LVT (nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 2/0.35) |
@@ -309,26 +309,26 @@ and is therefore conservative; it was not relaxed on the strength of one run.
 ## 10. Dynamic performance (model)
 
 **4 g peak (the specification's point).** The model bench (`signoff sim signoff/nyacap.toml model --corner C`,
-one run a corner on 2026-12-23, run folders /work/runs/m3/mx_C, on the tree of the CI run named in section 13, whose
-sndr and thd rows it repeats: block decks on the extracted int1 and the schematic cells, then 65,536 samples of a
+as the CI run named in section 13 ran it, one run a corner: block decks on the extracted int1 and the schematic cells, then 65,536 samples of a
 9-cycle tone, 137.33 Hz, after 4,096, Hann window, 6 kHz band, noise on, four records with the fixed noise seeds
 1-4). The row's figure is the lowest SNDR of the four records and the highest THD (R23):
 
 | corner | SNDR, worst of 4 | seeds 1 / 2 / 3 / 4 | mean | THD, worst of 4 | limit | |
 |---|---|---|---|---|---|---|
-| tt | 59.87 dB | 60.27 / 60.56 / 60.19 / 59.87 dB | 60.22 dB | -71.70 dBc | SNDR >= 54 dB, THD <= -56 dBc | met |
-| ss_cold | 60.82 dB | 61.61 / 61.97 / 61.15 / 60.82 dB | 61.39 dB | -72.88 dBc | | met |
-| ff_hot | 58.24 dB | 59.12 / 59.19 / 58.83 / 58.24 dB | 58.85 dB | -70.23 dBc | | met (4.24 dB of margin) |
+| tt | 59.84 dB | 60.51 / 60.38 / 60.19 / 59.84 dB | 60.23 dB | -71.71 dBc | SNDR >= 54 dB, THD <= -56 dBc | met |
+| ss_cold | 59.38 dB | 60.06 / 59.92 / 59.38 / 59.44 dB | 59.70 dB | -72.84 dBc | | met |
+| ff_hot | 58.35 dB | 59.04 / 59.09 / 58.91 / 58.35 dB | 58.85 dB | -70.24 dBc | | met (4.35 dB of margin) |
 
-The architecture's aim of 57 dB on the worst of four seeds is met at every corner; the stretch row (60 dB) only at
-ss_cold. The noise in the model is an estimate from .noise at fixed switch states (ngspice has no periodic noise
+The architecture's aim of 57 dB on the worst of four seeds is met at every corner; the stretch row (60 dB) at none
+(at ss_cold it read 60.82 dB before the autozero's last step was mended, with q_int1 the same; the cause of the
+drop is not yet found). The noise in the model is an estimate from .noise at fixed switch states (ngspice has no periodic noise
 analysis) plus kT/C of each sampling event: OTA1's noise is one charge a sample, its AZ and P2 spectra weighted by
-the autozero's double sampling, q_int1 = 143.2 / 124.2 / 171.0 aC at tt / ss_cold / ff_hot (the architecture's
+the autozero's double sampling, q_int1 = 142.9 / 123.6 / 170.6 aC at tt / ss_cold / ff_hot (the architecture's
 budget is 200 aC). It comes from the redesign of OTA1 for noise (its noise factor 2.9 to 1.8, a 1.25 pF MIM load on
-each output, the autozero switches four times wider and opened in two steps; design notes, OTA1's noise and the
-third attempt at the mend). With the first build's OTA1 the same bench read 273 / 271 / 317 aC and 54.83 / 54.95 /
+each output, wider autozero switches opened in two steps; design notes, OTA1's noise, the third attempt at the
+mend and OTA1's margin in the autozero's last step). With the first build's OTA1 the same bench read 273 / 271 / 317 aC and 54.83 / 54.95 /
 53.56 dB on the worst of four. The noise decks see the AZ state with both autozero switches closed: the small
-switch's own 4kT/R in the last 6-11 ns of AZ, when it alone is closed, is not in q_int1. See `doc/spectrum_4g.png`
+switch's own 4kT/R in the last 6-12 ns of AZ, when it alone is closed, is not in q_int1. See `doc/spectrum_4g.png`
 (tt; drawn from an earlier design's parameters, not regenerated). The CI run's figures are in section 13.
 
 **Transient check of the noise estimate (R21).** Bench `noise_check` (`make noise-check`): int1 extracted with the
@@ -415,35 +415,35 @@ the model's block decks (9.9904 fF), so it reads -0.30 / -0.49 %FS where the row
 
 Every row of the specification (the locked limits of both configurations) at every corner, from the clean-clone
 run of `.ci/run` (`make test`: `signoff run` on signoff/int1.toml and on signoff/nyacap.toml) on 2026-12-24,
-commit c28acc8: **SIGNOFF PASS** for both, 45 min 11 s on 8 cores. Made by `python3 doc/rows_table.py --run
+commit e6a81b5: **SIGNOFF PASS** for both, 43 min 36 s on 8 cores. Made by `python3 doc/rows_table.py --run
 LABEL --values .../nyacap/spec/values.csv --limits signoff/nyacap.limits.toml --config signoff/nyacap.toml
 --values .../int1/spec/values.csv --limits signoff/int1.limits.toml --config signoff/int1.toml` on that run's
 figures; the table between the markers is its output, unedited.
 
 <!-- rows table: generated by doc/rows_table.py on the CI run named in its first line -->
-Rows at every corner, from clean-clone CI run of 2026-12-24 (.ci/run on commit c28acc8, SIGNOFF PASS, 45 min 11 s).
+Rows at every corner, from clean-clone CI run of 2026-12-24 (.ci/run on commit e6a81b5, SIGNOFF PASS, 43 min 36 s).
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| nyacap:function_tt | <= 3 %FS | 0.2569 (meets, worst of 2) | - | - | schematic |
-| nyacap:function_corners | <= 3 %FS | 0.2569 (meets, worst of 2) | 1.025 (meets, worst of 2) | 1.339 (meets, worst of 2) | schematic |
-| nyacap:static_mismatch | <= 3 %FS | 1.02 (meets, worst of 8) | 1.342 (meets, worst of 8) | 1.782 (meets, worst of 8) | schematic |
-| nyacap:power_tt | <= 1.3 mW | 0.5469 (meets) | - | - | schematic |
-| nyacap:int1_pm | >= 60 deg | 77.01 (meets, worst of 3) | 70.16 (meets, worst of 3) | 77.61 (meets, worst of 3) | schematic |
-| nyacap:int1_settle | <= 400 ns | 99.55 (meets, worst of 3) | 73.19 (meets, worst of 3) | 116.4 (meets, worst of 3) | schematic |
-| nyacap:startup | >= 0.9 ratio | 1 (meets) | 1 (meets) | 1 (meets) | schematic |
+| nyacap:function_tt | <= 3 %FS | 0.5861 (meets, worst of 2) | - | - | schematic |
+| nyacap:function_corners | <= 3 %FS | 0.5861 (meets, worst of 2) | 1.413 (meets, worst of 2) | 1.393 (meets, worst of 2) | schematic |
+| nyacap:static_mismatch | <= 3 %FS | 2.194 (meets, worst of 8) | 1.649 (meets, worst of 8) | 2.074 (meets, worst of 8) | schematic |
+| nyacap:power_tt | <= 1.3 mW | 0.547 (meets) | - | - | schematic |
+| nyacap:int1_pm | >= 60 deg | 76.34 (meets, worst of 4) | 65.53 (meets, worst of 4) | 77.16 (meets, worst of 4) | schematic |
+| nyacap:int1_settle | <= 400 ns | 102.9 (meets, worst of 3) | 77.23 (meets, worst of 3) | 117.6 (meets, worst of 3) | schematic |
+| nyacap:startup | >= 0.9 ratio | 0.9959 (meets) | 0.9999 (meets) | 0.9995 (meets) | schematic |
 | nyacap:int2_pm | >= 45 deg | 68.79 (meets, worst of 2) | 61.99 (meets, worst of 2) | 67.9 (meets, worst of 2) | schematic |
 | nyacap:cm_pm | >= 45 deg | 77.31 (meets, worst of 4) | 78.23 (meets, worst of 4) | 78.82 (meets, worst of 4) | schematic |
-| nyacap:sndr | >= 54 dB | 59.73 (meets) | 60.84 (meets) | 58.35 (meets) | model |
-| nyacap:thd | <= -56 dBc | -71.7 (meets) | -72.91 (meets) | -70.23 (meets) | model |
-| nyacap:sndr_stretch | >= 60 dB (stretch) | 59.73 (MISSES) | 60.84 (meets) | 58.35 (MISSES) | model |
-| nyacap:model_agreement | <= 2 %FS | 0.5279 (meets) | 1.191 (meets) | 0.7366 (meets) | model + transistors (schematic) |
+| nyacap:sndr | >= 54 dB | 59.84 (meets) | 59.38 (meets) | 58.35 (meets) | model |
+| nyacap:thd | <= -56 dBc | -71.71 (meets) | -72.84 (meets) | -70.24 (meets) | model |
+| nyacap:sndr_stretch | >= 60 dB (stretch) | 59.84 (MISSES) | 59.38 (MISSES) | 58.35 (MISSES) | model |
+| nyacap:model_agreement | <= 2 %FS | 0.8349 (meets) | 1.799 (meets) | 0.7796 (meets) | model + transistors (schematic) |
 | nyacap:logic_bench | <= 0 count | 0 (meets) | - | - | configured |
 | nyacap:logic_reset | <= 0 count | 0 (meets) | - | - | configured |
 | nyacap:logic_routed | <= 0 count | 0 (meets) | - | - | configured |
 | nyacap:logic_setup | >= 0 ns | 9.168 (meets) | - | - | configured |
 | nyacap:logic_hold | >= 0 ns | 0.2072 (meets) | - | - | configured |
-| int1:int1_pm | >= 60 deg | 76.91 (meets, worst of 3) | 70.05 (meets, worst of 3) | 77.53 (meets, worst of 3) | layout |
+| int1:int1_pm | >= 60 deg | 76.24 (meets, worst of 4) | 65.38 (meets, worst of 4) | 77.08 (meets, worst of 4) | layout |
 
 Source: signoff's netlist column. Simulated from the extracted layout in every bench that instantiates them: int1 (signoff/nyacap.toml), int1 (signoff/int1.toml); every other cell from its schematic.
 <!-- end of rows table -->
@@ -454,22 +454,22 @@ configuration), transistors with int1 extracted (capacitance only) in every benc
 rest from the schematics: static, power, int1_pm, int1_settle and cm_pm (OTA1's loop) hold the extracted int1,
 int2_pm the schematic int2; *layout*, int1 alone, extracted; *configured*, the sequencer's RTL and gate netlist
 (seq) and its routed layout timed at the slow and fast corners (flow). Per point in that run: static error at
--2 / +2 g tt 0.26 / 0.18, ss_cold 1.03 / 0.03, ff_hot 1.34 / 1.22 %FS; model agreement at -2 / +2 g tt 0.53 /
-0.31, ss_cold 0.14 / 1.19, ff_hot 0.74 / 0.39 %FS; startup 1.000-1.003 on either ramp at every corner; flow setup /
+-2 / +2 g tt 0.59 / 0.04, ss_cold 0.65 / 1.41, ff_hot 1.39 / 1.35 %FS; model agreement at -2 / +2 g tt 0.83 /
+0.12, ss_cold 1.80 / 0.18, ff_hot 0.78 / 0.51 %FS; startup 0.996-1.000 at every corner; flow setup /
 hold slack 9.17 / 0.21 ns, the worse of its slow and fast corners, no router violation. The planted faults of that
 run were caught (signoff's faults check: 4 of 4, ota_bias_loop by startup at 0.54-0.55, and int1's
-cf1_bridge_missing by LVS). int1_pm's figure is that of the autozero with both switches closed (section 14).
+cf1_bridge_missing by LVS). int1_pm's figure is the worst of four switch states: AZ with both autozero switches
+closed, AZ's last step with the small switch alone (the worst at every corner), P1 and P2.
 
 ## 14. Open items that a user should know
 
 - The model's SNDR at 4 g meets 54 dB at every corner on the worst of four noise seeds, by 4.35 dB at ff_hot (CI run of section 13), and
-  OTA1's noise (q_int1 124-171 aC) is within the architecture's 200 aC budget (section 10). The 60 dB stretch is met
-  at ss_cold only (59.73 / 58.35 dB at tt / ff_hot in that run; signoff/pending `sndr_stretch`).
-- The autozero opens in two steps; in the last 6-11 ns of AZ the small switch alone closes OTA1's loop, with 47.6 deg
-  of margin at ss_cold (schematic, hand run), under the 60 deg of int1_pm. The row's text names every switch state
-  of the autozero, but its benches (int1_ac, int1_alone_ac) measure the autozero with both switches closed only,
-  so its printed figure (70.0 deg at ss_cold) does not cover this state (signoff/pending `int1_pm_small_switch`).
-  The step it takes back settles before AZD at every corner (design notes, third attempt at the mend).
+  OTA1's noise (q_int1 124-171 aC) is within the architecture's 200 aC budget (section 10). The 60 dB stretch is
+  missed at every corner (59.84 / 59.38 / 58.35 dB at tt / ss_cold / ff_hot in that run; signoff/pending
+  `sndr_stretch`).
+- The static rows hold with less margin than before the autozero's last step was mended: worst with mismatch
+  2.19 / 1.65 / 2.07 %FS at tt / ss_cold / ff_hot against 3 (CI run of section 13), and model_agreement 1.80 %FS
+  at ss_cold against 2, where the transistors carry an offset of about -1 %FS that the model has not.
 - Only int1 is drawn; every other cell is simulated from its schematic (signoff/pending `leaf_layouts`).
 - The solver's part of a static figure: the static run at tt, -2 g read err_fs_pct 0.304 %FS at the sign-off's
   reltol 1e-3 and 0.367 %FS at reltol 1e-4 (the same circuit, two runs side by side on the tree of the CI run of

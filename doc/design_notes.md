@@ -1432,3 +1432,91 @@ goes back through the small switch.
 6. The clean-clone CI run on c28acc8 (2026-12-24; README): SIGNOFF PASS for int1 and nyacap in 45 min 11 s on 8
    cores; startup 1.00 at every corner (each ramp 1.000-1.003), ota_bias_loop caught at 0.539-0.553; the other
    rows within 0.3 deg and 0.09 %FS of the run on cf3dda7.
+
+## OTA1's margin in the autozero's last step: the small switch widened, the wide one halved (cells/int1.sch, layout/int1.tcl; 2026-12-24, run folders /work/runs/s21)
+
+1. The fault. The autozero opens in two steps (third attempt at the mend, above): for its last 6-12 ns the small
+   switch alone closes OTA1's loop, and the autozero value is taken when it opens. int1_ac measured AZ with both
+   switches closed only. With the fourth state added to benches/int1_ac_loop.inc (AZ_small: AZA low, AZAL high; the
+   deck holds the delay chain's internal node azl2, named so in both netlists of int1), int1 extracted:
+
+   | int1_pm, AZ / AZ_small / P1 / P2 (deg) | tt | ss_cold | ff_hot |
+   |---|---|---|---|
+   | int1_alone_ac (signoff/int1.toml), before | 76.91 / 71.80 / 84.86 / 84.65 | 70.03 / 47.59 / 78.38 / 77.90 | 77.53 / 74.83 / 85.73 / 85.58 |
+   | int1_ac (signoff/nyacap.toml, int2 on transistors), before | 77.01 / 71.91 / 84.93 / 84.73 | 70.10 / 47.91 / 78.45 / 77.99 | 77.62 / 74.92 / 85.80 / 85.64 |
+
+2. Cause. The small switch's on-resistance, with C_X in series with C_L, puts a pole near the ~30 MHz crossover.
+   On-resistance at 0.9 V, 5 mV across (hand deck, kit devices, one op a corner):
+
+   | device | tt | ss_cold | ff_hot |
+   |---|---|---|---|
+   | small switch, LVT NMOS 4/0.15 + LVT PMOS 6/0.35 | 604 ohm | 3,934 ohm | 359 ohm |
+   | its LVT NMOS alone | 801 ohm | 44,313 ohm | 437 ohm |
+   | its LVT PMOS alone | 2,467 ohm | 4,317 ohm | 2,004 ohm |
+   | wide switch, 16/0.15 + 24/0.35 | 144 ohm | 926 ohm | 95 ohm |
+   | pfet_01v8 (not LVT) 6/0.15, for comparison | 16.5 kohm | 438 kohm | 2.5 kohm |
+
+   At ss_cold (1.62 V, -40 C) the LVT NMOS at 0.9 V is nearly off; the PMOS sets the pole. The kit's other PMOS
+   does not help at mid-rail.
+3. Attempt 1 (adopted): the small switch's PMOS widened, then its NMOS sized for the charge it leaves.
+   a. PMOS width, NMOS at 4 (int1_alone_ac on the schematic, AZ_small at ss_cold / tt): W 6: 48.1 / 73.0 deg;
+      12: 59.2 / 74.2; 15: 62.2 / 74.6; 18: 64.3 / 74.9; 21: 66.0 / 75.3; 24: 67.3 / 75.5; 36: 70.6 / 76.3.
+      W 18 leaves ~4 deg above 60 after extraction and at the crossing with low capacitors.
+   b. Static bench on the schematic (`signoff sim ... static --schematic --samples 0`, one run a point), signed
+      error mean_y - G mean_ratio at -2 / +2 g in %FS, with PMOS W 18:
+
+      | small switch NMOS | tt | ss_cold | ff_hot |
+      |---|---|---|---|
+      | before (NMOS 4, PMOS 6; third attempt, item 2) | +0.53 / -0.53 | +2.09 / -0.32 | +0.73 / +0.96 |
+      | W 4 | +0.69 / -0.34 | +2.34 / -0.22 | -1.77 / -1.58 |
+      | W 8 | +0.63 / -0.55 | +1.56 / -0.86 | -0.95 / -0.73 |
+      | W 14 (adopted) | +0.31 / -0.83 | +0.45 / -1.97 | +0.54 / +0.74 |
+      | W 16 | | +0.31 / -2.17 | +0.91 / +1.12 |
+
+      The PMOS's width moves the offset at ff_hot only (-0.21 %FS a um); the NMOS's moves it +0.21 %FS a um at
+      ff_hot and -0.18 at ss_cold. Extraction moved the landed design's offset by about -0.9 %FS at ff_hot and
+      -0.4 at ss_cold (third attempt, items 2 and 7), so W 14 was chosen to balance ff_hot against ss_cold after
+      extraction. AZ_small with NMOS 14: 65.9 / 77.3 / 78.3 deg at ss_cold / tt / ff_hot (schematic).
+   c. AZAL's lag after AZA (hand deck, AZA falling in 1 ns, 0.9 V crossings, schematic): 7.9 / 11.6 / 6.3 ns at
+      tt / ss_cold / ff_hot (7.4 / 10.9 / 5.8 with the old switch's gates), still 2.3 ns or more before AZD
+      (11.2 / 16.0 / 8.6 ns). The restoring inverters keep their sizes.
+   d. Layout (layout/int1.tcl): the NMOS as two single fingers of W 7 beside the wide switch's, the PMOS as one
+      two-finger device of W 9; the bleed switches and the AZAL chain moved outwards. A two-finger L = 0.15 NMOS
+      failed DRC first (met1 spacing of its gate strap to its middle stripe), as the wide switch's NMOS would,
+      which is why that one was drawn as two single fingers. signoff/int1.toml: DRC clean, LVS match, area
+      16,465 um2 as before. AZ_small extracted 76.31 / 65.50 / 77.15 deg at tt / ss_cold / ff_hot.
+   e. The cost: O1N-XP coupling 11.27 fF a side extracted (7.90 before). It grows with the switches' stripe
+      length: m1 on the stripes of both nets side by side over the device's width. Joining the new O1N end stripes
+      to their neighbours' above the row (the PMOS moved between XMIPP and the wide PMOS; swrow now joins the
+      stripe nearest the neighbour, one to each side) took it only to 11.10 fF. Static bench, int1 extracted,
+      signed at -2 / +2 g: tt -0.48 / +0.42, ss_cold -0.77 / -1.02, ff_hot -2.06 / +1.43 %FS (first routing);
+      ff_hot -1.71 / +1.56 with the joins, and with the 8 mismatch samples 0.74-2.55 %FS, worst 2.55 (the CI run
+      on c28acc8: 1.78). ff_hot's gain term rose from +1.3 to +1.64 %FS. Not adopted: it keeps the rows, but
+      with less than half the static margin at ff_hot.
+4. Attempt 2 (adopted): the wide switch halved to LVT NMOS 8/0.15 and PMOS 12/0.35 (two fingers of 6), since the
+   small one now carries most of the conductance at tt and ff_hot, and the two in parallel are about as wide as
+   before (22/30 against 20/30). The wide NMOS is one finger; the rest of row SW1 and the AZAL chain moved 2.4 um
+   back towards the axis (the chain's n-well 1.27 um from row SW1's, the rule's minimum).
+   a. signoff/int1.toml: DRC clean, LVS match, cf1_bridge_missing caught, 16,465 um2. O1N-XP coupling 8.48 fF a
+      side.
+   b. int1_pm, AZ / AZ_small / P1 / P2 (deg), int1 extracted:
+
+      | bench | tt | ss_cold | ff_hot |
+      |---|---|---|---|
+      | int1_alone_ac (signoff/int1.toml) | 77.02 / 76.24 / 84.86 / 84.65 | 70.05 / 65.38 / 78.39 / 77.92 | 77.59 / 77.08 / 85.73 / 85.57 |
+      | int1_ac (signoff/nyacap.toml) | 77.12 / 76.34 / 84.93 / 84.73 | 70.23 / 65.53 / 78.47 / 78.00 | 77.67 / 77.16 / 85.79 / 85.64 |
+
+      At the crossings (benches/crossings.toml, int1_ac): 75.45 / 64.47 / 78.31 deg worst (AZ_small each) at
+      ff_hot_lv / ss_cold_clow / ff_hot_chigh.
+   c. Static bench, int1 extracted, no mismatch, signed at -2 / +2 g: tt -0.59 / -0.04, ss_cold -0.65 / -1.41,
+      ff_hot -1.39 / +1.35 %FS; ff_hot's gain term +1.37 %FS, as before the widening (+1.3). That the stripe
+      coupling sets that gain term is what the two layouts suggest (11.1 fF: +1.64, 8.5 fF: +1.37); no run
+      isolated it.
+   d. The clean-clone CI run on e6a81b5 (2026-12-24; README): SIGNOFF PASS for int1 and nyacap in 43 min 36 s on 8
+      cores. int1_pm 76.24 / 65.38 / 77.08 deg (int1.toml) and 76.34 / 65.53 / 77.16 (nyacap), the last step the
+      worst at each corner; static_mismatch worst 2.19 / 1.65 / 2.07 %FS (1.02 / 1.34 / 1.78 on c28acc8);
+      model_agreement 0.83 / 1.80 / 0.78 %FS (0.53 / 1.19 / 0.74): at ss_cold the transistors carry an offset of
+      about -1 %FS (mean_y -0.3644 / +0.3446 at -2 / +2 g) that the model has not; q_int1 142.9 / 123.6 / 170.6 aC,
+      as before; SNDR worst of four 59.84 / 59.38 / 58.35 dB (59.73 / 60.84 / 58.35): ss_cold lost 1.5 dB with the
+      same q_int1, the cause not yet found (the stretch row, now missed at every corner). Not done: a mismatch run of
+      attempt 2 before the CI run, and the crossings other than int1_ac.
