@@ -320,8 +320,8 @@ as the CI run named in section 13 ran it, one run a corner: block decks on the e
 | ff_hot | 58.35 dB | 59.04 / 59.09 / 58.91 / 58.35 dB | 58.85 dB | -70.24 dBc | | met (4.35 dB of margin) |
 
 The architecture's aim of 57 dB on the worst of four seeds is met at every corner; the stretch row (60 dB) at none
-(at ss_cold it read 60.82 dB before the autozero's last step was mended, with q_int1 the same; the cause of the
-drop is not yet found). The noise in the model is an estimate from .noise at fixed switch states (ngspice has no periodic noise
+(at ss_cold it read 60.84 dB in the CI run on c28acc8, before the autozero's last step was mended, with q_int1 the
+same; the cause of the drop is not yet found). The noise in the model is an estimate from .noise at fixed switch states (ngspice has no periodic noise
 analysis) plus kT/C of each sampling event: OTA1's noise is one charge a sample, its AZ and P2 spectra weighted by
 the autozero's double sampling, q_int1 = 142.9 / 123.6 / 170.6 aC at tt / ss_cold / ff_hot (the architecture's
 budget is 200 aC). It comes from the redesign of OTA1 for noise (its noise factor 2.9 to 1.8, a 1.25 pF MIM load on
