@@ -51,7 +51,7 @@ only) with the rest of the circuit from the schematic; *model* is the real-numbe
 the corner's parameters from block decks on the extracted int1 and the other cells' schematics, its noise an
 estimate from .noise and kT/C (ngspice has no periodic noise analysis); sndr is the worst of four records with the
 fixed noise seeds 1-4 and thd the highest. Every one of the 30 static runs measured 400 samples with no slot error,
-and each started from reset with XP at 0.899-0.902 V (the start from VCM, R19).
+and each started from reset with XP at 0.898-0.902 V (the start from VCM, R19).
 
 signoff/int1.toml (the drawn integrator alone): DRC zero errors in KLayout's and Magic's rules, LVS match, area
 16,465 um2; the planted layout fault `cf1_bridge_missing` was caught by LVS.
