@@ -299,3 +299,10 @@ names its run: "CI run" is the clean-clone run of
      - small switch 14/0.15 + 18/0.35, wide one halved
      - row ``int1_pm`` (state AZ_small)
      - covered: 65.4 deg at ss_cold, extracted (CI run)
+   * - P3
+     - README omitted what a whole-circuit ``seq_kit.sp`` run needs
+     - no time point at clock ramp ends: 20 slot errors, tt, seed 1
+     - low
+     - README names the ramp-end time points and tt-only runs
+     - ``make seq-kit``
+     - partly: ss_cold, ff_hot not run

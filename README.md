@@ -146,7 +146,10 @@ Every bench that instantiates int1 simulates its extracted netlist (capacitance 
 - `spice/` the levels above: `bias`, `int2`, `frontend`, `nyacap` (top), and the sequencer's two
   views: `seq.sp` (event-driven: the synthesised gate netlist in d_cosim with Icarus, entered and left
   through kit cells on transistors; every whole-circuit run uses it) and `seq_kit.sp` (the same netlist
-  as kit cells on transistors, for the clock-generator bench and the kit-cell checks).
+  as kit cells on transistors, for the clock-generator bench and the kit-cell checks). A whole-circuit run
+  of `seq_kit.sp` needs every ramp end of the bench clock as a time point, as `benches/static_kit.sp` makes
+  them (without: 20 slot errors at tt, seed 1), and was run at tt only: a failure at another corner with
+  ngspice's default method and tolerances may be the simulator's.
 - `layout/` the drawn first integrator `int1.tcl` (Magic Tcl) and the script of its plot.
 - `rtl/` the sequencer `nyacap_seq.sv`, its Yosys script and its one-vector wrapper for d_cosim; `rtl/tb/` its
   self-checking bench around the model and its reset test (bench `seq`).
