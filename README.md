@@ -41,7 +41,7 @@ the -2 dBFS tone), and every row at every corner from the CI run below.
 
 ![Spectrum at 4 g (model)](doc/spectrum_4g.png)
 
-## Results (latest CI run)
+## Results (CI run)
 
 From the clean-clone run of `.ci/run` on 2026-12-24 on commit e6a81b5 ("int1: the small autozero switch widened
 ...", signoff 1.6c, `make test`: unit tests, then `signoff run` on signoff/int1.toml and on signoff/nyacap.toml,
@@ -51,7 +51,10 @@ only) with the rest of the circuit from the schematic; *model* is the real-numbe
 the corner's parameters from block decks on the extracted int1 and the other cells' schematics, its noise an
 estimate from .noise and kT/C (ngspice has no periodic noise analysis); sndr is the worst of four records with the
 fixed noise seeds 1-4 and thd the highest. Every one of the 30 static runs measured 400 samples with no slot error,
-and each started from reset with XP at 0.898-0.902 V (the start from VCM, R19).
+and each started from reset with XP at 0.898-0.902 V (the start from VCM, R19). The latest clean-clone run, on
+5f09b2c (2026-12-24, text changes only since e6a81b5), passed too, exit 0, SIGNOFF PASS for both, in 58 min 32 s:
+the rows table that doc/rows_table.py makes from its figures is the same as datasheet section 13's but for the
+line naming the run.
 
 signoff/int1.toml (the drawn integrator alone): DRC zero errors in KLayout's and Magic's rules, LVS match, area
 16,465 um2; the planted layout fault `cf1_bridge_missing` was caught by LVS.
@@ -95,9 +98,11 @@ check) by sndr; `seq_p2_in_decision` (P2 decoded from the decision slot) by logi
 (`make fault-check`).
 
 Run time: the CI run above took 43 min 36 s on 8 cores with nothing beside it, within the 60 minutes asked (45 min
-11 s on c28acc8); 77 min 43 s with a 2-core noise_check beside it (cf3dda7), and the first build's OTA1 37 min 24 s
-on 0b084dd (31 min 42 s before the model, seq, flow and agree benches). `make speed` (26 us of the static deck side
-by side): the event-driven deck takes 44,743 iterations against 49,272 for the same deck with the kit-cell
+11 s on c28acc8); the one on 5f09b2c, the same work, 58 min 32 s, every step about 1.35x slower with nothing of the
+project beside it (cause not found, 'run_time' in signoff/pending); 77 min 43 s with a 2-core noise_check beside
+it (cf3dda7), and the first build's OTA1 37 min 24 s on 0b084dd (31 min 42 s before the model, seq, flow and
+agree benches). `make speed` (26 us of the static deck side by side): the event-driven deck takes 44,743 iterations
+against 49,272 for the same deck with the kit-cell
 sequencer, 1.73-2.10x less CPU in three pairs; the 2.5x asked is not met after three recorded attempts ('run_time'
 in signoff/pending; doc/design_notes.md, event-driven sequencer, item 11). Crossing corners (`make crossings`,
 schematic int1, before the layout): every block bench meets its row at ff_hot_lv, ss_cold_clow and ff_hot_chigh;
