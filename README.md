@@ -94,8 +94,8 @@ Planted faults, all caught in that run: `cf1_bridge_missing` (int1.toml: one Cf1
 layout script) by LVS; `ota_bias_loop` (ota_fc's M16 back on VBP, which gives the bias its zero-current state) by
 startup; `cmfb2_on_vbn` (OTA2's CMC and VBN pins swapped in int2) by cm_pm;
 `cd2_uncrossed_model` (Cd2 without cross-coupling, R2; the model takes int2's direct-path sign from the sign
-check) by sndr; `seq_p2_in_decision` (P2 decoded from the decision slot) by logic_bench. The first entry of the Cd2 fault, `cd2_uncrossed` on function_tt, stays a listed miss, release only
-(`make fault-check`).
+check) by sndr; `seq_p2_in_decision` (P2 decoded from the decision slot) by logic_bench. The first entry of the
+Cd2 fault, `cd2_uncrossed` on function_tt, stays a listed miss, release only (`make fault-check`).
 
 Run time: the CI run above took 43 min 36 s on 8 cores with nothing beside it, within the 60 minutes asked (45 min
 11 s on c28acc8); the one on 5f09b2c, the same work, 58 min 32 s, every step about 1.35x slower with nothing of the

@@ -1458,7 +1458,8 @@ goes back through the small switch.
 
    At ss_cold (1.62 V, -40 C) the LVT NMOS at 0.9 V is nearly off; the PMOS sets the pole. The kit's other PMOS
    does not help at mid-rail.
-3. Attempt 1 (adopted): the small switch's PMOS widened, then its NMOS sized for the charge it leaves.
+3. Attempt 1 (its small switch kept in attempt 2, its layout not): the small switch's PMOS widened, then its
+   NMOS sized for the charge it leaves.
    a. PMOS width, NMOS at 4 (int1_alone_ac on the schematic, AZ_small at ss_cold / tt): W 6: 48.1 / 73.0 deg;
       12: 59.2 / 74.2; 15: 62.2 / 74.6; 18: 64.3 / 74.9; 21: 66.0 / 75.3; 24: 67.3 / 75.5; 36: 70.6 / 76.3.
       W 18 leaves ~4 deg above 60 after extraction and at the crossing with low capacitors.
